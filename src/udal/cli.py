@@ -1,0 +1,175 @@
+# udal command line
+
+import argparse
+import shutil
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import expression, kit as kit_module, lef, magic, network, schematic, stick, table, template
+from .conduction import ConductionError
+from .euler import EulerError
+
+ERRORS = (kit_module.KitError, table.TableError, expression.ExpressionError, network.NetworkError,
+          ConductionError, EulerError, stick.LayoutError, magic.MagicError, template.TemplateError)
+
+VIEWS = {"cdl": "cdl", "mag": "tcl", "lef": "lef"}
+
+
+def select(cells, names):
+    if not names:
+        return list(cells.values())
+    unknown = [name for name in names if name not in cells]
+    if unknown:
+        raise table.TableError(f"no cell named {', '.join(unknown)} in the cell table")
+    return [cells[name] for name in names]
+
+
+def conduction_failures(cell):
+    failures = []
+    for result in table.check(cell):
+        failures.extend(f"{cell.name} stage {result.stage}: {failure}" for failure in result.failures)
+    return failures
+
+
+def build_cell(cell, kit, build):
+    """Every view of one cell, into build/."""
+    failures = conduction_failures(cell)
+    if failures:
+        raise ConductionError("conduction check fails: " + "; ".join(failures))
+    layout = stick.draw(cell, kit)
+    views = {
+        "cdl": schematic.write(cell, kit),
+        "mag": magic.write(layout, cell.source),
+        "lef": lef.write(layout, cell.source, kit.template.site_name),
+    }
+    paths = {}
+    for view, text in views.items():
+        path = build / view / f"{cell.name}.{VIEWS[view]}"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        paths[view] = path
+    raw = build / "gds" / "raw" / f"{cell.name}.gds"
+    logs = build / "logs"
+    logs.mkdir(parents=True, exist_ok=True)
+    magic.run(kit, paths["mag"], build / "mag", raw, cell.name, logs / f"{cell.name}.magic.log")
+    out = build / "gds" / f"{cell.name}.gds"
+    template.apply(kit, raw, out, cell.name, layout.width)
+    return cell.name, layout.width, layout.height
+
+
+def command_build(arguments):
+    cells = select(table.load(arguments.table), arguments.cells)
+    kit = kit_module.load(arguments.kit)
+    build = Path(arguments.build)
+    workers = max(1, min(len(cells), arguments.jobs or (len(sched_cores()) or 1)))
+    print(f"udal build: {len(cells)} cells on {workers} workers")
+    if workers == 1:
+        results = [build_cell(cell, kit, build) for cell in cells]
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(build_cell, cells, [kit] * len(cells), [build] * len(cells)))
+    for name, width, height in results:
+        print(f"  {name}: {width / 1000:.2f} x {height / 1000:.2f} um")
+    return 0
+
+
+def sched_cores():
+    import os
+
+    try:
+        return os.sched_getaffinity(0)
+    except AttributeError:
+        return range(os.cpu_count() or 1)
+
+
+def command_views(arguments):
+    """Copy the built views over the committed ones."""
+    cells = select(table.load(arguments.table), arguments.cells)
+    build = Path(arguments.build)
+    for cell in cells:
+        for view, suffix in VIEWS.items():
+            source = build / view / f"{cell.name}.{suffix}"
+            if not source.is_file():
+                raise magic.MagicError(f"{source} is missing, run udal build first")
+            Path(view).mkdir(exist_ok=True)
+            shutil.copyfile(source, Path(view) / source.name)
+            print(f"  {view}/{source.name}")
+    return 0
+
+
+def command_check(arguments):
+    cells = select(table.load(arguments.table), arguments.cells)
+    failed = 0
+    for cell in cells:
+        for result in table.check(cell):
+            verdict = "pass" if result.passed else "FAIL"
+            print(f"{cell.name} stage {result.stage}: {result.vectors} vectors, "
+                  f"{result.devices_n}+{result.devices_p} devices, {verdict}")
+            for failure in result.failures:
+                print(f"  conduction check fails: {failure}")
+            failed += not result.passed
+    return 1 if failed else 0
+
+
+def command_show(arguments):
+    cells = select(table.load(arguments.table), [arguments.cell])
+    cell = cells[0]
+    kit = kit_module.load(arguments.kit) if arguments.layout else None
+    print(f"cell = {cell.name}")
+    for index, (stage, result) in enumerate(zip(cell.stages, table.check(cell))):
+        n_vertices, n_arcs = network.counts(stage.n)
+        p_vertices, p_arcs = network.counts(stage.p)
+        found, (breaks, contacts) = table.orders(cell, stage)
+        prefix = f"stage{index}"
+        print(f"{prefix}.output = {stage.output}")
+        print(f"{prefix}.kind = {stage.kind}")
+        print(f"{prefix}.n_vertices = {n_vertices}")
+        print(f"{prefix}.n_arcs = {n_arcs}")
+        print(f"{prefix}.p_vertices = {p_vertices}")
+        print(f"{prefix}.p_arcs = {p_arcs}")
+        print(f"{prefix}.p_network = {network.decompose(stage.p)}")
+        print(f"{prefix}.orders = {len(found)}")
+        print(f"{prefix}.breaks = {breaks}")
+        print(f"{prefix}.contacts = {contacts}")
+        print(f"{prefix}.transistors = {n_arcs + p_arcs}")
+        print(f"{prefix}.vectors = {result.vectors}")
+        print(f"{prefix}.conduction = {'pass' if result.passed else 'fail'}")
+    if kit is not None:
+        layout = stick.draw(cell, kit)
+        for index, order in enumerate(layout.order):
+            print(f"stage{index}.gate_order = {' '.join(order.gates)}")
+        print(f"width_um = {layout.width / 1000:.2f}")
+        print(f"height_um = {layout.height / 1000:.2f}")
+        print(f"area_um2 = {layout.width * layout.height / 1e6:.4f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="udal", description="udal cell generator")
+    parser.add_argument("--table", default="cells/table.toml")
+    parser.add_argument("--kit", default=kit_module.KIT_NAME)
+    parser.add_argument("--build", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="build every view of the cells into build/")
+    build.add_argument("cells", nargs="*")
+    build.add_argument("--jobs", type=int, default=0)
+    views = commands.add_parser("views", help="copy built views over the committed ones")
+    views.add_argument("cells", nargs="*")
+    check = commands.add_parser("check", help="run the conduction check")
+    check.add_argument("cells", nargs="*")
+    show = commands.add_parser("show", help="print a cell's networks, order and checks")
+    show.add_argument("cell")
+    show.add_argument("--layout", action="store_true", help="also route the cell and give its size")
+    arguments = parser.parse_args(argv)
+    handler = {"build": command_build, "views": command_views, "check": command_check,
+               "show": command_show}[arguments.command]
+    try:
+        return handler(arguments)
+    except ERRORS as error:
+        print(f"udal: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+# Exhaustive conduction check
+
+import itertools
+from collections import Counter
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+from .expression import evaluate_function
+
+
+class ConductionError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    stage: str
+    vectors: int = 0
+    failures: list = field(default_factory=list)
+    devices_n: int = 0
+    devices_p: int = 0
+
+    @property
+    def passed(self):
+        return not self.failures
+
+
+def gate_on(gate, values, kind):
+    """A device conducts when its gate is 1 (N) or 0 (P)."""
+    name = gate.lstrip("!")
+    level = bool(values[name])
+    if gate.startswith("!"):
+        level = not level
+    return level if kind == "n" else not level
+
+
+def conducts(network, values):
+    """True when the network joins its two ends for these input values."""
+    graph = nx.Graph()
+    graph.add_nodes_from(network.graph.nodes())
+    for u, v, data in network.graph.edges(data=True):
+        if gate_on(data["gate"], values, network.kind):
+            graph.add_edge(u, v)
+    return nx.has_path(graph, network.top, network.bottom)
+
+
+def describe(values, names):
+    return " ".join(f"{name}={int(values[name])}" for name in names)
+
+
+def check_stage(name, n, p, inputs, function=None, mirror=False):
+    """Walk every input vector: exactly one of N and P must conduct."""
+    result = Result(stage=name, devices_n=n.graph.number_of_edges(), devices_p=p.graph.number_of_edges())
+    self_dual = True
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        values = dict(zip(inputs, bits))
+        n_on = conducts(n, values)
+        p_on = conducts(p, values)
+        result.vectors += 1
+        if n_on and p_on:
+            result.failures.append(f"vector {describe(values, inputs)}: both networks conduct")
+        elif not n_on and not p_on:
+            result.failures.append(f"vector {describe(values, inputs)}: neither network conducts")
+        elif function is not None and evaluate_function(function, values) != p_on:
+            result.failures.append(f"vector {describe(values, inputs)}: output {int(p_on)} "
+                                   f"differs from the stated function")
+        complement = {key: 1 - value for key, value in values.items()}
+        if n_on == conducts(n, complement):
+            self_dual = False
+    if mirror and not self_dual:
+        result.failures.append("mirror stage: its function is not self-dual, so a mirror P network is wrong")
+    return result
+
+
+def check_devices(n, p, inputs, single_stage):
+    """Device count of the built graphs: one per distinct input, or one per literal."""
+    failures = []
+    literals = Counter(gate.lstrip("!") for gate in n.gates())
+    for network in (n, p):
+        gates = Counter(gate.lstrip("!") for gate in network.gates())
+        if single_stage:
+            for name in inputs:
+                if gates[name] != 1:
+                    failures.append(f"{network.kind.upper()} network holds {gates[name]} devices on {name}, "
+                                    f"a single-stage cell holds exactly one")
+            extra = sorted(set(gates) - set(inputs))
+            if extra:
+                failures.append(f"{network.kind.upper()} network holds devices on {', '.join(extra)}, "
+                                f"which are not inputs")
+        elif gates != literals:
+            failures.append(f"{network.kind.upper()} network holds {sum(gates.values())} devices "
+                            f"for {sum(literals.values())} literals")
+    if single_stage and n.graph.number_of_edges() + p.graph.number_of_edges() != 2 * len(inputs):
+        failures.append(f"{n.graph.number_of_edges() + p.graph.number_of_edges()} transistors for "
+                        f"{len(inputs)} inputs, expected {2 * len(inputs)}")
+    return failures

@@ -1,0 +1,575 @@
+# Stick placement, routing and compaction of a cell
+
+import math
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from . import route as router
+from .euler import needs_contact
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Column:
+    kind: str  # "region" or "gate"
+    stage: int
+    n_net: str = None
+    p_net: str = None
+    n_contact: bool = False
+    p_contact: bool = False
+    gate: str = None
+    n_end: tuple = ()  # "left" and/or "right" where a diffusion piece ends here
+    p_end: tuple = ()
+    piece: int = 0
+
+
+@dataclass
+class Box:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    owner: str
+
+    def moved(self, dx):
+        return Box(self.layer, self.x0 + dx, self.y0, self.x1 + dx, self.y1, self.owner)
+
+
+@dataclass
+class Rows:
+    y: list  # node y of every row, bottom to top
+    n: list  # row indices over the N diffusion
+    mid: list  # row indices for poly contacts
+    p: list  # row indices over the P diffusion
+    n_bottom: int
+    n_top: int
+    p_bottom: int
+    p_top: int
+    poly_bottom: int
+    poly_top: int
+
+
+@dataclass
+class Layout:
+    name: str
+    width: int
+    height: int
+    boxes: list  # absolute boxes: layer, rectangle and net
+    labels: list  # (net, box) port labels on Metal1
+    ports: list
+    directions: dict
+    columns: list = field(default_factory=list)
+    x: list = field(default_factory=list)
+    rows: Rows = None
+    order: object = None
+    routes: dict = field(default_factory=dict)
+    iterations: int = 0
+
+
+class Rules:
+    """Rule values in nm used by the stick layout, all read from the kit."""
+
+    def __init__(self, kit):
+        rule = kit.rule
+        self.grid = kit.grid
+        self.poly_width = rule("Gat_a")
+        self.poly_space = rule("Gat_b")
+        self.poly_endcap = rule("Gat_c")
+        self.poly_activ = rule("Gat_d")
+        self.activ_space = rule("Act_b")
+        self.cont = rule("Cnt_a")
+        self.cont_space = rule("Cnt_b")
+        self.cont_activ = rule("Cnt_c")
+        self.cont_poly_enclosure = rule("Cnt_d")
+        self.cont_poly_activ = rule("Cnt_e")
+        self.cont_gate = rule("Cnt_f")
+        self.metal1_width = rule("M1_a")
+        self.metal1_space = rule("M1_b")
+        self.metal1_endcap = rule("M1_c1")
+        self.via1 = rule("V1_a")
+        self.via1_metal1 = rule("V1_c")
+        self.via1_metal1_end = rule("V1_c1")
+        self.nwell_nactiv = rule("NW_d")
+        self.nwell_pactiv = rule("NW_c")
+        self.psd_pactiv = rule("pSD_c")
+        self.psd_nactiv = rule("pSD_d")
+        self.psd_pgate = rule("pSD_i")
+        self.psd_ngate = rule("pSD_j")
+
+    def up(self, value):
+        """Round up to the manufacturing grid."""
+        return int(math.ceil(value / self.grid - 1e-9)) * self.grid
+
+    @property
+    def landing(self):
+        """Narrow side of a Via1 landing on Metal1."""
+        return self.via1 + 2 * self.via1_metal1
+
+    @property
+    def contact_half(self):
+        """Half width of Metal1 over a contact, with endcaps left and right."""
+        return self.cont // 2 + self.metal1_endcap
+
+    @property
+    def pad_half(self):
+        return self.cont // 2 + self.cont_poly_enclosure
+
+
+def make_rows(rules, template, n_width, p_width):
+    """Metal1 rows over the N strip, the poly contact channel and the P strip."""
+    half_cont = rules.cont // 2
+    n_bottom = max(template.psd_tie_half + rules.psd_ngate, template.tie_half + rules.activ_space,
+                   template.psd_tie_half + rules.psd_nactiv)
+    n_top = n_bottom + n_width
+    n_limit = min(template.nwell_bottom - rules.nwell_nactiv, template.psd_bottom - rules.psd_ngate)
+    if n_top > n_limit:
+        raise LayoutError(f"N devices of {n_width} nm do not fit below {n_limit} nm")
+    p_top = min(template.psd_top - rules.psd_pgate, template.height - template.tie_half - rules.activ_space)
+    p_bottom = p_top - p_width
+    p_limit = max(template.nwell_bottom + rules.nwell_pactiv, template.psd_bottom + rules.psd_pgate)
+    if p_bottom < p_limit:
+        raise LayoutError(f"P devices of {p_width} nm do not fit above {p_limit} nm")
+    pitch = rules.landing + rules.metal1_space
+    edge = rules.cont_activ + half_cont
+
+    def fill(low, high, from_top=False):
+        if high < low:
+            return []
+        count = (high - low) // pitch + 1
+        if from_top:
+            return [high - index * pitch for index in range(count)][::-1]
+        return [low + index * pitch for index in range(count)]
+
+    n_rows = fill(n_bottom + edge, n_top - edge)
+    mid_low = max(n_top + rules.cont_poly_activ + half_cont, n_rows[-1] + pitch if n_rows else 0)
+    mid_high = p_bottom - rules.cont_poly_activ - half_cont
+    mid_rows = fill(mid_low, mid_high)
+    p_high = p_top - edge
+    p_low = max(p_bottom + edge, mid_rows[-1] + pitch if mid_rows else 0)
+    p_rows = fill(p_low, p_high, from_top=True)
+    if not n_rows or not mid_rows or not p_rows:
+        raise LayoutError("the row holds no Metal1 row in a diffusion or in the poly contact channel")
+    ys = n_rows + mid_rows + p_rows
+    count_n, count_mid = len(n_rows), len(mid_rows)
+    return Rows(
+        y=ys,
+        n=list(range(count_n)),
+        mid=list(range(count_n, count_n + count_mid)),
+        p=list(range(count_n + count_mid, len(ys))),
+        n_bottom=n_bottom,
+        n_top=n_top,
+        p_bottom=p_bottom,
+        p_top=p_top,
+        poly_bottom=n_bottom - rules.poly_endcap,
+        poly_top=p_top + rules.poly_endcap,
+    )
+
+
+def make_columns(stages):
+    """Region and gate columns, stage after stage, in each stage's gate order.
+
+    stages holds (n_network, p_network, order, ports) per stage.
+    """
+    columns = []
+    piece = 0
+    for index, (n, p, order, ports) in enumerate(stages):
+        all_n = [trail[0] for trail in order.trails]
+        all_p = [trail[1] for trail in order.trails]
+        for n_nets, p_nets, gates in order.trails:
+            for position in range(len(n_nets)):
+                last = position == len(n_nets) - 1
+                ends = tuple(side for side, flag in (("left", position == 0), ("right", last)) if flag)
+                columns.append(Column(
+                    kind="region", stage=index, n_net=n_nets[position], p_net=p_nets[position],
+                    n_contact=needs_contact(n_nets[position], position, n_nets, all_n, n, ports),
+                    p_contact=needs_contact(p_nets[position], position, p_nets, all_p, p, ports),
+                    n_end=ends, p_end=ends, piece=piece))
+                if not last:
+                    columns.append(Column(kind="gate", stage=index, gate=gates[position], piece=piece))
+            piece += 1
+    return columns
+
+
+def make_nets(columns, rows, ports, inputs, supplies):
+    """Terminals of every net: contacts, poly contacts and rails."""
+    terminals = defaultdict(list)
+    for index, column in enumerate(columns):
+        if column.kind == "region":
+            if column.n_contact:
+                terminals[column.n_net].append([(index, row) for row in rows.n])
+            if column.p_contact:
+                terminals[column.p_net].append([(index, row) for row in rows.p])
+        else:
+            terminals[column.gate].append([(index, row) for row in rows.mid])
+    for supply in supplies:
+        terminals[supply].append([router.rail_node(supply)])
+    nets = []
+    for name in sorted(terminals):
+        wide = name in ports and name not in supplies
+        nets.append(router.Net(name=name, terminals=terminals[name], wide=wide,
+                               landing=wide))
+    missing = [name for name in inputs if name not in terminals]
+    if missing:
+        raise LayoutError(f"inputs {', '.join(missing)} drive no gate")
+    return nets
+
+
+def extend_contacts(columns, rows, routes, grid):
+    """Add contacts down a region column where the rows are free."""
+    owner = {}
+    for name, result in routes.items():
+        for node in result.nodes:
+            owner[node] = name
+    for index, column in enumerate(columns):
+        if column.kind != "region":
+            continue
+        for net, contact, strip in ((column.n_net, column.n_contact, rows.n),
+                                    (column.p_net, column.p_contact, rows.p)):
+            if not contact:
+                continue
+            used = [row for row in strip if owner.get((index, row)) == net]
+            if not used:
+                continue
+            for direction in (-1, 1):
+                row = used[0] if direction < 0 else used[-1]
+                while row + direction in strip:
+                    nxt = (index, row + direction)
+                    if nxt in owner:
+                        break
+                    neighbours = grid.same_row_neighbours(nxt)
+                    if any(owner.get(other) not in (None, net) for other in neighbours):
+                        break
+                    routes[net].nodes.add(nxt)
+                    routes[net].edges.add(frozenset(((index, row), nxt)))
+                    owner[nxt] = net
+                    row += direction
+
+
+def column_boxes(columns, rows, routes, rules, ports, supplies, template, ground="VSS"):
+    """Boxes of every column, with x relative to the column's centre."""
+    boxes = [[] for _ in columns]
+    half_cont = rules.cont // 2
+    half_poly = rules.poly_width // 2
+    owner = {}
+    for name, result in routes.items():
+        for node in result.nodes:
+            owner[node] = name
+
+    # Metal1 half sizes
+    def half(net):
+        return rules.landing // 2 if net in ports and net not in supplies else rules.metal1_width // 2
+
+    for index, column in enumerate(columns):
+        column_box = boxes[index]
+        contacts = set()
+        if column.kind == "region":
+            for net, contact, strip, layer in ((column.n_net, column.n_contact, rows.n, "ndc"),
+                                               (column.p_net, column.p_contact, rows.p, "pdc")):
+                if not contact:
+                    continue
+                for row in strip:
+                    if owner.get((index, row)) == net:
+                        y = rows.y[row]
+                        column_box.append(Box(layer, -half_cont, y - half_cont, half_cont, y + half_cont, net))
+                        contacts.add(row)
+            for strip_end, bottom, top, strip in ((column.n_end, rows.n_bottom, rows.n_top, "ndiff"),
+                                                  (column.p_end, rows.p_bottom, rows.p_top, "pdiff")):
+                if not strip_end:
+                    continue
+                reach = half_cont + rules.cont_activ
+                x0 = -reach if "left" in strip_end else 0
+                x1 = reach if "right" in strip_end else 0
+                column_box.append(Box(strip, x0, bottom, x1, top, f"{strip}:{column.piece}"))
+        else:
+            poly_owner = f"poly:{index}"
+            column_box.append(Box("poly", -half_poly, rows.poly_bottom, half_poly, rows.poly_top, poly_owner))
+            pads = sorted(row for row in rows.mid if owner.get((index, row)) == column.gate)
+            if pads:
+                pad = rules.pad_half
+                low, high = rows.y[pads[0]], rows.y[pads[-1]]
+                column_box.append(Box("poly", -pad, low - pad, pad, high + pad, poly_owner))
+                for row in pads:
+                    y = rows.y[row]
+                    column_box.append(Box("pc", -half_cont, y - half_cont, half_cont, y + half_cont, column.gate))
+                    contacts.add(row)
+
+        # Metal1 nodes and vertical segments in this column
+        for row in range(len(rows.y)):
+            net = owner.get((index, row))
+            if net is None:
+                continue
+            y = rows.y[row]
+            hx = rules.contact_half if row in contacts else half(net)
+            hy = half(net)
+            column_box.append(Box("m1", -hx, y - hy, hx, y + hy, net))
+        for name, result in routes.items():
+            for edge in result.edges:
+                a, b = sorted(edge)
+                if router.is_rail(a) or router.is_rail(b):
+                    node = b if router.is_rail(a) else a
+                    rail = a if router.is_rail(a) else b
+                    if node[0] != index:
+                        continue
+                    y = rows.y[node[1]]
+                    w = half(name)
+                    if rail[2] == ground:
+                        column_box.append(Box("m1", -w, 0, w, y, name))
+                    else:
+                        column_box.append(Box("m1", -w, y, w, template.height, name))
+                elif a[0] == b[0] == index:
+                    w = half(name)
+                    column_box.append(Box("m1", -w, rows.y[a[1]], w, rows.y[b[1]], name))
+    return boxes
+
+
+SPACING = {
+    ("m1", "m1"): "metal1_space",
+    ("poly", "poly"): "poly_space",
+    ("ndc", "poly"): "cont_gate",
+    ("pdc", "poly"): "cont_gate",
+    ("ndc", "ndc"): "cont_space",
+    ("pdc", "pdc"): "cont_space",
+    ("pc", "pc"): "cont_space",
+    ("ndc", "pc"): "cont_space",
+    ("pdc", "pc"): "cont_space",
+    ("ndiff", "ndiff"): "activ_space",
+    ("pdiff", "pdiff"): "activ_space",
+}
+
+EDGE_SPACING = {
+    "m1": "metal1_space",
+    "poly": "poly_space",
+    "ndc": "cont_space",
+    "pdc": "cont_space",
+    "pc": "cont_space",
+    "ndiff": "activ_space",
+    "pdiff": "activ_space",
+}
+
+
+def required(a, b, rules):
+    """Least centre distance of column b right of column a for boxes a and b."""
+    key = (a.layer, b.layer) if (a.layer, b.layer) in SPACING else (b.layer, a.layer)
+    if key not in SPACING or a.owner == b.owner:
+        return None
+    space = getattr(rules, SPACING[key])
+    gap_y = max(b.y0 - a.y1, a.y0 - b.y1, 0)
+    if gap_y >= space:
+        return None
+    gap_x = space if gap_y == 0 else rules.up(math.sqrt(space * space - gap_y * gap_y))
+    return a.x1 - b.x0 + gap_x
+
+
+def compact(columns, boxes, rules, template, edge_margin):
+    """Least x of every column, by longest path over all pairwise constraints."""
+    count = len(columns)
+    x = [0] * count
+    for j in range(count):
+        least = max((edge_margin(box) - box.x0 for box in boxes[j]), default=0)
+        if columns[j].kind == "region" and not (columns[j].n_contact or columns[j].p_contact):
+            least = max(least, 0)
+        for i in range(j):
+            distance = structural(columns, i, j, rules)
+            for a in boxes[i]:
+                for b in boxes[j]:
+                    need = required(a, b, rules)
+                    if need is not None:
+                        distance = max(distance, need)
+            least = max(least, x[i] + distance)
+        x[j] = rules.up(least)
+    used = max(x[j] + max((box.x1 + edge_margin(box) for box in boxes[j]), default=0) for j in range(count))
+    site = template.site_width
+    width = -(-used // site) * site
+    shift = ((width - used) // 2 // rules.grid) * rules.grid
+    return [value + shift for value in x], width
+
+
+def structural(columns, i, j, rules):
+    """Spacing between neighbouring columns that no box carries."""
+    if j != i + 1:
+        return 0
+    a, b = columns[i], columns[j]
+    if a.kind == "region" and b.kind == "region":
+        return 0
+    region = a if a.kind == "region" else b
+    if not (region.n_contact or region.p_contact):
+        return rules.up((rules.poly_width + rules.poly_space) / 2)
+    return 0
+
+
+def join_same_net(layout_boxes, rules):
+    """Fill gaps narrower than the spacing rule between Metal1 of one net."""
+    fills = []
+    by_net = defaultdict(list)
+    for box in layout_boxes:
+        if box.layer == "m1":
+            by_net[box.owner].append(box)
+    for net, shapes in by_net.items():
+        for a in shapes:
+            for b in shapes:
+                if a is b or b.x0 < a.x1:
+                    continue
+                gap = b.x0 - a.x1
+                overlap_y0, overlap_y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+                if 0 < gap < rules.metal1_space and overlap_y1 > overlap_y0:
+                    fills.append(Box("m1", a.x1, overlap_y0, b.x0, overlap_y1, net))
+    return fills
+
+
+def edge_margins(rules, template):
+    """Half the spacing rule of each layer from the cell's side, as the kit's cells keep it."""
+    activ = max(rules.up(rules.activ_space / 2), rules.psd_pactiv - template.psd_overhang)
+
+    def margin(box):
+        if box.layer in ("ndiff", "pdiff"):
+            return activ
+        return rules.up(getattr(rules, EDGE_SPACING[box.layer]) / 2)
+
+    return margin
+
+
+def attempt(cell, stages, kit, rules, rows):
+    """Route and compact one choice of gate orders."""
+    template = kit.template
+    columns = make_columns(stages)
+    ports = set(cell.outputs + cell.inputs)
+    supplies = ("VSS", "VDD")
+    grid = router.Grid(len(columns), len(rows.y), {"VSS": 0, "VDD": len(rows.y) - 1})
+    nets = make_nets(columns, rows, ports, cell.inputs, supplies)
+    routes, iterations = router.route(grid, nets)
+    extend_contacts(columns, rows, routes, grid)
+    boxes = column_boxes(columns, rows, routes, rules, ports, supplies, template)
+    x, width = compact(columns, boxes, rules, template, edge_margins(rules, template))
+    wire = sum(len(result.edges) for result in routes.values())
+    return columns, routes, boxes, x, width, wire, iterations
+
+
+def draw(cell, kit):
+    """Place, route and compact every candidate order; keep the narrowest."""
+    from . import table
+
+    if cell.rows != 1:
+        raise LayoutError(f"{cell.name}: double-height cells are not drawn yet")
+    rules = Rules(kit)
+    template = kit.template
+    n_width = int(round(cell.n_width_um * 1000))
+    p_width = int(round(cell.p_width_um * 1000))
+    stage_choices = []
+    for stage in cell.stages:
+        found, _ = table.orders(cell, stage)
+        stage_choices.append(found)
+    if any(stage.n_factor != 1.0 or stage.p_factor != 1.0 for stage in cell.stages):
+        raise LayoutError(f"{cell.name}: stage sizing factors are not drawn yet")
+    rows = make_rows(rules, template, n_width, p_width)
+    ports = set(cell.ports)
+    best = None
+    failures = []
+    for choice in product(stage_choices):
+        stages = [(stage.n, stage.p, order, ports) for stage, order in zip(cell.stages, choice)]
+        try:
+            result = attempt(cell, stages, kit, rules, rows)
+        except router.RouteError as error:
+            failures.append(str(error))
+            continue
+        columns, routes, boxes, x, width, wire, iterations = result
+        key = (width, wire)
+        if best is None or key < best[0]:
+            best = (key, choice, result)
+    if best is None:
+        raise LayoutError(f"{cell.name}: no gate order could be routed: " + "; ".join(failures))
+    _, choice, (columns, routes, boxes, x, width, wire, iterations) = best
+    layout = assemble(cell, kit, rules, rows, columns, routes, boxes, x, width)
+    layout.order = choice
+    layout.iterations = iterations
+    return layout
+
+
+def product(choices):
+    if not choices:
+        yield ()
+        return
+    for first in choices[0]:
+        for rest in product(choices[1:]):
+            yield (first,) + rest
+
+
+def assemble(cell, kit, rules, rows, columns, routes, boxes, x, width):
+    """Absolute geometry: column boxes, strips, horizontal wires, rails, ties and well."""
+    template = kit.template
+    height = template.height
+    shapes = []
+    for index, column_box in enumerate(boxes):
+        for box in column_box:
+            if box.layer in ("ndiff", "pdiff"):
+                continue
+            shapes.append(box.moved(x[index]))
+
+    # Diffusion strips, one per piece
+    pieces = defaultdict(list)
+    for index, column in enumerate(columns):
+        if column.kind == "region":
+            pieces[column.piece].append(index)
+    reach = rules.cont // 2 + rules.cont_activ
+    for piece, indices in sorted(pieces.items()):
+        left, right = x[indices[0]] - reach, x[indices[-1]] + reach
+        shapes.append(Box("ndiff", left, rows.n_bottom, right, rows.n_top, f"ndiff:{piece}"))
+        shapes.append(Box("pdiff", left, rows.p_bottom, right, rows.p_top, f"pdiff:{piece}"))
+
+    # Horizontal Metal1 between columns
+    ports = set(cell.outputs + cell.inputs)
+    for name, result in sorted(routes.items()):
+        half = rules.landing // 2 if name in ports else rules.metal1_width // 2
+        for edge in result.edges:
+            a, b = sorted(edge)
+            if router.is_rail(a) or router.is_rail(b) or a[1] != b[1]:
+                continue
+            y = rows.y[a[1]]
+            shapes.append(Box("m1", x[a[0]], y - half, x[b[0]], y + half, name))
+    shapes.extend(join_same_net(shapes, rules))
+
+    # Rails and ties
+    rail = template.rail_half
+    tie = template.tie_half
+    half_cont = rules.cont // 2
+    shapes.append(Box("m1", 0, -rail, width, rail, "VSS"))
+    shapes.append(Box("m1", 0, height - rail, width, height + rail, "VDD"))
+    shapes.append(Box("psd", 0, -tie, width, tie, "VSS"))
+    shapes.append(Box("nsd", 0, height - tie, width, height + tie, "VDD"))
+    site = template.site_width
+    for centre in range(site // 2, width, site):
+        shapes.append(Box("psc", centre - half_cont, -half_cont, centre + half_cont, half_cont, "VSS"))
+        shapes.append(Box("nsc", centre - half_cont, height - half_cont, centre + half_cont,
+                          height + half_cont, "VDD"))
+    shapes.append(Box("nwell", -template.nwell_overhang, template.nwell_bottom,
+                      width + template.nwell_overhang, template.nwell_top, "VDD"))
+
+    # Port labels on a Via1 landing of each pin, on the rails for the supplies
+    labels = []
+    for name in cell.outputs + cell.inputs:
+        labels.append((name, landing_box(name, routes[name], rows, x, rules)))
+    labels.append(("VDD", Box("m1", 0, height - rail, width, height + rail, "VDD")))
+    labels.append(("VSS", Box("m1", 0, -rail, width, rail, "VSS")))
+    directions = {name: "input" for name in cell.inputs}
+    directions.update({name: "output" for name in cell.outputs})
+    directions.update({"VDD": "inout", "VSS": "inout"})
+    return Layout(name=cell.name, width=width, height=height, boxes=shapes, labels=labels, ports=cell.ports,
+                  directions=directions, columns=columns, x=x, rows=rows, routes=routes)
+
+
+def landing_box(name, result, rows, x, rules):
+    """The lowest vertical segment of a pin net, which holds a Via1 landing."""
+    half = rules.landing // 2
+    segments = []
+    for edge in result.edges:
+        a, b = sorted(edge)
+        if router.is_rail(a) or router.is_rail(b) or a[0] != b[0]:
+            continue
+        segments.append((a[0], a[1], b[1]))
+    if not segments:
+        raise LayoutError(f"pin {name} has no vertical segment for its label")
+    column, low, high = min(segments, key=lambda item: (item[1], item[0]))
+    return Box("m1", x[column] - half, rows.y[low] - half, x[column] + half, rows.y[high] + half, name)
