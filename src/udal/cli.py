@@ -115,7 +115,8 @@ def command_check(arguments):
 def command_show(arguments):
     cells = select(table.load(arguments.table), [arguments.cell])
     cell = cells[0]
-    kit = kit_module.load(arguments.kit) if arguments.layout else None
+    kit = kit_module.load(arguments.kit)
+    layout = stick.draw(cell, kit)
     print(f"cell = {cell.name}")
     for index, (stage, result) in enumerate(zip(cell.stages, table.check(cell))):
         n_vertices, n_arcs = network.counts(stage.n)
@@ -130,18 +131,15 @@ def command_show(arguments):
         print(f"{prefix}.p_arcs = {p_arcs}")
         print(f"{prefix}.p_network = {network.decompose(stage.p)}")
         print(f"{prefix}.orders = {len(found)}")
+        print(f"{prefix}.gate_order = {' '.join(layout.order[index].gates)}")
         print(f"{prefix}.breaks = {breaks}")
         print(f"{prefix}.contacts = {contacts}")
         print(f"{prefix}.transistors = {n_arcs + p_arcs}")
         print(f"{prefix}.vectors = {result.vectors}")
         print(f"{prefix}.conduction = {'pass' if result.passed else 'fail'}")
-    if kit is not None:
-        layout = stick.draw(cell, kit)
-        for index, order in enumerate(layout.order):
-            print(f"stage{index}.gate_order = {' '.join(order.gates)}")
-        print(f"width_um = {layout.width / 1000:.2f}")
-        print(f"height_um = {layout.height / 1000:.2f}")
-        print(f"area_um2 = {layout.width * layout.height / 1e6:.4f}")
+    print(f"width_um = {layout.width / 1000:.2f}")
+    print(f"height_um = {layout.height / 1000:.2f}")
+    print(f"area_um2 = {layout.width * layout.height / 1e6:.4f}")
     return 0
 
 
@@ -160,7 +158,6 @@ def main(argv=None):
     check.add_argument("cells", nargs="*")
     show = commands.add_parser("show", help="print a cell's networks, order and checks")
     show.add_argument("cell")
-    show.add_argument("--layout", action="store_true", help="also route the cell and give its size")
     arguments = parser.parse_args(argv)
     handler = {"build": command_build, "views": command_views, "check": command_check,
                "show": command_show}[arguments.command]

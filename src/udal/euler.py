@@ -7,7 +7,7 @@ class EulerError(Exception):
     pass
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, order=True)
 class Order:
     """A gate order common to both networks.
 
@@ -150,9 +150,15 @@ def rank(order, n, p, ports):
     return order.breaks, n_contacts + p_contacts
 
 
+def fewest(ranks):
+    """The orders of least rank, in a fixed order whatever the order given."""
+    if not ranks:
+        raise EulerError("no gate order to choose from")
+    least = min(ranks.values())
+    return sorted(order for order, value in ranks.items() if value == least), least
+
+
 def best(n, p, ports, pairs=None):
     """The common orders that tie for fewest breaks and contacts."""
     found = trails(n, p, pairs)
-    ranks = {order: rank(order, n, p, ports) for order in found}
-    least = min(ranks.values())
-    return [order for order in found if ranks[order] == least], least
+    return fewest({order: rank(order, n, p, ports) for order in found})

@@ -176,3 +176,13 @@ def mirror_network(n, supply="VDD", prefix="p"):
 
 def counts(network):
     return network.graph.number_of_nodes(), network.graph.number_of_edges()
+
+
+def from_devices(kind, devices, top, bottom, supply, output):
+    """A network given as (top-side net, bottom-side net, gate) triples."""
+    graph = nx.MultiGraph()
+    graph.add_node(top)
+    graph.add_node(bottom)
+    for index, (upper, lower, gate) in enumerate(devices):
+        graph.add_edge(upper, lower, gate=gate, index=index, upper=upper, lower=lower)
+    return Network(kind=kind, graph=graph, top=top, bottom=bottom, supply=supply, output=output)

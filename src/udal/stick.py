@@ -1,7 +1,9 @@
 # Stick placement, routing and compaction of a cell
 
 import math
+import random
 from collections import defaultdict
+from itertools import combinations
 from dataclasses import dataclass, field
 
 from . import route as router
@@ -218,6 +220,24 @@ def make_nets(columns, rows, ports, inputs, supplies):
     return nets
 
 
+def landings(routes, ports):
+    """The vertical segment of each pin net that is drawn wide for a Via1 landing."""
+    chosen = {}
+    for name in sorted(ports):
+        if name not in routes:
+            continue
+        segments = []
+        for edge in routes[name].edges:
+            a, b = sorted(edge)
+            if not router.is_rail(a) and not router.is_rail(b) and a[0] == b[0]:
+                segments.append((a[1], a[0], b[1]))
+        if not segments:
+            raise LayoutError(f"pin {name} has no vertical segment for a Via1 landing")
+        low, column, high = min(segments)
+        chosen[name] = ((column, low), (column, high))
+    return chosen
+
+
 def extend_contacts(columns, rows, routes, grid):
     """Add contacts down a region column where the rows are free."""
     owner = {}
@@ -249,33 +269,115 @@ def extend_contacts(columns, rows, routes, grid):
                     row += direction
 
 
+def contact_nodes(columns, rows, owner):
+    """Grid nodes that carry a contact: (column, row) -> (layer, net)."""
+    found = {}
+    for index, column in enumerate(columns):
+        if column.kind == "region":
+            for net, contact, strip, layer in ((column.n_net, column.n_contact, rows.n, "ndc"),
+                                               (column.p_net, column.p_contact, rows.p, "pdc")):
+                if contact:
+                    for row in strip:
+                        if owner.get((index, row)) == net:
+                            found[(index, row)] = (layer, net)
+        else:
+            for row in rows.mid:
+                if owner.get((index, row)) == column.gate:
+                    found[(index, row)] = ("pc", column.gate)
+    return found
+
+
+SIDES = ("left", "right", "down", "up")
+STEPS = {"left": (-1, 0), "right": (1, 0), "down": (0, -1), "up": (0, 1)}
+FACING = {"left": "right", "right": "left", "down": "up", "up": "down"}
+
+
+def covered_sides(node, net, routes, rows):
+    """Sides of a node that its own wire leaves through."""
+    sides = set()
+    for edge in routes[net].edges:
+        if node not in edge:
+            continue
+        (other,) = edge - {node}
+        if router.is_rail(other):
+            sides.add("down" if node[1] == 0 else "up")
+            continue
+        dx, dy = other[0] - node[0], other[1] - node[1]
+        for side, step in STEPS.items():
+            if (dx > 0) - (dx < 0) == step[0] and (dy > 0) - (dy < 0) == step[1]:
+                sides.add(side)
+    return sides
+
+
+def enclosure_allowed(open_sides):
+    """Rule M1.c1: at most one side short of the endcap, or two opposite ones."""
+    return len(open_sides) <= 1 or open_sides in ({"left", "right"}, {"down", "up"})
+
+
+def node_extents(routes, rows, rules, contacts, wide_nodes, owner):
+    """Half extents of Metal1 at every node, with each contact's endcaps chosen.
+
+    A vertical endcap costs no width but must clear the node above or below in the same column, which
+    compaction cannot move apart; a horizontal one always fits once compaction spreads the columns.
+    """
+    narrow = rules.metal1_width // 2
+    endcap = rules.contact_half
+    extents = {}
+    for node, net in owner.items():
+        half = rules.landing // 2 if wide_nodes.get(node) == net else narrow
+        extents[node] = dict.fromkeys(SIDES, half)
+    for node in sorted(contacts):
+        _, net = contacts[node]
+        open_sides = set(SIDES) - covered_sides(node, net, routes, rows)
+        choices = []
+        for count in range(len(open_sides) + 1):
+            for extend in combinations(sorted(open_sides), count):
+                if enclosure_allowed(open_sides - set(extend)):
+                    horizontal = sum(side in ("left", "right") for side in extend)
+                    choices.append((horizontal, count, extend))
+        for _, _, extend in sorted(choices):
+            if all(vertical_endcap_fits(node, side, net, extents, owner, narrow)
+                   for side in extend if side in ("down", "up")):
+                for side in extend:
+                    extents[node][side] = endcap
+                break
+        else:
+            raise LayoutError(f"no legal Metal1 endcap for the contact at {node} of {net}")
+    return extents
+
+
+def vertical_endcap_fits(node, side, net, extents, owner, narrow):
+    neighbour = (node[0], node[1] + STEPS[side][1])
+    other = owner.get(neighbour)
+    if other is None or other == net:
+        return True
+    return extents[neighbour][FACING[side]] <= narrow
+
+
 def column_boxes(columns, rows, routes, rules, ports, supplies, template, ground="VSS"):
     """Boxes of every column, with x relative to the column's centre."""
     boxes = [[] for _ in columns]
+    wide = landings(routes, set(ports) - set(supplies))
+    wide_nodes = {node: name for name, pair in wide.items() for node in pair}
     half_cont = rules.cont // 2
     half_poly = rules.poly_width // 2
     owner = {}
     for name, result in routes.items():
         for node in result.nodes:
-            owner[node] = name
-
-    # Metal1 half sizes
-    def half(net):
-        return rules.landing // 2 if net in ports and net not in supplies else rules.metal1_width // 2
+            if not router.is_rail(node):
+                owner[node] = name
+    contacts = contact_nodes(columns, rows, owner)
+    extents = node_extents(routes, rows, rules, contacts, wide_nodes, owner)
 
     for index, column in enumerate(columns):
         column_box = boxes[index]
-        contacts = set()
+
+        # Contacts, diffusion ends and poly
+        for (node_column, row), (layer, net) in sorted(contacts.items()):
+            if node_column == index:
+                y = rows.y[row]
+                column_box.append(Box(layer, -half_cont, y - half_cont, half_cont, y + half_cont, net))
         if column.kind == "region":
-            for net, contact, strip, layer in ((column.n_net, column.n_contact, rows.n, "ndc"),
-                                               (column.p_net, column.p_contact, rows.p, "pdc")):
-                if not contact:
-                    continue
-                for row in strip:
-                    if owner.get((index, row)) == net:
-                        y = rows.y[row]
-                        column_box.append(Box(layer, -half_cont, y - half_cont, half_cont, y + half_cont, net))
-                        contacts.add(row)
             for strip_end, bottom, top, strip in ((column.n_end, rows.n_bottom, rows.n_top, "ndiff"),
                                                   (column.p_end, rows.p_bottom, rows.p_top, "pdiff")):
                 if not strip_end:
@@ -287,41 +389,37 @@ def column_boxes(columns, rows, routes, rules, ports, supplies, template, ground
         else:
             poly_owner = f"poly:{index}"
             column_box.append(Box("poly", -half_poly, rows.poly_bottom, half_poly, rows.poly_top, poly_owner))
-            pads = sorted(row for row in rows.mid if owner.get((index, row)) == column.gate)
+            pads = sorted(row for row in rows.mid if (index, row) in contacts)
             if pads:
                 pad = rules.pad_half
                 low, high = rows.y[pads[0]], rows.y[pads[-1]]
                 column_box.append(Box("poly", -pad, low - pad, pad, high + pad, poly_owner))
-                for row in pads:
-                    y = rows.y[row]
-                    column_box.append(Box("pc", -half_cont, y - half_cont, half_cont, y + half_cont, column.gate))
-                    contacts.add(row)
 
-        # Metal1 nodes and vertical segments in this column
+        # Metal1 nodes, vertical segments and rail straps in this column
         for row in range(len(rows.y)):
-            net = owner.get((index, row))
-            if net is None:
+            node = (index, row)
+            if node not in owner:
                 continue
+            extent = extents[node]
             y = rows.y[row]
-            hx = rules.contact_half if row in contacts else half(net)
-            hy = half(net)
-            column_box.append(Box("m1", -hx, y - hy, hx, y + hy, net))
-        for name, result in routes.items():
-            for edge in result.edges:
-                a, b = sorted(edge)
+            column_box.append(Box("m1", -extent["left"], y - extent["down"], extent["right"], y + extent["up"],
+                                  owner[node]))
+        for name, result in sorted(routes.items()):
+            for edge in sorted(tuple(sorted(edge)) for edge in result.edges):
+                a, b = edge
                 if router.is_rail(a) or router.is_rail(b):
                     node = b if router.is_rail(a) else a
-                    rail = a if router.is_rail(a) else b
                     if node[0] != index:
                         continue
                     y = rows.y[node[1]]
-                    w = half(name)
-                    if rail[2] == ground:
+                    w = min(extents[node]["left"], extents[node]["right"])
+                    if (a if router.is_rail(a) else b)[2] == ground:
                         column_box.append(Box("m1", -w, 0, w, y, name))
                     else:
                         column_box.append(Box("m1", -w, y, w, template.height, name))
                 elif a[0] == b[0] == index:
-                    w = half(name)
+                    both = wide_nodes.get(a) == name and wide_nodes.get(b) == name
+                    w = rules.landing // 2 if both else rules.metal1_width // 2
                     column_box.append(Box("m1", -w, rows.y[a[1]], w, rows.y[b[1]], name))
     return boxes
 
@@ -432,20 +530,55 @@ def edge_margins(rules, template):
     return margin
 
 
+ADJACENCY = (1.0, 2.5, 6.0)
+SHUFFLES = 4
+
+
+def net_orders(nets):
+    """Routing orders tried: by name, reversed, by fewest and most candidates, and fixed shuffles."""
+    names = [net.name for net in nets]
+    size = {net.name: sum(len(terminal) for terminal in net.terminals) for net in nets}
+    orders = [names, names[::-1], sorted(names, key=lambda name: (size[name], name)),
+              sorted(names, key=lambda name: (-size[name], name))]
+    for seed in range(SHUFFLES):
+        shuffled = list(names)
+        random.Random(seed).shuffle(shuffled)
+        orders.append(shuffled)
+    unique = []
+    for order in orders:
+        if order not in unique:
+            unique.append(order)
+    return unique
+
+
 def attempt(cell, stages, kit, rules, rows):
-    """Route and compact one choice of gate orders."""
+    """Route and compact one choice of gate orders, keeping the narrowest of several routings."""
     template = kit.template
     columns = make_columns(stages)
     ports = set(cell.outputs + cell.inputs)
     supplies = ("VSS", "VDD")
     grid = router.Grid(len(columns), len(rows.y), {"VSS": 0, "VDD": len(rows.y) - 1})
     nets = make_nets(columns, rows, ports, cell.inputs, supplies)
-    routes, iterations = router.route(grid, nets)
-    extend_contacts(columns, rows, routes, grid)
-    boxes = column_boxes(columns, rows, routes, rules, ports, supplies, template)
-    x, width = compact(columns, boxes, rules, template, edge_margins(rules, template))
-    wire = sum(len(result.edges) for result in routes.values())
-    return columns, routes, boxes, x, width, wire, iterations
+    best = None
+    failures = []
+    for adjacency in ADJACENCY:
+        for order in net_orders(nets):
+            try:
+                routes, iterations = router.route(grid, nets, adjacency=adjacency, seed_order=order)
+            except router.RouteError as error:
+                failures.append(str(error))
+                continue
+            extend_contacts(columns, rows, routes, grid)
+            boxes = column_boxes(columns, rows, routes, rules, ports, supplies, template)
+            x, width = compact(columns, boxes, rules, template, edge_margins(rules, template))
+            used = x[-1]
+            wire = sum(len(result.edges) for result in routes.values())
+            key = (width, used, wire)
+            if best is None or key < best[0]:
+                best = (key, (columns, routes, boxes, x, width, wire, iterations))
+    if best is None:
+        raise router.RouteError(failures[0])
+    return best[1]
 
 
 def draw(cell, kit):
@@ -476,7 +609,7 @@ def draw(cell, kit):
             failures.append(str(error))
             continue
         columns, routes, boxes, x, width, wire, iterations = result
-        key = (width, wire)
+        key = (width, wire, tuple(order.trails for order in choice))
         if best is None or key < best[0]:
             best = (key, choice, result)
     if best is None:
@@ -522,7 +655,7 @@ def assemble(cell, kit, rules, rows, columns, routes, boxes, x, width):
     # Horizontal Metal1 between columns
     ports = set(cell.outputs + cell.inputs)
     for name, result in sorted(routes.items()):
-        half = rules.landing // 2 if name in ports else rules.metal1_width // 2
+        half = rules.metal1_width // 2
         for edge in result.edges:
             a, b = sorted(edge)
             if router.is_rail(a) or router.is_rail(b) or a[1] != b[1]:
@@ -549,8 +682,12 @@ def assemble(cell, kit, rules, rows, columns, routes, boxes, x, width):
 
     # Port labels on a Via1 landing of each pin, on the rails for the supplies
     labels = []
+    wide = landings(routes, set(cell.outputs + cell.inputs))
+    half = rules.landing // 2
     for name in cell.outputs + cell.inputs:
-        labels.append((name, landing_box(name, routes[name], rows, x, rules)))
+        (column, low), (_, high) = wide[name]
+        labels.append((name, Box("m1", x[column] - half, rows.y[low] - half, x[column] + half,
+                                 rows.y[high] + half, name)))
     labels.append(("VDD", Box("m1", 0, height - rail, width, height + rail, "VDD")))
     labels.append(("VSS", Box("m1", 0, -rail, width, rail, "VSS")))
     directions = {name: "input" for name in cell.inputs}
@@ -558,18 +695,3 @@ def assemble(cell, kit, rules, rows, columns, routes, boxes, x, width):
     directions.update({"VDD": "inout", "VSS": "inout"})
     return Layout(name=cell.name, width=width, height=height, boxes=shapes, labels=labels, ports=cell.ports,
                   directions=directions, columns=columns, x=x, rows=rows, routes=routes)
-
-
-def landing_box(name, result, rows, x, rules):
-    """The lowest vertical segment of a pin net, which holds a Via1 landing."""
-    half = rules.landing // 2
-    segments = []
-    for edge in result.edges:
-        a, b = sorted(edge)
-        if router.is_rail(a) or router.is_rail(b) or a[0] != b[0]:
-            continue
-        segments.append((a[0], a[1], b[1]))
-    if not segments:
-        raise LayoutError(f"pin {name} has no vertical segment for its label")
-    column, low, high = min(segments, key=lambda item: (item[1], item[0]))
-    return Box("m1", x[column] - half, rows.y[low] - half, x[column] + half, rows.y[high] + half, name)
