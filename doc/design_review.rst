@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it. Each fault kept here comes with its failing case. Rows 1 to 12 are the first review of the plan. Rows 13 to 16 are cases from a second review, found by reading alone, each checked here against the plan by reasoning because the parts they concern are not built yet.
+
+"Not covered yet" names the row of signoff/pending that holds the item until the part that covers it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - ``assign COL = SEL ? count : 8'bz`` goes through the flow's synthesis onto the kit cells with SEL removed and no sg13g2_ebufn_2, so the kit-only counter has no bus drivers and its column lines toggle with the count.
+     - wrong result
+     - The read-out is a module of its own kept as a black box; the kit-only version instantiates sg13g2_ebufn_2 with TE_B from SEL through sg13g2_inv_1, the own version ud_cntro_1. The gate-level testbench compares COL with ``8'bz`` by ``===`` while SEL is low.
+     - not covered yet: plan:block:pixel_counter
+   * - 2
+     - Counted simulations times measured seconds put characterisation at about 30 minutes on 8 cores against 10 budgeted, and 256 increments of two counters at over 15 minutes per corner.
+     - blocks sign-off
+     - Budgets are counted simulations times measured time, at 8 cores with an estimate for 2. One ngspice process per arc with a ``.control`` loop, bisection started from the neighbouring point, side states found at the table's corners, capacitance-only extraction and a 64-pulse window.
+     - not covered yet: udal:liberty, udal:arcs. The cell build and ``signoff run`` of this stage are timed in the closing note of each issue.
+   * - 3
+     - At count 0x7F a DISC pulse 0.5 ns before a CLK rise at the slow corner reaches bit 0 at once and bit 7 up to 1.4 ns later, so the count becomes 0x00; a latch cleared only by read-out counts one pulse on every clock.
+     - wrong result
+     - DISC clocks a toggle flop, and a synchroniser in the CLK domain makes a one-cycle count enable. ud_hitlatch_1 is only the hit flag, set by DISC and cleared by CLR_B. Rows 13 and 16 amend this fix.
+     - not covered yet: plan:block:pixel_counter
+   * - 4
+     - An LFSR stage made of a flop and an XOR and cleared to zero stays at zero for ever.
+     - wrong result
+     - The feedback gate is an XNOR, whose lock-up state (all ones) the zero reset never reaches. A block test checks that the LFSR leaves its reset state after one clock.
+     - not covered yet: plan:cell:ud_lfsrbit_1
+   * - 5
+     - The single-stage entry ``A&B | A&C`` builds 8 transistors where 6 are allowed, and a count of twice the literals still passes.
+     - minor
+     - The device count is taken from the built N and P graphs: one device per distinct input in each network of a single-stage cell, one per literal in a stage of a multi-stage cell.
+     - tests/test_network.py, test_device_count_refuses_a_repeated_input
+   * - 6
+     - Two builds of one Magic script give .mag files that differ in their time stamp, so a rebuilt check on .mag fails on every landing.
+     - blocks sign-off
+     - The Magic Tcl script mag/CELL.tcl is the committed layout view. The .mag and the GDS stay in build/, and signoff judges the templated build/gds/CELL.gds.
+     - signoff rebuilt (mag/\*.tcl against build/mag/\*.tcl) in every CI run
+   * - 7
+     - A clocked inverter has CLK on its N side and CLK_B on its P side, so no gate order is common to both networks and the clocked cells cannot be drawn.
+     - wastes a day
+     - A stage declares complementary pairs, which the Euler search treats as one label (``udal.euler.trails`` takes the pairs) and the layout draws as one poly column cut between the strips.
+     - not covered yet: plan:cell:ud_tffr_1
+   * - 8
+     - networkx's planarity embedding of the N graph of ud_a2oa21oi_1 keeps 4 of its 5 arcs, so a dual built from its faces loses the C1-C2 series pair.
+     - wastes a day
+     - The dual is built on the series-parallel decomposition of the N graph. networkx holds the graphs, counts their vertices and arcs and finds the Euler trails.
+     - tests/test_network.py (4 vertices and 5 arcs in each graph, C1 and C2 in series, A1 and A2 in parallel); fault dual_series
+   * - 9
+     - The kit-only counter spends 19 fJ per flop per idle cycle at tt, so merging toggle and carry logic alone gives an energy ratio of 0.82 at best and about 0.91 in practice, against 0.85 required.
+     - blocks sign-off
+     - The counter cells gate their internal clock with their own enable, with a budget of 8 fJ per idle cycle per slice at tt. The bench states its stimulus and reports idle energy per cycle too.
+     - not covered yet: udal:spec:energy_ratio, plan:bench:counter_energy
+   * - 10
+     - With internal energy on output arcs only, a flop's CLK pin carries none, and the kit's dfrbp_1 tables include load energy, so a Liberty sum reads 1.57 times the simulated counter.
+     - blocks sign-off
+     - Hidden energy on every input pin under ``when`` conditions. The second estimate of the bench sums the project's own characterisation of every cell used, kit cells included.
+     - not covered yet: udal:arcs, plan:bench:counter_energy
+   * - 11
+     - signoff compares the capacitance of input pins only, so a three-state output capacitance taken with the driver on passes every check.
+     - blocks sign-off
+     - The project's own simulation of the extracted ud_cntro_1 with SEL low compares charge over swing with the Liberty value, and the fault is a command fault on that test.
+     - not covered yet: plan:fault:cntro_cap_on
+   * - 12
+     - The flow's fill list includes decap_4 and decap_8; one decap_8 leaks more than a dfrbp_1, so the leakage ratio measures die area.
+     - wrong result
+     - Both blocks list only the kit's fill cells as fillers.
+     - not covered yet: plan:block:pixel_counter
+   * - 13
+     - With CLK edges at 0 and 10 ns and DISC pulses at 2 and 6 ns, the DISC toggle flop goes to 1 and back to 0 before the edge at 10 ns, so the synchroniser sees no change and both hits are lost, while HIT is set. Any even number of pulses between two edges is lost.
+     - wrong result
+     - Holds for the plan: a toggle carries only the parity of the pulses. A hit must set a flag that DISC alone can set and that a synchronised acknowledge clears, counted once per request, with the dead time restated and the bench's pulse spacing kept above it.
+     - not covered yet: plan:block:pixel_counter
+   * - 14
+     - With the internal clock formed as CLK and T, T rising 1 ns after a CLK rise toggles Q with no new CLK edge; formed as CLK or not T, T falling before a CLK rise makes an internal edge. CI comes from a rippling carry chain, so such changes are normal, and a setup bisection then only returns the bench's low time.
+     - wrong result
+     - Holds for the plan, which gates the clock with T or CI directly. T and CI are held in a latch that is transparent while CLK is low, and the latch is counted in the 8 fJ idle budget. Enable pulses in both clock phases are to be tested.
+     - not covered yet: plan:cell:ud_tffr_1, plan:cell:ud_cntbit_2
+   * - 15
+     - An extracted counter that misses increments at the slow corner spends less energy, and the bench still divides by 64 pulses, so energy_ratio improves and passes.
+     - wrong result
+     - Holds for the plan. The bench reads both extracted counters in the same ngspice run and requires 0 before the window and 64 after it at every corner, and reports no ratio otherwise.
+     - not covered yet: plan:bench:counter_energy
+   * - 16
+     - With two synchroniser flops the edge detector must XOR the first and the second, so a late-settling first flop passes to the carry chain, and at count 127 some slices see the enable before the next edge and others do not.
+     - wrong result
+     - Holds for the plan. A third flop is added in the CLK domain and the count enable is formed from the second and third flops only, in both versions.
+     - not covered yet: plan:block:pixel_counter
