@@ -43,3 +43,31 @@ def test_parser_names_the_fault(text):
 def test_parser_keeps_precedence():
     tree = expression.parse("A1&A2 | B1&(C1|C2)", known={"A1", "A2", "B1", "C1", "C2"})
     assert str(tree) == "A1&A2|B1&(C1|C2)"
+
+
+def test_missing_kit_file_fails_without_output(tmp_path, capsys, monkeypatch, kit):
+    from test_kit import fake_kit
+    from udal import kit as kit_module
+
+    fake_kit(tmp_path, kit, skip=(kit_module.TECH_LEF,))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    build = tmp_path / "build"
+    status = cli.main(["--build", str(build), "build", "--jobs", "1"])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1
+    assert "kit file missing" in message and "sg13g2_tech.lef" in message
+    assert not build.exists()
+
+
+def test_show_prints_one_value_per_line(capsys):
+    status = cli.main(["show", "ud_a2oa21oi_1"])
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    values = dict(line.split(" = ", 1) for line in lines)
+    assert status == 0
+    assert values["stage0.n_vertices"] == "4" and values["stage0.n_arcs"] == "5"
+    assert values["stage0.p_vertices"] == "4" and values["stage0.p_arcs"] == "5"
+    assert values["stage0.transistors"] == "10"
+    assert values["stage0.conduction"] == "pass"
+    assert len(values["stage0.gate_order"].split()) == 5

@@ -40,12 +40,7 @@ def test_unknown_kit_name_fails():
 
 
 def test_missing_kit_file_fails(tmp_path, kit):
-    fake = tmp_path / kit.name
-    for relative in (kit_module.LAYER_PROPERTIES, kit_module.TECH_LEF, kit_module.CELL_LEF,
-                     kit_module.CELL_GDS, kit_module.CELL_CDL):
-        target = fake / relative
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.symlink_to(kit.root / relative)
+    fake_kit(tmp_path, kit, skip=(kit_module.RULES_JSON,))
     with pytest.raises(KitError, match="kit file missing: .*sg13g2_tech_default.json"):
         kit_module.load(kit.name, pdk_root=str(tmp_path))
 
@@ -53,3 +48,31 @@ def test_missing_kit_file_fails(tmp_path, kit):
 def test_missing_rule_key_fails(kit):
     with pytest.raises(KitError, match="rule Nonexistent_rule is missing"):
         kit.rule("Nonexistent_rule")
+
+
+def fake_kit(tmp_path, kit, skip=(), replace=None):
+    """A kit folder of links to the real files, less or with some of them."""
+    fake = tmp_path / kit.name
+    for relative in (kit_module.RULES_JSON, kit_module.LAYER_PROPERTIES, kit_module.TECH_LEF,
+                     kit_module.CELL_LEF, kit_module.CELL_GDS, kit_module.CELL_CDL):
+        if relative in skip:
+            continue
+        target = fake / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if replace and relative in replace:
+            target.write_text(replace[relative])
+        else:
+            target.symlink_to(kit.root / relative)
+    return fake
+
+
+def test_garbled_rules_file_fails(tmp_path, kit):
+    fake_kit(tmp_path, kit, replace={kit_module.RULES_JSON: '{"drc_rules": {"M1_b": 0.18,'})
+    with pytest.raises(KitError, match="is not valid JSON"):
+        kit_module.load(kit.name, pdk_root=str(tmp_path))
+
+
+def test_missing_site_in_lef_fails(tmp_path, kit):
+    fake_kit(tmp_path, kit, replace={kit_module.CELL_LEF: "VERSION 5.7 ;\nEND LIBRARY\n"})
+    with pytest.raises(KitError, match="no CORE site"):
+        kit_module.load(kit.name, pdk_root=str(tmp_path))
