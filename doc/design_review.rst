@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases through it. Each fault kept here comes with its failing case. Rows 1 to 12 are the first review of the plan. Rows 13 to 16 are cases from a second review, found by reading alone, each checked here against the plan by reasoning because the parts they concern are not built yet.
+Each row is a fault found in the plan before design work, with its failing case. Rows 1 to 12 come from the first review of the plan, whose reviewers worked concrete cases with the kit's files and short simulations. Rows 13 to 16 are cases from a second review that was done by reading alone. They concern parts that are not built yet, so each was checked here against the plan by reasoning and none was simulated.
 
 "Not covered yet" names the row of signoff/pending that holds the item until the part that covers it is built.
 

@@ -1,6 +1,7 @@
 # udal command line
 
 import argparse
+import os
 import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -62,7 +63,7 @@ def command_build(arguments):
     cells = select(table.load(arguments.table), arguments.cells)
     kit = kit_module.load(arguments.kit)
     build = Path(arguments.build)
-    workers = max(1, min(len(cells), arguments.jobs or (len(sched_cores()) or 1)))
+    workers = max(1, min(len(cells), arguments.jobs or len(cores())))
     print(f"udal build: {len(cells)} cells on {workers} workers")
     if workers == 1:
         results = [build_cell(cell, kit, build) for cell in cells]
@@ -74,9 +75,8 @@ def command_build(arguments):
     return 0
 
 
-def sched_cores():
-    import os
-
+def cores():
+    """The cores this process may run on."""
     try:
         return os.sched_getaffinity(0)
     except AttributeError:

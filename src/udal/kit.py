@@ -15,8 +15,6 @@ LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 CELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-CELL_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
-CELL_PREFIX = "sg13g2_"
 
 # Kit cells measured for the row template
 TEMPLATE_CELL = "sg13g2_fill_1"
@@ -274,7 +272,7 @@ def measure_gds(path, layers, cell_name, height):
 
 def load(name=KIT_NAME, pdk_root=None):
     if name != KIT_NAME:
-        # Only the folder test tells a user which kits exist here
+        # Name a missing kit before an unsupported one
         kit_folder(name, pdk_root)
         raise KitError(f"kit '{name}' is not supported, only {KIT_NAME}")
     root = kit_folder(name, pdk_root)
@@ -284,7 +282,6 @@ def load(name=KIT_NAME, pdk_root=None):
         "tech_lef": need_file(root, TECH_LEF),
         "cell_lef": need_file(root, CELL_LEF),
         "cell_gds": need_file(root, CELL_GDS),
-        "cell_cdl": need_file(root, CELL_CDL),
     }
     rules = read_rules(files["rules"])
     layers = read_layers(files["layers"])
@@ -312,8 +309,3 @@ def load(name=KIT_NAME, pdk_root=None):
     return Kit(name=name, root=root, rules=rules, layers=layers, grid=grid, metal1_pitch=pitch,
                metal1_width=width, template=template, files=files)
 
-
-def kit_cell_names(kit):
-    """Names of the kit's standard cells, from its CDL."""
-    text = kit.files["cell_cdl"].read_text()
-    return sorted(set(re.findall(r"^\.SUBCKT\s+(\S+)", text, re.M | re.I)))

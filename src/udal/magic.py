@@ -1,6 +1,5 @@
 # Magic Tcl writer and batch run
 
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -90,11 +89,9 @@ def run(kit, script, mag_dir, gds_path, name, log_path):
         f"gds write {{{gds_path}}}",
         "quit -noprompt",
     ]) + "\n"
-    environment = dict(os.environ)
     completed = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(kit))],
-        input=commands, capture_output=True, text=True, env=environment, timeout=300,
-        cwd=str(mag_dir))
+        input=commands, capture_output=True, text=True, timeout=300, cwd=str(mag_dir))
     Path(log_path).write_text(completed.stdout + completed.stderr)
     if completed.returncode != 0 or not gds_path.is_file() or not (mag_dir / f"{name}.mag").is_file():
         raise MagicError(f"magic failed on {script} (exit {completed.returncode}); see {log_path}")

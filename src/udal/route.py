@@ -16,8 +16,7 @@ class RouteError(Exception):
 class Net:
     name: str
     terminals: list  # each a list of candidate nodes, any one of which joins it
-    wide: bool = False  # a pin net, drawn wide enough for a Via1 landing
-    landing: bool = False  # needs a vertical segment of its own
+    landing: bool = False  # a pin net, which needs a vertical segment for a Via1 landing
     allowed: object = None  # node -> bool, None for every node
 
 

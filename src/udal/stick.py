@@ -211,9 +211,8 @@ def make_nets(columns, rows, ports, inputs, supplies):
         terminals[supply].append([router.rail_node(supply)])
     nets = []
     for name in sorted(terminals):
-        wide = name in ports and name not in supplies
-        nets.append(router.Net(name=name, terminals=terminals[name], wide=wide,
-                               landing=wide))
+        nets.append(router.Net(name=name, terminals=terminals[name],
+                               landing=name in ports and name not in supplies))
     missing = [name for name in inputs if name not in terminals]
     if missing:
         raise LayoutError(f"inputs {', '.join(missing)} drive no gate")
@@ -468,8 +467,6 @@ def compact(columns, boxes, rules, template, edge_margin):
     x = [0] * count
     for j in range(count):
         least = max((edge_margin(box) - box.x0 for box in boxes[j]), default=0)
-        if columns[j].kind == "region" and not (columns[j].n_contact or columns[j].p_contact):
-            least = max(least, 0)
         for i in range(j):
             distance = structural(columns, i, j, rules)
             for a in boxes[i]:
