@@ -94,7 +94,6 @@ class Rules:
         self.metal1_endcap = rule("M1_c1")
         self.via1 = rule("V1_a")
         self.via1_metal1 = rule("V1_c")
-        self.via1_metal1_end = rule("V1_c1")
         self.nwell_nactiv = rule("NW_d")
         self.nwell_pactiv = rule("NW_c")
         self.psd_pactiv = rule("pSD_c")
@@ -113,7 +112,7 @@ class Rules:
 
     @property
     def contact_half(self):
-        """Half width of Metal1 over a contact, with endcaps left and right."""
+        """Half extent of Metal1 over a contact on a side that carries the endcap."""
         return self.cont // 2 + self.metal1_endcap
 
     @property
@@ -135,7 +134,8 @@ def make_rows(rules, template, n_width, p_width):
     p_limit = max(template.nwell_bottom + rules.nwell_pactiv, template.psd_bottom + rules.psd_pgate)
     if p_bottom < p_limit:
         raise LayoutError(f"P devices of {p_width} nm do not fit above {p_limit} nm")
-    pitch = rules.landing + rules.metal1_space
+    # Rows clear two landings, or an endcap beside a plain wire
+    pitch = max(rules.landing, rules.contact_half + rules.metal1_width // 2) + rules.metal1_space
     edge = rules.cont_activ + half_cont
 
     def fill(low, high, from_top=False):
@@ -147,8 +147,9 @@ def make_rows(rules, template, n_width, p_width):
         return [low + index * pitch for index in range(count)]
 
     n_rows = fill(n_bottom + edge, n_top - edge)
-    mid_low = max(n_top + rules.cont_poly_activ + half_cont, n_rows[-1] + pitch if n_rows else 0)
-    mid_high = p_bottom - rules.cont_poly_activ - half_cont
+    clear = max(rules.cont_poly_activ + half_cont, rules.poly_activ + rules.pad_half)
+    mid_low = max(n_top + clear, n_rows[-1] + pitch if n_rows else 0)
+    mid_high = p_bottom - clear
     mid_rows = fill(mid_low, mid_high)
     p_high = p_top - edge
     p_low = max(p_bottom + edge, mid_rows[-1] + pitch if mid_rows else 0)
