@@ -17,7 +17,6 @@ class Net:
     name: str
     terminals: list  # each a list of candidate nodes, any one of which joins it
     landing: bool = False  # a pin net, which needs a vertical segment for a Via1 landing
-    allowed: object = None  # node -> bool, None for every node
 
 
 @dataclass
@@ -91,8 +90,6 @@ def route(grid, nets, iterations=60, adjacency=2.5, seed_order=None):
 def node_cost(grid, net, node, occupancy, history, present, adjacency):
     if is_rail(node):
         return 0.0 if node == rail_node(net.name) else None
-    if net.allowed is not None and not net.allowed(node):
-        return None
     others = len(occupancy[node] - {net.name})
     cost = (1.0 + history[node]) * (1.0 + present * others * 10.0)
     for neighbour in grid.same_row_neighbours(node):
