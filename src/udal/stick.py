@@ -238,12 +238,15 @@ def landings(routes, ports):
     return chosen
 
 
+def owners(routes):
+    """The net on every grid node that a route uses."""
+    return {node: name for name, result in routes.items() for node in result.nodes
+            if not router.is_rail(node)}
+
+
 def extend_contacts(columns, rows, routes, grid):
     """Add contacts down a region column where the rows are free."""
-    owner = {}
-    for name, result in routes.items():
-        for node in result.nodes:
-            owner[node] = name
+    owner = owners(routes)
     for index, column in enumerate(columns):
         if column.kind != "region":
             continue
@@ -292,7 +295,7 @@ STEPS = {"left": (-1, 0), "right": (1, 0), "down": (0, -1), "up": (0, 1)}
 FACING = {"left": "right", "right": "left", "down": "up", "up": "down"}
 
 
-def covered_sides(node, net, routes, rows):
+def covered_sides(node, net, routes):
     """Sides of a node that its own wire leaves through."""
     sides = set()
     for edge in routes[net].edges:
@@ -314,7 +317,7 @@ def enclosure_allowed(open_sides):
     return len(open_sides) <= 1 or open_sides in ({"left", "right"}, {"down", "up"})
 
 
-def node_extents(routes, rows, rules, contacts, wide_nodes, owner):
+def node_extents(routes, rules, contacts, wide_nodes, owner):
     """Half extents of Metal1 at every node, with each contact's endcaps chosen.
 
     A vertical endcap costs no width but must clear the node above or below in the same column, which
@@ -328,7 +331,7 @@ def node_extents(routes, rows, rules, contacts, wide_nodes, owner):
         extents[node] = dict.fromkeys(SIDES, half)
     for node in sorted(contacts):
         _, net = contacts[node]
-        open_sides = set(SIDES) - covered_sides(node, net, routes, rows)
+        open_sides = set(SIDES) - covered_sides(node, net, routes)
         choices = []
         for count in range(len(open_sides) + 1):
             for extend in combinations(sorted(open_sides), count):
@@ -354,20 +357,15 @@ def vertical_endcap_fits(node, side, net, extents, owner, narrow):
     return extents[neighbour][FACING[side]] <= narrow
 
 
-def column_boxes(columns, rows, routes, rules, ports, supplies, template, ground="VSS"):
+def column_boxes(columns, rows, routes, rules, wide, template, ground="VSS"):
     """Boxes of every column, with x relative to the column's centre."""
     boxes = [[] for _ in columns]
-    wide = landings(routes, set(ports) - set(supplies))
     wide_nodes = {node: name for name, pair in wide.items() for node in pair}
     half_cont = rules.cont // 2
     half_poly = rules.poly_width // 2
-    owner = {}
-    for name, result in routes.items():
-        for node in result.nodes:
-            if not router.is_rail(node):
-                owner[node] = name
+    owner = owners(routes)
     contacts = contact_nodes(columns, rows, owner)
-    extents = node_extents(routes, rows, rules, contacts, wide_nodes, owner)
+    extents = node_extents(routes, rules, contacts, wide_nodes, owner)
 
     for index, column in enumerate(columns):
         column_box = boxes[index]
@@ -567,13 +565,14 @@ def attempt(cell, stages, kit, rules, rows):
                 failures.append(str(error))
                 continue
             extend_contacts(columns, rows, routes, grid)
-            boxes = column_boxes(columns, rows, routes, rules, ports, supplies, template)
+            wide = landings(routes, ports)
+            boxes = column_boxes(columns, rows, routes, rules, wide, template)
             x, width = compact(columns, boxes, rules, template, edge_margins(rules, template))
             used = x[-1]
             wire = sum(len(result.edges) for result in routes.values())
             key = (width, used, wire)
             if best is None or key < best[0]:
-                best = (key, (columns, routes, boxes, x, width, wire, iterations))
+                best = (key, (columns, routes, wide, boxes, x, width, wire, iterations))
     if best is None:
         raise router.RouteError(failures[0])
     return best[1]
@@ -606,14 +605,14 @@ def draw(cell, kit):
         except router.RouteError as error:
             failures.append(str(error))
             continue
-        columns, routes, boxes, x, width, wire, iterations = result
+        width, wire = result[5], result[6]
         key = (width, wire, tuple(order.trails for order in choice))
         if best is None or key < best[0]:
             best = (key, choice, result)
     if best is None:
         raise LayoutError(f"{cell.name}: no gate order could be routed: " + "; ".join(failures))
-    _, choice, (columns, routes, boxes, x, width, wire, iterations) = best
-    layout = assemble(cell, kit, rules, rows, columns, routes, boxes, x, width)
+    _, choice, (columns, routes, wide, boxes, x, width, wire, iterations) = best
+    layout = assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width)
     layout.order = choice
     layout.iterations = iterations
     return layout
@@ -628,7 +627,7 @@ def product(choices):
             yield (first,) + rest
 
 
-def assemble(cell, kit, rules, rows, columns, routes, boxes, x, width):
+def assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width):
     """Absolute geometry: column boxes, strips, horizontal wires, rails, ties and well."""
     template = kit.template
     height = template.height
@@ -651,7 +650,6 @@ def assemble(cell, kit, rules, rows, columns, routes, boxes, x, width):
         shapes.append(Box("pdiff", left, rows.p_bottom, right, rows.p_top, f"pdiff:{piece}"))
 
     # Horizontal Metal1 between columns
-    ports = set(cell.outputs + cell.inputs)
     for name, result in sorted(routes.items()):
         half = rules.metal1_width // 2
         for edge in result.edges:
@@ -680,7 +678,6 @@ def assemble(cell, kit, rules, rows, columns, routes, boxes, x, width):
 
     # Port labels on a Via1 landing of each pin, on the rails for the supplies
     labels = []
-    wide = landings(routes, set(cell.outputs + cell.inputs))
     half = rules.landing // 2
     for name in cell.outputs + cell.inputs:
         (column, low), (_, high) = wide[name]
