@@ -53,8 +53,8 @@ def test_missing_rule_key_fails(kit):
 def fake_kit(tmp_path, kit, skip=(), replace=None):
     """A kit folder of links to the real files, less or with some of them."""
     fake = tmp_path / kit.name
-    for relative in (kit_module.RULES_JSON, kit_module.LAYER_PROPERTIES, kit_module.TECH_LEF,
-                     kit_module.CELL_LEF, kit_module.CELL_GDS):
+    for relative in (kit_module.RULES_JSON, kit_module.RULE_DECK, kit_module.LAYER_PROPERTIES,
+                     kit_module.TECH_LEF, kit_module.CELL_LEF, kit_module.CELL_GDS):
         if relative in skip:
             continue
         target = fake / relative

@@ -11,6 +11,7 @@ KIT_NAME = "ihp-sg13g2"
 
 # Kit files, relative to the kit's folder under PDK_ROOT
 RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+RULE_DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -27,6 +28,8 @@ LAYER_NAMES = {
     "metal1": "Metal1.drawing",
     "metal1_pin": "Metal1.pin",
     "metal1_text": "Metal1.text",
+    "metal2": "Metal2.drawing",
+    "via1": "Via1.drawing",
     "psd": "pSD.drawing",
     "nwell": "NWell.drawing",
     "boundary": "prBoundary.boundary",
@@ -70,6 +73,7 @@ class Kit:
     metal1_width: int
     template: Template
     files: dict = field(default_factory=dict)
+    deck_rules: dict = field(default_factory=dict)
 
     def rule(self, key):
         """A rule value in nm (or a plain number for counts)."""
@@ -85,6 +89,12 @@ class Kit:
         if key not in self.rules:
             raise KitError(f"rule {key} is missing from {self.files['rules']}")
         return int(round(float(self.rules[key]) * 1e6))
+
+    def deck_rule(self, name):
+        """A rule value in nm that the JSON settings lack, read from the rule's text in the deck."""
+        if name not in self.deck_rules:
+            raise KitError(f"rule {name} is missing from {self.files['deck']}")
+        return nm(self.deck_rules[name])
 
     def path(self, relative):
         return self.root / relative
@@ -115,6 +125,17 @@ def read_rules(path):
     if "drc_rules" not in data:
         raise KitError(f"key drc_rules is missing from {path}")
     return data["drc_rules"]
+
+
+def read_deck_rules(path):
+    """Rule values stated as 'NAME ... = value' in the deck's output lines."""
+    rules = {}
+    pattern = re.compile(r'output\(\s*"([\w.]+)"\s*,\s*"[^"]*=\s*(-?[\d.]+)\s*"\s*\)')
+    for match in pattern.finditer(path.read_text()):
+        rules[match.group(1)] = float(match.group(2))
+    if not rules:
+        raise KitError(f"no rule values found in {path}")
+    return rules
 
 
 def read_layers(path):
@@ -278,12 +299,14 @@ def load(name=KIT_NAME, pdk_root=None):
     root = kit_folder(name, pdk_root)
     files = {
         "rules": need_file(root, RULES_JSON),
+        "deck": need_file(root, RULE_DECK),
         "layers": need_file(root, LAYER_PROPERTIES),
         "tech_lef": need_file(root, TECH_LEF),
         "cell_lef": need_file(root, CELL_LEF),
         "cell_gds": need_file(root, CELL_GDS),
     }
     rules = read_rules(files["rules"])
+    deck_rules = read_deck_rules(files["deck"])
     layers = read_layers(files["layers"])
     grid, pitch, width = read_tech_lef(files["tech_lef"])
     site_name, site_width, height, fill_lef = read_cell_lef(files["cell_lef"], TEMPLATE_CELL)
@@ -307,5 +330,5 @@ def load(name=KIT_NAME, pdk_root=None):
         psd_overhang=measured["psd_overhang"],
     )
     return Kit(name=name, root=root, rules=rules, layers=layers, grid=grid, metal1_pitch=pitch,
-               metal1_width=width, template=template, files=files)
+               metal1_width=width, template=template, files=files, deck_rules=deck_rules)
 

@@ -4,6 +4,9 @@ import klayout.db as db
 
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 
+# Layers above Metal1, every shape of which is an obstruction
+UPPER = (("Via1", "via1"), ("Metal2", "m2"))
+
 
 def um(value_nm):
     text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
@@ -56,10 +59,15 @@ def write(layout, source, site_name):
             lines.append(f"        RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;")
         lines += ["    END", f"  END {name}"]
     inner = [box for net, boxes in sorted(metal.items()) if net not in layout.ports for box in boxes]
-    if inner:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for x0, y0, x1, y1 in rectangles(inner):
-            lines.append(f"      RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;")
+    upper = {layer: [box for box in layout.boxes if box.layer == key] for layer, key in UPPER}
+    if inner or any(upper.values()):
+        lines.append("  OBS")
+        for layer, boxes in [("Metal1", inner)] + [(layer, upper[layer]) for layer, _ in UPPER]:
+            if not boxes:
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            for x0, y0, x1, y1 in rectangles(boxes):
+                lines.append(f"      RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;")
         lines.append("  END")
     lines += [f"END {layout.name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"

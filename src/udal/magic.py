@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-# Paint order: diffusion, then poly (which makes the devices), contacts, metal, ties and well
+# Paint order: diffusion, then poly (which makes the devices), contacts, metal, vias, ties and well
 MAGIC_TYPES = [
     ("ndiff", "ndiff"),
     ("pdiff", "pdiff"),
@@ -17,6 +17,8 @@ MAGIC_TYPES = [
     ("psc", "psc"),
     ("nsc", "nsc"),
     ("m1", "m1"),
+    ("m2", "m2"),
+    ("via1", "via1"),
     ("nwell", "nwell"),
 ]
 

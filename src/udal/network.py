@@ -170,8 +170,12 @@ def p_network(n, supply="VDD", prefix="p"):
 
 
 def mirror_network(n, supply="VDD", prefix="p"):
-    """P network with the N network's own structure (mirror stage)."""
-    return build(decompose(n), supply, n.output, Namer(prefix), "p", supply, n.output)
+    """P network with the N network's own structure, reflected about the output (mirror stage).
+
+    The device next to VSS in N sits next to VDD in P, so every trail of one network is a trail
+    of the other with the supplies swapped.
+    """
+    return build(reverse(decompose(n)), supply, n.output, Namer(prefix), "p", supply, n.output)
 
 
 def counts(network):

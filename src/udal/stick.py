@@ -1,31 +1,18 @@
 # Stick placement, routing and compaction of a cell
 
+import itertools
 import math
 import random
 from collections import defaultdict
 from itertools import combinations
 from dataclasses import dataclass, field
 
+from . import place
 from . import route as router
-from .euler import needs_contact
 
 
 class LayoutError(Exception):
     pass
-
-
-@dataclass
-class Column:
-    kind: str  # "region" or "gate"
-    stage: int
-    n_net: str = None
-    p_net: str = None
-    n_contact: bool = False
-    p_contact: bool = False
-    gate: str = None
-    n_end: tuple = ()  # "left" and/or "right" where a diffusion piece ends here
-    p_end: tuple = ()
-    piece: int = 0
 
 
 @dataclass
@@ -70,6 +57,7 @@ class Layout:
     order: object = None
     routes: dict = field(default_factory=dict)
     iterations: int = 0
+    metal2_nets: list = field(default_factory=list)
 
 
 class Rules:
@@ -92,8 +80,16 @@ class Rules:
         self.metal1_width = rule("M1_a")
         self.metal1_space = rule("M1_b")
         self.metal1_endcap = rule("M1_c1")
+        self.metal1_area = kit.rule_area("M1_d")
         self.via1 = rule("V1_a")
+        self.via1_space = rule("V1_b")
         self.via1_metal1 = rule("V1_c")
+        self.via1_metal1_endcap = rule("V1_c1")
+        self.metal2_width = rule("Mn_a")
+        self.metal2_space = rule("Mn_b")
+        self.metal2_via1 = rule("Mn_c")
+        self.metal2_area = kit.rule_area("Mn_d")
+        self.metal2_endcap = kit.deck_rule("M2.c1")
         self.nwell_nactiv = rule("NW_d")
         self.nwell_pactiv = rule("NW_c")
         self.psd_pactiv = rule("pSD_c")
@@ -118,6 +114,29 @@ class Rules:
     @property
     def pad_half(self):
         return self.cont // 2 + self.cont_poly_enclosure
+
+    @property
+    def via_paint(self):
+        """Via1 as painted in Magic, which places the cut inside with the Metal2 enclosure as border."""
+        return self.via1 + 2 * self.metal2_via1
+
+    @property
+    def via_metal1_endcap_half(self):
+        return self.via1 // 2 + self.via1_metal1_endcap
+
+    @property
+    def via_metal2_endcap_half(self):
+        return self.via1 // 2 + self.metal2_endcap
+
+
+def metal2_rows(rules, rows):
+    """Rows that can all carry Metal2 at once, taken from the bottom at the Metal2 pitch."""
+    pitch = rules.metal2_width + rules.metal2_space
+    chosen = []
+    for index, y in enumerate(rows.y):
+        if not chosen or y - rows.y[chosen[-1]] >= pitch:
+            chosen.append(index)
+    return chosen
 
 
 def make_rows(rules, template, n_width, p_width):
@@ -172,32 +191,7 @@ def make_rows(rules, template, n_width, p_width):
     )
 
 
-def make_columns(stages):
-    """Region and gate columns, stage after stage, in each stage's gate order.
-
-    stages holds (n_network, p_network, order, ports) per stage.
-    """
-    columns = []
-    piece = 0
-    for index, (n, p, order, ports) in enumerate(stages):
-        all_n = [trail[0] for trail in order.trails]
-        all_p = [trail[1] for trail in order.trails]
-        for n_nets, p_nets, gates in order.trails:
-            for position in range(len(n_nets)):
-                last = position == len(n_nets) - 1
-                ends = tuple(side for side, flag in (("left", position == 0), ("right", last)) if flag)
-                columns.append(Column(
-                    kind="region", stage=index, n_net=n_nets[position], p_net=p_nets[position],
-                    n_contact=needs_contact(n_nets[position], position, n_nets, all_n, n, ports),
-                    p_contact=needs_contact(p_nets[position], position, p_nets, all_p, p, ports),
-                    n_end=ends, p_end=ends, piece=piece))
-                if not last:
-                    columns.append(Column(kind="gate", stage=index, gate=gates[position], piece=piece))
-            piece += 1
-    return columns
-
-
-def make_nets(columns, rows, ports, inputs, supplies):
+def make_nets(columns, rows, ports, inputs, supplies, metal2=()):
     """Terminals of every net: contacts, poly contacts and rails."""
     terminals = defaultdict(list)
     for index, column in enumerate(columns):
@@ -213,7 +207,7 @@ def make_nets(columns, rows, ports, inputs, supplies):
     nets = []
     for name in sorted(terminals):
         nets.append(router.Net(name=name, terminals=terminals[name],
-                               landing=name in ports and name not in supplies))
+                               landing=name in ports and name not in supplies, metal2=name in metal2))
     missing = [name for name in inputs if name not in terminals]
     if missing:
         raise LayoutError(f"inputs {', '.join(missing)} drive no gate")
@@ -229,7 +223,7 @@ def landings(routes, ports):
         segments = []
         for edge in routes[name].edges:
             a, b = sorted(edge)
-            if not router.is_rail(a) and not router.is_rail(b) and a[0] == b[0]:
+            if router.is_metal1(a) and router.is_metal1(b) and a[0] == b[0]:
                 segments.append((a[1], a[0], b[1]))
         if not segments:
             raise LayoutError(f"pin {name} has no vertical segment for a Via1 landing")
@@ -239,9 +233,26 @@ def landings(routes, ports):
 
 
 def owners(routes):
-    """The net on every grid node that a route uses."""
+    """The net on every Metal1 node that a route uses."""
     return {node: name for name, result in routes.items() for node in result.nodes
-            if not router.is_rail(node)}
+            if router.is_metal1(node)}
+
+
+def metal2_owners(routes):
+    """The net on every Metal2 node, keyed by its column and row."""
+    return {node[:2]: name for name, result in routes.items() for node in result.nodes
+            if router.is_metal2(node)}
+
+
+def via_nodes(routes):
+    """Metal1 nodes under a Via1: (column, row) -> net."""
+    found = {}
+    for name, result in routes.items():
+        for edge in result.edges:
+            a, b = sorted(edge, key=len)
+            if router.is_metal1(a) and router.is_metal2(b):
+                found[a] = name
+    return found
 
 
 def extend_contacts(columns, rows, routes, grid):
@@ -317,21 +328,55 @@ def enclosure_allowed(open_sides):
     return len(open_sides) <= 1 or open_sides in ({"left", "right"}, {"down", "up"})
 
 
-def node_extents(routes, rules, contacts, wide_nodes, owner):
-    """Half extents of Metal1 at every node, with each contact's endcaps chosen.
+def node_extents(routes, rules, contacts, vias, wide_nodes, owner, ys):
+    """Half extents of Metal1 at every node, with the endcaps of each contact and via chosen.
 
     A vertical endcap costs no width but must clear the node above or below in the same column, which
     compaction cannot move apart; a horizontal one always fits once compaction spreads the columns.
     """
     narrow = rules.metal1_width // 2
-    endcap = rules.contact_half
     extents = {}
     for node, net in owner.items():
-        half = rules.landing // 2 if wide_nodes.get(node) == net else narrow
+        half = rules.landing // 2 if wide_nodes.get(node) == net or node in vias else narrow
         extents[node] = dict.fromkeys(SIDES, half)
-    for node in sorted(contacts):
-        _, net = contacts[node]
-        open_sides = set(SIDES) - covered_sides(node, net, routes)
+    endcaps = {}
+    for node, (_, net) in contacts.items():
+        endcaps[node] = (net, rules.contact_half)
+    for node, net in vias.items():
+        endcaps[node] = (net, max(endcaps.get(node, (net, 0))[1], rules.via_metal1_endcap_half))
+    # A wire of minimum width is narrower than a via, so it gives the via no endcap
+    choose_endcaps(endcaps, extents, owner, routes, rules.metal1_space, ys, "Metal1", exposed=set(vias))
+
+    # Widen a Metal1 node that stands alone, under a via, to the least area
+    for node, net in vias.items():
+        if not any(router.is_metal1(other) or router.is_rail(other)
+                   for edge in routes[net].edges if node in edge for other in edge - {node}):
+            extent = extents[node]
+            height = extent["down"] + extent["up"]
+            half = rules.up(-(-rules.metal1_area // height) / 2)
+            extent["left"] = max(extent["left"], half)
+            extent["right"] = max(extent["right"], half)
+    return extents
+
+
+def metal2_extents(routes, rules, vias, ys):
+    """Half extents of Metal2 at every node, with the endcaps of each via chosen."""
+    owner = metal2_owners(routes)
+    extents = {node: dict.fromkeys(SIDES, rules.metal2_width // 2) for node in owner}
+    endcaps = {node: (net, rules.via_metal2_endcap_half) for node, net in vias.items()}
+    choose_endcaps(endcaps, extents, owner, routes, rules.metal2_space, ys, "Metal2", metal2=True)
+    return owner, extents
+
+
+def choose_endcaps(endcaps, extents, owner, routes, space, ys, layer, metal2=False, exposed=()):
+    """Extend each node on the fewest sides that meet its endcap rule, horizontal sides last.
+
+    Nodes in exposed take no endcap from the wires that leave them.
+    """
+    for node in sorted(endcaps):
+        net, endcap = endcaps[node]
+        wired = (*node, router.METAL2) if metal2 else node
+        open_sides = set(SIDES) if node in exposed else set(SIDES) - covered_sides(wired, net, routes)
         choices = []
         for count in range(len(open_sides) + 1):
             for extend in combinations(sorted(open_sides), count):
@@ -339,22 +384,27 @@ def node_extents(routes, rules, contacts, wide_nodes, owner):
                     horizontal = sum(side in ("left", "right") for side in extend)
                     choices.append((horizontal, count, extend))
         for _, _, extend in sorted(choices):
-            if all(vertical_endcap_fits(node, side, net, extents, owner, narrow)
+            if all(vertical_endcap_fits(node, side, net, endcap, extents, owner, space, ys)
                    for side in extend if side in ("down", "up")):
                 for side in extend:
-                    extents[node][side] = endcap
+                    extents[node][side] = max(extents[node][side], endcap)
                 break
         else:
-            raise LayoutError(f"no legal Metal1 endcap for the contact at {node} of {net}")
-    return extents
+            raise LayoutError(f"no legal {layer} endcap at {node} of {net}")
 
 
-def vertical_endcap_fits(node, side, net, extents, owner, narrow):
-    neighbour = (node[0], node[1] + STEPS[side][1])
-    other = owner.get(neighbour)
-    if other is None or other == net:
-        return True
-    return extents[neighbour][FACING[side]] <= narrow
+def vertical_endcap_fits(node, side, net, endcap, extents, owner, space, ys):
+    """The nearest node of another net above or below keeps its spacing from this endcap."""
+    step = STEPS[side][1]
+    row = node[1] + step
+    while 0 <= row < len(ys):
+        other = owner.get((node[0], row))
+        if other is not None:
+            if other == net:
+                return True
+            return endcap + space + extents[(node[0], row)][FACING[side]] <= abs(ys[row] - ys[node[1]])
+        row += step
+    return True
 
 
 def column_boxes(columns, rows, routes, rules, wide, template, ground="VSS"):
@@ -365,7 +415,10 @@ def column_boxes(columns, rows, routes, rules, wide, template, ground="VSS"):
     half_poly = rules.poly_width // 2
     owner = owners(routes)
     contacts = contact_nodes(columns, rows, owner)
-    extents = node_extents(routes, rules, contacts, wide_nodes, owner)
+    vias = via_nodes(routes)
+    extents = node_extents(routes, rules, contacts, vias, wide_nodes, owner, rows.y)
+    metal2_owner, extents2 = metal2_extents(routes, rules, vias, rows.y)
+    via_half = rules.via_paint // 2
 
     for index, column in enumerate(columns):
         column_box = boxes[index]
@@ -415,10 +468,25 @@ def column_boxes(columns, rows, routes, rules, wide, template, ground="VSS"):
                         column_box.append(Box("m1", -w, 0, w, y, name))
                     else:
                         column_box.append(Box("m1", -w, y, w, template.height, name))
-                elif a[0] == b[0] == index:
+                elif router.is_metal1(a) and router.is_metal1(b) and a[0] == b[0] == index:
                     both = wide_nodes.get(a) == name and wide_nodes.get(b) == name
                     w = rules.landing // 2 if both else rules.metal1_width // 2
                     column_box.append(Box("m1", -w, rows.y[a[1]], w, rows.y[b[1]], name))
+                elif router.is_metal2(a) and router.is_metal2(b) and a[0] == b[0] == index:
+                    w = rules.metal2_width // 2
+                    column_box.append(Box("m2", -w, rows.y[a[1]], w, rows.y[b[1]], name))
+
+        # Vias and Metal2 nodes in this column
+        for (node_column, row), name in sorted(vias.items()):
+            if node_column == index:
+                y = rows.y[row]
+                column_box.append(Box("via1", -via_half, y - via_half, via_half, y + via_half, name))
+        for (node_column, row), name in sorted(metal2_owner.items()):
+            if node_column == index:
+                extent = extents2[(node_column, row)]
+                y = rows.y[row]
+                column_box.append(Box("m2", -extent["left"], y - extent["down"], extent["right"],
+                                      y + extent["up"], name))
     return boxes
 
 
@@ -434,6 +502,8 @@ SPACING = {
     ("pdc", "pc"): "cont_space",
     ("ndiff", "ndiff"): "activ_space",
     ("pdiff", "pdiff"): "activ_space",
+    ("m2", "m2"): "metal2_space",
+    ("via1", "via1"): "via1_space",
 }
 
 EDGE_SPACING = {
@@ -444,6 +514,8 @@ EDGE_SPACING = {
     "pc": "cont_space",
     "ndiff": "activ_space",
     "pdiff": "activ_space",
+    "m2": "metal2_space",
+    "via1": "via1_space",
 }
 
 
@@ -464,9 +536,16 @@ def compact(columns, boxes, rules, template, edge_margin):
     """Least x of every column, by longest path over all pairwise constraints."""
     count = len(columns)
     x = [0] * count
+    # Columns farther apart than the widest boxes and the largest spacing cannot constrain each other
+    right = max((box.x1 for column_box in boxes for box in column_box), default=0)
+    left = max((-box.x0 for column_box in boxes for box in column_box), default=0)
+    reach = max(right + left + max(getattr(rules, name) for name in set(SPACING.values())),
+                rules.up((rules.poly_width + rules.poly_space) / 2))
     for j in range(count):
         least = max((edge_margin(box) - box.x0 for box in boxes[j]), default=0)
-        for i in range(j):
+        for i in range(j - 1, -1, -1):
+            if x[i] + reach <= least:
+                break
             distance = structural(columns, i, j, rules)
             for a in boxes[i]:
                 for b in boxes[j]:
@@ -495,12 +574,12 @@ def structural(columns, i, j, rules):
     return 0
 
 
-def join_same_net(layout_boxes, rules):
-    """Fill gaps narrower than the spacing rule between Metal1 of one net."""
+def join_same_net(layout_boxes, layer, space):
+    """Fill gaps narrower than the spacing rule between the metal of one net."""
     fills = []
     by_net = defaultdict(list)
     for box in layout_boxes:
-        if box.layer == "m1":
+        if box.layer == layer:
             by_net[box.owner].append(box)
     for net, shapes in by_net.items():
         for a in shapes:
@@ -509,8 +588,8 @@ def join_same_net(layout_boxes, rules):
                     continue
                 gap = b.x0 - a.x1
                 overlap_y0, overlap_y1 = max(a.y0, b.y0), min(a.y1, b.y1)
-                if 0 < gap < rules.metal1_space and overlap_y1 > overlap_y0:
-                    fills.append(Box("m1", a.x1, overlap_y0, b.x0, overlap_y1, net))
+                if 0 < gap < space and overlap_y1 > overlap_y0:
+                    fills.append(Box(layer, a.x1, overlap_y0, b.x0, overlap_y1, net))
     return fills
 
 
@@ -528,6 +607,7 @@ def edge_margins(rules, template):
 
 ADJACENCY = (1.0, 2.5, 6.0)
 SHUFFLES = 4
+GIVE_UP = 3
 
 
 def net_orders(nets):
@@ -547,39 +627,108 @@ def net_orders(nets):
     return unique
 
 
-def attempt(cell, stages, kit, rules, rows):
-    """Route and compact one choice of gate orders, keeping the narrowest of several routings."""
+def make_grid(columns, rows, rules, metal2):
+    return router.Grid(len(columns), len(rows.y), {"VSS": 0, "VDD": len(rows.y) - 1},
+                       metal2_rows(rules, rows) if metal2 else ())
+
+
+def attempt(cell, columns, kit, rules, rows, metal2=()):
+    """Route and compact one placement, keeping the narrowest of several routings.
+
+    metal2 names the nets that may use Metal2.
+    """
     template = kit.template
-    columns = make_columns(stages)
     ports = set(cell.outputs + cell.inputs)
-    supplies = ("VSS", "VDD")
-    grid = router.Grid(len(columns), len(rows.y), {"VSS": 0, "VDD": len(rows.y) - 1})
-    nets = make_nets(columns, rows, ports, cell.inputs, supplies)
+    grid = make_grid(columns, rows, rules, bool(metal2))
+    nets = make_nets(columns, rows, ports, cell.inputs, SUPPLIES, metal2)
     best = None
     failures = []
-    for adjacency in ADJACENCY:
-        for order in net_orders(nets):
-            try:
-                routes, iterations = router.route(grid, nets, adjacency=adjacency, seed_order=order)
-            except router.RouteError as error:
-                failures.append(str(error))
-                continue
-            extend_contacts(columns, rows, routes, grid)
-            wide = landings(routes, ports)
-            boxes = column_boxes(columns, rows, routes, rules, wide, template)
-            x, width = compact(columns, boxes, rules, template, edge_margins(rules, template))
-            used = x[-1]
-            wire = sum(len(result.edges) for result in routes.values())
-            key = (width, used, wire)
-            if best is None or key < best[0]:
-                best = (key, (columns, routes, wide, boxes, x, width, wire, iterations))
+    for adjacency, order in itertools.product(ADJACENCY, net_orders(nets)):
+        # Leave a placement after three failed routings, to bound the time spent on congested ones
+        if best is None and len(failures) >= GIVE_UP:
+            break
+        try:
+            routes, iterations = router.route(grid, nets, adjacency=adjacency, seed_order=order)
+        except router.RouteError as error:
+            failures.append(str(error))
+            continue
+        extend_contacts(columns, rows, routes, grid)
+        wide = landings(routes, ports)
+        boxes = column_boxes(columns, rows, routes, rules, wide, template)
+        x, width = compact(columns, boxes, rules, template, edge_margins(rules, template))
+        small = small_islands(assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width), rules)
+        if small:
+            failures.append(f"metal below its least area at {small[0]}")
+            continue
+        used = x[-1]
+        wire = sum(len(result.edges) for result in routes.values())
+        upper = sum(router.is_metal2(node) for result in routes.values() for node in result.nodes)
+        key = (width, upper, used, wire)
+        if best is None or key < best[0]:
+            best = (key, (columns, routes, wide, boxes, x, width, wire, iterations))
     if best is None:
         raise router.RouteError(failures[0])
     return best[1]
 
 
+def small_islands(layout, rules):
+    """Metal pieces smaller than their layer's least area (rules M1.d and M2.d), as (layer, x, y) in um."""
+    import klayout.db as db
+
+    found = []
+    for layer, least in (("m1", rules.metal1_area), ("m2", rules.metal2_area)):
+        region = db.Region()
+        for box in layout.boxes:
+            if box.layer == layer:
+                region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+        for polygon in region.merged().each():
+            if polygon.area() < least:
+                centre = polygon.bbox().center()
+                found.append((layer, centre.x / 1000, centre.y / 1000))
+    return found
+
+
+def routes_at_all(cell, columns, rules, rows, metal2):
+    """The first of a few routings that succeeds, or None."""
+    grid = make_grid(columns, rows, rules, bool(metal2))
+    nets = make_nets(columns, rows, set(cell.outputs + cell.inputs), cell.inputs, SUPPLIES, metal2)
+    for adjacency in ADJACENCY[:GIVE_UP]:
+        try:
+            return router.route(grid, nets, adjacency=adjacency)[0]
+        except router.RouteError:
+            continue
+    return None
+
+
+def fewest_metal2(cell, columns, rules, rows):
+    """The smallest sets of nets that must take Metal2 for this placement to route, or [].
+
+    The candidates are the nets that take Metal2 when every net may.
+    """
+    signals = sorted(set(cell.inputs + cell.outputs) | {column.gate for column in columns if column.gate}
+                     | {net for column in columns for net in (column.n_net, column.p_net) if net}
+                     - set(SUPPLIES))
+    routes = routes_at_all(cell, columns, rules, rows, signals)
+    if routes is None:
+        return []
+    candidates = sorted(name for name, result in routes.items()
+                        if any(router.is_metal2(node) for node in result.nodes))
+    for size in range(1, len(candidates) + 1):
+        found = [subset for subset in combinations(candidates, size)
+                 if routes_at_all(cell, columns, rules, rows, subset) is not None]
+        if found:
+            return found
+    return [tuple(candidates)]
+
+
+# Placements routed per cell, best estimate first, and Metal2 choices routed in full
+PLACEMENTS = 8
+METAL2_CHOICES = 4
+SUPPLIES = ("VSS", "VDD")
+
+
 def draw(cell, kit):
-    """Place, route and compact every candidate order; keep the narrowest."""
+    """Place, route and compact the best placements; keep the narrowest."""
     from . import table
 
     if cell.rows != 1:
@@ -588,43 +737,53 @@ def draw(cell, kit):
     template = kit.template
     n_width = int(round(cell.n_width_um * 1000))
     p_width = int(round(cell.p_width_um * 1000))
-    stage_choices = []
-    for stage in cell.stages:
-        found, _ = table.orders(cell, stage)
-        stage_choices.append(found)
     if any(stage.n_factor != 1.0 or stage.p_factor != 1.0 for stage in cell.stages):
         raise LayoutError(f"{cell.name}: stage sizing factors are not drawn yet")
     rows = make_rows(rules, template, n_width, p_width)
-    ports = set(cell.ports)
-    best = None
+    stage_orders = [table.orders(cell, stage)[0] for stage in cell.stages]
+    arrangements = place.arrangements(cell, stage_orders, PLACEMENTS)
     failures = []
-    for choice in product(stage_choices):
-        stages = [(stage.n, stage.p, order, ports) for stage, order in zip(cell.stages, choice)]
+
+    # Route on Metal1 and poly first
+    choices = [(rank, arrangement, ()) for rank, arrangement in enumerate(arrangements)]
+    best = route_choices(cell, kit, rules, rows, choices, failures)
+
+    # Take Metal2 inside the cell only where no placement routes without it, on the fewest nets
+    if best is None:
+        found = []
+        for rank, arrangement in enumerate(arrangements):
+            columns = place.make_columns(cell, arrangement)
+            for subset in fewest_metal2(cell, columns, rules, rows):
+                found.append((len(subset), rank, arrangement, subset))
+        least = min((item[0] for item in found), default=None)
+        choices = [(rank, arrangement, subset) for size, rank, arrangement, subset in found if size == least]
+        best = route_choices(cell, kit, rules, rows, choices[:METAL2_CHOICES], failures)
+    if best is None:
+        raise LayoutError(f"{cell.name}: no placement could be routed: " + "; ".join(failures))
+    _, arrangement, (columns, routes, wide, boxes, x, width, wire, iterations) = best
+    layout = assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width)
+    layout.order = sorted(arrangement, key=lambda segment: segment.stage)
+    layout.iterations = iterations
+    layout.metal2_nets = sorted(name for name, result in routes.items()
+                                if any(router.is_metal2(node) for node in result.nodes))
+    return layout
+
+
+def route_choices(cell, kit, rules, rows, choices, failures):
+    """The narrowest of the routed choices, each a placement and the nets that may take Metal2."""
+    best = None
+    for rank, arrangement, metal2 in choices:
+        columns = place.make_columns(cell, arrangement)
         try:
-            result = attempt(cell, stages, kit, rules, rows)
+            result = attempt(cell, columns, kit, rules, rows, metal2)
         except router.RouteError as error:
             failures.append(str(error))
             continue
         width, wire = result[5], result[6]
-        key = (width, wire, tuple(order.trails for order in choice))
+        key = (width, wire, rank, metal2)
         if best is None or key < best[0]:
-            best = (key, choice, result)
-    if best is None:
-        raise LayoutError(f"{cell.name}: no gate order could be routed: " + "; ".join(failures))
-    _, choice, (columns, routes, wide, boxes, x, width, wire, iterations) = best
-    layout = assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width)
-    layout.order = choice
-    layout.iterations = iterations
-    return layout
-
-
-def product(choices):
-    if not choices:
-        yield ()
-        return
-    for first in choices[0]:
-        for rest in product(choices[1:]):
-            yield (first,) + rest
+            best = (key, arrangement, result)
+    return best
 
 
 def assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width):
@@ -649,16 +808,18 @@ def assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width):
         shapes.append(Box("ndiff", left, rows.n_bottom, right, rows.n_top, f"ndiff:{piece}"))
         shapes.append(Box("pdiff", left, rows.p_bottom, right, rows.p_top, f"pdiff:{piece}"))
 
-    # Horizontal Metal1 between columns
+    # Horizontal Metal1 and Metal2 between columns
     for name, result in sorted(routes.items()):
-        half = rules.metal1_width // 2
         for edge in result.edges:
             a, b = sorted(edge)
-            if router.is_rail(a) or router.is_rail(b) or a[1] != b[1]:
+            if a[0] == b[0] or a[1] != b[1] or len(a) != len(b):
                 continue
+            layer, half = ("m1", rules.metal1_width // 2) if router.is_metal1(a) else \
+                ("m2", rules.metal2_width // 2)
             y = rows.y[a[1]]
-            shapes.append(Box("m1", x[a[0]], y - half, x[b[0]], y + half, name))
-    shapes.extend(join_same_net(shapes, rules))
+            shapes.append(Box(layer, x[a[0]], y - half, x[b[0]], y + half, name))
+    shapes.extend(join_same_net(shapes, "m1", rules.metal1_space))
+    shapes.extend(join_same_net(shapes, "m2", rules.metal2_space))
 
     # Rails and ties
     rail = template.rail_half
