@@ -11,13 +11,15 @@ export PYTHONPATH := $(CURDIR)/src
 
 all: library
 
-# Build every view of every cell into build/
+# Build every view of every cell into build/, then the area report
 library:
 	$(UDAL) build
+	$(PYTHON) -m udal.comparison --out build/doc/kit_comparison.md
 
-# Copy the built views over the committed ones
+# Copy the built views and the area report over the committed ones
 views: library
 	$(UDAL) views
+	cp build/doc/kit_comparison.md doc/kit_comparison.md
 
 check:
 	$(UDAL) check

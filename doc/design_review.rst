@@ -23,7 +23,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - Counted simulations times measured seconds put characterisation at about 30 minutes on 8 cores against 10 budgeted, and 256 increments of two counters at over 15 minutes per corner.
      - blocks sign-off
      - Budgets are counted simulations times measured time, at 8 cores with an estimate for 2. One ngspice process per arc with a ``.control`` loop, bisection started from the neighbouring point, side states found at the table's corners, capacitance-only extraction and a 64-pulse window.
-     - not covered yet: udal:liberty, udal:arcs. The cell build and ``signoff run`` of this stage are timed in the closing note of each issue.
+     - not covered yet: udal:liberty, udal:arcs. The cell build and ``signoff run`` of this stage are timed in the closing note of each issue. The build of the three combinational central cells takes about 75 s on 8 cores, most of it ud_fa_1's placement and routing on one core, so it takes as long on 2 cores.
    * - 3
      - At count 0x7F a DISC pulse 0.5 ns before a CLK rise at the slow corner reaches bit 0 at once and bit 7 up to 1.4 ns later, so the count becomes 0x00; a latch cleared only by read-out counts one pulse on every clock.
      - wrong result
@@ -38,7 +38,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - The single-stage entry ``A&B | A&C`` builds 8 transistors where 6 are allowed, and a count of twice the literals still passes.
      - minor
      - The device count is taken from the built N and P graphs: one device per distinct input in each network of a single-stage cell, one per literal in a stage of a multi-stage cell.
-     - tests/test_network.py, test_device_count_refuses_a_repeated_input
+     - tests/test_network.py, test_device_count_refuses_a_repeated_input; for stages of a multi-stage cell, tests/test_adders.py, test_full_adder_has_28_transistors and test_full_adder_stages_conduct_for_every_vector (the cell is walked through all 8 vectors of A, B and CI against its stated functions)
    * - 6
      - Two builds of one Magic script give .mag files that differ in their time stamp, so a rebuilt check on .mag fails on every landing.
      - blocks sign-off
@@ -53,7 +53,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - networkx's planarity embedding of the N graph of ud_a2oa21oi_1 keeps 4 of its 5 arcs, so a dual built from its faces loses the C1-C2 series pair.
      - wastes a day
      - The dual is built on the series-parallel decomposition of the N graph. networkx holds the graphs, counts their vertices and arcs and finds the Euler trails.
-     - tests/test_network.py (4 vertices and 5 arcs in each graph, C1 and C2 in series, A1 and A2 in parallel); fault dual_series
+     - tests/test_network.py (4 vertices and 5 arcs in each graph, C1 and C2 in series, A1 and A2 in parallel); fault dual_series. A mirror stage's P network is built on the same decomposition, reflected about the output: tests/test_adders.py, test_carry_networks_share_one_structure and test_carry_paths_cross_at_most_two_devices
    * - 9
      - The kit-only counter spends 19 fJ per flop per idle cycle at tt, so merging toggle and carry logic alone gives an energy ratio of 0.82 at best and about 0.91 in practice, against 0.85 required.
      - blocks sign-off

@@ -4,11 +4,12 @@ import pytest
 
 from udal import cli, expression
 
-CASES = ["garbled_expression", "unknown_net", "empty_expression"]
+CASES = ["garbled_expression", "unknown_net", "empty_expression", "mirror_not_self_dual"]
 MESSAGES = {
     "garbled_expression": "unexpected '&' at column 4",
     "unknown_net": "unknown net 'D1'",
     "empty_expression": "empty expression",
+    "mirror_not_self_dual": "its function is not self-dual",
 }
 
 

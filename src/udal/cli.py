@@ -7,14 +7,16 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import expression, kit as kit_module, lef, magic, network, schematic, stick, table, template
+from . import datasheet, expression, kit as kit_module, lef, magic, network, schematic, stick, table, template
 from .conduction import ConductionError
 from .euler import EulerError
 
 ERRORS = (kit_module.KitError, table.TableError, expression.ExpressionError, network.NetworkError,
           ConductionError, EulerError, stick.LayoutError, magic.MagicError, template.TemplateError)
 
-VIEWS = {"cdl": "cdl", "mag": "tcl", "lef": "lef"}
+# View, its folder under build/ and in the tree, and its suffix
+VIEWS = {"cdl": ("cdl", "cdl"), "mag": ("mag", "tcl"), "lef": ("lef", "lef"),
+         "datasheet": ("doc/datasheets", "md")}
 
 
 def select(cells, names):
@@ -29,8 +31,12 @@ def select(cells, names):
 def conduction_failures(cell):
     failures = []
     for result in table.check(cell):
-        failures.extend(f"{cell.name} stage {result.stage}: {failure}" for failure in result.failures)
+        failures.extend(f"{cell.name} {where(result)}: {failure}" for failure in result.failures)
     return failures
+
+
+def where(result):
+    return "cell" if result.stage == "cell" else f"stage {result.stage}"
 
 
 def build_cell(cell, kit, build):
@@ -43,10 +49,12 @@ def build_cell(cell, kit, build):
         "cdl": schematic.write(cell, kit),
         "mag": magic.write(layout, cell.source),
         "lef": lef.write(layout, cell.source, kit.template.site_name),
+        "datasheet": datasheet.write(cell, layout, cell.source, kit.template.site_width),
     }
     paths = {}
     for view, text in views.items():
-        path = build / view / f"{cell.name}.{VIEWS[view]}"
+        folder, suffix = VIEWS[view]
+        path = build / folder / f"{cell.name}.{suffix}"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         paths[view] = path
@@ -88,13 +96,13 @@ def command_views(arguments):
     cells = select(table.load(arguments.table), arguments.cells)
     build = Path(arguments.build)
     for cell in cells:
-        for view, suffix in VIEWS.items():
-            source = build / view / f"{cell.name}.{suffix}"
+        for folder, suffix in VIEWS.values():
+            source = build / folder / f"{cell.name}.{suffix}"
             if not source.is_file():
                 raise magic.MagicError(f"{source} is missing, run udal build first")
-            Path(view).mkdir(exist_ok=True)
-            shutil.copyfile(source, Path(view) / source.name)
-            print(f"  {view}/{source.name}")
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, Path(folder) / source.name)
+            print(f"  {folder}/{source.name}")
     return 0
 
 
@@ -104,8 +112,8 @@ def command_check(arguments):
     for cell in cells:
         for result in table.check(cell):
             verdict = "pass" if result.passed else "FAIL"
-            print(f"{cell.name} stage {result.stage}: {result.vectors} vectors, "
-                  f"{result.devices_n}+{result.devices_p} devices, {verdict}")
+            devices = "" if result.stage == "cell" else f", {result.devices_n}+{result.devices_p} devices"
+            print(f"{cell.name} {where(result)}: {result.vectors} vectors{devices}, {verdict}")
             for failure in result.failures:
                 print(f"  conduction check fails: {failure}")
             failed += not result.passed
@@ -137,6 +145,12 @@ def command_show(arguments):
         print(f"{prefix}.transistors = {n_arcs + p_arcs}")
         print(f"{prefix}.vectors = {result.vectors}")
         print(f"{prefix}.conduction = {'pass' if result.passed else 'fail'}")
+    whole = table.check(cell)[-1]
+    print(f"cell.vectors = {whole.vectors}")
+    print(f"cell.function = {'pass' if whole.passed else 'fail'}")
+    print(f"placement = {' | '.join(' '.join(segment.gates) for segment in layout.placement)}")
+    print(f"metal2_nets = {' '.join(layout.metal2_nets) or 'none'}")
+    print(f"breaks = {datasheet.breaks(layout)}")
     print(f"width_um = {layout.width / 1000:.2f}")
     print(f"height_um = {layout.height / 1000:.2f}")
     print(f"area_um2 = {layout.width * layout.height / 1e6:.4f}")

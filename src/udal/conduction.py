@@ -73,6 +73,29 @@ def check_stage(name, n, p, inputs, function=None, mirror=False):
     return result
 
 
+def check_cell(stages, inputs, outputs, functions):
+    """Walk every input vector of the cell through its stages in order against the stated functions."""
+    result = Result(stage="cell")
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        values = dict(zip(inputs, bits))
+        result.vectors += 1
+        for stage in stages:
+            n_on = conducts(stage.n, values)
+            p_on = conducts(stage.p, values)
+            if n_on == p_on:
+                state = "both networks conduct" if n_on else "neither network conducts"
+                result.failures.append(f"vector {describe(values, inputs)}: stage {stage.output}: {state}")
+                break
+            values[stage.output] = int(p_on)
+        else:
+            for output in outputs:
+                expected = evaluate_function(functions[output], values)
+                if bool(values[output]) != expected:
+                    result.failures.append(f"vector {describe(values, inputs)}: output {output} is "
+                                           f"{values[output]}, the stated function gives {int(expected)}")
+    return result
+
+
 def check_devices(n, p, inputs, single_stage):
     """Device count of the built graphs: one per distinct input, or one per literal."""
     failures = []

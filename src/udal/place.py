@@ -36,6 +36,10 @@ class Segment:
     def gates(self):
         return [gate for trail in self.trails for gate in trail[2]]
 
+    @property
+    def breaks(self):
+        return len(self.trails) - 1
+
     def flipped(self):
         return Segment(self.stage, tuple((n[::-1], p[::-1], g[::-1]) for n, p, g in self.trails[::-1]))
 

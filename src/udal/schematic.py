@@ -15,10 +15,9 @@ def device_lines(cell, kit):
     length_p = kit.rule("Gat_a2")
     count = {"n": 0, "p": 0}
     for stage in cell.stages:
-        for network, model, length, width_um, factor, body in (
-                (stage.n, NMOS, length_n, cell.n_width_um, stage.n_factor, "VSS"),
-                (stage.p, PMOS, length_p, cell.p_width_um, stage.p_factor, "VDD")):
-            width = int(round(width_um * factor * 1000))
+        n_width, p_width = cell.device_widths(stage, kit.grid)
+        for network, model, length, width, body in ((stage.n, NMOS, length_n, n_width, "VSS"),
+                                                    (stage.p, PMOS, length_p, p_width, "VDD")):
             for upper, lower, gate, _ in network.devices():
                 # Drain on the output side of the device
                 drain, source = (upper, lower) if network.kind == "n" else (lower, upper)

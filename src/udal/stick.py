@@ -40,6 +40,21 @@ class Rows:
     p_top: int
     poly_bottom: int
     poly_top: int
+    edge: int = 0  # least distance from a contact row to its diffusion edge
+    widths: dict = field(default_factory=dict)  # stage index -> N and P device widths
+
+    def n_top_of(self, stage):
+        return self.n_bottom + self.widths[stage][0]
+
+    def p_bottom_of(self, stage):
+        return self.p_top - self.widths[stage][1]
+
+    def n_rows_of(self, stage):
+        """Rows over the N strip that hold a contact inside this stage's diffusion."""
+        return [row for row in self.n if self.y[row] + self.edge <= self.n_top_of(stage)]
+
+    def p_rows_of(self, stage):
+        return [row for row in self.p if self.y[row] - self.edge >= self.p_bottom_of(stage)]
 
 
 @dataclass
@@ -58,6 +73,7 @@ class Layout:
     routes: dict = field(default_factory=dict)
     iterations: int = 0
     metal2_nets: list = field(default_factory=list)
+    placement: list = field(default_factory=list)
 
 
 class Rules:
@@ -188,6 +204,7 @@ def make_rows(rules, template, n_width, p_width):
         p_top=p_top,
         poly_bottom=n_bottom - rules.poly_endcap,
         poly_top=p_top + rules.poly_endcap,
+        edge=edge,
     )
 
 
@@ -196,10 +213,12 @@ def make_nets(columns, rows, ports, inputs, supplies, metal2=()):
     terminals = defaultdict(list)
     for index, column in enumerate(columns):
         if column.kind == "region":
-            if column.n_contact:
-                terminals[column.n_net].append([(index, row) for row in rows.n])
-            if column.p_contact:
-                terminals[column.p_net].append([(index, row) for row in rows.p])
+            for net, contact, strip in ((column.n_net, column.n_contact, rows.n_rows_of(column.stage)),
+                                        (column.p_net, column.p_contact, rows.p_rows_of(column.stage))):
+                if contact and not strip:
+                    raise LayoutError(f"the devices of stage {column.stage} are too narrow for a contact")
+                if contact:
+                    terminals[net].append([(index, row) for row in strip])
         else:
             terminals[column.gate].append([(index, row) for row in rows.mid])
     for supply in supplies:
@@ -261,8 +280,8 @@ def extend_contacts(columns, rows, routes, grid):
     for index, column in enumerate(columns):
         if column.kind != "region":
             continue
-        for net, contact, strip in ((column.n_net, column.n_contact, rows.n),
-                                    (column.p_net, column.p_contact, rows.p)):
+        for net, contact, strip in ((column.n_net, column.n_contact, rows.n_rows_of(column.stage)),
+                                    (column.p_net, column.p_contact, rows.p_rows_of(column.stage))):
             if not contact:
                 continue
             used = [row for row in strip if owner.get((index, row)) == net]
@@ -288,8 +307,9 @@ def contact_nodes(columns, rows, owner):
     found = {}
     for index, column in enumerate(columns):
         if column.kind == "region":
-            for net, contact, strip, layer in ((column.n_net, column.n_contact, rows.n, "ndc"),
-                                               (column.p_net, column.p_contact, rows.p, "pdc")):
+            for net, contact, strip, layer in ((column.n_net, column.n_contact, rows.n_rows_of(column.stage), "ndc"),
+                                               (column.p_net, column.p_contact, rows.p_rows_of(column.stage),
+                                                "pdc")):
                 if contact:
                     for row in strip:
                         if owner.get((index, row)) == net:
@@ -429,8 +449,9 @@ def column_boxes(columns, rows, routes, rules, wide, template, ground="VSS"):
                 y = rows.y[row]
                 column_box.append(Box(layer, -half_cont, y - half_cont, half_cont, y + half_cont, net))
         if column.kind == "region":
-            for strip_end, bottom, top, strip in ((column.n_end, rows.n_bottom, rows.n_top, "ndiff"),
-                                                  (column.p_end, rows.p_bottom, rows.p_top, "pdiff")):
+            for strip_end, bottom, top, strip in (
+                    (column.n_end, rows.n_bottom, rows.n_top_of(column.stage), "ndiff"),
+                    (column.p_end, rows.p_bottom_of(column.stage), rows.p_top, "pdiff")):
                 if not strip_end:
                     continue
                 reach = half_cont + rules.cont_activ
@@ -575,7 +596,7 @@ def structural(columns, i, j, rules):
 
 
 def join_same_net(layout_boxes, layer, space):
-    """Fill gaps narrower than the spacing rule between the metal of one net."""
+    """Fill gaps and notches narrower than the spacing rule between the metal of one net."""
     fills = []
     by_net = defaultdict(list)
     for box in layout_boxes:
@@ -584,12 +605,14 @@ def join_same_net(layout_boxes, layer, space):
     for net, shapes in by_net.items():
         for a in shapes:
             for b in shapes:
-                if a is b or b.x0 < a.x1:
+                if a is b:
                     continue
-                gap = b.x0 - a.x1
+                overlap_x0, overlap_x1 = max(a.x0, b.x0), min(a.x1, b.x1)
                 overlap_y0, overlap_y1 = max(a.y0, b.y0), min(a.y1, b.y1)
-                if 0 < gap < space and overlap_y1 > overlap_y0:
+                if b.x0 >= a.x1 and 0 < b.x0 - a.x1 < space and overlap_y1 > overlap_y0:
                     fills.append(Box(layer, a.x1, overlap_y0, b.x0, overlap_y1, net))
+                if b.y0 >= a.y1 and 0 < b.y0 - a.y1 < space and overlap_x1 > overlap_x0:
+                    fills.append(Box(layer, overlap_x0, a.y1, overlap_x1, b.y0, net))
     return fills
 
 
@@ -735,11 +758,9 @@ def draw(cell, kit):
         raise LayoutError(f"{cell.name}: double-height cells are not drawn yet")
     rules = Rules(kit)
     template = kit.template
-    n_width = int(round(cell.n_width_um * 1000))
-    p_width = int(round(cell.p_width_um * 1000))
-    if any(stage.n_factor != 1.0 or stage.p_factor != 1.0 for stage in cell.stages):
-        raise LayoutError(f"{cell.name}: stage sizing factors are not drawn yet")
-    rows = make_rows(rules, template, n_width, p_width)
+    widths = {index: cell.device_widths(stage, rules.grid) for index, stage in enumerate(cell.stages)}
+    rows = make_rows(rules, template, max(n for n, _ in widths.values()), max(p for _, p in widths.values()))
+    rows.widths = widths
     stage_orders = [table.orders(cell, stage)[0] for stage in cell.stages]
     arrangements = place.arrangements(cell, stage_orders, PLACEMENTS)
     failures = []
@@ -763,6 +784,7 @@ def draw(cell, kit):
     _, arrangement, (columns, routes, wide, boxes, x, width, wire, iterations) = best
     layout = assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width)
     layout.order = sorted(arrangement, key=lambda segment: segment.stage)
+    layout.placement = list(arrangement)
     layout.iterations = iterations
     layout.metal2_nets = sorted(name for name, result in routes.items()
                                 if any(router.is_metal2(node) for node in result.nodes))
@@ -805,8 +827,9 @@ def assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width):
     reach = rules.cont // 2 + rules.cont_activ
     for piece, indices in sorted(pieces.items()):
         left, right = x[indices[0]] - reach, x[indices[-1]] + reach
-        shapes.append(Box("ndiff", left, rows.n_bottom, right, rows.n_top, f"ndiff:{piece}"))
-        shapes.append(Box("pdiff", left, rows.p_bottom, right, rows.p_top, f"pdiff:{piece}"))
+        stage = columns[indices[0]].stage
+        shapes.append(Box("ndiff", left, rows.n_bottom, right, rows.n_top_of(stage), f"ndiff:{piece}"))
+        shapes.append(Box("pdiff", left, rows.p_bottom_of(stage), right, rows.p_top, f"pdiff:{piece}"))
 
     # Horizontal Metal1 and Metal2 between columns
     for name, result in sorted(routes.items()):

@@ -26,6 +26,10 @@ class Stage:
     n_factor: float = 1.0
     p_factor: float = 1.0
 
+    @property
+    def pull_down_names(self):
+        return {literal.name for literal in expression.literals(self.tree)}
+
 
 @dataclass
 class Cell:
@@ -53,6 +57,11 @@ class Cell:
     @property
     def single_stage(self):
         return len(self.stages) == 1
+
+    def device_widths(self, stage, grid):
+        """N and P device widths of a stage in nm, on the manufacturing grid."""
+        return tuple(grid * round(width_um * factor * 1000 / grid)
+                     for width_um, factor in ((self.n_width_um, stage.n_factor), (self.p_width_um, stage.p_factor)))
 
 
 def load(path="cells/table.toml"):
@@ -149,7 +158,7 @@ def stage_inputs(cell, stage):
 
 
 def check(cell):
-    """Conduction and device-count results of every stage."""
+    """Conduction and device-count results of every stage, then the whole cell's."""
     results = []
     for stage in cell.stages:
         inputs = stage_inputs(cell, stage)
@@ -160,6 +169,7 @@ def check(cell):
                                         mirror=stage.kind == "mirror")
         result.failures.extend(conduction.check_devices(stage.n, stage.p, inputs, cell.single_stage))
         results.append(result)
+    results.append(conduction.check_cell(cell.stages, cell.inputs, cell.outputs, cell.functions))
     return results
 
 

@@ -2,17 +2,17 @@
 
 udal is a library of counter and hit-logic cells for pixel read-out chips on IHP SG13G2. Its cells sit in the rows of the kit's sg13g2_stdcell library, abut its cells and route beside them, and they are designed for the least energy per count at 1.2 V.
 
-Every cell is generated from one entry of the cell table, cells/table.toml, by the gate-design method of "Complementary MOS structures" (sections "From logic to electrical" and "From electrical to symbolic"). The N network is built from the cell's pull-down expression, the P network is its dual graph, one gate order that is an Euler trail of both networks lines up the gate columns, and the layout is drawn as two diffusion strips crossed by those columns.
+Every cell is generated from one entry of the cell table, cells/table.toml, by the gate-design method of "Complementary MOS structures" (sections "From logic to electrical" and "From electrical to symbolic"). A cell is one or more stages. The N network of a stage is built from its pull-down expression, the P network is its dual graph (or, in a mirror stage, the N network reflected about the output), one gate order that is an Euler trail of both networks lines up the gate columns, and the layout is drawn as two diffusion strips crossed by those columns, stage beside stage.
 
 ## Building and testing
 
-You need the tools of the machine's EDA set on your PATH: Magic 8.3, netgen, KLayout, ngspice, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset). The generator runs on Python 3.11 with networkx and the klayout module, and its tests use pytest.
+You need the tools of the machine's EDA set on your PATH: Magic 8.3, netgen, KLayout, ngspice, Yosys, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset). The generator runs on Python 3.11 with networkx and the klayout module, and its tests use pytest.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell into build/ |
+| `make` | builds every view of every cell into build/, then the area report against the kit's cells |
 | `make test` | runs the pytest tests, builds the library and runs `signoff run signoff/udal.toml`, then prints signoff/pending |
-| `make views` | copies the views just built over the committed ones in cdl/, mag/ and lef/ |
+| `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
 | `.ci/run` | what CI runs on a clean clone: sets up .venv, then `make test` |
 
@@ -25,18 +25,29 @@ stage0.n_vertices = 4
 stage0.n_arcs = 5
 stage0.gate_order = A2 A1 B1 C2 C1
 stage0.conduction = pass
+cell.function = pass
+placement = A2 A1 B1 C2 C1
+metal2_nets = none
 width_um = 3.36
 ```
 
 ## Cells
 
-| Cell | Function | Size (um) | Status |
-|---|---|---|---|
-| ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 3.36 x 3.78 | drawn and signed off in drc, lvs, pex, lef, abutment, original and rebuilt; no Liberty or Verilog yet |
+| Cell | Function | Transistors | Size (um) | Status |
+|---|---|---|---|---|
+| ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 10 | 3.36 x 3.78 | drawn and signed off in drc, lvs, pex, lef, abutment, original and rebuilt; no Liberty or Verilog yet |
+| ud_ha_1 | CO = A·B, S = A⊕B | 14 | 5.28 x 3.78 | as ud_a2oa21oi_1 |
+| ud_fa_1 | CO = maj(A, B, CI), S = A⊕B⊕CI | 28 | 10.56 x 3.78 | as ud_a2oa21oi_1; CI is wired partly on Metal2 |
 
-The remaining cells of the specification (ud_ha_1, ud_fa_1, ud_tffr_1, ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
+The remaining cells of the specification (ud_tffr_1, ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
 
-ud_a2oa21oi_1 is the worked gate of "Complementary MOS structures" (section "Design of the PMOS network"). Yosys maps its function onto the kit cells sg13g2_a22oi_1 and sg13g2_or2_1, 19.92 um² together (`synth; abc -liberty` with the typical Liberty file), against 12.70 um² for the single complex gate.
+Each cell has a datasheet in doc/datasheets/ that gives its pins, its stages with their gate orders, its size and its wiring. The energy, leakage and delay figures are added to it once the cells are characterised. doc/kit_comparison.md compares each cell's area with the kit cells that Yosys maps its function onto, and names the Yosys command.
+
+ud_a2oa21oi_1 is the worked gate of "Complementary MOS structures" (section "Design of the PMOS network").
+
+ud_ha_1 is built from complex gates and output inverters. CO_N = !(A·B) and S_N = !((A+B)·CO_N) are static stages, and two inverters drive CO and S.
+
+ud_fa_1 is the mirror full adder of "Complementary MOS structures" (section "A complete example"). The carry stage CO_N pulls down through A·B + CI·(A+B), and its P network has the same series-parallel structure reflected about the output, so that no path from CO_N to a supply crosses more than two devices (the notes' symmetric carry network, in the part of section "A complete example" that computes CO). The sum stage S_N pulls down through A·B·CI + CO_N·(A+B+CI), which is self-dual in A, B, CI and CO_N, so it is a mirror stage too. Two inverters drive CO and S. The carry and sum stages share one diffusion strip, as in the notes' Euler path. A, B and CI each drive gates in both stages, and along the contact row their poly contacts alternate with those of CO_N. One metal layer can join at most two nets that alternate pairwise, one on each side of the row, so one net (CI) runs partly on Metal2 inside the cell.
 
 ## The cell table
 
@@ -57,9 +68,35 @@ kind = "static"
 pull_down = "A1&A2 | B1&(C1|C2)"
 ```
 
-A pull-down expression uses `&` for devices in series, `|` for devices in parallel, parentheses and net names. The device widths of a drive are given once under `[drive.N]` as `n_width_um` and `p_width_um`. No kit rule value is written in the table.
+A pull-down expression uses `&` for devices in series, `|` for devices in parallel, parentheses and net names. A stage may name the outputs of the stages above it, so a cell of several stages is written top down, as ud_fa_1 is:
 
-A garbled expression, a net that the cell does not have, an empty expression, a missing kit file or an unknown kit name stops the build with a message that names the fault, before any view is written.
+```toml
+[[cell.stage]]
+output = "CO_N"
+kind = "mirror"
+pull_down = "A&B | CI&(A|B)"
+
+[[cell.stage]]
+output = "S_N"
+kind = "mirror"
+pull_down = "A&B&CI | CO_N&(A|B|CI)"
+
+[[cell.stage]]
+output = "CO"
+kind = "static"
+pull_down = "CO_N"
+```
+
+| Stage kind | P network | Accepted when |
+|---|---|---|
+| static | the dual graph of the N network | exactly one network conducts for every input vector |
+| mirror | the N network reflected about the output, so that the device next to VSS in N sits next to VDD in P | as static, and the check proves the pull-down function self-dual; any other function is refused |
+
+The device widths of a drive are given once under `[drive.N]` as `n_width_um` and `p_width_um`. A stage may scale them with `n_factor` and `p_factor` (1 when left out), and the result is rounded to the manufacturing grid. A narrower N stage keeps the N strip's lower edge and a narrower P stage the P strip's upper edge, so a stage narrower than two contact rows loses the rows it cannot hold, and two stages of unequal width never share a diffusion column. No kit rule value is written in the table.
+
+In a single-stage cell each network must hold exactly one device per distinct input, and in a stage of a larger cell one device per literal. The whole cell is then walked through every input vector, stage by stage, against the stated function of each output.
+
+A garbled expression, a net that the cell does not have, an empty expression, a mirror stage whose function is not self-dual, a missing kit file or an unknown kit name stops the build with a message that names the fault, before any view is written.
 
 ## How a cell is made
 
@@ -67,15 +104,20 @@ A garbled expression, a net that the cell does not have, an empty expression, a 
 |---|---|---|
 | Kit rules and row template | `udal.kit` | rule values from the kit's KLayout rule deck settings, site and Metal1 pitch from its LEF, rail, tie, NWell and pSD edges measured on sg13g2_fill_1 with klayout.db |
 | Parse | `udal.expression` | the pull-down expression as a series-parallel tree |
-| Networks | `udal.network` | N network as a networkx MultiGraph; P network as the dual built on the series-parallel decomposition of the N graph |
-| Conduction check | `udal.conduction` | all input vectors: exactly one network conducts; one device per distinct input in each network of a single-stage cell |
-| Gate order | `udal.euler` | every common Euler trail with the fewest diffusion breaks, then the fewest contacts |
+| Networks | `udal.network` | N network as a networkx MultiGraph; P network as the dual built on the series-parallel decomposition of the N graph, or as its reflection for a mirror stage |
+| Conduction check | `udal.conduction` | every stage over all its input vectors, and the whole cell over all its input vectors against the stated functions |
+| Gate order | `udal.euler` | every common Euler trail of each stage with the fewest diffusion breaks, then the fewest contacts |
 | Schematic | `udal.schematic` | build/cdl/CELL.cdl from the networks, with sg13_lv_nmos and sg13_lv_pmos |
-| Stick layout | `udal.stick`, `udal.route` | gate and contact columns, Metal1 routed by negotiated congestion, columns compacted by the kit's spacing rules |
+| Placement | `udal.place` | the stages side by side in every order and orientation, sharing a diffusion column where two meet at both supplies, ranked by diffusion breaks and by the most nets across one gap |
+| Stick layout | `udal.stick`, `udal.route` | gate and contact columns, Metal1 (and Metal2 where needed) routed by negotiated congestion, columns compacted by the kit's spacing rules |
 | Layout | `udal.magic`, `udal.template` | build/mag/CELL.tcl, run by Magic in batch, then the row template added by KLayout into build/gds/CELL.gds |
-| Abstract | `udal.lef` | build/lef/CELL.lef, every Metal1 shape under its PIN or under OBS |
+| Abstract | `udal.lef` | build/lef/CELL.lef, every Metal1 shape under its PIN or under OBS, every Metal2 and Via1 shape under OBS |
+| Datasheet | `udal.datasheet` | build/doc/datasheets/CELL.md from the table and the layout |
+| Area report | `udal.comparison` | build/doc/kit_comparison.md, from Yosys's mapping of each stated function onto the kit's cells |
 
-Each candidate gate order is routed several times (three adjacency weights and eight fixed routing orders) and the narrowest result is kept. Contacts get their Metal1 endcap (rule M1.c1) above or below where the column leaves room, and to the side where it does not, so that compaction pays for it in width.
+The eight best placements are routed. A placement is routed several times (three adjacency weights and up to eight fixed routing orders), a placement that fails its first three routings is left, and the narrowest result is kept. Contacts get their Metal1 endcap (rule M1.c1) above or below where the column leaves room, and to the side where it does not, so that compaction pays for it in width. Vias get theirs the same way (rules V1.c1 and M2.c1), and a Metal1 or Metal2 piece smaller than its layer's least area (rules M1.d and M2.d) makes the routing fail.
+
+Metal2 is used only when no placement routes on Metal1 and poly. The generator then looks for the fewest nets that must take Metal2, starting from the nets that take it when every net may, and prices a Metal2 node at 40 Metal1 nodes so that those nets use as little of it as they can. Metal2 runs on rows at least its pitch apart, and every Metal2 and Via1 shape is an obstruction in the LEF. The cell's datasheet names the nets and the reason.
 
 ## Row template
 
@@ -99,7 +141,8 @@ Every layer is kept at least half its spacing rule from the cell's sides, and th
 |---|---|
 | cells/table.toml | the cell table |
 | src/udal/ | the generator |
-| cdl/, mag/, lef/ | committed views; CI rebuilds them and signoff compares |
+| cdl/, mag/, lef/, doc/datasheets/ | committed views; CI rebuilds them and signoff compares |
+| doc/kit_comparison.md | the area report against the kit's cells; CI rebuilds it and signoff compares |
 | signoff/udal.toml | the sign-off configuration; signoff/udal.limits.toml is the locked copy of the specification's limits |
 | signoff/pending | what is not met or not built yet, with the reason |
 | tests/ | pytest tests, tests/cases/ (inputs written for the tests), tests/faults/ (deliberate test bugs) |
@@ -113,5 +156,5 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Patch | Caught by |
 |---|---|---|
 | dual_series | the dual keeps one P pair in series where it must be parallel | `make check` prints "conduction check fails" |
-| euler_order | the P strip is drawn in the reverse of the common gate order | lvs |
+| euler_order | the P strip of the first placed stage is drawn in the reverse of the common gate order, which breaks ud_a2oa21oi_1 | lvs |
 | a2oa21oi_swap | the pin labels A1 and B1 trade places in ud_a2oa21oi_1 | lvs (its logic half waits for the Verilog model) |
