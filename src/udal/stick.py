@@ -7,6 +7,8 @@ from collections import defaultdict
 from itertools import combinations
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from . import place
 from . import route as router
 
@@ -696,8 +698,6 @@ def attempt(cell, columns, kit, rules, rows, metal2=()):
 
 def small_islands(layout, rules):
     """Metal pieces smaller than their layer's least area (rules M1.d and M2.d), as (layer, x, y) in um."""
-    import klayout.db as db
-
     found = []
     for layer, least in (("m1", rules.metal1_area), ("m2", rules.metal2_area)):
         region = db.Region()
@@ -728,9 +728,9 @@ def fewest_metal2(cell, columns, rules, rows):
 
     The candidates are the nets that take Metal2 when every net may.
     """
-    signals = sorted(set(cell.inputs + cell.outputs) | {column.gate for column in columns if column.gate}
-                     | {net for column in columns for net in (column.n_net, column.p_net) if net}
-                     - set(SUPPLIES))
+    nets = set(cell.inputs + cell.outputs) | {column.gate for column in columns if column.gate}
+    nets |= {net for column in columns for net in (column.n_net, column.p_net) if net}
+    signals = sorted(nets - set(SUPPLIES))
     routes = routes_at_all(cell, columns, rules, rows, signals)
     if routes is None:
         return []
