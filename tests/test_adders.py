@@ -98,7 +98,7 @@ def test_mirror_check_passes_the_sum_and_refuses_a_nand():
 
 
 def segment(stage_index, n_nets, p_nets, gates):
-    return place.Segment(stage_index, ((tuple(n_nets), tuple(p_nets), tuple(gates)),))
+    return place.Segment(((tuple(n_nets), tuple(p_nets), tuple(gates)),), stage_index)
 
 
 def test_stages_share_a_column_only_at_both_supplies(half_adder):

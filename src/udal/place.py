@@ -3,7 +3,7 @@
 import itertools
 from dataclasses import dataclass
 
-from .euler import needs_contact
+from .euler import Order, needs_contact
 
 SUPPLIES = ("VSS", "VDD")
 
@@ -26,22 +26,13 @@ class Column:
 
 
 @dataclass(frozen=True)
-class Segment:
-    """One stage as placed: its trails left to right, each as (n_nets, p_nets, gates)."""
+class Segment(Order):
+    """One stage's gate order as placed: its trails left to right."""
 
-    stage: int
-    trails: tuple
-
-    @property
-    def gates(self):
-        return [gate for trail in self.trails for gate in trail[2]]
-
-    @property
-    def breaks(self):
-        return len(self.trails) - 1
+    stage: int = 0
 
     def flipped(self):
-        return Segment(self.stage, tuple((n[::-1], p[::-1], g[::-1]) for n, p, g in self.trails[::-1]))
+        return Segment(tuple((n[::-1], p[::-1], g[::-1]) for n, p, g in self.trails[::-1]), self.stage)
 
     @property
     def first(self):
@@ -127,7 +118,7 @@ def stage_segments(cell, stage_index, orders):
     """The stage's best orders by their own estimate, each in both orientations."""
     ranked = []
     for order in orders:
-        segment = Segment(stage_index, order.trails)
+        segment = Segment(order.trails, stage_index)
         ranked.append((estimate(make_columns(cell, [segment])), order.trails, segment))
     ranked.sort(key=lambda item: (item[0], item[1]))
     kept = [segment for _, _, segment in ranked[:STAGE_ORDERS]]

@@ -210,17 +210,22 @@ def make_rows(rules, template, n_width, p_width):
     )
 
 
+def strips(column, rows):
+    """(net, contact rows, contact layer) of each strip of a region column that needs a contact."""
+    return [(net, found, layer) for net, contact, found, layer in (
+        (column.n_net, column.n_contact, rows.n_rows_of(column.stage), "ndc"),
+        (column.p_net, column.p_contact, rows.p_rows_of(column.stage), "pdc")) if contact]
+
+
 def make_nets(columns, rows, ports, inputs, supplies, metal2=()):
     """Terminals of every net: contacts, poly contacts and rails."""
     terminals = defaultdict(list)
     for index, column in enumerate(columns):
         if column.kind == "region":
-            for net, contact, strip in ((column.n_net, column.n_contact, rows.n_rows_of(column.stage)),
-                                        (column.p_net, column.p_contact, rows.p_rows_of(column.stage))):
-                if contact and not strip:
+            for net, strip, _ in strips(column, rows):
+                if not strip:
                     raise LayoutError(f"the devices of stage {column.stage} are too narrow for a contact")
-                if contact:
-                    terminals[net].append([(index, row) for row in strip])
+                terminals[net].append([(index, row) for row in strip])
         else:
             terminals[column.gate].append([(index, row) for row in rows.mid])
     for supply in supplies:
@@ -282,10 +287,7 @@ def extend_contacts(columns, rows, routes, grid):
     for index, column in enumerate(columns):
         if column.kind != "region":
             continue
-        for net, contact, strip in ((column.n_net, column.n_contact, rows.n_rows_of(column.stage)),
-                                    (column.p_net, column.p_contact, rows.p_rows_of(column.stage))):
-            if not contact:
-                continue
+        for net, strip, _ in strips(column, rows):
             used = [row for row in strip if owner.get((index, row)) == net]
             if not used:
                 continue
@@ -309,13 +311,10 @@ def contact_nodes(columns, rows, owner):
     found = {}
     for index, column in enumerate(columns):
         if column.kind == "region":
-            for net, contact, strip, layer in ((column.n_net, column.n_contact, rows.n_rows_of(column.stage), "ndc"),
-                                               (column.p_net, column.p_contact, rows.p_rows_of(column.stage),
-                                                "pdc")):
-                if contact:
-                    for row in strip:
-                        if owner.get((index, row)) == net:
-                            found[(index, row)] = (layer, net)
+            for net, strip, layer in strips(column, rows):
+                for row in strip:
+                    if owner.get((index, row)) == net:
+                        found[(index, row)] = (layer, net)
         else:
             for row in rows.mid:
                 if owner.get((index, row)) == column.gate:
@@ -681,7 +680,8 @@ def attempt(cell, columns, kit, rules, rows, metal2=()):
         wide = landings(routes, ports)
         boxes = column_boxes(columns, rows, routes, rules, wide, template)
         x, width = compact(columns, boxes, rules, template, edge_margins(rules, template))
-        small = small_islands(assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width), rules)
+        layout = assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width)
+        small = small_islands(layout, rules)
         if small:
             failures.append(f"metal below its least area at {small[0]}")
             continue
@@ -690,7 +690,7 @@ def attempt(cell, columns, kit, rules, rows, metal2=()):
         upper = sum(router.is_metal2(node) for result in routes.values() for node in result.nodes)
         key = (width, upper, used, wire)
         if best is None or key < best[0]:
-            best = (key, (columns, routes, wide, boxes, x, width, wire, iterations))
+            best = (key, (layout, width, wire, iterations))
     if best is None:
         raise router.RouteError(failures[0])
     return best[1]
@@ -781,12 +781,11 @@ def draw(cell, kit):
         best = route_choices(cell, kit, rules, rows, choices[:METAL2_CHOICES], failures)
     if best is None:
         raise LayoutError(f"{cell.name}: no placement could be routed: " + "; ".join(failures))
-    _, arrangement, (columns, routes, wide, boxes, x, width, wire, iterations) = best
-    layout = assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width)
+    _, arrangement, (layout, width, wire, iterations) = best
     layout.order = sorted(arrangement, key=lambda segment: segment.stage)
     layout.placement = list(arrangement)
     layout.iterations = iterations
-    layout.metal2_nets = sorted(name for name, result in routes.items()
+    layout.metal2_nets = sorted(name for name, result in layout.routes.items()
                                 if any(router.is_metal2(node) for node in result.nodes))
     return layout
 
@@ -801,7 +800,7 @@ def route_choices(cell, kit, rules, rows, choices, failures):
         except router.RouteError as error:
             failures.append(str(error))
             continue
-        width, wire = result[5], result[6]
+        _, width, wire, _ = result
         key = (width, wire, rank, metal2)
         if best is None or key < best[0]:
             best = (key, arrangement, result)
