@@ -7,17 +7,24 @@ export PDK_ROOT ?= /opt/pdk
 # Run the sources of this tree, also in signoff's fault copies
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all library views check pytest signoff test clean
+.PHONY: all library models views check pytest signoff test clean
 
-all: library
+all: library models
 
 # Build every view of every cell into build/, then the area report
 library:
 	$(UDAL) build
 	$(PYTHON) -m udal.comparison --out build/doc/kit_comparison.md
 
+# Extract what was just drawn, characterise it at every corner, then write Liberty, Verilog and datasheets
+models: library
+	$(SIGNOFF) extract signoff/udal.toml
+	$(PYTHON) -m udal.characterise
+	$(PYTHON) -m udal.characterise.write
+	$(PYTHON) -m udal.characterise.views
+
 # Copy the built views and the area report over the committed ones
-views: library
+views: library models
 	$(UDAL) views
 	cp build/doc/kit_comparison.md doc/kit_comparison.md
 
@@ -28,11 +35,18 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Sign off what was just built, then list what is still open
-signoff: library
+define signoff_run
 	@status=0; $(SIGNOFF) run signoff/udal.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+endef
 
-test: pytest signoff
+signoff: library models
+	$(signoff_run)
+
+# Test on the views and models just built, then sign them off
+test: library models
+	$(PYTHON) -m pytest -q
+	$(signoff_run)
 
 clean:
 	rm -rf build

@@ -7,12 +7,15 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import datasheet, expression, kit as kit_module, lef, magic, network, schematic, stick, table, template
+from . import datasheet, expression, kit as kit_module, lef, magic, network, picture, schematic, stick, table, template
 from .conduction import ConductionError
 from .euler import EulerError
 
 ERRORS = (kit_module.KitError, table.TableError, expression.ExpressionError, network.NetworkError,
-          ConductionError, EulerError, stick.LayoutError, magic.MagicError, template.TemplateError)
+          ConductionError, EulerError, stick.LayoutError, magic.MagicError, template.TemplateError,
+          picture.PictureError)
+
+LAYOUT_DATASHEETS = "doc/layout"
 
 # View, its folder under build/ and in the tree, and its suffix
 VIEWS = {"cdl": ("cdl", "cdl"), "mag": ("mag", "tcl"), "lef": ("lef", "lef"),
@@ -54,6 +57,9 @@ def build_cell(cell, kit, build):
     paths = {}
     for view, text in views.items():
         folder, suffix = VIEWS[view]
+        # Keep the layout part of the datasheet apart until the models add their figures
+        if view == "datasheet":
+            folder = LAYOUT_DATASHEETS
         path = build / folder / f"{cell.name}.{suffix}"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
@@ -64,6 +70,9 @@ def build_cell(cell, kit, build):
     magic.run(kit, paths["mag"], build / "mag", raw, cell.name, logs / f"{cell.name}.magic.log")
     out = build / "gds" / f"{cell.name}.gds"
     template.apply(kit, raw, out, cell.name, layout.width)
+
+    # draw the datasheet picture
+    picture.render(out, build / "doc" / "datasheets" / f"{cell.name}.png", picture.layer_properties())
     return cell.name, layout.width, layout.height
 
 
@@ -103,7 +112,21 @@ def command_views(arguments):
             Path(folder).mkdir(parents=True, exist_ok=True)
             shutil.copyfile(source, Path(folder) / source.name)
             print(f"  {folder}/{source.name}")
+        for source in model_views(build, cell):
+            target = source.relative_to(build)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, target)
+            print(f"  {target}")
     return 0
+
+
+def model_views(build, cell):
+    """Liberty of every corner and the Verilog model, as the characteriser wrote them."""
+    libraries = sorted((build / "lib").glob(f"*/{cell.name}.lib"))
+    verilog = build / "verilog" / f"{cell.name}.v"
+    if not libraries or not verilog.is_file():
+        raise magic.MagicError(f"Liberty or Verilog of {cell.name} missing under {build}, run make models first")
+    return libraries + [verilog]
 
 
 def command_check(arguments):

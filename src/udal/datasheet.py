@@ -4,7 +4,11 @@ from itertools import combinations
 
 import networkx as nx
 
+from .characterise.liberty_read import Library, LibertyError, read
+from .characterise.verilog import DATASHEET_POINT
 from .expression import Inverted, Literal, Parallel, Series
+
+SENSE_WORDS = {"positive_unate": "positive unate", "negative_unate": "negative unate", "non_unate": "non-unate"}
 
 KIND_WORDS = {
     "static": "static, P network the dual of N",
@@ -48,7 +52,7 @@ def interleaved(layout):
     return largest if len(largest) >= 3 else []
 
 
-def write(cell, layout, source, site_width):
+def write(cell, layout, source, site_width, liberty_by_corner=None, run=None):
     width = layout.width / 1000
     height = layout.height / 1000
     devices = sum(stage.n.graph.number_of_edges() + stage.p.graph.number_of_edges() for stage in cell.stages)
@@ -113,8 +117,139 @@ def write(cell, layout, source, site_width):
     else:
         lines.append("The cell is wired on Metal1 and poly only. Every pin is on Metal1, with a segment "
                      "wide enough for a Via1 landing.")
-    lines.append("")
+    lines += [
+        "",
+        "## Layout",
+        "",
+        f"![Layout of {cell.name}]({cell.name}.png)",
+        "",
+        f"The picture shows every layer of build/gds/{cell.name}.gds. It is built by `make` in "
+        "build/doc/datasheets/ and is not committed, so the link works in the built datasheet only.",
+        "",
+    ]
+    if liberty_by_corner:
+        lines += figures(cell, liberty_by_corner, run)
     return "\n".join(lines)
+
+
+# Read the figures from the Liberty files
+
+def stated_point(libraries):
+    """Input slew and load in ns and pF at the datasheet point, the same in every table."""
+    row, column = DATASHEET_POINT
+    points = set()
+    for library in libraries:
+        for pin in library.cell.pins.values():
+            for timing in pin.timings:
+                for table in (timing.cell_rise, timing.rise_transition, timing.cell_fall, timing.fall_transition):
+                    points.add((table.index_1[row], table.index_2[column]))
+            for power in pin.internal_powers:
+                for table in (power.rise_power, power.fall_power):
+                    points.add((table.index_1[row], table.index_2[column]) if table.index_2
+                               else (table.index_1[row], None))
+    slews = {slew for slew, _ in points}
+    loads = {load for _, load in points if load is not None}
+    if len(slews) != 1 or len(loads) != 1:
+        raise LibertyError(f"the Liberty tables disagree at the datasheet point {DATASHEET_POINT}: "
+                           f"slews {sorted(slews)} ns, loads {sorted(loads)} pF")
+    return slews.pop(), loads.pop()
+
+
+def arc_name(related_pin, output):
+    return f"{related_pin} → {output}"
+
+
+def condition_text(when):
+    return f"`{cell_text(when)}`" if when else "any"
+
+
+def corner_figures(cell, library, run):
+    row, column = DATASHEET_POINT
+    liberty_cell = library.cell
+    made = [f"Run: {run}.", ""]
+    missing = [name for name in cell.inputs + cell.outputs if name not in liberty_cell.pins]
+    if missing:
+        raise LibertyError(f"{library.path} has no pin {', '.join(missing)} of {cell.name}")
+    outputs = [liberty_cell.pins[name] for name in cell.outputs]
+    inputs = [liberty_cell.pins[name] for name in cell.inputs]
+
+    # tabulate delays and slews
+    lines = [
+        "| Arc | Condition | Sense | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for pin in outputs:
+        for timing in pin.timings:
+            figures_ps = [1000 * table.at(row, column) for table in
+                          (timing.cell_rise, timing.cell_fall, timing.rise_transition, timing.fall_transition)]
+            lines.append(f"| {arc_name(timing.related_pin, pin.name)} | {condition_text(timing.when)} | "
+                         f"{SENSE_WORDS.get(timing.timing_sense, timing.timing_sense)} | "
+                         + " | ".join(f"{value:.1f}" for value in figures_ps) + " |")
+    lines += [""] + made
+
+    # tabulate input capacitance
+    lines += ["| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |", "|---|---|---|---|"]
+    for pin in inputs:
+        values = (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance)
+        if None in values:
+            raise LibertyError(f"{library.path}: input {pin.name} lacks capacitance, rise_capacitance "
+                               "or fall_capacitance")
+        lines.append(f"| {pin.name} | " + " | ".join(f"{1000 * value:.2f}" for value in values) + " |")
+    lines += [""] + made
+
+    # tabulate energy per transition
+    lines += ["| Arc | Condition | Output rise (fJ) | Output fall (fJ) |", "|---|---|---|---|"]
+    for pin in outputs:
+        for power in pin.internal_powers:
+            lines.append(f"| {arc_name(power.related_pin, pin.name)} | {condition_text(power.when)} | "
+                         f"{1000 * power.rise_power.at(row, column):.2f} | "
+                         f"{1000 * power.fall_power.at(row, column):.2f} |")
+    lines += [""] + made
+    hidden = [(pin, power) for pin in inputs for power in pin.internal_powers]
+    if hidden:
+        lines += ["| Input | Condition | Input rise (fJ) | Input fall (fJ) |", "|---|---|---|---|"]
+        for pin, power in hidden:
+            lines.append(f"| {pin.name} | {condition_text(power.when)} | {1000 * power.rise_power.at(row):.2f} | "
+                         f"{1000 * power.fall_power.at(row):.2f} |")
+        lines += [""] + made
+
+    # tabulate leakage
+    if not liberty_cell.leakages:
+        raise LibertyError(f"{library.path}: cell {cell.name} has no leakage_power groups")
+    mean = liberty_cell.cell_leakage_power
+    if mean is None:
+        mean = sum(leakage.value for leakage in liberty_cell.leakages) / len(liberty_cell.leakages)
+    lines += ["| Input state | Leakage (pW) |", "|---|---|"]
+    lines += [f"| {condition_text(leakage.when)} | {leakage.value:.1f} |" for leakage in liberty_cell.leakages]
+    lines += [f"| Mean | {mean:.1f} |", ""] + made
+    return lines
+
+
+def figures(cell, liberty_by_corner, run):
+    """Markdown lines of the Figures section, from the Liberty file of each corner."""
+    libraries = {corner: library if isinstance(library, Library) else read(library)
+                 for corner, library in liberty_by_corner.items()}
+    for corner, library in libraries.items():
+        if library.cell.name != cell.name:
+            raise LibertyError(f"{library.path} ({corner}) describes {library.cell.name}, not {cell.name}")
+    slew, load = stated_point(libraries.values())
+    lines = [
+        "## Figures",
+        "",
+        f"Every figure is read from the cell's Liberty files at an input slew of {1000 * slew:g} ps and an "
+        f"output load of {1000 * load:g} fF. The internal energy of an arc is drawn from the supply when its "
+        "output rises or falls, not counting the charge of the load. The hidden energy of an input is the "
+        "internal energy of the input pin itself, drawn each time it switches in the states listed. The leakage "
+        "is given for each input state.",
+        "",
+    ]
+    for corner, library in libraries.items():
+        where = [f"{library.voltage:g} V" if library.voltage is not None else None,
+                 f"{library.temperature:g} °C" if library.temperature is not None else None]
+        where = ", ".join(part for part in where if part)
+        lines += [f"### {corner}" + (f" ({where})" if where else ""), ""]
+        lines += corner_figures(cell, library, run)
+    return lines
 
 
 def breaks(layout):

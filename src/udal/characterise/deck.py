@@ -1,0 +1,194 @@
+# Transient decks and their logs
+
+import math
+import re
+from dataclasses import dataclass
+
+from .. import truth
+
+# Output time constant guess for the run length, in ns and ns per pF; settling is checked after each run
+TAU_BASE_NS = 0.03
+TAU_PER_PF_NS = 12.0
+SETTLE_TAUS = 5
+SETTLE_MARGIN_NS = 0.2
+START_NS = 0.02
+
+# Bound the time step by a tenth of a low guess of the output slew, because ngspice's step control alone
+# leaves 50% crossings tens of ps off; against steps of 1/200 of it, the A1 arc of ud_a2oa21oi_1 agrees to 0.5%
+SLEW_BASE_NS = 0.015
+SLEW_PER_PF_NS = 4.0
+SLEW_PER_RAMP = 0.015
+STEP_DIVISOR = 10
+SMALLEST_STEP_NS = 0.0005
+# Quiet runs: time after each edge, and the largest step, as no output crossing is measured
+QUIET_SETTLE_NS = 5.0
+QUIET_LARGEST_STEP_NS = 0.02
+# An output must end each half of a run this close to its rail, as a share of VDD
+SETTLED_FRACTION = 0.02
+
+SUPPLY = "vsupply"
+INSTANCE = "XCELL"
+MARKER = re.compile(r"^run (\d+)$")
+VALUE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.e]+|[-+]?nan|[-+]?inf)(\s|$)")
+# Measures that fail print an error; ngspice's own summary lines carry no such words
+TROUBLE = re.compile(r"\b(error|fatal|aborted|iteration limit|timestep too small|singular)\b", re.IGNORECASE)
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient: pin rises, settles, falls and settles with the side inputs held.
+
+    A quiet run switches no output and is held long enough for a node left floating by the edge to
+    start recharging through leakage, as it will between edges in use."""
+    pin: str
+    state: tuple
+    slew: float
+    loads: tuple
+    quiet: bool = False
+
+    @property
+    def side(self):
+        return dict(self.state)
+
+
+def source(pin):
+    return f"v_{pin.lower()}"
+
+
+def load_name(output):
+    return f"c_{output.lower()}"
+
+
+def timing(run, grid, vdd):
+    """Ramp, step and window of each half of a run, in ns; both halves start from a DC operating point."""
+    lower = grid.thresholds["slew_lower_threshold_pct_rise"] / 100
+    upper = grid.thresholds["slew_upper_threshold_pct_rise"] / 100
+    ramp = run.slew / (upper - lower)
+    load = max(load for _, load in run.loads)
+    settle = SETTLE_TAUS * (TAU_BASE_NS + TAU_PER_PF_NS * load) + SETTLE_MARGIN_NS
+    step = max(SMALLEST_STEP_NS, (SLEW_BASE_NS + SLEW_PER_PF_NS * load + SLEW_PER_RAMP * ramp) / STEP_DIVISOR)
+    if run.quiet:
+        settle = QUIET_SETTLE_NS
+        step = min(QUIET_LARGEST_STEP_NS, max(step, ramp / STEP_DIVISOR))
+    return {"ramp": ramp, "step": step, "start": START_NS, "end": START_NS + ramp + settle}
+
+
+def header(cell, ports, corner, netlist, library):
+    lines = [
+        f"* {cell.name} characterisation, {corner.name}",
+        f".lib {library} {corner.model_section}",
+        f".temp {corner.temp:g}",
+        f".include {netlist}",
+        "",
+        f"{INSTANCE} {' '.join('0' if port == 'VSS' else port for port in ports)} {cell.name}",
+        f"{SUPPLY} VDD 0 DC {corner.vdd:g}",
+    ]
+    lines.extend(f"{source(pin)} {pin} 0 DC 0" for pin in cell.inputs)
+    lines.extend(f"{load_name(output)} {output} 0 1f" for output in cell.outputs)
+    return lines
+
+
+def measures(cell, run, half, moves, times, vdd, grid):
+    """Measure lines of one half of a run; moves maps each output that switches to its new level."""
+    pin = run.pin.lower()
+    middle = vdd * grid.thresholds["input_threshold_pct_rise"] / 100
+    out_middle = vdd * grid.thresholds["output_threshold_pct_rise"] / 100
+    low = vdd * grid.thresholds["slew_lower_threshold_pct_rise"] / 100
+    high = vdd * grid.thresholds["slew_upper_threshold_pct_rise"] / 100
+    start, end = times["start"], times["end"]
+    # Read the end values just inside the run, where find can interpolate
+    last = end - times["step"] / 10
+    lines = []
+    for output, level in moves.items():
+        name = output.lower()
+        out_edge = "rise" if level else "fall"
+        first, second = (low, high) if level else (high, low)
+        lines.append(f"meas tran d_{half}_{name} trig v({pin}) val={middle:.6g} {half}=1 "
+                     f"targ v({name}) val={out_middle:.6g} {out_edge}=1")
+        lines.append(f"meas tran s_{half}_{name} trig v({name}) val={first:.6g} {out_edge}=1 "
+                     f"targ v({name}) val={second:.6g} {out_edge}=1")
+    lines.append(f"meas tran e_{half} integ i({SUPPLY}) from={start:.6g}n to={end:.6g}n")
+    lines.append(f"meas tran q_{half} integ i({source(run.pin)}) from={start:.6g}n to={end:.6g}n")
+    for output in cell.outputs:
+        lines.append(f"meas tran v_{half}_{output.lower()} find v({output.lower()}) at={last:.6g}n")
+    return lines
+
+
+def transient_deck(cell, ports, corner, grid, netlist, library, runs, moves_of):
+    """A deck that loads the models once and runs every transient of the list in turn."""
+    lines = header(cell, ports, corner, netlist, library)
+    lines += ["", ".control", "set noaskquit"]
+    for index, run in enumerate(runs):
+        times = timing(run, grid, corner.vdd)
+        moves = moves_of(run)
+        lines.append(f"echo run {index}")
+        for name, level in run.state:
+            lines.append(f"alter {source(name)} dc = {corner.vdd * level:g}")
+        for output, load in run.loads:
+            lines.append(f"alter {load_name(output)} = {load:g}p")
+        for half, first, second in (("rise", 0, corner.vdd), ("fall", corner.vdd, 0)):
+            points = [(0, first), (times["start"], first), (times["start"] + times["ramp"], second)]
+            pwl = " ".join(f"{time:.6g}n {volts:g}" for time, volts in points)
+            lines.append(f"alter @{source(run.pin)}[pwl] = [ {pwl} ]")
+            lines.append(f"tran {times['step']:.4g}n {times['end']:.6g}n 0 {times['step']:.4g}n")
+            lines.extend(measures(cell, run, half, moves[half], times, corner.vdd, grid))
+            lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    # The swept pin starts as a PWL source so that alter can reshape it
+    text = "\n".join(lines) + "\n"
+    return text.replace(f"{source(runs[0].pin)} {runs[0].pin} 0 DC 0",
+                        f"{source(runs[0].pin)} {runs[0].pin} 0 PWL(0 0 1n 0)", 1)
+
+
+def leakage_deck(cell, ports, corner, netlist, library, states):
+    lines = header(cell, ports, corner, netlist, library)
+    lines += ["", ".control", "set noaskquit"]
+    for index, state in enumerate(states):
+        for name, level in state.items():
+            lines.append(f"alter {source(name)} dc = {corner.vdd * level:g}")
+        lines.append("op")
+        lines.append(f"echo run {index}")
+        lines.append(f"print i({SUPPLY})")
+        for output in cell.outputs:
+            lines.append(f"print v({output.lower()})")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, count):
+    """Values of each run by name; a missing run, an error or a garbled value raises."""
+    results = {}
+    current = None
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if TROUBLE.search(line):
+            raise DeckError(f"ngspice trouble in log line {number}: {line}")
+        marker = MARKER.match(line)
+        if marker:
+            current = int(marker.group(1))
+            if current in results or current >= count:
+                raise DeckError(f"run {current} is repeated or beyond the {count} runs of the deck")
+            results[current] = {}
+            continue
+        found = VALUE.match(line.lower().replace("i(vsupply)", "i_supply").replace("v(", "v_").replace(")", ""))
+        if not found or current is None:
+            continue
+        try:
+            number_value = float(found.group(2))
+        except ValueError:
+            raise DeckError(f"run {current}: '{found.group(2)}' in log line {number} is not a number") from None
+        if not math.isfinite(number_value):
+            raise DeckError(f"run {current}: {found.group(1)} is not finite")
+        results[current][found.group(1)] = number_value
+    missing = [index for index in range(count) if index not in results]
+    if missing:
+        raise DeckError(f"runs {missing} are missing from the log")
+    return results
+
+
+def run_deck(text, folder):
+    return truth.run_ngspice(text, folder)

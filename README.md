@@ -112,12 +112,38 @@ A garbled expression, a net that the cell does not have, an empty expression, a 
 | Stick layout | `udal.stick`, `udal.route` | gate and contact columns, Metal1 (and Metal2 where needed) routed by negotiated congestion, columns compacted by the kit's spacing rules |
 | Layout | `udal.magic`, `udal.template` | build/mag/CELL.tcl, run by Magic in batch, then the row template added by KLayout into build/gds/CELL.gds |
 | Abstract | `udal.lef` | build/lef/CELL.lef, every Metal1 shape under its PIN or under OBS, every Metal2 and Via1 shape under OBS |
-| Datasheet | `udal.datasheet` | build/doc/datasheets/CELL.md from the table and the layout |
+| Datasheet, layout part | `udal.datasheet`, `udal.picture` | build/doc/layout/CELL.md from the table and the layout, and a picture of the GDS rendered by KLayout |
 | Area report | `udal.comparison` | build/doc/kit_comparison.md, from Yosys's mapping of each stated function onto the kit's cells |
 
 The eight best placements are routed. A placement is routed several times (three adjacency weights and up to eight fixed routing orders), a placement that fails its first three routings is left, and the narrowest result is kept. Contacts get their Metal1 endcap (rule M1.c1) above or below where the column leaves room, and to the side where it does not, so that compaction pays for it in width. Vias get theirs the same way (rules V1.c1 and M2.c1), and a Metal1 or Metal2 piece smaller than its layer's least area (rules M1.d and M2.d) makes the routing fail.
 
 Metal2 is used only when no placement routes on Metal1 and poly. The generator then looks for the fewest nets that must take Metal2, starting from the nets that take it when every net may, and prices a Metal2 node at 40 Metal1 nodes so that those nets use as little of it as they can. Metal2 runs on rows at least its pitch apart, and every Metal2 and Via1 shape is an obstruction in the LEF. The cell's datasheet names the nets and the reason.
+
+## Characterisation
+
+`make models` extracts every cell with `signoff extract` (build/extracted/CELL.spice, capacitance only), characterises the extracted netlists at both corners of the specification, and writes the models.
+
+| Step | Module | Result |
+|---|---|---|
+| Arcs | `udal.characterise.arcs` | for each output and input, the side states in which the output follows the input, one timing group per sense; an input with both senses gets a `when` for each |
+| Side states | `udal.characterise.run` | every side state of a group at the four corner points of the table and at its centre; the state slowest at the centre is kept if it is slowest within 0.5% (or 0.5 ps) at the corners too, and every state is swept over the whole table otherwise |
+| Transients | `udal.characterise.deck`, `measure` | one ngspice process per job, with the models loaded once and a `.control` list of transients; each transient ramps the input up and down and measures both edges |
+| Liberty | `udal.characterise.write` | build/lib/CORNER/CELL.lib, one library per cell and corner with its header |
+| Verilog and datasheet | `udal.characterise.views` | build/verilog/CELL.v from the stated function with a specify block from the typical Liberty, and build/doc/datasheets/CELL.md with the figures |
+
+| Item | Choice |
+|---|---|
+| Corners | typ_1p20V_25C (mos_tt, 1.2 V, 25 °C) and slow_1p08V_125C (mos_ss, 1.08 V, 125 °C), read from signoff/udal.limits.toml |
+| Grid | the kit's 7 by 7 slew and load index, read from the kit's Liberty file of the same corner |
+| Thresholds | 50% for delay, 20% to 80% for slew, as in the kit's Liberty; the input is a straight ramp of the full swing in slew/0.6 |
+| Other outputs | loaded with the smallest load of the index while one output is measured |
+| Internal energy | supply energy less leakage and less C·VDD² of each load that the supply charges, shared equally between outputs that switch in the same event |
+| Hidden energy | on every input, for each side state in which no output switches, over the 7 slews |
+| Pin capacitance | charge from the input source over the swing, averaged over every side state at the smallest slew and load |
+| Leakage | a DC operating point in every input state |
+| Parallel runs | one job per arc, side-state search, hidden-energy pin or leakage list, each in its own folder under build/characterise/work/, one thread each, on as many workers as the machine has cores |
+
+The characteriser prints each job as it ends, with the cell, the corner and the count of jobs done. It stops on any ngspice error, any measurement that is missing or not a number, and any output that has not settled within 2% of its rail at the end of each half of a transient.
 
 ## Row template
 
