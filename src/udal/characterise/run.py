@@ -290,6 +290,11 @@ def characterise(cells, corners, setting, out, count=None):
         totals[key] += sum(1 for job in second if (job.cell, job.corner) == key) - len(groups)
     grid_results = run_jobs(second, setting, progress, count)
 
+    transients = 2 * sum(len(job.runs) for job in list(results) + list(grid_results) if not job.leakage)
+    points = sum(len(job.runs) for job in results if job.leakage)
+    print(f"characterise: {transients} transients and {points} operating points in "
+          f"{len(results) + len(grid_results)} ngspice runs", flush=True)
+
     # Write one results file per cell and corner
     written = []
     for cell in cells:

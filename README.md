@@ -6,17 +6,18 @@ Every cell is generated from one entry of the cell table, cells/table.toml, by t
 
 ## Building and testing
 
-You need the tools of the machine's EDA set on your PATH: Magic 8.3, netgen, KLayout, ngspice, Yosys, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset). The generator runs on Python 3.11 with networkx and the klayout module, and its tests use pytest.
+You need the tools of the machine's EDA set on your PATH: Magic 8.3, netgen, KLayout, ngspice 45, Yosys, Icarus Verilog, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset). The generator runs on Python 3.11 with networkx and the klayout module, and its tests use pytest.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell into build/, then the area report against the kit's cells |
-| `make test` | runs the pytest tests, builds the library and runs `signoff run signoff/udal.toml`, then prints signoff/pending |
-| `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
+| `make` | builds every view of every cell into build/ and the area report against the kit's cells, then characterises the cells (`make models`) |
+| `make models` | extracts the cells with `signoff extract`, characterises them at both corners, and writes build/lib/, build/verilog/ and the datasheets |
+| `make test` | builds the library and its models, runs the pytest tests on them and then `signoff run signoff/udal.toml`, and prints signoff/pending |
+| `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
 | `.ci/run` | what CI runs on a clean clone: sets up .venv, then `make test` |
 
-`signoff` is a tool this project needs and does not contain. It judges DRC, LVS, extraction, LEF, abutment, originality, the models and the rebuilt views. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the library is not released while that list holds a row.
+`signoff` is a tool this project needs and does not contain. It judges DRC, LVS, extraction, LEF, abutment, originality, the Liberty and Verilog models against fresh ngspice runs, and the rebuilt views. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the library is not released while that list holds a row.
 
 To look at one cell's networks and chosen order, run `python -m udal.cli show CELL` with `src` on `PYTHONPATH`. It prints one `name = value` per line:
 
@@ -35,13 +36,13 @@ width_um = 3.36
 
 | Cell | Function | Transistors | Size (um) | Status |
 |---|---|---|---|---|
-| ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 10 | 3.36 x 3.78 | drawn and signed off in drc, lvs, pex, lef, abutment, original and rebuilt; no Liberty or Verilog yet |
+| ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 10 | 3.36 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, logic, liberty, arcs and rebuilt |
 | ud_ha_1 | CO = A·B, S = A⊕B | 14 | 5.28 x 3.78 | as ud_a2oa21oi_1 |
 | ud_fa_1 | CO = maj(A, B, CI), S = A⊕B⊕CI | 28 | 10.56 x 3.78 | as ud_a2oa21oi_1; CI is wired partly on Metal2 |
 
-The remaining cells of the specification (ud_tffr_1, ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
+Each cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v. The remaining cells of the specification (ud_tffr_1, ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
 
-Each cell has a datasheet in doc/datasheets/ that gives its pins, its stages with their gate orders, its size and its wiring. The energy, leakage and delay figures are added to it once the cells are characterised. doc/kit_comparison.md compares each cell's area with the kit cells that Yosys maps its function onto, and names the Yosys command.
+Each cell has a datasheet in doc/datasheets/ that gives its pins, its stages with their gate orders, its size, its wiring, and its delay, slew, input capacitance, energy per transition and leakage at both corners, read from its Liberty files. doc/kit_comparison.md compares each cell's area with the kit cells that Yosys maps its function onto, and names the Yosys command.
 
 ud_a2oa21oi_1 is the worked gate of "Complementary MOS structures" (section "Design of the PMOS network").
 
@@ -166,8 +167,8 @@ Every layer is kept at least half its spacing rule from the cell's sides, and th
 | Path | Contents |
 |---|---|
 | cells/table.toml | the cell table |
-| src/udal/ | the generator |
-| cdl/, mag/, lef/, doc/datasheets/ | committed views; CI rebuilds them and signoff compares |
+| src/udal/ | the generator; src/udal/characterise/ holds the characteriser |
+| cdl/, mag/, lef/, lib/CORNER/, verilog/, doc/datasheets/ | committed views; CI rebuilds them and signoff compares |
 | doc/kit_comparison.md | the area report against the kit's cells; CI rebuilds it and signoff compares |
 | signoff/udal.toml | the sign-off configuration; signoff/udal.limits.toml is the locked copy of the specification's limits |
 | signoff/pending | what is not met or not built yet, with the reason |
@@ -183,4 +184,4 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|
 | dual_series | the dual keeps one P pair in series where it must be parallel | `make check` prints "conduction check fails" |
 | euler_order | the P strip of the first placed stage is drawn in the reverse of the common gate order, which breaks ud_a2oa21oi_1 | lvs |
-| a2oa21oi_swap | the pin labels A1 and B1 trade places in ud_a2oa21oi_1 | lvs (its logic half waits for the Verilog model) |
+| a2oa21oi_swap | the pin labels A1 and B1 trade places in ud_a2oa21oi_1 | lvs, and logic (as a2oa21oi_swap_logic) |

@@ -30,3 +30,273 @@ The row holds the one stage with 0 diffusion breaks.
 ## Wiring
 
 The cell is wired on Metal1 and poly only. Every pin is on Metal1, with a segment wide enough for a Via1 landing.
+
+## Layout
+
+![Layout of ud_a2oa21oi_1](ud_a2oa21oi_1.png)
+
+The picture shows every layer of build/gds/ud_a2oa21oi_1.gds. It is built by `make` in build/doc/datasheets/ and is not committed, so the link works in the built datasheet only.
+
+## Figures
+
+Every figure is read from the cell's Liberty files at an input slew of 96.6 ps and an output load of 23.4 fF. The internal energy of an arc is drawn from the supply when its output rises or falls, not counting the charge of the load. The hidden energy of an input is the internal energy of the input pin itself, drawn each time it switches in the states listed. The leakage is given for each input state.
+
+### typ_1p20V_25C (1.2 V, 25 °C)
+
+| Arc | Condition | Sense | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
+|---|---|---|---|---|---|---|
+| A1 → Y | any | negative unate | 322.2 | 173.4 | 337.9 | 161.1 |
+| A2 → Y | any | negative unate | 329.8 | 174.4 | 347.9 | 161.1 |
+| B1 → Y | any | negative unate | 204.2 | 160.2 | 232.8 | 156.4 |
+| C1 → Y | any | negative unate | 313.3 | 165.5 | 347.9 | 156.5 |
+| C2 → Y | any | negative unate | 302.3 | 160.4 | 347.9 | 151.3 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).
+
+| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
+|---|---|---|---|
+| A1 | 2.57 | 2.54 | 2.60 |
+| A2 | 2.44 | 2.45 | 2.43 |
+| B1 | 2.78 | 2.79 | 2.78 |
+| C1 | 2.37 | 2.37 | 2.36 |
+| C2 | 2.35 | 2.39 | 2.32 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).
+
+| Arc | Condition | Output rise (fJ) | Output fall (fJ) |
+|---|---|---|---|
+| A1 → Y | any | 11.51 | 1.57 |
+| A2 → Y | any | 12.40 | 1.67 |
+| B1 → Y | any | 8.29 | 0.40 |
+| C1 → Y | any | 10.15 | 0.39 |
+| C2 → Y | any | 8.84 | 0.11 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).
+
+| Input | Condition | Input rise (fJ) | Input fall (fJ) |
+|---|---|---|---|
+| A1 | `!A2*!B1*!C1*!C2` | -1.96 | 2.43 |
+| A1 | `!A2*!B1*!C1*C2` | -1.96 | 2.43 |
+| A1 | `!A2*!B1*C1*!C2` | -1.96 | 2.43 |
+| A1 | `!A2*!B1*C1*C2` | -1.96 | 2.43 |
+| A1 | `!A2*B1*!C1*!C2` | -1.96 | 2.42 |
+| A1 | `!A2*B1*!C1*C2` | -1.68 | 1.68 |
+| A1 | `!A2*B1*C1*!C2` | -1.68 | 1.68 |
+| A1 | `!A2*B1*C1*C2` | -1.68 | 1.68 |
+| A1 | `A2*B1*!C1*C2` | -1.43 | 1.91 |
+| A1 | `A2*B1*C1*!C2` | -1.47 | 1.78 |
+| A1 | `A2*B1*C1*C2` | -1.47 | 1.76 |
+| A2 | `!A1*!B1*!C1*!C2` | -1.64 | 1.67 |
+| A2 | `!A1*!B1*!C1*C2` | -1.64 | 1.67 |
+| A2 | `!A1*!B1*C1*!C2` | -1.64 | 1.67 |
+| A2 | `!A1*!B1*C1*C2` | -1.64 | 1.67 |
+| A2 | `!A1*B1*!C1*!C2` | -1.64 | 1.67 |
+| A2 | `!A1*B1*!C1*C2` | -1.60 | 1.60 |
+| A2 | `!A1*B1*C1*!C2` | -1.60 | 1.60 |
+| A2 | `!A1*B1*C1*C2` | -1.60 | 1.60 |
+| A2 | `A1*B1*!C1*C2` | -1.37 | 1.82 |
+| A2 | `A1*B1*C1*!C2` | -1.41 | 1.70 |
+| A2 | `A1*B1*C1*C2` | -1.41 | 1.68 |
+| B1 | `!A1*!A2*!C1*!C2` | -0.98 | 2.36 |
+| B1 | `!A1*A2*!C1*!C2` | -0.98 | 2.35 |
+| B1 | `A1*!A2*!C1*!C2` | -0.98 | 2.35 |
+| B1 | `A1*A2*!C1*!C2` | -0.40 | 0.40 |
+| B1 | `A1*A2*!C1*C2` | -0.40 | 2.04 |
+| B1 | `A1*A2*C1*!C2` | -0.41 | 1.73 |
+| B1 | `A1*A2*C1*C2` | -0.41 | 1.75 |
+| C1 | `!A1*!A2*!B1*!C2` | -1.61 | 1.63 |
+| C1 | `!A1*!A2*!B1*C2` | -1.46 | 1.61 |
+| C1 | `!A1*!A2*B1*C2` | -1.44 | 1.66 |
+| C1 | `!A1*A2*!B1*!C2` | -1.61 | 1.62 |
+| C1 | `!A1*A2*!B1*C2` | -1.46 | 1.61 |
+| C1 | `!A1*A2*B1*C2` | -1.43 | 1.65 |
+| C1 | `A1*!A2*!B1*!C2` | -1.61 | 1.62 |
+| C1 | `A1*!A2*!B1*C2` | -1.46 | 1.61 |
+| C1 | `A1*!A2*B1*C2` | -1.43 | 1.65 |
+| C1 | `A1*A2*!B1*!C2` | -0.48 | 0.57 |
+| C1 | `A1*A2*!B1*C2` | -0.58 | 0.57 |
+| C1 | `A1*A2*B1*!C2` | -0.48 | 1.55 |
+| C1 | `A1*A2*B1*C2` | -0.76 | 0.76 |
+| C2 | `!A1*!A2*!B1*!C1` | -1.60 | 1.61 |
+| C2 | `!A1*!A2*!B1*C1` | -1.45 | 1.59 |
+| C2 | `!A1*!A2*B1*C1` | -0.37 | 0.60 |
+| C2 | `!A1*A2*!B1*!C1` | -1.60 | 1.61 |
+| C2 | `!A1*A2*!B1*C1` | -1.45 | 1.59 |
+| C2 | `!A1*A2*B1*C1` | -0.37 | 0.60 |
+| C2 | `A1*!A2*!B1*!C1` | -1.60 | 1.61 |
+| C2 | `A1*!A2*!B1*C1` | -1.45 | 1.59 |
+| C2 | `A1*!A2*B1*C1` | -0.37 | 0.60 |
+| C2 | `A1*A2*!B1*!C1` | -0.37 | 0.33 |
+| C2 | `A1*A2*!B1*C1` | -0.34 | 0.47 |
+| C2 | `A1*A2*B1*!C1` | -0.38 | 1.99 |
+| C2 | `A1*A2*B1*C1` | -0.35 | 0.55 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).
+
+| Input state | Leakage (pW) |
+|---|---|
+| `!A1*!A2*!B1*!C1*!C2` | 103.0 |
+| `!A1*!A2*!B1*!C1*C2` | 96.9 |
+| `!A1*!A2*!B1*C1*!C2` | 96.9 |
+| `!A1*!A2*!B1*C1*C2` | 78.6 |
+| `!A1*!A2*B1*!C1*!C2` | 111.2 |
+| `!A1*!A2*B1*!C1*C2` | 163.0 |
+| `!A1*!A2*B1*C1*!C2` | 135.9 |
+| `!A1*!A2*B1*C1*C2` | 104.6 |
+| `!A1*A2*!B1*!C1*!C2` | 99.4 |
+| `!A1*A2*!B1*!C1*C2` | 93.3 |
+| `!A1*A2*!B1*C1*!C2` | 93.3 |
+| `!A1*A2*!B1*C1*C2` | 75.0 |
+| `!A1*A2*B1*!C1*!C2` | 107.5 |
+| `!A1*A2*B1*!C1*C2` | 144.7 |
+| `!A1*A2*B1*C1*!C2` | 117.6 |
+| `!A1*A2*B1*C1*C2` | 86.3 |
+| `A1*!A2*!B1*!C1*!C2` | 97.2 |
+| `A1*!A2*!B1*!C1*C2` | 91.1 |
+| `A1*!A2*!B1*C1*!C2` | 91.1 |
+| `A1*!A2*!B1*C1*C2` | 72.8 |
+| `A1*!A2*B1*!C1*!C2` | 105.3 |
+| `A1*!A2*B1*!C1*C2` | 144.7 |
+| `A1*!A2*B1*C1*!C2` | 117.6 |
+| `A1*!A2*B1*C1*C2` | 86.3 |
+| `A1*A2*!B1*!C1*!C2` | 89.8 |
+| `A1*A2*!B1*!C1*C2` | 88.9 |
+| `A1*A2*!B1*C1*!C2` | 88.9 |
+| `A1*A2*!B1*C1*C2` | 88.9 |
+| `A1*A2*B1*!C1*!C2` | 86.9 |
+| `A1*A2*B1*!C1*C2` | 31.8 |
+| `A1*A2*B1*C1*!C2` | 27.3 |
+| `A1*A2*B1*C1*C2` | 24.3 |
+| Mean | 95.0 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).
+
+### slow_1p08V_125C (1.08 V, 125 °C)
+
+| Arc | Condition | Sense | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
+|---|---|---|---|---|---|---|
+| A1 → Y | any | negative unate | 492.1 | 264.3 | 524.3 | 265.4 |
+| A2 → Y | any | negative unate | 503.3 | 268.6 | 539.1 | 265.4 |
+| B1 → Y | any | negative unate | 303.0 | 241.6 | 360.7 | 257.7 |
+| C1 → Y | any | negative unate | 479.1 | 252.6 | 539.1 | 257.7 |
+| C2 → Y | any | negative unate | 460.2 | 244.2 | 539.1 | 249.4 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).
+
+| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
+|---|---|---|---|
+| A1 | 2.47 | 2.44 | 2.50 |
+| A2 | 2.33 | 2.33 | 2.32 |
+| B1 | 2.69 | 2.69 | 2.69 |
+| C1 | 2.27 | 2.28 | 2.26 |
+| C2 | 2.26 | 2.30 | 2.23 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).
+
+| Arc | Condition | Output rise (fJ) | Output fall (fJ) |
+|---|---|---|---|
+| A1 → Y | any | 8.99 | 1.61 |
+| A2 → Y | any | 9.65 | 1.68 |
+| B1 → Y | any | 6.61 | 0.51 |
+| C1 → Y | any | 7.99 | 0.49 |
+| C2 → Y | any | 7.03 | 0.22 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).
+
+| Input | Condition | Input rise (fJ) | Input fall (fJ) |
+|---|---|---|---|
+| A1 | `!A2*!B1*!C1*!C2` | -1.49 | 1.89 |
+| A1 | `!A2*!B1*!C1*C2` | -1.49 | 1.89 |
+| A1 | `!A2*!B1*C1*!C2` | -1.49 | 1.89 |
+| A1 | `!A2*!B1*C1*C2` | -1.49 | 1.89 |
+| A1 | `!A2*B1*!C1*!C2` | -1.49 | 1.89 |
+| A1 | `!A2*B1*!C1*C2` | -1.30 | 1.30 |
+| A1 | `!A2*B1*C1*!C2` | -1.30 | 1.30 |
+| A1 | `!A2*B1*C1*C2` | -1.30 | 1.30 |
+| A1 | `A2*B1*!C1*C2` | -1.09 | 1.43 |
+| A1 | `A2*B1*C1*!C2` | -1.13 | 1.38 |
+| A1 | `A2*B1*C1*C2` | -1.13 | 1.36 |
+| A2 | `!A1*!B1*!C1*!C2` | -1.27 | 1.31 |
+| A2 | `!A1*!B1*!C1*C2` | -1.27 | 1.31 |
+| A2 | `!A1*!B1*C1*!C2` | -1.27 | 1.31 |
+| A2 | `!A1*!B1*C1*C2` | -1.27 | 1.31 |
+| A2 | `!A1*B1*!C1*!C2` | -1.27 | 1.31 |
+| A2 | `!A1*B1*!C1*C2` | -1.23 | 1.23 |
+| A2 | `!A1*B1*C1*!C2` | -1.23 | 1.23 |
+| A2 | `!A1*B1*C1*C2` | -1.23 | 1.23 |
+| A2 | `A1*B1*!C1*C2` | -1.04 | 1.36 |
+| A2 | `A1*B1*C1*!C2` | -1.07 | 1.31 |
+| A2 | `A1*B1*C1*C2` | -1.08 | 1.30 |
+| B1 | `!A1*!A2*!C1*!C2` | -0.68 | 1.84 |
+| B1 | `!A1*A2*!C1*!C2` | -0.68 | 1.83 |
+| B1 | `A1*!A2*!C1*!C2` | -0.68 | 1.83 |
+| B1 | `A1*A2*!C1*!C2` | -0.33 | 0.33 |
+| B1 | `A1*A2*!C1*C2` | -0.33 | 1.87 |
+| B1 | `A1*A2*C1*!C2` | -0.34 | 1.55 |
+| B1 | `A1*A2*C1*C2` | -0.34 | 1.57 |
+| C1 | `!A1*!A2*!B1*!C2` | -1.24 | 1.26 |
+| C1 | `!A1*!A2*!B1*C2` | -1.14 | 1.24 |
+| C1 | `!A1*!A2*B1*C2` | -1.10 | 1.27 |
+| C1 | `!A1*A2*!B1*!C2` | -1.24 | 1.26 |
+| C1 | `!A1*A2*!B1*C2` | -1.14 | 1.24 |
+| C1 | `!A1*A2*B1*C2` | -1.09 | 1.27 |
+| C1 | `A1*!A2*!B1*!C2` | -1.24 | 1.26 |
+| C1 | `A1*!A2*!B1*C2` | -1.14 | 1.24 |
+| C1 | `A1*!A2*B1*C2` | -1.09 | 1.27 |
+| C1 | `A1*A2*!B1*!C2` | -0.37 | 0.48 |
+| C1 | `A1*A2*!B1*C2` | -0.46 | 0.47 |
+| C1 | `A1*A2*B1*!C2` | -0.38 | 1.39 |
+| C1 | `A1*A2*B1*C2` | -0.63 | 0.63 |
+| C2 | `!A1*!A2*!B1*!C1` | -1.23 | 1.25 |
+| C2 | `!A1*!A2*!B1*C1` | -1.13 | 1.23 |
+| C2 | `!A1*!A2*B1*C1` | -0.31 | 0.53 |
+| C2 | `!A1*A2*!B1*!C1` | -1.23 | 1.25 |
+| C2 | `!A1*A2*!B1*C1` | -1.13 | 1.23 |
+| C2 | `!A1*A2*B1*C1` | -0.31 | 0.53 |
+| C2 | `A1*!A2*!B1*!C1` | -1.23 | 1.25 |
+| C2 | `A1*!A2*!B1*C1` | -1.13 | 1.23 |
+| C2 | `A1*!A2*B1*C1` | -0.31 | 0.53 |
+| C2 | `A1*A2*!B1*!C1` | -0.31 | 0.28 |
+| C2 | `A1*A2*!B1*C1` | -0.29 | 0.46 |
+| C2 | `A1*A2*B1*!C1` | -0.32 | 1.82 |
+| C2 | `A1*A2*B1*C1` | -0.30 | 0.50 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).
+
+| Input state | Leakage (pW) |
+|---|---|
+| `!A1*!A2*!B1*!C1*!C2` | 107.6 |
+| `!A1*!A2*!B1*!C1*C2` | 179.0 |
+| `!A1*!A2*!B1*C1*!C2` | 179.0 |
+| `!A1*!A2*!B1*C1*C2` | 173.7 |
+| `!A1*!A2*B1*!C1*!C2` | 276.2 |
+| `!A1*!A2*B1*!C1*C2` | 957.2 |
+| `!A1*!A2*B1*C1*!C2` | 1103.5 |
+| `!A1*!A2*B1*C1*C2` | 721.6 |
+| `!A1*A2*!B1*!C1*!C2` | 197.5 |
+| `!A1*A2*!B1*!C1*C2` | 268.9 |
+| `!A1*A2*!B1*C1*!C2` | 268.9 |
+| `!A1*A2*!B1*C1*C2` | 263.6 |
+| `!A1*A2*B1*!C1*!C2` | 366.1 |
+| `!A1*A2*B1*!C1*C2` | 951.9 |
+| `!A1*A2*B1*C1*!C2` | 1098.2 |
+| `!A1*A2*B1*C1*C2` | 716.3 |
+| `A1*!A2*!B1*!C1*!C2` | 185.0 |
+| `A1*!A2*!B1*!C1*C2` | 256.4 |
+| `A1*!A2*!B1*C1*!C2` | 256.4 |
+| `A1*!A2*!B1*C1*C2` | 251.1 |
+| `A1*!A2*B1*!C1*!C2` | 353.6 |
+| `A1*!A2*B1*!C1*C2` | 951.9 |
+| `A1*!A2*B1*C1*!C2` | 1098.2 |
+| `A1*!A2*B1*C1*C2` | 716.3 |
+| `A1*A2*!B1*!C1*!C2` | 1432.9 |
+| `A1*A2*!B1*!C1*C2` | 1409.1 |
+| `A1*A2*!B1*C1*!C2` | 1430.0 |
+| `A1*A2*!B1*C1*C2` | 1253.3 |
+| `A1*A2*B1*!C1*!C2` | 1387.9 |
+| `A1*A2*B1*!C1*C2` | 490.7 |
+| `A1*A2*B1*C1*!C2` | 679.3 |
+| `A1*A2*B1*C1*C2` | 461.2 |
+| Mean | 638.8 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_a2oa21oi_1.spice at each corner).

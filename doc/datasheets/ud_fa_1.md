@@ -32,3 +32,117 @@ From left to right the row holds the stages CO (CO_N), CO_N (B A CI A B), S_N (C
 ## Wiring
 
 CI is wired partly on Metal2 inside the cell. Its Metal2 and Via1 shapes are listed under OBS in the LEF, so the router does not use Metal2 over them. No placement of the stages could be wired on Metal1 and poly alone. The poly contacts of A, B, CI and CO_N alternate pairwise along the contact row, and one metal layer can join at most two nets that alternate pairwise, one on each side of the row.
+
+## Layout
+
+![Layout of ud_fa_1](ud_fa_1.png)
+
+The picture shows every layer of build/gds/ud_fa_1.gds. It is built by `make` in build/doc/datasheets/ and is not committed, so the link works in the built datasheet only.
+
+## Figures
+
+Every figure is read from the cell's Liberty files at an input slew of 96.6 ps and an output load of 23.4 fF. The internal energy of an arc is drawn from the supply when its output rises or falls, not counting the charge of the load. The hidden energy of an input is the internal energy of the input pin itself, drawn each time it switches in the states listed. The leakage is given for each input state.
+
+### typ_1p20V_25C (1.2 V, 25 °C)
+
+| Arc | Condition | Sense | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
+|---|---|---|---|---|---|---|
+| A → CO | any | positive unate | 211.4 | 237.6 | 110.5 | 97.0 |
+| B → CO | any | positive unate | 210.6 | 238.6 | 110.5 | 96.7 |
+| CI → CO | any | positive unate | 199.7 | 223.8 | 109.9 | 100.3 |
+| A → S | `(!B*!CI)+(B*CI)` | positive unate | 222.8 | 257.1 | 110.6 | 97.2 |
+| A → S | `(!B*CI)+(B*!CI)` | negative unate | 318.1 | 295.4 | 107.0 | 88.4 |
+| B → S | `(!A*!CI)+(A*CI)` | positive unate | 229.3 | 262.9 | 110.9 | 97.3 |
+| B → S | `(!A*CI)+(A*!CI)` | negative unate | 316.4 | 294.8 | 107.0 | 88.3 |
+| CI → S | `(!A*!B)+(A*B)` | positive unate | 230.2 | 268.0 | 110.6 | 97.2 |
+| CI → S | `(!A*B)+(A*!B)` | negative unate | 296.2 | 277.8 | 106.4 | 90.5 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
+
+| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
+|---|---|---|---|
+| A | 11.64 | 11.65 | 11.62 |
+| B | 12.17 | 12.15 | 12.19 |
+| CI | 10.04 | 10.04 | 10.05 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
+
+| Arc | Condition | Output rise (fJ) | Output fall (fJ) |
+|---|---|---|---|
+| A → CO | any | 8.25 | 15.42 |
+| B → CO | any | 6.82 | 15.49 |
+| CI → CO | any | 6.34 | 13.74 |
+| A → S | `(!B*!CI)+(B*CI)` | 2.27 | 20.17 |
+| A → S | `(!B*CI)+(B*!CI)` | 15.40 | 8.27 |
+| B → S | `(!A*!CI)+(A*CI)` | 0.27 | 21.67 |
+| B → S | `(!A*CI)+(A*!CI)` | 16.11 | 6.84 |
+| CI → S | `(!A*!B)+(A*B)` | 1.56 | 21.32 |
+| CI → S | `(!A*B)+(A*!B)` | 13.75 | 6.33 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
+
+| Input state | Leakage (pW) |
+|---|---|
+| `!A*!B*!CI` | 422.4 |
+| `!A*!B*CI` | 386.6 |
+| `!A*B*!CI` | 387.9 |
+| `!A*B*CI` | 326.9 |
+| `A*!B*!CI` | 412.8 |
+| `A*!B*CI` | 350.6 |
+| `A*B*!CI` | 309.4 |
+| `A*B*CI` | 250.8 |
+| Mean | 355.9 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
+
+### slow_1p08V_125C (1.08 V, 125 °C)
+
+| Arc | Condition | Sense | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
+|---|---|---|---|---|---|---|
+| A → CO | any | positive unate | 321.4 | 362.8 | 172.2 | 157.3 |
+| B → CO | any | positive unate | 323.3 | 366.5 | 172.2 | 156.6 |
+| CI → CO | any | positive unate | 301.2 | 340.2 | 171.2 | 162.2 |
+| A → S | `(!B*!CI)+(B*CI)` | positive unate | 342.8 | 396.7 | 172.2 | 157.7 |
+| A → S | `(!B*CI)+(B*!CI)` | negative unate | 489.7 | 459.4 | 165.9 | 143.9 |
+| B → S | `(!A*!CI)+(A*CI)` | positive unate | 356.0 | 409.4 | 172.5 | 158.3 |
+| B → S | `(!A*CI)+(A*!CI)` | negative unate | 490.6 | 461.6 | 165.9 | 143.8 |
+| CI → S | `(!A*!B)+(A*B)` | positive unate | 359.8 | 417.1 | 172.2 | 157.6 |
+| CI → S | `(!A*B)+(A*!B)` | negative unate | 453.9 | 430.2 | 165.1 | 147.1 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
+
+| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
+|---|---|---|---|
+| A | 11.26 | 11.29 | 11.22 |
+| B | 11.78 | 11.77 | 11.79 |
+| CI | 9.71 | 9.72 | 9.71 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
+
+| Arc | Condition | Output rise (fJ) | Output fall (fJ) |
+|---|---|---|---|
+| A → CO | any | 6.89 | 12.47 |
+| B → CO | any | 5.77 | 12.40 |
+| CI → CO | any | 5.25 | 11.08 |
+| A → S | `(!B*!CI)+(B*CI)` | 2.27 | 16.25 |
+| A → S | `(!B*CI)+(B*!CI)` | 12.46 | 6.88 |
+| B → S | `(!A*!CI)+(A*CI)` | 0.66 | 17.51 |
+| B → S | `(!A*CI)+(A*!CI)` | 13.00 | 5.77 |
+| CI → S | `(!A*!B)+(A*B)` | 1.62 | 17.03 |
+| CI → S | `(!A*B)+(A*!B)` | 11.06 | 5.25 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
+
+| Input state | Leakage (pW) |
+|---|---|
+| `!A*!B*!CI` | 1439.4 |
+| `!A*!B*CI` | 2173.6 |
+| `!A*B*!CI` | 1988.9 |
+| `!A*B*CI` | 1974.1 |
+| `A*!B*!CI` | 1830.2 |
+| `A*!B*CI` | 1815.3 |
+| `A*B*!CI` | 2108.2 |
+| `A*B*CI` | 2388.2 |
+| Mean | 1964.7 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).

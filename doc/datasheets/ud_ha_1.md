@@ -31,3 +31,95 @@ From left to right the row holds the stages CO (CO_N), CO_N (B A), S_N (A B CO_N
 ## Wiring
 
 The cell is wired on Metal1 and poly only. Every pin is on Metal1, with a segment wide enough for a Via1 landing.
+
+## Layout
+
+![Layout of ud_ha_1](ud_ha_1.png)
+
+The picture shows every layer of build/gds/ud_ha_1.gds. It is built by `make` in build/doc/datasheets/ and is not committed, so the link works in the built datasheet only.
+
+## Figures
+
+Every figure is read from the cell's Liberty files at an input slew of 96.6 ps and an output load of 23.4 fF. The internal energy of an arc is drawn from the supply when its output rises or falls, not counting the charge of the load. The hidden energy of an input is the internal energy of the input pin itself, drawn each time it switches in the states listed. The leakage is given for each input state.
+
+### typ_1p20V_25C (1.2 V, 25 °C)
+
+| Arc | Condition | Sense | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
+|---|---|---|---|---|---|---|
+| A → CO | any | positive unate | 182.4 | 153.4 | 108.8 | 82.5 |
+| B → CO | any | positive unate | 185.9 | 158.5 | 108.7 | 82.7 |
+| A → S | `!B` | positive unate | 164.3 | 165.7 | 104.9 | 83.3 |
+| A → S | `B` | negative unate | 214.3 | 208.5 | 104.5 | 79.0 |
+| B → S | `!A` | positive unate | 158.0 | 163.6 | 104.4 | 83.4 |
+| B → S | `A` | negative unate | 224.9 | 211.6 | 104.9 | 79.1 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_ha_1.spice at each corner).
+
+| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
+|---|---|---|---|
+| A | 4.87 | 4.83 | 4.91 |
+| B | 5.18 | 5.27 | 5.10 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_ha_1.spice at each corner).
+
+| Arc | Condition | Output rise (fJ) | Output fall (fJ) |
+|---|---|---|---|
+| A → CO | any | 7.41 | 9.92 |
+| B → CO | any | 7.94 | 10.77 |
+| A → S | `!B` | 3.14 | 12.20 |
+| A → S | `B` | 9.87 | 7.39 |
+| B → S | `!A` | 2.44 | 10.76 |
+| B → S | `A` | 10.75 | 7.90 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_ha_1.spice at each corner).
+
+| Input state | Leakage (pW) |
+|---|---|
+| `!A*!B` | 296.8 |
+| `!A*B` | 304.3 |
+| `A*!B` | 275.0 |
+| `A*B` | 259.6 |
+| Mean | 283.9 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_ha_1.spice at each corner).
+
+### slow_1p08V_125C (1.08 V, 125 °C)
+
+| Arc | Condition | Sense | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
+|---|---|---|---|---|---|---|
+| A → CO | any | positive unate | 271.1 | 225.0 | 169.0 | 135.6 |
+| B → CO | any | positive unate | 280.3 | 232.5 | 168.9 | 136.1 |
+| A → S | `!B` | positive unate | 242.4 | 251.9 | 162.8 | 136.5 |
+| A → S | `B` | negative unate | 321.4 | 317.9 | 162.1 | 130.6 |
+| B → S | `!A` | positive unate | 232.5 | 244.5 | 162.0 | 136.5 |
+| B → S | `A` | negative unate | 338.2 | 327.1 | 162.9 | 130.6 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_ha_1.spice at each corner).
+
+| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
+|---|---|---|---|
+| A | 4.70 | 4.66 | 4.73 |
+| B | 5.01 | 5.10 | 4.92 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_ha_1.spice at each corner).
+
+| Arc | Condition | Output rise (fJ) | Output fall (fJ) |
+|---|---|---|---|
+| A → CO | any | 6.08 | 8.02 |
+| B → CO | any | 6.53 | 8.78 |
+| A → S | `!B` | 2.82 | 9.73 |
+| A → S | `B` | 8.00 | 6.04 |
+| B → S | `!A` | 2.24 | 8.65 |
+| B → S | `A` | 8.73 | 6.47 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_ha_1.spice at each corner).
+
+| Input state | Leakage (pW) |
+|---|---|
+| `!A*!B` | 1259.6 |
+| `!A*B` | 1689.8 |
+| `A*!B` | 1823.6 |
+| `A*B` | 1670.3 |
+| Mean | 1610.8 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_ha_1.spice at each corner).
