@@ -23,7 +23,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - Counted simulations times measured seconds put characterisation at about 30 minutes on 8 cores against 10 budgeted, and 256 increments of two counters at over 15 minutes per corner.
      - blocks sign-off
      - Budgets are counted simulations times measured time, at 8 cores with an estimate for 2. One ngspice process per arc with a ``.control`` loop, bisection started from the neighbouring point, side states found at the table's corners, capacitance-only extraction and a 64-pulse window.
-     - not covered yet: udal:liberty, udal:arcs. The cell build and ``signoff run`` of this stage are timed in the closing note of each issue. The build of the three combinational central cells takes about 75 s on 8 cores, most of it ud_fa_1's placement and routing on one core, so it takes as long on 2 cores.
+     - Characterisation of the three combinational central cells at both corners runs 8476 transients and 88 operating points in 106 ngspice processes, in 182 s on 8 cores (``make views``, 24 minutes of processor time, so about 12 minutes on 2 cores). Each process loads the models once and runs its transients from a ``.control`` list, and a side state is swept over the whole table only where the probes at the table's corners and centre disagree. The cell build and ``signoff run`` are timed in the closing note of each issue. Not covered yet: the energy bench (plan:bench:counter_energy) and the constraint searches of the flops (plan:cell:ud_tffr_1).
    * - 3
      - At count 0x7F a DISC pulse 0.5 ns before a CLK rise at the slow corner reaches bit 0 at once and bit 7 up to 1.4 ns later, so the count becomes 0x00; a latch cleared only by read-out counts one pulse on every clock.
      - wrong result
@@ -63,7 +63,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - With internal energy on output arcs only, a flop's CLK pin carries none, and the kit's dfrbp_1 tables include load energy, so a Liberty sum reads 1.57 times the simulated counter.
      - blocks sign-off
      - Hidden energy on every input pin under ``when`` conditions. The second estimate of the bench sums the project's own characterisation of every cell used, kit cells included.
-     - not covered yet: udal:arcs, plan:bench:counter_energy
+     - For the combinational central cells, every input carries hidden energy under a ``when`` for each side state in which no output switches, and signoff's arcs check compares each pin's rise plus fall energy with ngspice within a factor of 1.35 at both corners. Each half of a characterisation run starts from a DC operating point, so a node left floating by the previous edge starts from where leakage leaves it. Not covered yet: the CLK pin of a flop (plan:cell:ud_tffr_1) and the bench's second estimate (plan:bench:counter_energy).
    * - 11
      - signoff compares the capacitance of input pins only, so a three-state output capacitance taken with the driver on passes every check.
      - blocks sign-off

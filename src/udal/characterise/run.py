@@ -134,14 +134,30 @@ def edge_half(group, edge):
 
 
 class Progress:
-    def __init__(self, totals):
+    """Jobs done, and arcs whose every grid job is done, per cell and corner."""
+
+    def __init__(self, totals, arcs_total):
         self.totals = totals
         self.done = {key: 0 for key in totals}
+        self.arcs_total = arcs_total
+        self.arcs_done = {key: 0 for key in totals}
+        self.grids_left = {}
 
-    def arc_done(self, cell, corner, what):
-        self.done[(cell, corner)] += 1
-        print(f"characterise {cell} {corner}: {what}, {self.done[(cell, corner)]} of "
-              f"{self.totals[(cell, corner)]} jobs", flush=True)
+    def expect_grids(self, jobs):
+        for job in jobs:
+            arc = (job.cell, job.corner, job.key.split()[1])
+            self.grids_left[arc] = self.grids_left.get(arc, 0) + 1
+
+    def job_done(self, job):
+        key = (job.cell, job.corner)
+        self.done[key] += 1
+        if job.key.startswith("grid "):
+            arc = (job.cell, job.corner, job.key.split()[1])
+            self.grids_left[arc] -= 1
+            if self.grids_left[arc] == 0:
+                self.arcs_done[key] += 1
+        print(f"characterise {job.cell} {job.corner}: {job.key} done; arcs {self.arcs_done[key]} of "
+              f"{self.arcs_total[key]}, jobs {self.done[key]} of {self.totals[key]}", flush=True)
 
 
 def run_jobs(jobs, setting, progress, count):
@@ -149,14 +165,14 @@ def run_jobs(jobs, setting, progress, count):
     if count == 1:
         for job in jobs:
             results[job] = execute(job, setting)
-            progress.arc_done(job.cell, job.corner, job.key)
+            progress.job_done(job)
         return results
     with ProcessPoolExecutor(max_workers=count) as pool:
         pending = {pool.submit(execute, job, setting): job for job in jobs}
         for future in as_completed(pending):
             job = pending[future]
             results[job] = future.result()
-            progress.arc_done(job.cell, job.corner, job.key)
+            progress.job_done(job)
     return results
 
 
@@ -269,7 +285,7 @@ def characterise(cells, corners, setting, out, count=None):
     for key, groups in plans.items():
         totals[key] += len(groups)
     print(f"characterise: {len(cells)} cells at {len(corners)} corners on {count} workers", flush=True)
-    progress = Progress(totals)
+    progress = Progress(totals, {key: len(groups) for key, groups in plans.items()})
     results = run_jobs(first, setting, progress, count)
 
     # Choose each arc's side states and run its grid
@@ -288,6 +304,7 @@ def characterise(cells, corners, setting, out, count=None):
                 second += grid_jobs(cell, corner, grids[corner.name], group, chosen)
     for key, groups in plans.items():
         totals[key] += sum(1 for job in second if (job.cell, job.corner) == key) - len(groups)
+    progress.expect_grids(second)
     grid_results = run_jobs(second, setting, progress, count)
 
     transients = 2 * sum(len(job.runs) for job in list(results) + list(grid_results) if not job.leakage)

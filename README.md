@@ -144,7 +144,7 @@ Metal2 is used only when no placement routes on Metal1 and poly. The generator t
 | Leakage | a DC operating point in every input state |
 | Parallel runs | one job per arc, side-state search, hidden-energy pin or leakage list, each in its own folder under build/characterise/work/, one thread each, on as many workers as the machine has cores |
 
-The characteriser prints each job as it ends, with the cell, the corner and the count of jobs done. It stops on any ngspice error, any measurement that is missing or not a number, and any output that has not settled within 2% of its rail at the end of each half of a transient.
+The characteriser prints each job as it ends, with the cell, the corner, the arcs whose tables are complete and the jobs done, each out of its total, and at the end the number of transients and operating points it ran. It stops on any ngspice error, any measurement that is missing or not a number, and any output that has not settled within 2% of its rail at the end of each half of a transient.
 
 ## Row template
 
