@@ -8,10 +8,11 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import table, truth
+from .. import expression, table, truth
+from ..comparison import lef_size
 from . import arcs, corners as corners_module
 from .deck import DeckError, Run, leakage_deck, parse, transient_deck
-from .measure import FARADS_TO_PF, run_figures
+from .measure import run_figures
 
 MODEL_LIBRARY = truth.MODEL_LIBRARY
 SIMULATOR = "ngspice-45"
@@ -252,7 +253,6 @@ def assemble_group(group, chosen, grid_figures, grid):
 
 
 def liberty_function(tree):
-    from .. import expression
     if isinstance(tree, expression.Literal):
         return f"!{tree.name}" if tree.inverted else tree.name
     if isinstance(tree, expression.Inverted):
@@ -261,11 +261,6 @@ def liberty_function(tree):
     operator = "*" if isinstance(tree, expression.Series) else "+"
     return operator.join(f"({liberty_function(part)})" if not isinstance(part, expression.Literal) else
                          liberty_function(part) for part in tree.parts)
-
-
-def cell_size(lef_path):
-    from ..comparison import lef_size
-    return lef_size(lef_path)
 
 
 def characterise(cells, corners, setting, out, count=None):
@@ -330,7 +325,7 @@ def results_of(cell, corner, grid, groups, choices, probed, results, grid_result
             if (job.cell, job.corner) == (cell.name, corner.name)}
     job_runs = {job.key: job.runs for job in list(results) + list(grid_results)
                 if (job.cell, job.corner) == (cell.name, corner.name)}
-    width, height = cell_size(Path(setting["lef"].format(cell=cell.name)))
+    width, height = lef_size(Path(setting["lef"].format(cell=cell.name)))
     data = {
         "cell": cell.name,
         "corner": corner.as_dict(),
