@@ -1,6 +1,11 @@
 # udal build and test
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# The project's Python environment, made on first use; a fault copy made by signoff inherits PYTHON
+VENV := $(CURDIR)/.venv
+PYTHON ?= $(VENV)/bin/python
+BASE_PYTHON ?= python3.11
+export PYTHON
+ENVIRONMENT := $(filter $(VENV)/bin/python,$(PYTHON))
 UDAL = $(PYTHON) -m udal.cli
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
@@ -11,8 +16,14 @@ export PYTHONPATH := $(CURDIR)/src
 
 all: library models
 
+# Make the Python environment with the project and its test tools, where it is missing
+$(VENV)/bin/python:
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q ".[test]"
+
 # Build every view of every cell into build/, then the area report
-library:
+library: | $(ENVIRONMENT)
 	$(UDAL) build
 	$(PYTHON) -m udal.comparison --out build/doc/kit_comparison.md
 
@@ -28,10 +39,10 @@ views: library models
 	$(UDAL) views
 	cp build/doc/kit_comparison.md doc/kit_comparison.md
 
-check:
+check: | $(ENVIRONMENT)
 	$(UDAL) check
 
-pytest:
+pytest: | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q
 
 # Sign off what was just built, then list what is still open

@@ -6,7 +6,16 @@ Every cell is generated from one entry of the cell table, cells/table.toml, by t
 
 ## Building and testing
 
-You need the tools of the machine's EDA set on your PATH: Magic 8.3, netgen, KLayout, ngspice 45, Yosys, Icarus Verilog, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset). The generator runs on Python 3.11 with networkx and the klayout module, and its tests use pytest.
+Two commands do everything, set-up included:
+
+```
+make          # build the library and its models
+make test     # build, test and sign off
+```
+
+On first use `make` creates the Python environment .venv with `python3.11 -m venv` and installs the project with its test extras from PyPI into it, and later runs reuse it. To use another interpreter, give `PYTHON=path/to/python` (it must have the project's dependencies) or `BASE_PYTHON=path/to/python3.11` (for the environment).
+
+What the project cannot install for you must be on your PATH: Python 3.11 as `python3.11`, Magic 8.3, netgen, KLayout, ngspice 45, Yosys, Icarus Verilog, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset).
 
 | Command | What it does |
 |---|---|
@@ -15,11 +24,11 @@ You need the tools of the machine's EDA set on your PATH: Magic 8.3, netgen, KLa
 | `make test` | builds the library and its models, runs the pytest tests on them and then `signoff run signoff/udal.toml`, and prints signoff/pending |
 | `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
-| `.ci/run` | what CI runs on a clean clone: sets up .venv, then `make test` |
+| `.ci/run` | what CI runs on a clean clone: checks for the tools above on a plain PATH, then runs `make test` with that PATH and an empty HOME |
 
 `signoff` is a tool this project needs and does not contain. It judges DRC, LVS, extraction, LEF, abutment, originality, the Liberty and Verilog models against fresh ngspice runs, and the rebuilt views. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the library is not released while that list holds a row.
 
-To look at one cell's networks and chosen order, run `python -m udal.cli show CELL` with `src` on `PYTHONPATH`. It prints one `name = value` per line:
+To look at one cell's networks and chosen order, run `.venv/bin/python -m udal.cli show CELL` with `src` on `PYTHONPATH`. It prints one `name = value` per line:
 
 ```
 stage0.n_vertices = 4
