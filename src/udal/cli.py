@@ -76,8 +76,16 @@ def build_cell(cell, kit, build):
     return cell.name, layout.width, layout.height
 
 
+def refuse_failing(cells):
+    """Check every requested cell before any is drawn, so that one refused cell stops the whole build."""
+    failures = [failure for cell in cells for failure in conduction_failures(cell)]
+    if failures:
+        raise ConductionError("conduction check fails: " + "; ".join(failures))
+
+
 def command_build(arguments):
     cells = select(table.load(arguments.table), arguments.cells)
+    refuse_failing(cells)
     kit = kit_module.load(arguments.kit)
     build = Path(arguments.build)
     workers = max(1, min(len(cells), arguments.jobs or len(cores())))
@@ -146,6 +154,7 @@ def command_check(arguments):
 def command_show(arguments):
     cells = select(table.load(arguments.table), [arguments.cell])
     cell = cells[0]
+    refuse_failing(cells)
     kit = kit_module.load(arguments.kit)
     layout = stick.draw(cell, kit)
     print(f"cell = {cell.name}")
