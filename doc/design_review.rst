@@ -48,7 +48,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - A clocked inverter has CLK on its N side and CLK_B on its P side, so no gate order is common to both networks and the clocked cells cannot be drawn.
      - wastes a day
      - A stage declares complementary pairs, which the Euler search treats as one label (``udal.euler.trails`` takes the pairs) and the layout draws as one poly column cut between the strips.
-     - not covered yet: plan:cell:ud_tffr_1
+     - tests/test_clocked.py, test_pairs_share_a_column: every clocked and transmission stage of ud_tffr_1 (tests/cases/tffr.toml) has a common order with no break and its pair in one column, and the same clocked stage without its pair has none; test_clocked_stage_without_a_complement_is_refused and test_transmission_pair_that_is_not_complementary_is_refused. Not covered yet: the cut poly column in the layout (plan:cell:ud_tffr_1)
    * - 8
      - networkx's planarity embedding of the N graph of ud_a2oa21oi_1 keeps 4 of its 5 arcs, so a dual built from its faces loses the C1-C2 series pair.
      - wastes a day
@@ -83,7 +83,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - With the internal clock formed as CLK and T, T rising 1 ns after a CLK rise toggles Q with no new CLK edge; formed as CLK or not T, T falling before a CLK rise makes an internal edge. CI comes from a rippling carry chain, so such changes are normal, and a setup bisection then only returns the bench's low time.
      - wrong result
      - Holds for the plan, which gates the clock with T or CI directly. T and CI are held in a latch that is transparent while CLK is low, and the latch is counted in the 8 fJ idle budget. Enable pulses in both clock phases are to be tested.
-     - not covered yet: plan:cell:ud_tffr_1, plan:cell:ud_cntbit_2
+     - ud_tffr_1 holds T in a latch written while CLK is low, and its NAND of CLK and the latched T is the internal clock. The switch-level walk of tests/cases/tffr.toml (tests/test_clocked.py, test_toggle_flop_passes_every_check) changes every input from every input vector once, so T rises and falls in both clock phases and RESET_B is asserted and released in each; the same cell with its latch written while CLK is high fails it (test_walk_catches_a_broken_flop). Not covered yet: the toggle and idle-energy benches on the extracted cell (plan:cell:ud_tffr_1) and ud_cntbit_2 (plan:cell:ud_cntbit_2)
    * - 15
      - An extracted counter that misses increments at the slow corner spends less energy, and the bench still divides by 64 pulses, so energy_ratio improves and passes.
      - wrong result

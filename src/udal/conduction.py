@@ -73,6 +73,45 @@ def check_stage(name, n, p, inputs, function=None, mirror=False):
     return result
 
 
+def check_clocked(name, n, p, inputs, enable, enable_b):
+    """Walk the inputs and the enable: exactly one network conducts when enabled, neither when disabled.
+
+    enable_b is taken as the complement of enable, as the stage declares the two a pair."""
+    result = Result(stage=name, devices_n=n.graph.number_of_edges(), devices_p=p.graph.number_of_edges())
+    names = inputs + [enable]
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        values = dict(zip(names, bits))
+        values[enable_b] = 1 - values[enable]
+        n_on = conducts(n, values)
+        p_on = conducts(p, values)
+        result.vectors += 1
+        if values[enable] and n_on == p_on:
+            state = "both networks conduct" if n_on else "neither network conducts"
+            result.failures.append(f"vector {describe(values, names)}: enabled and {state}")
+        elif not values[enable] and (n_on or p_on):
+            result.failures.append(f"vector {describe(values, names)}: disabled and the "
+                                   f"{'N' if n_on else 'P'} network conducts")
+    return result
+
+
+def check_transmission(name, n, p, enable, enable_b):
+    """The two devices of a transmission stage are on or off together."""
+    result = Result(stage=name, devices_n=n.graph.number_of_edges(), devices_p=p.graph.number_of_edges())
+    if result.devices_n != 1 or result.devices_p != 1:
+        result.failures.append(f"{result.devices_n} N and {result.devices_p} P devices, a transmission stage "
+                               f"holds exactly one of each")
+        return result
+    for level in (0, 1):
+        values = {enable: level, enable_b: 1 - level}
+        n_on = conducts(n, values)
+        p_on = conducts(p, values)
+        result.vectors += 1
+        if n_on != p_on:
+            result.failures.append(f"vector {describe(values, [enable])}: the N device is "
+                                   f"{'on' if n_on else 'off'} and the P device {'on' if p_on else 'off'}")
+    return result
+
+
 def check_cell(stages, inputs, outputs, functions):
     """Walk every input vector of the cell through its stages in order against the stated functions."""
     result = Result(stage="cell")
@@ -96,12 +135,17 @@ def check_cell(stages, inputs, outputs, functions):
     return result
 
 
-def check_devices(n, p, inputs, single_stage):
-    """Device count of the built graphs: one per distinct input, or one per literal."""
+def check_devices(n, p, inputs, single_stage, pairs=None):
+    """Device count of the built graphs: one per distinct input, or one per literal.
+
+    A P gate that is the second half of a pair counts as its N gate."""
     failures = []
+    pairs = pairs or {}
+    first_half = {second: first for first, second in pairs.items()}
     literals = Counter(gate.lstrip("!") for gate in n.gates())
     for network in (n, p):
-        gates = Counter(gate.lstrip("!") for gate in network.gates())
+        gates = Counter(first_half.get(gate, gate).lstrip("!") if network is p else gate.lstrip("!")
+                        for gate in network.gates())
         if single_stage:
             for name in inputs:
                 if gates[name] != 1:

@@ -190,3 +190,21 @@ def from_devices(kind, devices, top, bottom, supply, output):
     for index, (upper, lower, gate) in enumerate(devices):
         graph.add_edge(upper, lower, gate=gate, index=index, upper=upper, lower=lower)
     return Network(kind=kind, graph=graph, top=top, bottom=bottom, supply=supply, output=output)
+
+
+def clocked_networks(tree, output, enable, enable_b, prefix=""):
+    """A clocked stage: the expression in series with the enable in N, its dual with the other half in P.
+
+    Each enable device sits next to the output."""
+    n_tree = flatten(Series, [Literal(enable), tree])
+    p_tree = flatten(Series, [dual_tree(tree), Literal(enable_b)])
+    n = build(n_tree, output, "VSS", Namer(f"{prefix}n"), "n", "VSS", output)
+    p = build(p_tree, "VDD", output, Namer(f"{prefix}p"), "p", "VDD", output)
+    return n, p
+
+
+def transmission_networks(source, output, enable, enable_b):
+    """One N device gated by enable and one P device gated by enable_b, both from source to output."""
+    n = from_devices("n", [(output, source, enable)], output, source, source, output)
+    p = from_devices("p", [(source, output, enable_b)], source, output, source, output)
+    return n, p

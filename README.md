@@ -101,6 +101,19 @@ pull_down = "CO_N"
 |---|---|---|
 | static | the dual graph of the N network | exactly one network conducts for every input vector |
 | mirror | the N network reflected about the output, so that the device next to VSS in N sits next to VDD in P | as static, and the check proves the pull-down function self-dual; any other function is refused |
+| clocked | the dual of the pull-down expression in series with a device on `enable_b`, while N holds the expression in series with a device on `enable`; both enable devices sit next to the output | over every input vector and both levels of `enable`, with `enable_b` its complement: exactly one network conducts when enabled, and neither when disabled |
+| transmission | one P device on `enable_b` beside one N device on `enable`, both from `input` to the output | the two devices are on or off together |
+
+A clocked or transmission stage declares its pair with `enable` (the gate of its N devices) and `enable_b` (the gate of its P devices). The Euler search takes the two as one label, so that the pair is one column, to be drawn as one poly column cut between the strips. A pair need only be complementary while the stage is meant to work. The latch of ud_tffr_1 pairs CLK with the gated clock GCLKB, which equals CLK inverted only while the latched T is 1, and the cell walk below checks the rest.
+
+A sequential cell states its stored bit apart from its stages, and the functions of its outputs name that bit:
+
+```toml
+state = { name = "IQ", clocked_on = "CLK", next_state = "T&!IQ | !T&IQ", clear = "!RESET_B" }
+function = { Q = "IQ" }
+```
+
+Its stages may then name any net the cell makes, in any order. Several stages may drive one net, as a latch's input stage and its keeper do. Instead of the combinational walk, the cell is walked at switch level through every single-input change from every input vector, starting from the clear, once with every internal net at 0 and once at 1. Each net settles in unit-delay passes. A net that two stages drive to different levels, or that does not settle, fails the check, and so does an output that differs from the stated state after a step. ud_tffr_1 is written this way in tests/cases/tffr.toml, and its 40 devices pass. It goes into the cell table when its layout can be drawn.
 
 The device widths of a drive are given once under `[drive.N]` as `n_width_um` and `p_width_um`. A stage may scale them with `n_factor` and `p_factor` (1 when left out), and the result is rounded to the manufacturing grid. A narrower N stage keeps the N strip's lower edge and a narrower P stage the P strip's upper edge, so a stage narrower than two contact rows loses the rows it cannot hold, and two stages of unequal width never share a diffusion column. No kit rule value is written in the table.
 
