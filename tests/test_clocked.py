@@ -2,7 +2,7 @@
 
 import pytest
 
-from udal import euler, sequence, table
+from udal import euler, place, sequence, stick, table
 from conftest import CASES
 
 CASE = CASES / "tffr.toml"
@@ -99,3 +99,24 @@ def test_transmission_pair_that_is_not_complementary_is_refused(tmp_path):
 def test_unknown_enable_is_refused(tmp_path):
     with pytest.raises(table.TableError, match="enabled by CLKX"):
         load_changed(tmp_path, 'pull_down = "ENB"\nenable = "CLK"', 'pull_down = "ENB"\nenable = "CLKX"')
+
+
+def test_pair_columns_carry_both_gates(toggle_flop):
+    orders = [table.orders(toggle_flop, stage)[0] for stage in toggle_flop.stages]
+    (arrangement,) = place.arrangements(toggle_flop, orders, 1)
+    columns = place.make_columns(toggle_flop, arrangement)
+    cut = [(column.gate, column.p_gate) for column in columns if column.kind == "gate" and column.p_gate]
+    print(f"{len(toggle_flop.stages)} stages placed, cut columns {cut}")
+    assert sorted(segment.stage for segment in arrangement) == list(range(len(toggle_flop.stages)))
+    assert sorted(cut) == sorted((stage.enable, stage.enable_b) for stage in toggle_flop.stages if stage.pairs)
+
+
+def test_cut_column_needs_room_in_the_channel(kit):
+    rules = stick.Rules(kit)
+    narrow = stick.make_rows(rules, kit.template, 500, 740)
+    low, high = stick.cut_rows(narrow, narrow.cut)
+    print(f"N 500 nm, P 740 nm: cut contacts at {narrow.y[low]} and {narrow.y[high]} nm, {narrow.cut} nm needed")
+    assert narrow.y[high] - narrow.y[low] >= narrow.cut
+    full = stick.make_rows(rules, kit.template, 740, 1120)
+    with pytest.raises(stick.LayoutError, match="too narrow for a cut poly column"):
+        stick.cut_rows(full, full.cut)

@@ -10,6 +10,10 @@ SUPPLIES = ("VSS", "VDD")
 # Orders kept per stage before stages are combined
 STAGE_ORDERS = 4
 
+# Stages placed by trying every order; more are placed by a beam search of BEAM partial rows
+EXHAUSTIVE_STAGES = 6
+BEAM = 400
+
 
 @dataclass
 class Column:
@@ -20,6 +24,7 @@ class Column:
     n_contact: bool = False
     p_contact: bool = False
     gate: str = None
+    p_gate: str = None  # the P half of a cut column, where it differs from gate
     n_end: tuple = ()  # "left" and/or "right" where a diffusion piece ends here
     p_end: tuple = ()
     piece: int = 0
@@ -73,7 +78,8 @@ def make_columns(cell, segments):
             for position in range(len(n_nets)):
                 last = position == len(n_nets) - 1
                 if position == 0 and joined:
-                    columns.append(Column(kind="gate", stage=segment.stage, gate=gates[0], piece=piece))
+                    columns.append(Column(kind="gate", stage=segment.stage, gate=gates[0],
+                                          p_gate=stage.pairs.get(gates[0]), piece=piece))
                     continue
                 ends = tuple(side for side, flag in (("left", position == 0), ("right", last)) if flag)
                 columns.append(Column(
@@ -82,7 +88,8 @@ def make_columns(cell, segments):
                     p_contact=needs_contact(p_nets[position], position, p_nets, all_p, stage.p, ports),
                     n_end=ends, p_end=ends, piece=piece))
                 if not last:
-                    columns.append(Column(kind="gate", stage=segment.stage, gate=gates[position], piece=piece))
+                    columns.append(Column(kind="gate", stage=segment.stage, gate=gates[position],
+                                          p_gate=stage.pairs.get(gates[position]), piece=piece))
         previous = segment
     return columns
 
@@ -92,7 +99,7 @@ def terminal_columns(columns):
     found = {}
     for index, column in enumerate(columns):
         if column.kind == "gate":
-            nets = [column.gate]
+            nets = [column.gate] + ([column.p_gate] if column.p_gate else [])
         else:
             nets = [net for net, contact in ((column.n_net, column.n_contact), (column.p_net, column.p_contact))
                     if contact]
@@ -134,9 +141,11 @@ def arrangements(cell, stage_orders, limit):
 
     stage_orders holds the candidate gate orders of each stage. Every order of the stages is
     tried, with each stage's kept orders in both orientations; a placement and its mirror image
-    count once.
+    count once. A cell of more stages than EXHAUSTIVE_STAGES is placed by a beam search instead.
     """
     choices = [stage_segments(cell, index, orders) for index, orders in enumerate(stage_orders)]
+    if len(cell.stages) > EXHAUSTIVE_STAGES:
+        return beam(cell, choices, limit)
     scored = {}
     for sequence in itertools.permutations(range(len(cell.stages))):
         for picked in itertools.product(*(choices[index] for index in sequence)):
@@ -150,3 +159,32 @@ def arrangements(cell, stage_orders, limit):
 
 def canonical(arrangement):
     return tuple((segment.stage, segment.trails) for segment in arrangement)
+
+
+def partial_cost(cell, arrangement):
+    """Estimate of a partial row: breaks, then the summed spans of the nets placed so far."""
+    breaks, density, spans, contacts = estimate(make_columns(cell, arrangement))
+    return breaks, spans, density, contacts
+
+
+def beam(cell, choices, limit):
+    """Rows built left to right, keeping the BEAM best partial rows at each length."""
+    rows = [()]
+    for _ in range(len(choices)):
+        grown = {}
+        for row in rows:
+            used = {segment.stage for segment in row}
+            for index, variants in enumerate(choices):
+                if index in used:
+                    continue
+                for segment in variants:
+                    candidate = row + (segment,)
+                    grown[candidate] = partial_cost(cell, candidate)
+        ranked = sorted(grown.items(), key=lambda item: (item[1], canonical(item[0])))
+        rows = [row for row, _ in ranked[:BEAM]]
+    scored = {}
+    for row in rows:
+        key = min(row, mirror(row), key=canonical)
+        scored[key] = estimate(make_columns(cell, key))
+    ranked = sorted(scored.items(), key=lambda item: (item[1], canonical(item[0])))
+    return [arrangement for arrangement, _ in ranked[:limit]]

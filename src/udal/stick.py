@@ -44,6 +44,7 @@ class Rows:
     poly_top: int
     edge: int = 0  # least distance from a contact row to its diffusion edge
     widths: dict = field(default_factory=dict)  # stage index -> N and P device widths
+    cut: int = 0  # least distance between the two contact rows of a cut poly column
 
     def n_top_of(self, stage):
         return self.n_bottom + self.widths[stage][0]
@@ -207,6 +208,7 @@ def make_rows(rules, template, n_width, p_width):
         poly_bottom=n_bottom - rules.poly_endcap,
         poly_top=p_top + rules.poly_endcap,
         edge=edge,
+        cut=2 * rules.pad_half + rules.poly_space,
     )
 
 
@@ -226,6 +228,10 @@ def make_nets(columns, rows, ports, inputs, supplies, metal2=()):
                 if not strip:
                     raise LayoutError(f"the devices of stage {column.stage} are too narrow for a contact")
                 terminals[net].append([(index, row) for row in strip])
+        elif column.p_gate:
+            low, high = cut_rows(rows, rows.cut)
+            terminals[column.gate].append([(index, low)])
+            terminals[column.p_gate].append([(index, high)])
         else:
             terminals[column.gate].append([(index, row) for row in rows.mid])
     for supply in supplies:
@@ -315,11 +321,25 @@ def contact_nodes(columns, rows, owner):
                 for row in strip:
                     if owner.get((index, row)) == net:
                         found[(index, row)] = (layer, net)
+        elif column.p_gate:
+            low, high = cut_rows(rows, rows.cut)
+            for row, net in ((low, column.gate), (high, column.p_gate)):
+                if owner.get((index, row)) == net:
+                    found[(index, row)] = ("pc", net)
         else:
             for row in rows.mid:
                 if owner.get((index, row)) == column.gate:
                     found[(index, row)] = ("pc", column.gate)
     return found
+
+
+def cut_rows(rows, least):
+    """Poly contact rows of the N and P halves of a cut column: the lowest and highest of the channel."""
+    low, high = rows.mid[0], rows.mid[-1]
+    if rows.y[high] - rows.y[low] < least:
+        raise LayoutError(f"the poly contact channel ({rows.y[high] - rows.y[low]} nm between its outer rows) "
+                          f"is too narrow for a cut poly column, which needs {least} nm")
+    return low, high
 
 
 SIDES = ("left", "right", "down", "up")
@@ -459,6 +479,16 @@ def column_boxes(columns, rows, routes, rules, wide, template, ground="VSS"):
                 x0 = -reach if "left" in strip_end else 0
                 x1 = reach if "right" in strip_end else 0
                 column_box.append(Box(strip, x0, bottom, x1, top, f"{strip}:{column.piece}"))
+        elif column.p_gate:
+            # Cut the poly between the two halves' contacts, each half contacted to its own net
+            low, high = cut_rows(rows, rows.cut)
+            pad = rules.pad_half
+            for bottom, top, y, half in ((rows.poly_bottom, rows.y[low] + pad, rows.y[low], "n"),
+                                         (rows.y[high] - pad, rows.poly_top, rows.y[high], "p")):
+                poly_owner = f"poly:{index}:{half}"
+                column_box.append(Box("poly", -half_poly, bottom, half_poly, top, poly_owner))
+                if (index, low if half == "n" else high) in contacts:
+                    column_box.append(Box("poly", -pad, y - pad, pad, y + pad, poly_owner))
         else:
             poly_owner = f"poly:{index}"
             column_box.append(Box("poly", -half_poly, rows.poly_bottom, half_poly, rows.poly_top, poly_owner))
@@ -728,7 +758,7 @@ def fewest_metal2(cell, columns, rules, rows):
 
     The candidates are the nets that take Metal2 when every net may.
     """
-    nets = set(cell.inputs + cell.outputs) | {column.gate for column in columns if column.gate}
+    nets = set(cell.inputs + cell.outputs) | {net for column in columns for net in (column.gate, column.p_gate) if net}
     nets |= {net for column in columns for net in (column.n_net, column.p_net) if net}
     signals = sorted(nets - set(SUPPLIES))
     routes = routes_at_all(cell, columns, rules, rows, signals)

@@ -19,11 +19,15 @@ function = { Q = "IQ" }
 [[cell.stage]]
 output = "TB"
 kind = "static"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "T"
 
 [[cell.stage]]
 output = "EN"
 kind = "clocked"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "TB"
 enable = "GCLKB"
 enable_b = "CLK"
@@ -31,11 +35,15 @@ enable_b = "CLK"
 [[cell.stage]]
 output = "ENB"
 kind = "static"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "EN"
 
 [[cell.stage]]
 output = "EN"
 kind = "clocked"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "ENB"
 enable = "CLK"
 enable_b = "GCLKB"
@@ -44,17 +52,23 @@ enable_b = "GCLKB"
 [[cell.stage]]
 output = "GCLKB"
 kind = "static"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "CLK&EN"
 
 [[cell.stage]]
 output = "GCLK"
 kind = "static"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "GCLKB"
 
 # Master, loaded from Q itself so that each internal clock edge toggles
 [[cell.stage]]
 output = "M"
 kind = "clocked"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "Q"
 enable = "GCLKB"
 enable_b = "GCLK"
@@ -62,11 +76,15 @@ enable_b = "GCLK"
 [[cell.stage]]
 output = "MB"
 kind = "static"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "M&RESET_B"
 
 [[cell.stage]]
 output = "M"
 kind = "clocked"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "MB"
 enable = "GCLK"
 enable_b = "GCLKB"
@@ -75,6 +93,8 @@ enable_b = "GCLKB"
 [[cell.stage]]
 output = "SB"
 kind = "transmission"
+n_factor = 0.676
+p_factor = 0.661
 input = "MB"
 enable = "GCLK"
 enable_b = "GCLKB"
@@ -82,6 +102,8 @@ enable_b = "GCLKB"
 [[cell.stage]]
 output = "SB"
 kind = "clocked"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "Q&RESET_B"
 enable = "GCLKB"
 enable_b = "GCLK"
@@ -89,4 +111,6 @@ enable_b = "GCLK"
 [[cell.stage]]
 output = "Q"
 kind = "static"
+n_factor = 0.676
+p_factor = 0.661
 pull_down = "SB"

@@ -115,6 +115,8 @@ function = { Q = "IQ" }
 
 Its stages may then name any net the cell makes, in any order. Several stages may drive one net, as a latch's input stage and its keeper do. Instead of the combinational walk, the cell is walked at switch level through every single-input change from every input vector, starting from the clear, once with every internal net at 0 and once at 1. Each net settles in unit-delay passes. A net that two stages drive to different levels, or that does not settle, fails the check, and so does an output that differs from the stated state after a step. ud_tffr_1 is written this way in tests/cases/tffr.toml, and its 40 devices pass. It goes into the cell table when its layout can be drawn.
 
+In the layout a pair is one poly column cut between the strips. The N half is contacted on the lowest row of the poly contact channel and the P half on the highest, so the channel must hold two contact rows at least two poly pads and the poly spacing apart. With drive 1 widths (0.74 and 1.12 um) it does not, so ud_tffr_1's stages are drawn at 0.50 and 0.74 um. A cell of more than six stages is placed by a beam search instead of trying every order. No cell of the table uses either yet, and no cut column has been through DRC.
+
 The device widths of a drive are given once under `[drive.N]` as `n_width_um` and `p_width_um`. A stage may scale them with `n_factor` and `p_factor` (1 when left out), and the result is rounded to the manufacturing grid. A narrower N stage keeps the N strip's lower edge and a narrower P stage the P strip's upper edge, so a stage narrower than two contact rows loses the rows it cannot hold, and two stages of unequal width never share a diffusion column. No kit rule value is written in the table.
 
 In a single-stage cell each network must hold exactly one device per distinct input, and in a stage of a larger cell one device per literal. The whole cell is then walked through every input vector, stage by stage, against the stated function of each output.
