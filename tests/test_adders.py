@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import networkx as nx
 import pytest
 
-from udal import conduction, datasheet, expression, network, place, schematic, stick, table
+from udal import conduction, datasheet, expression, network, place, rows, schematic, stick, table
 
 SUPPLIES = {"VSS", "VDD"}
 
@@ -132,22 +132,22 @@ def test_half_adder_is_wired_without_metal2(half_adder, kit):
 
 
 def test_metal2_rows_keep_the_metal2_pitch(kit):
-    rules = stick.Rules(kit)
+    rules = rows.Rules(kit)
     pitch = rules.metal2_width + rules.metal2_space
-    rows = SimpleNamespace(y=[0, pitch - 5, pitch, 2 * pitch, 2 * pitch + 5])
-    chosen = stick.metal2_rows(rules, rows)
+    ladder = SimpleNamespace(y=[0, pitch - 5, pitch, 2 * pitch, 2 * pitch + 5])
+    chosen = rows.metal2_rows(rules, ladder)
     print("pitch", pitch, "rows", chosen)
     assert chosen == [0, 2, 3]
 
 
 @pytest.mark.parametrize("layer, least_name", [("m1", "metal1_area"), ("m2", "metal2_area")])
 def test_small_islands_just_past_the_least_area(kit, layer, least_name):
-    rules = stick.Rules(kit)
+    rules = rows.Rules(kit)
     least = getattr(rules, least_name)
     height = 200
     wide = -(-least // height)
-    at_limit = SimpleNamespace(boxes=[stick.Box(layer, 0, 0, wide, height, "A")])
-    short = SimpleNamespace(boxes=[stick.Box(layer, 0, 0, wide - 5, height, "A")])
+    at_limit = SimpleNamespace(boxes=[rows.Box(layer, 0, 0, wide, height, "A")])
+    short = SimpleNamespace(boxes=[rows.Box(layer, 0, 0, wide - 5, height, "A")])
     print(layer, "least", least, "nm2, boxes", wide * height, (wide - 5) * height)
     assert stick.small_islands(at_limit, rules) == []
     assert [found[0] for found in stick.small_islands(short, rules)] == [layer]

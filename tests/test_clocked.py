@@ -2,7 +2,7 @@
 
 import pytest
 
-from udal import euler, place, sequence, stick, table
+from udal import euler, place, rows, sequence, table
 from conftest import CASES
 
 CASE = CASES / "tffr.toml"
@@ -112,11 +112,11 @@ def test_pair_columns_carry_both_gates(toggle_flop):
 
 
 def test_cut_column_needs_room_in_the_channel(kit):
-    rules = stick.Rules(kit)
-    narrow = stick.make_rows(rules, kit.template, 500, 740)
-    low, high = stick.cut_rows(narrow, narrow.cut)
+    rules = rows.Rules(kit)
+    narrow = rows.make_rows(rules, kit.template, 500, 740)
+    low, high = rows.cut_rows(narrow, narrow.cut)
     print(f"N 500 nm, P 740 nm: cut contacts at {narrow.y[low]} and {narrow.y[high]} nm, {narrow.cut} nm needed")
     assert narrow.y[high] - narrow.y[low] >= narrow.cut
-    full = stick.make_rows(rules, kit.template, 740, 1120)
-    with pytest.raises(stick.LayoutError, match="too narrow for a cut poly column"):
-        stick.cut_rows(full, full.cut)
+    full = rows.make_rows(rules, kit.template, 740, 1120)
+    with pytest.raises(rows.LayoutError, match="too narrow for a cut poly column"):
+        rows.cut_rows(full, full.cut)

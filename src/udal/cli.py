@@ -7,12 +7,13 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import datasheet, expression, kit as kit_module, lef, magic, network, picture, schematic, stick, table, template
+from . import (datasheet, expression, kit as kit_module, lef, magic, network, picture, rows, schematic, stick,
+               table, template)
 from .conduction import ConductionError
 from .euler import EulerError
 
 ERRORS = (kit_module.KitError, table.TableError, expression.ExpressionError, network.NetworkError,
-          ConductionError, EulerError, stick.LayoutError, magic.MagicError, template.TemplateError,
+          ConductionError, EulerError, rows.LayoutError, magic.MagicError, template.TemplateError,
           picture.PictureError)
 
 LAYOUT_DATASHEETS = "doc/layout"

@@ -134,7 +134,12 @@ A garbled expression, a net that the cell does not have, an empty expression, a 
 | Gate order | `udal.euler` | every common Euler trail of each stage with the fewest diffusion breaks, then the fewest contacts |
 | Schematic | `udal.schematic` | build/cdl/CELL.cdl from the networks, with sg13_lv_nmos and sg13_lv_pmos |
 | Placement | `udal.place` | the stages side by side in every order and orientation, sharing a diffusion column where two meet at both supplies, ranked by diffusion breaks and by the most nets across one gap |
-| Stick layout | `udal.stick`, `udal.route` | gate and contact columns, Metal1 (and Metal2 where needed) routed by negotiated congestion, columns compacted by the kit's spacing rules |
+| Rows | `udal.rows` | the Metal1 rows over the N strip, the poly contact channel and the P strip, and the rule values the layout uses |
+| Nets and grid | `udal.wiring` | the terminals of every net on the routing grid, and the contacts that a routing implies |
+| Routing | `udal.route` | Metal1 (and Metal2 where needed) routed by negotiated congestion |
+| Endcaps | `udal.endcaps` | the Metal1 and Metal2 endcaps of every contact, via and wire end |
+| Compaction | `udal.compaction` | the boxes of every column, and columns pushed together by the kit's spacing rules |
+| Stick layout | `udal.stick` | the placements routed and compacted in turn, the narrowest kept and assembled with its pins |
 | Layout | `udal.magic`, `udal.template` | build/mag/CELL.tcl, run by Magic in batch, then the row template added by KLayout into build/gds/CELL.gds |
 | Abstract | `udal.lef` | build/lef/CELL.lef, every Metal1 shape under its PIN or under OBS, every Metal2 and Via1 shape under OBS |
 | Datasheet, layout part | `udal.datasheet`, `udal.picture` | build/doc/layout/CELL.md from the table and the layout, and a picture of the GDS rendered by KLayout |
