@@ -175,6 +175,17 @@ Metal2 is used only when no placement routes on Metal1 and poly. The generator t
 
 The characteriser prints each job as it ends, with the cell, the corner, the arcs whose tables are complete and the jobs done, each out of its total, and at the end the number of transients and operating points it ran. It stops on any ngspice error, any measurement that is missing or not a number, and any output that has not settled within 2% of its rail at the end of each half of a transient.
 
+## Benches
+
+The benches in benches/ are plain ngspice decks that signoff runs on the extracted cells, at both corners, and each has its document in doc/benches/ with its stimulus, figures, limits and results.
+
+| Bench | Cell | Figure | Limit | Status |
+|---|---|---|---|---|
+| tffr_toggle | ud_tffr_1 | `wrong_samples`, Q against a reference after each CLK edge and reset event | 0 | runs on the schematic in tests/test_benches.py: 0 of 40 at both corners |
+| tffr_idle | ud_tffr_1, sg13g2_dfrbp_1 | `idle_energy_fj`, supply energy plus CLK pin charge per idle cycle | at most 8 fJ | runs on the schematic: 4.45 fJ at typ_1p20V_25C and 3.48 fJ at slow_1p08V_125C, against 24.7 and 19.6 fJ for sg13g2_dfrbp_1 |
+
+They become [[bench]] entries of signoff/udal.toml with their [[spec]] rows once ud_tffr_1 is drawn and extracted.
+
 ## Row template
 
 The generator reads these numbers from the kit on every build. They are given here so that you can check a layout by eye.
@@ -201,6 +212,7 @@ Every layer is kept at least half its spacing rule from the cell's sides, and th
 | doc/kit_comparison.md | the area report against the kit's cells; CI rebuilds it and signoff compares |
 | signoff/udal.toml | the sign-off configuration; signoff/udal.limits.toml is the locked copy of the specification's limits |
 | signoff/pending | what is not met or not built yet, with the reason |
+| benches/ | ngspice benches, with their documents in doc/benches/ |
 | tests/ | pytest tests, tests/cases/ (inputs written for the tests), tests/faults/ (deliberate test bugs) |
 | doc/design_review.rst | the failing cases found in review of the plan and what covers each |
 | build/ | everything built; never committed |
