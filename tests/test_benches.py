@@ -42,32 +42,6 @@ class Estimate:
     rising: dict
 
 
-def read_cell(path, cell):
-    """Devices and coupling capacitors of one subcircuit; a schematic has no diffusion sizes, which count as 0."""
-    ports, devices, couplings = None, [], []
-    for raw in path.read_text().splitlines():
-        fields = raw.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        header = crosscheck.SUBCKT.match(raw.strip())
-        if header:
-            ports = header.group(2).split() if header.group(1) == cell else None
-            continue
-        if ports is None:
-            continue
-        if fields[0].lower() == ".ends":
-            break
-        if fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in (crosscheck.NMOS, crosscheck.PMOS):
-            values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-            sizes = (crosscheck.spice_number(values.get(key, "0")) for key in ("w", "l", "ad", "pd", "as", "ps"))
-            devices.append(crosscheck.Device(fields[0], *fields[1:6], *sizes))
-        elif fields[0][0] in "Cc" and len(fields) >= 4:
-            couplings.append((fields[1], fields[2], crosscheck.spice_number(fields[3])))
-    if ports is None or not devices:
-        raise crosscheck.CrosscheckError(f"{path}: no .subckt {cell} with kit devices")
-    return crosscheck.Netlist(cell, ports, devices, couplings)
-
-
 def idle_cycle(netlist, data, vdd, state):
     """Switch-level levels with CLK low, high and low again, after a first cycle has settled the floating nets."""
     levels = crosscheck.net_levels(netlist, {**IDLE_SIDE, CLOCK: 0}, data, vdd, {"Q": state * vdd})
@@ -150,7 +124,7 @@ def netlist_path(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def netlist(netlist_path):
-    found = read_cell(netlist_path, CELL)
+    found = crosscheck.read_netlist(netlist_path, CELL, schematic=netlist_path != EXTRACTED)
     assert found.ports == PORTS, f"{netlist_path} lists the ports {found.ports}, the benches expect {PORTS}"
     return found
 

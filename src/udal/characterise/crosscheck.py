@@ -132,8 +132,10 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-def read_netlist(path, cell):
-    """Devices and coupling capacitors of one subcircuit of an extracted netlist."""
+def read_netlist(path, cell, schematic=False):
+    """Devices and coupling capacitors of one subcircuit of an extracted netlist.
+
+    A schematic has no diffusion sizes, which then count as 0."""
     path = Path(path)
     if not path.is_file():
         raise CrosscheckError(f"extracted netlist missing: {path}")
@@ -153,6 +155,8 @@ def read_netlist(path, cell):
         try:
             if fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in (NMOS, PMOS):
                 values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+                if schematic:
+                    values = {"ad": "0", "pd": "0", "as": "0", "ps": "0", **values}
                 devices.append(Device(fields[0], *fields[1:6], *(spice_number(values[key]) for key in
                                                                ("w", "l", "ad", "pd", "as", "ps"))))
             elif fields[0][0] in "Cc" and len(fields) >= 4:
