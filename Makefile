@@ -22,9 +22,9 @@ $(VENV)/bin/python:
 	$(VENV)/bin/python -m pip install -q --upgrade pip
 	$(VENV)/bin/python -m pip install -q ".[test]"
 
-# Build every view of every cell into build/, then the area report
+# Build every view of every cell (or of CELLS) into build/, then the area report
 library: | $(ENVIRONMENT)
-	$(UDAL) build
+	$(UDAL) build $(CELLS)
 	$(PYTHON) -m udal.comparison --out build/doc/kit_comparison.md
 
 # Extract what was just drawn, characterise it at every corner, then write Liberty, Verilog and datasheets

@@ -48,7 +48,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - A clocked inverter has CLK on its N side and CLK_B on its P side, so no gate order is common to both networks and the clocked cells cannot be drawn.
      - wastes a day
      - A stage declares complementary pairs, which the Euler search treats as one label (``udal.euler.trails`` takes the pairs) and the layout draws as one poly column cut between the strips.
-     - tests/test_clocked.py, test_pairs_share_a_column: every clocked and transmission stage of ud_tffr_1 (tests/cases/tffr.toml) has a common order with no break and its pair in one column, and the same clocked stage without its pair has none; test_clocked_stage_without_a_complement_is_refused and test_transmission_pair_that_is_not_complementary_is_refused. Not covered yet: the cut poly column in the layout (plan:cell:ud_tffr_1)
+     - tests/test_clocked.py, test_pairs_share_a_column: every clocked and transmission stage of ud_tffr_1 has a common order with no break and its pair in one column, and the same clocked stage without its pair has none; test_clocked_stage_without_a_complement_is_refused and test_transmission_pair_that_is_not_complementary_is_refused. ud_tffr_1 is drawn with six cut poly columns and passes signoff's drc and lvs in every CI run
    * - 8
      - networkx's planarity embedding of the N graph of ud_a2oa21oi_1 keeps 4 of its 5 arcs, so a dual built from its faces loses the C1-C2 series pair.
      - wastes a day
@@ -58,7 +58,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - The kit-only counter spends 19 fJ per flop per idle cycle at tt, so merging toggle and carry logic alone gives an energy ratio of 0.82 at best and about 0.91 in practice, against 0.85 required.
      - blocks sign-off
      - The counter cells gate their internal clock with their own enable, with a budget of 8 fJ per idle cycle per slice at tt. The bench states its stimulus and reports idle energy per cycle too.
-     - On the schematic of ud_tffr_1 the idle bench (benches/tffr_idle.sp, cell supply plus the CLK pin's charge) gives at most 4.45 fJ per cycle at typ_1p20V_25C and 3.48 fJ at slow_1p08V_125C, against 24.7 and 19.6 fJ for sg13g2_dfrbp_1 in the same deck, and a hand estimate of the gate capacitance on CLK agrees within 3% (tests/test_benches.py). Not covered yet: the extracted cell (plan:cell:ud_tffr_1), udal:spec:energy_ratio, plan:bench:counter_energy
+     - On the extracted ud_tffr_1 the idle bench (benches/tffr_idle.sp, cell supply plus the CLK pin's charge) gives at most 7.54 fJ per cycle at typ_1p20V_25C and 6.04 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 in the same deck, as signoff's [[spec]] row tffr_idle_energy (at most 8 fJ) in every CI run; a hand estimate of the capacitance on CLK agrees within a factor of 0.85 (tests/test_benches.py). Not covered yet: udal:spec:energy_ratio, plan:bench:counter_energy
    * - 10
      - With internal energy on output arcs only, a flop's CLK pin carries none, and the kit's dfrbp_1 tables include load energy, so a Liberty sum reads 1.57 times the simulated counter.
      - blocks sign-off
@@ -83,7 +83,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - With the internal clock formed as CLK and T, T rising 1 ns after a CLK rise toggles Q with no new CLK edge; formed as CLK or not T, T falling before a CLK rise makes an internal edge. CI comes from a rippling carry chain, so such changes are normal, and a setup bisection then only returns the bench's low time.
      - wrong result
      - Holds for the plan, which gates the clock with T or CI directly. T and CI are held in a latch that is transparent while CLK is low, and the latch is counted in the 8 fJ idle budget. Enable pulses in both clock phases are to be tested.
-     - ud_tffr_1 holds T in a latch written while CLK is low, and its NAND of CLK and the latched T is the internal clock. The switch-level walk of tests/cases/tffr.toml (tests/test_clocked.py, test_toggle_flop_passes_every_check) changes every input from every input vector once, so T rises and falls in both clock phases and RESET_B is asserted and released in each; the same cell with its latch written while CLK is high fails it (test_walk_catches_a_broken_flop). On the schematic, the toggle bench (benches/tffr_toggle.sp, T moved 1 ns after and 2 ns before a CLK rise and pulsed in both phases) gives 0 wrong samples of 40 at both corners (tests/test_benches.py). Not covered yet: the same benches on the extracted cell (plan:cell:ud_tffr_1) and ud_cntbit_2 (plan:cell:ud_cntbit_2)
+     - ud_tffr_1 holds T in a latch written while CLK is low, and its NAND of CLK and the latched T is the internal clock. The switch-level walk of its stages (tests/test_clocked.py, test_toggle_flop_passes_every_check) changes every input from every input vector once, so T rises and falls in both clock phases and RESET_B is asserted and released in each; the same cell with its latch written while CLK is high fails it (test_walk_catches_a_broken_flop). On the extracted cell, the toggle bench (benches/tffr_toggle.sp, T moved 1 ns after and 2 ns before a CLK rise and pulsed in both phases, RESET_B in each phase) gives 0 wrong samples of 40 at both corners, as signoff's [[spec]] row tffr_toggle in every CI run. Not covered yet: ud_cntbit_2 (plan:cell:ud_cntbit_2)
    * - 15
      - An extracted counter that misses increments at the slow corner spends less energy, and the bench still divides by 64 pulses, so energy_ratio improves and passes.
      - wrong result

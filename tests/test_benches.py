@@ -4,14 +4,13 @@ from dataclasses import dataclass
 
 import pytest
 
-from conftest import CASES, ROOT
-from udal import kit, schematic, table, truth
+from conftest import ROOT
+from udal import truth
 from udal.characterise import corners, crosscheck
 
 CELL = "ud_tffr_1"
 PORTS = ["Q", "CLK", "T", "RESET_B", "VDD", "VSS"]
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
-TABLE = ROOT / "cells" / "table.toml"
 BENCHES = ROOT / "benches"
 KIT_NETLIST = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CORNERS = corners.load_corners(ROOT / corners.LIMITS)
@@ -107,24 +106,16 @@ def bench_values(deck, netlist_path, corner, folder):
 
 
 @pytest.fixture(scope="module")
-def netlist_path(tmp_path_factory):
-    if EXTRACTED.is_file():
-        print(f"extracted netlist {EXTRACTED.relative_to(ROOT)}")
-        return EXTRACTED
-
-    # Write the schematic until the layout exists
-    cells = table.load(TABLE)
-    source = TABLE if CELL in cells else CASES / "tffr.toml"
-    cell = cells[CELL] if CELL in cells else table.load(source)[CELL]
-    path = tmp_path_factory.mktemp("schematic") / f"{CELL}.sp"
-    path.write_text(truth.simulation_copy(schematic.write(cell, kit.load())))
-    print(f"schematic netlist from {source.relative_to(ROOT)}")
-    return path
+def netlist_path():
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED.relative_to(ROOT)} is missing: run make models before the tests")
+    print(f"extracted netlist {EXTRACTED.relative_to(ROOT)}")
+    return EXTRACTED
 
 
 @pytest.fixture(scope="module")
 def netlist(netlist_path):
-    found = crosscheck.read_netlist(netlist_path, CELL, schematic=netlist_path != EXTRACTED)
+    found = crosscheck.read_netlist(netlist_path, CELL)
     assert found.ports == PORTS, f"{netlist_path} lists the ports {found.ports}, the benches expect {PORTS}"
     return found
 

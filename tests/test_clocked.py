@@ -3,9 +3,9 @@
 import pytest
 
 from udal import euler, place, rows, sequence, table
-from conftest import CASES
+from conftest import ROOT
 
-CASE = CASES / "tffr.toml"
+CASE = ROOT / "cells" / "table.toml"
 
 
 def load_changed(tmp_path, old, new):

@@ -48,12 +48,24 @@ def test_hand_calculation(tmp_path, cells):
 
 def test_verilog_matches_stated_function(cells):
     for cell in cells.values():
+        if cell.state:
+            continue
         for output, function in cell.functions.items():
             text = comparison.verilog_expression(function)
             print(f"{cell.name} {output} = {text}")
             for bits in itertools.product((False, True), repeat=len(cell.inputs)):
                 values = dict(zip(cell.inputs, bits))
                 assert verilog_value(text, values) == expression.evaluate_function(function, values), values
+
+
+def test_sequential_verilog_clears_asynchronously(cells):
+    text = comparison.verilog(cells["ud_tffr_1"])
+    print(text)
+    lines = [line.strip() for line in text.splitlines()]
+    assert "always @(posedge CLK or negedge RESET_B)" in lines
+    assert "if (~RESET_B) IQ <= 1'b0;" in lines
+    assert "else IQ <= (T & ~IQ) | (~T & IQ);" in lines
+    assert "assign Q = IQ;" in lines
 
 
 def garble_area(text):

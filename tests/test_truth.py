@@ -8,7 +8,9 @@ import pytest
 from udal import schematic, table, truth
 from udal.truth import TruthError
 
-NAMES = list(table.load(Path(__file__).resolve().parents[1] / "cells" / "table.toml"))
+# Sequential cells have no truth table; their toggle bench runs them instead
+NAMES = [name for name, cell in table.load(Path(__file__).resolve().parents[1] / "cells" / "table.toml").items()
+         if not cell.state]
 LOW_LIMIT = 0.1 * truth.VDD
 HIGH_LIMIT = 0.9 * truth.VDD
 

@@ -15,8 +15,8 @@ from . import expression, table
 GENERATOR = "udal.comparison"
 KIT_PREFIX = "sg13g2_"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-SCRIPT = ("read_verilog {cell}.v; synth -top {cell}; abc -liberty {liberty}; opt_clean; "
-          "stat -liberty {liberty}; write_json mapped.json")
+SCRIPT = ("read_verilog {cell}.v; synth -top {cell}; dfflibmap -liberty {liberty}; abc -liberty {liberty}; "
+          "opt_clean; stat -liberty {liberty}; write_json mapped.json")
 YOSYS_TIMEOUT_S = 300
 
 CELL_HEADER = re.compile(r'\bcell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{')
@@ -82,10 +82,32 @@ def verilog(cell):
     lines = [f"module {cell.name} ({ports});",
              f"  input {', '.join(cell.inputs)};",
              f"  output {', '.join(cell.outputs)};"]
+    if cell.state:
+        lines += state_lines(cell.state)
     for output in cell.outputs:
         lines.append(f"  assign {output} = {verilog_expression(cell.functions[output])};")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def state_lines(state):
+    """A register for the stored bit, with its clear as an asynchronous reset of one pin."""
+    lines = [f"  reg {state.name};"]
+    edge = f"posedge {state.clocked_on}"
+    if state.clear is None:
+        lines.append(f"  always @({edge}) {state.name} <= {verilog_expression(state.next_state)};")
+        return lines
+    clear = state.clear
+    if isinstance(clear, expression.Inverted) and isinstance(clear.part, expression.Literal):
+        pin, sense = clear.part.name, "negedge"
+    elif isinstance(clear, expression.Literal):
+        pin, sense = clear.name, "negedge" if clear.inverted else "posedge"
+    else:
+        raise ComparisonError(f"clear '{clear}' is not one pin, so it cannot be an asynchronous reset")
+    lines += [f"  always @({edge} or {sense} {pin})",
+              f"    if ({verilog_expression(clear)}) {state.name} <= 1'b0;",
+              f"    else {state.name} <= {verilog_expression(state.next_state)};"]
+    return lines
 
 
 # Own cell size

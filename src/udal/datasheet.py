@@ -13,6 +13,8 @@ SENSE_WORDS = {"positive_unate": "positive unate", "negative_unate": "negative u
 KIND_WORDS = {
     "static": "static, P network the dual of N",
     "mirror": "mirror, P network the N network reflected about the output",
+    "clocked": "clocked, enabled by the pair {enable} (N) and {enable_b} (P)",
+    "transmission": "transmission pair {enable} (N) and {enable_b} (P)",
 }
 
 
@@ -63,6 +65,12 @@ def write(cell, layout, source, site_width, liberty_by_corner=None, run=None):
         "",
     ]
     functions = ", ".join(f"{output} = {function_text(cell.functions[output])}" for output in cell.outputs)
+    if cell.state:
+        state = cell.state
+        functions += (f", where {state.name} is the stored bit. A rising edge of {state.clocked_on} sets it to "
+                      f"{function_text(state.next_state)}")
+        if state.clear is not None:
+            functions += f", and {function_text(state.clear)} clears it whatever the clock does"
     lines += [
         f"{cell.name} gives {functions}. It holds {devices} transistors in {len(cell.stages)} "
         f"stage{'s' if len(cell.stages) > 1 else ''} and is {width:.2f} um wide and {height:.2f} um tall "
@@ -76,7 +84,10 @@ def write(cell, layout, source, site_width, liberty_by_corner=None, run=None):
     for output in cell.outputs:
         lines.append(f"| {output} | output | {function_text(cell.functions[output])} |")
     for name in cell.inputs:
-        stages = [stage.output for stage in cell.stages if name in stage.pull_down_names]
+        stages = []
+        for stage in cell.stages:
+            if (name in stage.pull_down_names or name in (stage.enable, stage.enable_b)) and stage.output not in stages:
+                stages.append(stage.output)
         lines.append(f"| {name} | input | gates of stage{'s' if len(stages) > 1 else ''} {', '.join(stages)} |")
     lines += ["| VDD | supply | 1.2 V |", "| VSS | ground | |", ""]
 
@@ -91,7 +102,8 @@ def write(cell, layout, source, site_width, liberty_by_corner=None, run=None):
     ]
     for stage, segment in zip(cell.stages, layout.order):
         count = stage.n.graph.number_of_edges() + stage.p.graph.number_of_edges()
-        lines.append(f"| {stage.output} | {KIND_WORDS[stage.kind]} | `{cell_text(stage.pull_down)}` | {count} | "
+        kind = KIND_WORDS[stage.kind].format(enable=stage.enable, enable_b=stage.enable_b)
+        lines.append(f"| {stage.output} | {kind} | `{cell_text(stage.pull_down)}` | {count} | "
                      f"{' '.join(segment.gates)} |")
     placed = [f"{cell.stages[segment.stage].output} ({' '.join(segment.gates)})" for segment in layout.placement]
     lines += [
@@ -109,7 +121,8 @@ def write(cell, layout, source, site_width, liberty_by_corner=None, run=None):
         crossing = interleaved(layout)
         lines.append(
             f"{nets} {'is' if len(layout.metal2_nets) == 1 else 'are'} wired partly on Metal2 inside the cell. "
-            "Its Metal2 and Via1 shapes are listed under OBS in the LEF, so the router does not use Metal2 "
+            f"{'Its' if len(layout.metal2_nets) == 1 else 'Their'} Metal2 and Via1 shapes are listed under OBS in "
+            "the LEF, so the router does not use Metal2 "
             "over them. No placement of the stages could be wired on Metal1 and poly alone"
             + (f". The poly contacts of {', '.join(crossing[:-1])} and {crossing[-1]} alternate pairwise along "
                "the contact row, and one metal layer can join at most two nets that alternate pairwise, one "

@@ -10,9 +10,9 @@ SUPPLIES = ("VSS", "VDD")
 # Orders kept per stage before stages are combined
 STAGE_ORDERS = 4
 
-# Stages placed by trying every order; more are placed by a beam search of BEAM partial rows
+# Stages placed by trying every order; more keep the table's order and are placed by a beam search
 EXHAUSTIVE_STAGES = 6
-BEAM = 400
+BEAM = 200
 
 
 @dataclass
@@ -141,7 +141,7 @@ def arrangements(cell, stage_orders, limit):
 
     stage_orders holds the candidate gate orders of each stage. Every order of the stages is
     tried, with each stage's kept orders in both orientations; a placement and its mirror image
-    count once. A cell of more stages than EXHAUSTIVE_STAGES is placed by a beam search instead.
+    count once. A cell of more stages than EXHAUSTIVE_STAGES keeps the table's stage order instead.
     """
     choices = [stage_segments(cell, index, orders) for index, orders in enumerate(stage_orders)]
     if len(cell.stages) > EXHAUSTIVE_STAGES:
@@ -161,30 +161,23 @@ def canonical(arrangement):
     return tuple((segment.stage, segment.trails) for segment in arrangement)
 
 
-def partial_cost(cell, arrangement):
-    """Estimate of a partial row: breaks, then the summed spans of the nets placed so far."""
+def routability(cell, arrangement):
+    """Estimate ranked for routing: the most nets across one gap, then breaks and net spans."""
     breaks, density, spans, contacts = estimate(make_columns(cell, arrangement))
-    return breaks, spans, density, contacts
+    return density, breaks, spans, contacts
 
 
 def beam(cell, choices, limit):
-    """Rows built left to right, keeping the BEAM best partial rows at each length."""
+    """The stages in the table's order, which follows the signal, with each stage's orders and orientations
+    searched left to right, keeping the BEAM best partial rows; rows are ranked by routability."""
     rows = [()]
-    for _ in range(len(choices)):
-        grown = {}
-        for row in rows:
-            used = {segment.stage for segment in row}
-            for index, variants in enumerate(choices):
-                if index in used:
-                    continue
-                for segment in variants:
-                    candidate = row + (segment,)
-                    grown[candidate] = partial_cost(cell, candidate)
-        ranked = sorted(grown.items(), key=lambda item: (item[1], canonical(item[0])))
-        rows = [row for row, _ in ranked[:BEAM]]
+    for variants in choices:
+        grown = {row + (segment,): None for row in rows for segment in variants}
+        ranked = sorted(grown, key=lambda row: (routability(cell, row), canonical(row)))
+        rows = ranked[:BEAM]
     scored = {}
     for row in rows:
         key = min(row, mirror(row), key=canonical)
-        scored[key] = estimate(make_columns(cell, key))
+        scored[key] = routability(cell, key)
     ranked = sorted(scored.items(), key=lambda item: (item[1], canonical(item[0])))
     return [arrangement for arrangement, _ in ranked[:limit]]

@@ -136,9 +136,16 @@ def fewest_metal2(cell, columns, rules, rows):
         return []
     candidates = sorted(name for name, result in routes.items()
                         if any(router.is_metal2(node) for node in result.nodes))
-    for size in range(1, len(candidates) + 1):
-        found = [subset for subset in combinations(candidates, size)
-                 if routes_at_all(cell, columns, rules, rows, subset) is not None]
+    # Try smaller sets first, up to METAL2_TRIALS routings, then fall back on every candidate
+    trials = 0
+    for size in range(1, len(candidates)):
+        found = []
+        for subset in combinations(candidates, size):
+            if trials >= METAL2_TRIALS:
+                return found or [tuple(candidates)]
+            trials += 1
+            if routes_at_all(cell, columns, rules, rows, subset) is not None:
+                found.append(subset)
         if found:
             return found
     return [tuple(candidates)]
@@ -147,6 +154,8 @@ def fewest_metal2(cell, columns, rules, rows):
 # Placements routed per cell, best estimate first, and Metal2 choices routed in full
 PLACEMENTS = 8
 METAL2_CHOICES = 4
+# Routings spent looking for fewer Metal2 nets on one placement
+METAL2_TRIALS = 24
 SUPPLIES = ("VSS", "VDD")
 
 

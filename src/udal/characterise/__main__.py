@@ -27,6 +27,10 @@ def main(argv=None):
     try:
         cells = table.load(arguments.table)
         chosen = [cells[name] for name in arguments.cells] if arguments.cells else list(cells.values())
+        # Leave sequential cells to the sequential arcs, which are not written yet
+        for cell in [cell for cell in chosen if cell.state]:
+            print(f"characterise: {cell.name} is sequential; its clocked arcs are not characterised yet")
+        chosen = [cell for cell in chosen if not cell.state]
         corners = corners_module.load_corners(arguments.limits)
         if arguments.corner:
             unknown = set(arguments.corner) - {corner.name for corner in corners}

@@ -19,7 +19,24 @@ class ViewsError(Exception):
     pass
 
 
+NOT_CHARACTERISED = ("## Figures\n\nThe cell is sequential, and its clocked arcs are not characterised yet, so it has no "
+                     "Liberty file or Verilog model and this datasheet gives no delay, energy or leakage figure.\n")
+
+
+def write_sequential(cell, build):
+    """The datasheet of a sequential cell, without figures until its clocked arcs are characterised."""
+    layout_part = build / "doc" / "layout" / f"{cell.name}.md"
+    if not layout_part.is_file():
+        raise ViewsError(f"layout datasheet missing: {layout_part} (run udal build first)")
+    sheet = build / "doc" / "datasheets" / f"{cell.name}.md"
+    sheet.parent.mkdir(parents=True, exist_ok=True)
+    sheet.write_text(layout_part.read_text().rstrip("\n") + "\n\n" + NOT_CHARACTERISED)
+    return [sheet]
+
+
 def write_views(cell, corners, build):
+    if cell.state:
+        return write_sequential(cell, build)
     libraries = {}
     for corner in corners:
         path = build / "lib" / corner.name / f"{cell.name}.lib"

@@ -19,7 +19,7 @@ What the project cannot install for you must be on your PATH: Python 3.11 as `py
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell into build/ and the area report against the kit's cells, then characterises the cells (`make models`) |
+| `make` | builds every view of every cell into build/ and the area report against the kit's cells, then characterises the cells (`make models`); `make library CELLS="ud_ha_1"` builds only the cells named |
 | `make models` | extracts the cells with `signoff extract`, characterises them at both corners, and writes build/lib/, build/verilog/ and the datasheets |
 | `make test` | builds the library and its models, runs the pytest tests on them and then `signoff run signoff/udal.toml`, and prints signoff/pending |
 | `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
@@ -48,8 +48,9 @@ width_um = 3.36
 | ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 10 | 3.36 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, logic, liberty, arcs and rebuilt |
 | ud_ha_1 | CO = A·B, S = A⊕B | 14 | 5.28 x 3.78 | as ud_a2oa21oi_1 |
 | ud_fa_1 | CO = maj(A, B, CI), S = A⊕B⊕CI | 28 | 10.56 x 3.78 | as ud_a2oa21oi_1; CI is wired partly on Metal2 |
+| ud_tffr_1 | Q toggles on a rising CLK edge when T = 1; RESET_B low clears Q | 40 | 19.68 x 3.78 | drawn; signed off in drc, lvs, pex, lef, abutment, original, rebuilt and its toggle and idle-energy benches; no Liberty or Verilog yet; eight nets are wired partly on Metal2 |
 
-Each cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v. The remaining cells of the specification (ud_tffr_1, ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
+Each combinational cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v; ud_tffr_1 gets them with the characterisation of its clocked arcs. The remaining cells of the specification (ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
 
 Each cell has a datasheet in doc/datasheets/ that gives its pins, its stages with their gate orders, its size, its wiring, and its delay, slew, input capacitance, energy per transition and leakage at both corners, read from its Liberty files. doc/kit_comparison.md compares each cell's area with the kit cells that Yosys maps its function onto, and names the Yosys command.
 
@@ -113,9 +114,9 @@ state = { name = "IQ", clocked_on = "CLK", next_state = "T&!IQ | !T&IQ", clear =
 function = { Q = "IQ" }
 ```
 
-Its stages may then name any net the cell makes, in any order. Several stages may drive one net, as a latch's input stage and its keeper do. Instead of the combinational walk, the cell is walked at switch level through every single-input change from every input vector, starting from the clear, once with every internal net at 0 and once at 1. Each net settles in unit-delay passes. A net that two stages drive to different levels, or that does not settle, fails the check, and so does an output that differs from the stated state after a step. ud_tffr_1 is written this way in tests/cases/tffr.toml, and its 40 devices pass. It goes into the cell table when its layout can be drawn.
+Its stages may then name any net the cell makes, in any order. Several stages may drive one net, as a latch's input stage and its keeper do. Instead of the combinational walk, the cell is walked at switch level through every single-input change from every input vector, starting from the clear, once with every internal net at 0 and once at 1. Each net settles in unit-delay passes. A net that two stages drive to different levels, or that does not settle, fails the check, and so does an output that differs from the stated state after a step. ud_tffr_1 is written this way, and its 40 devices pass.
 
-In the layout a pair is one poly column cut between the strips. The N half is contacted on the lowest row of the poly contact channel and the P half on the highest, so the channel must hold two contact rows at least two poly pads and the poly spacing apart. With drive 1 widths (0.74 and 1.12 um) it does not, so ud_tffr_1's stages are drawn at 0.50 and 0.74 um. A cell of more than six stages is placed by a beam search instead of trying every order. No cell of the table uses either yet, and no cut column has been through DRC.
+In the layout a pair is one poly column cut between the strips. The N half is contacted on the lowest row of the poly contact channel and the P half on the highest, so the channel must hold two contact rows at least two poly pads and the poly spacing apart. With drive 1 widths (0.74 and 1.12 um) it does not, so ud_tffr_1's stages are drawn at 0.50 and 0.74 um. A cell of more than six stages keeps the stages in the table's order, which follows the signal, and a beam search picks each stage's gate order and orientation by the fewest nets across one gap, then breaks and net spans.
 
 The device widths of a drive are given once under `[drive.N]` as `n_width_um` and `p_width_um`. A stage may scale them with `n_factor` and `p_factor` (1 when left out), and the result is rounded to the manufacturing grid. A narrower N stage keeps the N strip's lower edge and a narrower P stage the P strip's upper edge, so a stage narrower than two contact rows loses the rows it cannot hold, and two stages of unequal width never share a diffusion column. No kit rule value is written in the table.
 
@@ -147,7 +148,7 @@ A garbled expression, a net that the cell does not have, an empty expression, a 
 
 The eight best placements are routed. A placement is routed several times (three adjacency weights and up to eight fixed routing orders), a placement that fails its first three routings is left, and the narrowest result is kept. Contacts get their Metal1 endcap (rule M1.c1) above or below where the column leaves room, and to the side where it does not, so that compaction pays for it in width. Vias get theirs the same way (rules V1.c1 and M2.c1), and a Metal1 or Metal2 piece smaller than its layer's least area (rules M1.d and M2.d) makes the routing fail.
 
-Metal2 is used only when no placement routes on Metal1 and poly. The generator then looks for the fewest nets that must take Metal2, starting from the nets that take it when every net may, and prices a Metal2 node at 40 Metal1 nodes so that those nets use as little of it as they can. Metal2 runs on rows at least its pitch apart, and every Metal2 and Via1 shape is an obstruction in the LEF. The cell's datasheet names the nets and the reason.
+Metal2 is used only when no placement routes on Metal1 and poly. The generator then looks for the fewest nets that must take Metal2, starting from the nets that take it when every net may, in at most 24 routings per placement before it settles for all of those nets, and prices a Metal2 node at 40 Metal1 nodes so that those nets use as little of it as they can. Metal2 runs on rows at least its pitch apart, and every Metal2 and Via1 shape is an obstruction in the LEF. The cell's datasheet names the nets and the reason.
 
 ## Characterisation
 
@@ -181,10 +182,10 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 
 | Bench | Cell | Figure | Limit | Status |
 |---|---|---|---|---|
-| tffr_toggle | ud_tffr_1 | `wrong_samples`, Q against a reference after each CLK edge and reset event | 0 | runs on the schematic in tests/test_benches.py: 0 of 40 at both corners |
-| tffr_idle | ud_tffr_1, sg13g2_dfrbp_1 | `idle_energy_fj`, supply energy plus CLK pin charge per idle cycle | at most 8 fJ | runs on the schematic: 4.45 fJ at typ_1p20V_25C and 3.48 fJ at slow_1p08V_125C, against 24.7 and 19.6 fJ for sg13g2_dfrbp_1 |
+| tffr_toggle | ud_tffr_1 | `wrong_samples`, Q against a reference after each CLK edge and reset event | 0 | 0 of 40 at both corners |
+| tffr_idle | ud_tffr_1, sg13g2_dfrbp_1 | `idle_energy_fj`, supply energy plus CLK pin charge per idle cycle | at most 8 fJ | 7.54 fJ at typ_1p20V_25C and 6.04 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 |
 
-They become [[bench]] entries of signoff/udal.toml with their [[spec]] rows once ud_tffr_1 is drawn and extracted.
+Each is a [[bench]] of signoff/udal.toml with a [[spec]] row, and the figures above come from signoff's run of them on the extracted cell (documents in doc/benches/).
 
 ## Row template
 

@@ -5,7 +5,7 @@
 This report compares each udal cell with the kit cells that Yosys picks for the same function, so that you can see what the cell saves in area. The script writes a Verilog module of the cell's stated function and maps it with Yosys 0.69+post using the command below, where $CELL is the cell name and $LIB is the Liberty file `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`. The kit area adds up the Liberty area of every chosen cell. A ratio below 1 means that the udal cell is smaller than the kit cells it replaces. The comparison covers area only and does not weigh speed or drive. You can remake this file with `python -m udal.comparison`.
 
 ```
-yosys -p "read_verilog $CELL.v; synth -top $CELL; abc -liberty $LIB; opt_clean; stat -liberty $LIB; write_json mapped.json"
+yosys -p "read_verilog $CELL.v; synth -top $CELL; dfflibmap -liberty $LIB; abc -liberty $LIB; opt_clean; stat -liberty $LIB; write_json mapped.json"
 ```
 
 | Cell | Size (um) | Area (um²) | Kit cells | Kit area (um²) | Ratio |
@@ -13,3 +13,4 @@ yosys -p "read_verilog $CELL.v; synth -top $CELL; abc -liberty $LIB; opt_clean; 
 | ud_a2oa21oi_1 | 3.36 x 3.78 | 12.70 | sg13g2_a22oi_1 + sg13g2_or2_1 | 19.92 | 0.64 |
 | ud_ha_1 | 5.28 x 3.78 | 19.96 | sg13g2_and2_1 + sg13g2_xor2_1 | 23.59 | 0.85 |
 | ud_fa_1 | 10.56 x 3.78 | 39.92 | sg13g2_a21oi_1 + sg13g2_a22oi_1 + sg13g2_inv_1 + sg13g2_nand3_1 + 2 × sg13g2_nor2_1 | 48.95 | 0.82 |
+| ud_tffr_1 | 19.68 x 3.78 | 74.39 | sg13g2_dfrbpq_1 + sg13g2_xor2_1 | 63.50 | 1.17 |

@@ -34,14 +34,14 @@ The deck also prints the parts of each figure in joules (`supply_tffr_q0`, `cloc
 
 ## Results
 
-The layout of ud_tffr_1 is not drawn yet, so these figures come from the schematic netlist that udal writes from `tests/cases/tffr.toml` (commit 2bb1bc3, stages at 0.50 and 0.74 um). It was run with ngspice-45 in a wrapper deck that loads the kit's `cornerMOSlv.lib` section and sets the temperature, and `signoff sim --schematic` gave the same figures. sg13g2_dfrbp_1 is the kit's netlist. Replace the ud_tffr_1 figures with the extracted cell's once it exists.
+These figures come from `signoff run signoff/udal.toml --only drawn,spec` on the cell extracted from its layout (Magic, capacitance only), in this working tree before commit. sg13g2_dfrbp_1 is the netlist that signoff gives for the kit's cell. signoff runs the deck at both corners as the [[bench]] tffr_idle, and the [[spec]] row tffr_idle_energy holds `idle_energy_fj` to at most 8 fJ.
 
 | Corner | ud_tffr_1, Q at 0 (fJ) | ud_tffr_1, Q at 1 (fJ) | `idle_energy_fj` | `dfrbp_idle_energy_fj` |
 |---|---:|---:|---:|---:|
-| typ_1p20V_25C | 4.41 | 4.45 | 4.45 | 24.7 |
-| slow_1p08V_125C | 3.44 | 3.48 | 3.48 | 19.6 |
+| typ_1p20V_25C | 7.50 | 7.54 | 7.54 | 26.3 |
+| slow_1p08V_125C | 6.00 | 6.04 | 6.04 | 21.3 |
 
-Nearly all of the ud_tffr_1 figure is the CLK pin. Per cycle the pin takes 4.39 fJ at typ_1p20V_25C and the cell's own supply 0.02 to 0.05 fJ. sg13g2_dfrbp_1 takes 5.4 fJ at its pin and 19.2 to 19.3 fJ from its own supply, because its internal clock inverters switch on every cycle.
+Nearly all of the ud_tffr_1 figure is the CLK pin. On the schematic the same deck gave 4.45 fJ at typ_1p20V_25C. The difference is the wiring that the layout adds to CLK (3.0 fF in the extracted netlist, partly on Metal2), so the margin to the 8 fJ limit is small at typ_1p20V_25C. sg13g2_dfrbp_1 takes most of its figure from its own supply, because its internal clock inverters switch on every cycle.
 
 ## Hand estimate
 
@@ -49,14 +49,16 @@ The estimate is the capacitance that CLK switches times VDD². An idle cycle swi
 
 | Device | Type | W x L (um) | Role | Counted | C at typ_1p20V_25C (fF) |
 |---|---|---|---|---|---:|
-| XMP2 | PMOS | 0.74 x 0.13 | T latch, write | overlap only (EN and s1_p1 low) | 0.670 |
-| XMN4 | NMOS | 0.50 x 0.13 | T latch, keeper | channel and overlap (EN and s3_n1 low) | 0.847 |
-| XMN6 | NMOS | 0.50 x 0.13 | GCLKB NAND | overlap only (GCLKB high, s4_n1 at VDD − Vt) | 0.594 |
-| XMP6 | PMOS | 0.74 x 0.13 | GCLKB NAND | channel and overlap (GCLKB and VDD high) | 1.045 |
+| X22 | PMOS | 0.74 x 0.13 | T latch, write | overlap only (EN and s1_p1 low) | 0.670 |
+| X35 | NMOS | 0.50 x 0.13 | T latch, keeper | channel and overlap (EN and s3_n1 low) | 0.847 |
+| X29 | NMOS | 0.50 x 0.13 | GCLKB NAND | overlap only (GCLKB high, s4_n1 at VDD − Vt) | 0.594 |
+| X25 | PMOS | 0.74 x 0.13 | GCLKB NAND | channel and overlap (GCLKB and VDD high) | 1.045 |
 
 | Corner | Estimate (fJ) | Bench, Q at 0 (fJ) | Ratio | Bench, Q at 1 (fJ) | Ratio |
 |---|---:|---:|---:|---:|---:|
-| typ_1p20V_25C | 4.55 | 4.41 | 0.97 | 4.45 | 0.98 |
-| slow_1p08V_125C | 3.53 | 3.44 | 0.97 | 3.48 | 0.99 |
+| typ_1p20V_25C | 8.90 | 7.50 | 0.84 | 7.54 | 0.85 |
+| slow_1p08V_125C | 7.06 | 6.00 | 0.85 | 6.04 | 0.86 |
 
-The estimate must be within a factor of 1.5 of the bench figure either way. `tests/test_benches.py` runs the deck at both corners and compares each state's figure with the estimate. It also checks that a figure exactly 1.51 times the estimate, or 1.51 times below it, is refused. The test reads the extracted netlist in `build/extracted/` when there is one and the schematic otherwise, and prints the devices it counts. You can see its output with `python -m pytest -s tests/test_benches.py`.
+These come from `pytest -s tests/test_benches.py` on the extracted netlist, whose CLK wiring (3.0 fF) the estimate counts as grounded.
+
+The estimate must be within a factor of 1.5 of the bench figure either way. `tests/test_benches.py` runs the deck at both corners and compares each state's figure with the estimate. It also checks that a figure exactly 1.51 times the estimate, or 1.51 times below it, is refused. The test reads the extracted netlist in `build/extracted/`, fails when it is missing, and prints the devices it counts by their names in that netlist. You can see its output with `python -m pytest -s tests/test_benches.py`.

@@ -36,11 +36,11 @@ Q is sampled 1.5 ns after every CLK edge and 1 ns after every RESET_B edge, 40 s
 
 ## Results
 
-The layout of ud_tffr_1 is not drawn yet, so these figures come from the schematic netlist that udal writes from `tests/cases/tffr.toml` (commit 2bb1bc3, stages at 0.50 and 0.74 um). It was run with ngspice-45 in a wrapper deck that loads the kit's `cornerMOSlv.lib` section and sets the temperature, and `signoff sim --schematic` gave the same figures. Replace them with the extracted cell's once it exists.
+These figures come from `signoff run signoff/udal.toml --only drawn,spec` on the cell extracted from its layout (Magic, capacitance only), in this working tree before commit. The same deck on the schematic gave the same counts.
 
 | Corner | samples | wrong_samples |
 |---|---:|---:|
 | typ_1p20V_25C | 40 | 0 |
 | slow_1p08V_125C | 40 | 0 |
 
-`tests/test_benches.py` runs the deck at both corners on the extracted netlist in `build/extracted/` when there is one and on the schematic otherwise.
+signoff runs the deck at both corners as the [[bench]] tffr_toggle, and the [[spec]] row tffr_toggle holds `wrong_samples` to 0.
