@@ -60,21 +60,14 @@ def default_liberty():
 
 # Verilog of the stated function
 
-def verilog_expression(node, top=True):
-    if isinstance(node, expression.Literal):
-        return ("~" if node.inverted else "") + node.name
-    if isinstance(node, expression.Inverted):
-        if isinstance(node.part, expression.Literal) and not node.part.inverted:
-            return f"~{node.part.name}"
-        return f"~({verilog_expression(node.part)})"
-    if isinstance(node, expression.Series):
-        operator = " & "
-    elif isinstance(node, expression.Parallel):
-        operator = " | "
-    else:
-        raise ComparisonError(f"no Verilog for function node {node!r}")
-    text = operator.join(verilog_expression(part, top=False) for part in node.parts)
-    return text if top else f"({text})"
+VERILOG_SYMBOLS = ("~", " & ", " | ")
+
+
+def verilog_expression(node):
+    try:
+        return expression.render(node, VERILOG_SYMBOLS)
+    except expression.ExpressionError as error:
+        raise ComparisonError(str(error)) from None
 
 
 def verilog(cell):

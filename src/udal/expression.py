@@ -209,3 +209,22 @@ def function_names(node):
     for part in node.parts:
         names |= function_names(part)
     return names
+
+
+def render(node, symbols, top=True):
+    """A stated function as text, with symbols giving the NOT, AND and OR operators; inner groups in parentheses."""
+    negate, conjoin, disjoin = symbols
+    if isinstance(node, Literal):
+        return (negate if node.inverted else "") + node.name
+    if isinstance(node, Inverted):
+        if isinstance(node.part, Literal) and not node.part.inverted:
+            return f"{negate}{node.part.name}"
+        return f"{negate}({render(node.part, symbols)})"
+    if isinstance(node, Series):
+        operator = conjoin
+    elif isinstance(node, Parallel):
+        operator = disjoin
+    else:
+        raise ExpressionError(f"no text for function node {node!r}")
+    text = operator.join(render(part, symbols, top=False) for part in node.parts)
+    return text if top else f"({text})"

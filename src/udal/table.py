@@ -1,7 +1,7 @@
 # Cell table
 
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import conduction, euler, expression, network, sequence

@@ -77,7 +77,8 @@ def timing(run, grid, vdd):
     return {"ramp": ramp, "step": step, "start": START_NS, "end": START_NS + ramp + settle}
 
 
-def header(cell, ports, corner, netlist, library):
+def header(cell, ports, corner, netlist, library, swept=None):
+    """Deck head; the swept pin starts as a PWL source so that alter can reshape it."""
     lines = [
         f"* {cell.name} characterisation, {corner.name}",
         f".lib {library} {corner.model_section}",
@@ -87,7 +88,8 @@ def header(cell, ports, corner, netlist, library):
         f"{INSTANCE} {' '.join('0' if port == 'VSS' else port for port in ports)} {cell.name}",
         f"{SUPPLY} VDD 0 DC {corner.vdd:g}",
     ]
-    lines.extend(f"{source(pin)} {pin} 0 DC 0" for pin in cell.inputs)
+    lines.extend(f"{source(pin)} {pin} 0 PWL(0 0 1n 0)" if pin == swept else f"{source(pin)} {pin} 0 DC 0"
+                 for pin in cell.inputs)
     lines.extend(f"{load_name(output)} {output} 0 1f" for output in cell.outputs)
     return lines
 
@@ -120,7 +122,7 @@ def measures(cell, run, half, moves, times, vdd, grid):
 
 def transient_deck(cell, ports, corner, grid, netlist, library, runs, moves_of):
     """A deck that loads the models once and runs every transient of the list in turn."""
-    lines = header(cell, ports, corner, netlist, library)
+    lines = header(cell, ports, corner, netlist, library, swept=runs[0].pin)
     lines += ["", ".control", "set noaskquit"]
     for index, run in enumerate(runs):
         times = timing(run, grid, corner.vdd)
@@ -138,10 +140,7 @@ def transient_deck(cell, ports, corner, grid, netlist, library, runs, moves_of):
             lines.extend(measures(cell, run, half, moves[half], times, corner.vdd, grid))
             lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
-    # The swept pin starts as a PWL source so that alter can reshape it
-    text = "\n".join(lines) + "\n"
-    return text.replace(f"{source(runs[0].pin)} {runs[0].pin} 0 DC 0",
-                        f"{source(runs[0].pin)} {runs[0].pin} 0 PWL(0 0 1n 0)", 1)
+    return "\n".join(lines) + "\n"
 
 
 def leakage_deck(cell, ports, corner, netlist, library, states):

@@ -252,15 +252,11 @@ def assemble_group(group, chosen, grid_figures, grid):
     return tables
 
 
+LIBERTY_SYMBOLS = ("!", "*", "+")
+
+
 def liberty_function(tree):
-    if isinstance(tree, expression.Literal):
-        return f"!{tree.name}" if tree.inverted else tree.name
-    if isinstance(tree, expression.Inverted):
-        inner = liberty_function(tree.part)
-        return f"!{inner}" if isinstance(tree.part, expression.Literal) and not tree.part.inverted else f"!({inner})"
-    operator = "*" if isinstance(tree, expression.Series) else "+"
-    return operator.join(f"({liberty_function(part)})" if not isinstance(part, expression.Literal) else
-                         liberty_function(part) for part in tree.parts)
+    return expression.render(tree, LIBERTY_SYMBOLS)
 
 
 def characterise(cells, corners, setting, out, count=None):
@@ -286,12 +282,11 @@ def characterise(cells, corners, setting, out, count=None):
     # Choose each arc's side states and run its grid
     second = []
     choices, probed = {}, {}
+    searched = {(job.cell, job.corner, job.key): figures for job, figures in results.items()}
     for cell in cells:
         for corner in corners:
             for group in plans[(cell.name, corner.name)]:
-                search = Job(cell.name, corner.name, f"search {group.name}", ())
-                found = next((figures for job, figures in results.items()
-                              if (job.cell, job.corner, job.key) == (search.cell, search.corner, search.key)), None)
+                found = searched.get((cell.name, corner.name, f"search {group.name}"))
                 chosen, probes = ({"rise": 0, "fall": 0}, {}) if found is None else \
                     choose(group, found, grids[corner.name])
                 choices[(cell.name, corner.name, group.name)] = chosen
