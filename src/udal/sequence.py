@@ -1,6 +1,7 @@
 # Switch-level walk of a sequential cell
 
 from dataclasses import dataclass
+from itertools import product
 
 import networkx as nx
 
@@ -21,9 +22,7 @@ class Fight:
 def walk(inputs, start):
     """Input vectors in which every single-input change from every vector happens once, from start."""
     graph = nx.DiGraph()
-    vectors = [tuple((index >> (len(inputs) - 1 - position)) & 1 for position in range(len(inputs)))
-               for index in range(2 ** len(inputs))]
-    for vector in vectors:
+    for vector in product((0, 1), repeat=len(inputs)):
         for position in range(len(inputs)):
             flipped = list(vector)
             flipped[position] = 1 - flipped[position]
@@ -53,7 +52,7 @@ def reference(cell, steps):
 
 
 def drive(stage, values):
-    """The level a stage drives its output to, or None where it lets go; raises a Fight on a crowbar."""
+    """The level a stage drives its output to, None where it lets go, or "both" where both networks conduct."""
     if stage.kind == "transmission":
         return values[stage.input] if conducts(stage.n, values) or conducts(stage.p, values) else None
     n_on = conducts(stage.n, values)
@@ -96,8 +95,7 @@ def settle(cell, values):
 
 def start_vector(cell):
     """The first input vector that clears the state, or all zeros for a cell with no clear."""
-    for index in range(2 ** len(cell.inputs)):
-        vector = tuple((index >> (len(cell.inputs) - 1 - position)) & 1 for position in range(len(cell.inputs)))
+    for vector in product((0, 1), repeat=len(cell.inputs)):
         if cell.state.clear is None or evaluate_function(cell.state.clear, dict(zip(cell.inputs, vector))):
             return vector
     return tuple(0 for _ in cell.inputs)
