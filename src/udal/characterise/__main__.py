@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .. import table
 from . import corners as corners_module
+from . import sequential
 from .run import CharacteriseError, characterise, workers
 from .deck import DeckError
 from .arcs import ArcError
@@ -27,9 +28,7 @@ def main(argv=None):
     try:
         cells = table.load(arguments.table)
         chosen = [cells[name] for name in arguments.cells] if arguments.cells else list(cells.values())
-        # Leave sequential cells to the sequential arcs, which are not written yet
-        for cell in [cell for cell in chosen if cell.state]:
-            print(f"characterise: {cell.name} is sequential; its clocked arcs are not characterised yet")
+        flops = [cell for cell in chosen if cell.state]
         chosen = [cell for cell in chosen if not cell.state]
         corners = corners_module.load_corners(arguments.limits)
         if arguments.corner:
@@ -39,15 +38,19 @@ def main(argv=None):
             corners = [corner for corner in corners if corner.name in arguments.corner]
         setting = {
             "table": arguments.table,
-            "netlists": {cell.name: arguments.extracted.format(cell=cell.name) for cell in chosen},
+            "netlists": {cell.name: arguments.extracted.format(cell=cell.name) for cell in chosen + flops},
             "lef": arguments.lef,
             "work": str(Path(arguments.out) / "work"),
         }
-        written = characterise(chosen, corners, setting, arguments.out, arguments.jobs or workers())
+        written = characterise(chosen, corners, setting, arguments.out, arguments.jobs or workers()) if chosen else []
+        if flops:
+            written += sequential.characterise_flops(flops, corners, setting, arguments.out,
+                                                     arguments.jobs or workers())
     except KeyError as error:
         print(f"characterise: no cell {error} in {arguments.table}", file=sys.stderr)
         return 1
-    except (CharacteriseError, DeckError, ArcError, corners_module.CornerError, table.TableError) as error:
+    except (CharacteriseError, DeckError, ArcError, corners_module.CornerError, table.TableError,
+            sequential.SequentialError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -136,3 +136,30 @@ def read_grid(corner, root=None, path=None):
     if thresholds["slew_derate_from_library"] != 1:
         raise CornerError(f"{path}: slew_derate_from_library is {thresholds['slew_derate_from_library']}, not 1")
     return Grid(slews, loads, thresholds, path)
+
+
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+WIDTH_TEMPLATE = "mpw_CONSTRAINT_4x4"
+
+
+@dataclass(frozen=True)
+class ConstraintGrid:
+    pin_slews: tuple
+    related_slews: tuple
+    width_slews: tuple
+
+
+def read_constraint_grid(grid):
+    """The kit's constraint index (constrained pin slew by related pin slew) and its pulse-width index."""
+    path = grid.liberty
+    text = Path(path).read_text(errors="replace")
+    body = template_body(text, "lu_table_template", CONSTRAINT_TEMPLATE, path)
+    variables = dict(re.findall(r"variable_(\d)\s*:\s*(\w+)", body))
+    if variables != {"1": "constrained_pin_transition", "2": "related_pin_transition"}:
+        raise CornerError(f"{path}: {CONSTRAINT_TEMPLATE} variables are {variables}, not constrained by related slew")
+    width = template_body(text, "lu_table_template", WIDTH_TEMPLATE, path)
+    if dict(re.findall(r"variable_(\d)\s*:\s*(\w+)", width)) != {"1": "constrained_pin_transition"}:
+        raise CornerError(f"{path}: {WIDTH_TEMPLATE} is not indexed by the constrained pin's slew alone")
+    return ConstraintGrid(index_of(body, "index_1", path, CONSTRAINT_TEMPLATE),
+                          index_of(body, "index_2", path, CONSTRAINT_TEMPLATE),
+                          index_of(width, "index_1", path, WIDTH_TEMPLATE))

@@ -1,0 +1,763 @@
+# Characterisation of a flop: clock-to-output and clear arcs, constraints by bisection, power and leakage
+
+import json
+import shutil
+from concurrent.futures import ProcessPoolExecutor, FIRST_COMPLETED, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import expression, truth
+from . import arcs, clocked, flop as flop_module, search
+from .clocked import Edge, Run, Window
+from .deck import DeckError, SUPPLY
+
+JOULES_TO_PJ = 1e12
+PF_TO_FARADS = 1e-12
+FARADS_TO_PF = 1e12
+PW_NS_TO_PJ = 1e-9
+
+# A reference run puts the other edge this far away, in ns, beyond both ramps
+SAFE_NS = 2.0
+# Constraint searches stay within this span, in ns, beyond both ramps
+SPAN_NS = 3.0
+# First guesses of the first grid point of each search, in ns
+FIRST_GUESS_NS = {"setup_rising": 0.1, "hold_rising": 0.0, "recovery_rising": 0.1, "removal_rising": 0.0,
+                  "min_pulse_width": 0.2}
+SMALLEST_WIDTH_NS = 0.001
+
+CRITERION = (f"constraints by bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbouring grid point: an "
+             f"output that must move does so once, no later than {1 + clocked.PUSH_OUT:g} times its delay with "
+             f"the other edge {SAFE_NS:g} ns away, and ends at its new rail; an output that must stand never "
+             f"leaves its rail by more than {clocked.GLITCH * 100:g}% of the supply; the worst side state is "
+             f"taken at each point; the clock is low from a DC start before each rising edge")
+
+
+class SequentialError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Check:
+    """One constraint table. The constrained pin moves to level at a distance from the related clock edge,
+    before it (setup, recovery) or after it (hold, removal); or the pin makes a pulse at level, whose width
+    is the distance. The output must move (or stand), timed from the clock edge, or for a pulse from its
+    first or last edge."""
+    pin: str
+    related: str
+    timing_type: str
+    table: str
+    level: int
+    before: bool
+    moves: bool
+    timed: str = "related"
+
+    @property
+    def name(self):
+        return f"{self.timing_type}_{self.pin}_{self.table.split('_')[0]}"
+
+    @property
+    def pulse(self):
+        return self.timing_type == "min_pulse_width"
+
+
+def checks(cell, flop, found=None):
+    """Every constraint table of the flop, each with its side states (frozen stage-net levels)."""
+    found = flop_module.reachable(cell, flop) if found is None else found
+
+    def side(want):
+        return [key for key, _ in flop_module.matching(cell, flop, want, found)]
+
+    def first(want):
+        return flop_module.matching(cell, flop, want, found)[0][0]
+
+    def shown(stored):
+        return stored ^ int(flop.inverted)
+
+    live = {flop.clear: 1 - flop.clear_level}
+    made = []
+    for pin in flop.data:
+        for level in (1, 0):
+            table = "rise_constraint" if level else "fall_constraint"
+            for timing_type, before in (("setup_rising", True), ("hold_rising", False)):
+                captured = level if before else 1 - level
+                by_move = {}
+                for stored in (0, 1):
+                    if flop.next_state(cell, stored, {pin: level}) == flop.next_state(cell, stored, {pin: 1 - level}):
+                        continue
+                    moves = flop.next_state(cell, stored, {pin: captured}) != stored
+                    key = first({**live, flop.clock: 0, pin: 1 - level, flop.output: shown(stored)})
+                    by_move.setdefault(moves, []).append(key)
+                for moves, states in sorted(by_move.items()):
+                    made.append((Check(pin, flop.clock, timing_type, table, level, before, moves), states))
+    # Release of the clear against the clock, with data that would move the cleared state
+    start = first({flop.clear: flop.clear_level, flop.clock: 0, **moving_data(cell, flop, 0)})
+    release = "rise_constraint" if flop.clear_level == 0 else "fall_constraint"
+    made.append((Check(flop.clear, flop.clock, "recovery_rising", release, 1 - flop.clear_level, True, True),
+                 [start]))
+    made.append((Check(flop.clear, flop.clock, "removal_rising", release, 1 - flop.clear_level, False, False),
+                 [start]))
+    # Pulses: the clock high and low with data that moves the state, and the clear from a stored 1
+    high = [first({**live, flop.clock: 0, **moving_data(cell, flop, stored), flop.output: shown(stored)})
+            for stored in (0, 1)]
+    made.append((Check(flop.clock, flop.clock, "min_pulse_width", "rise_constraint", 1, True, True, "first"),
+                 high))
+    low = []
+    for stored in (0, 1):
+        low += side({**live, flop.clock: 1, **moving_data(cell, flop, stored), flop.output: shown(stored)})
+    made.append((Check(flop.clock, flop.clock, "min_pulse_width", "fall_constraint", 0, True, True, "last"), low))
+    made.append((Check(flop.clear, flop.clear, "min_pulse_width", "fall_constraint" if flop.clear_level == 0
+                       else "rise_constraint", flop.clear_level, True, True, "first"),
+                 side({**live, flop.output: shown(1)})))
+    return made
+
+
+def moving_data(cell, flop, stored):
+    """The first data vector with which a clock edge moves the stored bit."""
+    for vector in arcs.input_states(list(flop.data)):
+        if flop.next_state(cell, stored, vector) != stored:
+            return vector
+    raise SequentialError(f"{cell.name}: no data moves the stored {stored}")
+
+
+def standing_data(cell, flop, stored):
+    return [vector for vector in arcs.input_states(list(flop.data))
+            if flop.next_state(cell, stored, vector) == stored]
+
+
+# Runs
+
+def constraint_run(check, offset, slew_pin, slew_related, grid, load, wait):
+    """One trial of a constraint at a distance offset in ns; the output is timed from the deciding edge."""
+    ramp_pin = clocked.ramp_of(slew_pin, grid)
+    if check.pulse:
+        first = clocked.LEAD_NS + ramp_pin / 2
+        second = first + offset
+        edges = (Edge(check.pin, first, check.level, ramp_pin), Edge(check.pin, second, 1 - check.level, ramp_pin))
+        timed = second if check.timed == "last" else first
+        return Run(edges, load, second + ramp_pin / 2 + wait, clocked.CONSTRAINT_STEP_NS, timed_from=timed)
+    ramp_related = clocked.ramp_of(slew_related, grid)
+    pin_time, clock_time = (0.0, offset) if check.before else (offset, 0.0)
+    shift = clocked.LEAD_NS - min(pin_time - ramp_pin / 2, clock_time - ramp_related / 2)
+    pin_time += shift
+    clock_time += shift
+    edges = (Edge(check.pin, pin_time, check.level, ramp_pin), Edge(check.related, clock_time, 1, ramp_related))
+    end = max(pin_time + ramp_pin / 2, clock_time + ramp_related / 2) + wait
+    return Run(edges, load, end, clocked.CONSTRAINT_STEP_NS, timed_from=clock_time)
+
+
+def toggle_run(pin, start_level, slew, load, grid, slew_edge=None):
+    """pin moves away from its start level and back, each edge given time to settle; windows a and b."""
+    ramp = clocked.ramp_of(slew, grid)
+    settle = clocked.settle_ns(load)
+    first = clocked.LEAD_NS + ramp / 2
+    second = first + ramp + settle
+    end = second + ramp / 2 + settle
+    edges = (Edge(pin, first, 1 - start_level, ramp), Edge(pin, second, start_level, ramp))
+    windows = (Window("a", first - ramp / 2, second - ramp / 2, pin, first),
+               Window("b", second - ramp / 2, end, pin, second))
+    return Run(edges, load, end, clocked.delay_step(load, ramp), windows, timed_from=first, slew=slew_edge)
+
+
+def inputs_after(start_inputs, edges, time):
+    levels = dict(start_inputs)
+    for edge in sorted(edges, key=lambda edge: edge.time):
+        if edge.time <= time:
+            levels[edge.pin] = edge.level
+    return levels
+
+
+# Jobs
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: str
+    key: str
+    kind: str
+    starts: tuple = ()
+    runs: tuple = ()
+    checks: tuple = ()
+
+
+def job_folder(setting, job):
+    folder = Path(setting["work"]) / job.corner / job.cell / job.key.replace(" ", "_")
+    if folder.exists():
+        shutil.rmtree(folder)
+    return folder
+
+
+def context(job, setting):
+    from .run import cell_of, netlist_ports, MODEL_LIBRARY
+    from . import corners as corners_module
+    cell = cell_of(setting["table"], job.cell)
+    corner = corners_module.Corner(**setting["corners"][job.corner])
+    netlist = Path(setting["netlists"][job.cell]).resolve()
+    return cell, corner, setting["grids"][job.corner], netlist_ports(netlist, job.cell), netlist, \
+        truth.kit_file(None, MODEL_LIBRARY)
+
+
+def simulate(cell, corner, grid, ports, netlist, library, start, runs, folder, where,
+             options=clocked.DELAY_OPTIONS):
+    text = clocked.deck(cell, ports, corner, grid, netlist, library, start, runs, options)
+    try:
+        log = truth.run_ngspice(text, folder)
+        values = clocked.parse(log, len(runs))
+        return [clocked.outcome(cell, start, run, values[index], corner.vdd, f"{where} run {index} ({run.label})")
+                for index, run in enumerate(runs)]
+    except (truth.TruthError, DeckError) as error:
+        raise SequentialError(f"{where}: {error}") from error
+
+
+def execute(job, setting):
+    """Run one job in its own folder: a list of runs from one state, leakage points, or a constraint table."""
+    cell, corner, grid, ports, netlist, library = context(job, setting)
+    folder = job_folder(setting, job)
+    where = f"{job.cell} {job.corner} {job.key}"
+    if job.kind == "runs":
+        return simulate(cell, corner, grid, ports, netlist, library, job.starts[0], job.runs, folder, where)
+    if job.kind == "leakage":
+        return [leakage_point(cell, corner, ports, netlist, library, start, folder / str(index), where)
+                for index, start in enumerate(job.starts)]
+    if job.kind == "constraint":
+        return constraint_table(job, setting, cell, corner, grid, ports, netlist, library, folder, where)
+    raise SequentialError(f"{where}: unknown job kind {job.kind}")
+
+
+def leakage_point(cell, corner, ports, netlist, library, start, folder, where):
+    text = clocked.leakage_deck(cell, ports, corner, netlist, library, start)
+    try:
+        log = truth.run_ngspice(text, folder)
+        values = clocked.parse(log, 1)[0]
+    except (truth.TruthError, DeckError) as error:
+        raise SequentialError(f"{where}: {error}") from error
+    for net, level in start.nets:
+        measured = values.get(f"v_{clocked.node(cell, net).replace('.', '_')}")
+        if measured is None:
+            raise SequentialError(f"{where}: {net} was not printed")
+        if abs(measured - corner.vdd * level) > clocked.CHECK_FRACTION * corner.vdd:
+            raise SequentialError(f"{where}: {net} sits at {measured:.3f} V, not at the stored {corner.vdd * level:g} V")
+    if "i_supply" not in values:
+        raise SequentialError(f"{where}: no supply current")
+    power = -corner.vdd * values["i_supply"] * 1e12
+    if power <= 0:
+        raise SequentialError(f"{where}: leakage {power:g} pW is not positive")
+    return power
+
+
+def constraint_points(check, cgrid):
+    if check.pulse:
+        return [(row,) for row in range(len(cgrid.width_slews))]
+    return [(row, column) for row in range(len(cgrid.pin_slews)) for column in range(len(cgrid.related_slews))]
+
+
+def point_slews(check, cgrid, point):
+    if check.pulse:
+        return cgrid.width_slews[point[0]], cgrid.width_slews[point[0]]
+    return cgrid.pin_slews[point[0]], cgrid.related_slews[point[1]]
+
+
+def constraint_table(job, setting, cell, corner, grid, ports, netlist, library, folder, where):
+    """Bisect every grid point of the job's tables, all from one stored state, the tables side by side.
+
+    Returns each table's values and reference delays by its place in job.checks, and the trials run."""
+    start = job.starts[0]
+    cgrid = setting["constraint_grids"][job.corner]
+    vdd = corner.vdd
+    load = grid.loads[0]
+    stored_output = start.net_levels[cell.outputs[0]]
+    count = {"trials": 0, "decks": 0}
+    checks_of = {position: check for position, (check, _) in enumerate(job.checks)}
+
+    def ramps(check, point):
+        pin_slew, related_slew = point_slews(check, cgrid, point)
+        return clocked.ramp_of(pin_slew, grid) + (0 if check.pulse else clocked.ramp_of(related_slew, grid))
+
+    def outcomes(items):
+        runs = []
+        for position, point, offset, wait in items:
+            check = checks_of[position]
+            pin_slew, related_slew = point_slews(check, cgrid, point)
+            runs.append(labelled(constraint_run(check, offset, pin_slew, related_slew, grid, load, wait),
+                                 f"{check.name} at {point}, {offset * 1000:.1f} ps"))
+        count["trials"] += len(runs)
+        count["decks"] += 1
+        return runs, simulate(cell, corner, grid, ports, netlist, library, start, runs, folder,
+                              f"{where} deck {count['decks']}", clocked.CONSTRAINT_OPTIONS)
+
+    # The references: the other edge far away, or a long pulse
+    safe = [(position, point, SAFE_NS + ramps(check, point), clocked.settle_ns(load))
+            for position, check in checks_of.items() for point in constraint_points(check, cgrid)]
+    runs, found = outcomes(safe)
+    references = {}
+    for (position, point, _, _), run, result in zip(safe, runs, found):
+        check = checks_of[position]
+        if check.moves:
+            delay = clocked.moved(result, run.timed_from, stored_output, vdd)
+            if delay is None:
+                raise SequentialError(f"{where}: {check.name} at {point}: the output does not move cleanly with "
+                                      f"the edges {SAFE_NS:g} ns apart")
+            references[(position, point)] = delay
+        elif not clocked.stood(result, stored_output, vdd):
+            raise SequentialError(f"{where}: {check.name} at {point}: the output does not stand with the edges "
+                                  f"{SAFE_NS:g} ns apart")
+
+    def waited(position, point):
+        reference = references.get((position, point), clocked.DELAY_GUESS_NS)
+        return (1 + clocked.PUSH_OUT) * reference + max(clocked.TAIL_NS, clocked.TAIL_SHARE * reference)
+
+    def judge(position, point, run, result):
+        if checks_of[position].moves:
+            limit = (1 + clocked.PUSH_OUT) * references[(position, point)]
+            return clocked.moved(result, run.timed_from, stored_output, vdd, limit) is not None
+        return clocked.stood(result, stored_output, vdd)
+
+    def oracle(trials):
+        items = [(position, point, offset, waited(position, point)) for position, point, offset in trials]
+        runs, found = outcomes(items)
+        return [judge(position, point, run, result)
+                for (position, point, _), run, result in zip(trials, runs, found)]
+
+    def searching_for(check):
+        def searching(point, guess):
+            if check.pulse:
+                lower, upper = SMALLEST_WIDTH_NS, SPAN_NS + ramps(check, point)
+            else:
+                lower, upper = -(SPAN_NS + ramps(check, point)), SPAN_NS + ramps(check, point)
+            return search.bisect(guess, lower, upper)
+        return searching
+
+    chains = {position: search.table_chain(constraint_points(check, cgrid), FIRST_GUESS_NS[check.timing_type],
+                                           searching_for(check))
+              for position, check in checks_of.items()}
+    try:
+        values = search.chained(chains, oracle)
+    except search.SearchError as error:
+        raise SequentialError(f"{where}: {error}") from error
+    return {"tables": {position: {"values": {point: round(value, 4) for point, value in values[position].items()},
+                                  "references": {point: round(references[(position, point)], 6)
+                                                 for point in values[position] if (position, point) in references}}
+                       for position in checks_of},
+            "trials": count["trials"], "decks": count["decks"]}
+
+
+# Lead side
+
+def shown(flop, stored):
+    return stored ^ int(flop.inverted)
+
+
+def freeze_start(cell, key):
+    return clocked.start_of(cell, dict(key))
+
+
+def hidden_plan(cell, flop, found):
+    """(pin, start state, when, rise measured) of every input edge that moves no output."""
+    live, active = 1 - flop.clear_level, flop.clear_level
+    plan = []
+
+    def first(want):
+        return flop_module.matching(cell, flop, want, found)[0][0]
+
+    for stored in (0, 1):
+        for data in standing_data(cell, flop, stored):
+            key = first({flop.clear: live, flop.clock: 0, **data, flop.output: shown(flop, stored)})
+            plan.append((flop.clock, key, {**data, flop.clear: live, flop.output: shown(flop, stored)}))
+    for data in arcs.input_states(list(flop.data)):
+        key = first({flop.clear: active, flop.clock: 0, **data})
+        plan.append((flop.clock, key, {**data, flop.clear: active}))
+    for pin in flop.data:
+        others = {name: 0 for name in flop.data if name != pin}
+        for clock in (0, 1):
+            for clear, stored in ((live, 0), (live, 1), (active, 0)):
+                want = {flop.clock: clock, pin: 0, **others, flop.clear: clear, flop.output: shown(flop, stored)}
+                when = {flop.clock: clock, **others, flop.clear: clear}
+                if clear == live:
+                    when[flop.output] = shown(flop, stored)
+                plan.append((pin, first(want), when))
+    for clock in (0, 1):
+        for data in arcs.input_states(list(flop.data)):
+            want = {flop.clock: clock, **data, flop.clear: live, flop.output: shown(flop, 0)}
+            plan.append((flop.clear, first(want), {flop.clock: clock, **data, flop.output: shown(flop, 0)}))
+    return plan
+
+
+def labelled(run, label):
+    return Run(run.edges, run.load, run.end, run.step, run.windows, run.timed_from, run.slew, label)
+
+
+def clear_states(cell, flop, found):
+    return [key for key, _ in flop_module.matching(cell, flop, {flop.clear: 1 - flop.clear_level,
+                                                                 flop.output: shown(flop, 1)}, found)]
+
+
+def probe_points(grid):
+    return list(grid.corner_points) + [grid.centre]
+
+
+def clock_start(cell, flop, found, stored):
+    want = {flop.clear: 1 - flop.clear_level, flop.clock: 0, **moving_data(cell, flop, stored),
+            flop.output: shown(flop, stored)}
+    return flop_module.matching(cell, flop, want, found)[0][0]
+
+
+def plan_jobs(cell, flop, corner, grid, found):
+    """Every job of one flop at one corner but the clear arc's grids, which follow its probes."""
+    live = 1 - flop.clear_level
+    jobs = []
+    by_start = {}
+    for check, states in checks(cell, flop, found):
+        for index, key in enumerate(states):
+            by_start.setdefault(key, []).append((check, index))
+    for number, (key, entries) in enumerate(by_start.items()):
+        jobs.append(Job(cell.name, corner.name, f"checks {number}", "constraint", (freeze_start(cell, key),),
+                        checks=tuple(entries)))
+    # Clock to output from each stored bit, with data that moves it
+    for stored in (0, 1):
+        edge = "rise" if shown(flop, stored) == 0 else "fall"
+        start = freeze_start(cell, clock_start(cell, flop, found, stored))
+        for row, slew in enumerate(grid.slews):
+            runs = tuple(labelled(toggle_run(flop.clock, 0, slew, load, grid, edge), f"slew {slew} load {load}")
+                         for load in grid.loads)
+            jobs.append(Job(cell.name, corner.name, f"clock {edge} {row}", "runs", (start,), runs))
+    # Clear: every stored-1 state, probed at the corners and the centre of the grid
+    for index, key in enumerate(clear_states(cell, flop, found)):
+        runs = tuple(labelled(toggle_run(flop.clear, live, grid.slews[row], grid.loads[column], grid, "fall"),
+                              f"probe {row},{column}") for row, column in probe_points(grid))
+        jobs.append(Job(cell.name, corner.name, f"probe {index}", "runs", (freeze_start(cell, key),), runs))
+    for index, (pin, key, _) in enumerate(hidden_plan(cell, flop, found)):
+        level = dict(key)[pin]
+        runs = tuple(labelled(toggle_run(pin, level, slew, grid.loads[0], grid), f"slew {slew}")
+                     for slew in grid.slews)
+        jobs.append(Job(cell.name, corner.name, f"hidden {index}", "runs", (freeze_start(cell, key),), runs))
+    starts = tuple(freeze_start(cell, flop_module.matching(cell, flop, {**vector, flop.output: shown(flop, stored)},
+                                                           found)[0][0])
+                   for vector, stored in flop_module.input_states(cell, flop))
+    jobs.append(Job(cell.name, corner.name, "leakage", "leakage", starts))
+    return jobs
+
+
+def clear_grid_jobs(cell, flop, corner, grid, indices, found):
+    states = clear_states(cell, flop, found)
+    live = 1 - flop.clear_level
+    jobs = []
+    for index in indices:
+        for row, slew in enumerate(grid.slews):
+            runs = tuple(labelled(toggle_run(flop.clear, live, slew, load, grid, "fall"), f"slew {slew} load {load}")
+                         for load in grid.loads)
+            jobs.append(Job(cell.name, corner.name, f"clear {index} {row}", "runs",
+                            (freeze_start(cell, states[index]),), runs))
+    return jobs
+
+
+def move_delay(job, run, result, vdd, output):
+    """Delay of the output's one clean move in a run that must move it; SequentialError otherwise."""
+    stored_output = job.starts[0].net_levels[output]
+    delay = clocked.moved(result, run.timed_from, stored_output, vdd)
+    if delay is None or result.slew is None:
+        raise SequentialError(f"{job.cell} {job.corner} {job.key} {run.label}: the output does not move cleanly")
+    return delay
+
+
+def probe_choice(jobs, results, grid, vdd, output):
+    """The slowest stored-1 state of the clear arc at the probe points, or None where the points disagree."""
+    points = probe_points(grid)
+    by_point = {point: [] for point in points}
+    for job in jobs:
+        index = int(job.key.split()[1])
+        for point, run, result in zip(points, job.runs, results[job]):
+            by_point[point].append((index, move_delay(job, run, result, vdd, output)))
+    return arcs.agreed_slowest(by_point, grid.centre), by_point
+
+
+def run_pool(first, setting, count, follow, report):
+    """Run the jobs on count workers; follow(job, result) may return more jobs, which are run too."""
+    results = {}
+    if count == 1:
+        queue = list(first)
+        while queue:
+            job = queue.pop(0)
+            results[job] = execute(job, setting)
+            report(job)
+            queue += follow(job, results[job])
+        return results
+    with ProcessPoolExecutor(max_workers=count) as pool:
+        pending = {pool.submit(execute, job, setting): job for job in first}
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                job = pending.pop(future)
+                results[job] = future.result()
+                report(job)
+                for more in follow(job, results[job]):
+                    pending[pool.submit(execute, more, setting)] = more
+    return results
+
+
+class Tracker:
+    """Which probe jobs of each cell and corner are still out, and the progress print."""
+
+    def __init__(self, jobs):
+        self.total = {}
+        self.done = {}
+        self.probes = {}
+        self.add(jobs)
+
+    def add(self, jobs):
+        for job in jobs:
+            key = (job.cell, job.corner)
+            self.total[key] = self.total.get(key, 0) + 1
+            self.done.setdefault(key, 0)
+            if job.key.startswith("probe "):
+                self.probes.setdefault(key, set()).add(job)
+
+    def report(self, job):
+        key = (job.cell, job.corner)
+        self.done[key] += 1
+        print(f"characterise {job.cell} {job.corner}: {job.key} done; jobs {self.done[key]} of {self.total[key]}",
+              flush=True)
+
+
+def characterise_flops(cells, corners, setting, out, count):
+    """Characterise each flop at each corner and write its results file; returns the paths written."""
+    from . import corners as corners_module
+    grids = {corner.name: corners_module.read_grid(corner) for corner in corners}
+    cgrids = {name: corners_module.read_constraint_grid(grid) for name, grid in grids.items()}
+    setting = dict(setting, grids=grids, constraint_grids=cgrids,
+                   corners={corner.name: corner.as_dict() for corner in corners})
+    flops = {}
+    first = []
+    for cell in cells:
+        try:
+            flop = flop_module.flop_of(cell)
+            found = flop_module.reachable(cell, flop)
+        except flop_module.FlopError as error:
+            raise SequentialError(str(error)) from error
+        flops[cell.name] = (cell, flop, found)
+        for corner in corners:
+            first += plan_jobs(cell, flop, corner, grids[corner.name], found)
+    # The constraint searches are the longest: start them first
+    first.sort(key=lambda job: job.kind != "constraint")
+    tracker = Tracker(first)
+    choices = {}
+
+    def follow(job, result):
+        key = (job.cell, job.corner)
+        if job not in tracker.probes.get(key, ()):
+            return []
+        tracker.probes[key].discard(job)
+        done_probes[key][job] = result
+        if tracker.probes[key]:
+            return []
+        cell, flop, found = flops[job.cell]
+        corner = next(corner for corner in corners if corner.name == job.corner)
+        grid = grids[job.corner]
+        probe_jobs = sorted(done_probes[key], key=lambda probe: probe.key)
+        chosen, by_point = probe_choice(probe_jobs, done_probes[key], grid, corner.vdd, cell.outputs[0])
+        choices[key] = (chosen, by_point)
+        indices = [chosen] if chosen is not None else [int(probe.key.split()[1]) for probe in probe_jobs]
+        more = clear_grid_jobs(cell, flop, corner, grid, indices, found)
+        tracker.add(more)
+        return more
+
+    done_probes = {key: {} for key in tracker.probes}
+    print(f"characterise: {len(cells)} flops at {len(corners)} corners, {len(first)} jobs on {count} workers",
+          flush=True)
+    results = run_pool(first, setting, count, follow, tracker.report)
+    transients = sum(len(job.runs) for job in results if job.kind == "runs")
+    transients += sum(result["trials"] for job, result in results.items() if job.kind == "constraint")
+    decks = sum(result["decks"] for job, result in results.items() if job.kind == "constraint")
+    points = sum(len(job.starts) for job in results if job.kind == "leakage")
+    print(f"characterise: flops took {transients} transients ({decks} constraint decks) and {points} operating "
+          f"points", flush=True)
+    written = []
+    for name, (cell, flop, found) in flops.items():
+        for corner in corners:
+            mine = {job: result for job, result in results.items() if (job.cell, job.corner) == (name, corner.name)}
+            data = results_of(cell, flop, found, corner, grids[corner.name], cgrids[corner.name], mine,
+                              choices[(name, corner.name)], setting)
+            path = Path(out) / corner.name / f"{name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(data, indent=1) + "\n")
+            written.append(path)
+    return written
+
+
+# Results
+
+def state_key(levels, names):
+    return tuple((name, levels[name]) for name in names)
+
+
+class Energies:
+    """Internal energy of a window: the supply's energy less each state's DC leakage and less the CV² of
+    the output load where the output rises in the window."""
+
+    def __init__(self, cell, flop, leakages, vdd):
+        self.cell, self.flop, self.leakages, self.vdd = cell, flop, leakages, vdd
+
+    def leakage(self, inputs, output_level):
+        key = (state_key(inputs, self.cell.inputs), output_level)
+        if key not in self.leakages:
+            raise SequentialError(f"{self.cell.name}: no leakage for {dict(key[0])} with the output at {output_level}")
+        return self.leakages[key]
+
+    def internal(self, run, result, window, start, output_before, output_after):
+        before = inputs_after(start.inputs, run.edges, window.switch - 1e-9)
+        after = inputs_after(start.inputs, run.edges, window.switch)
+        leaked = (self.leakage(before, output_before) * (window.switch - window.start)
+                  + self.leakage(after, output_after) * (window.end - window.switch))
+        charged = run.load * PF_TO_FARADS * self.vdd ** 2 if output_after > output_before else 0.0
+        return (result.energies[window.name] - charged) * JOULES_TO_PJ - leaked * PW_NS_TO_PJ
+
+
+def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting):
+    from .run import lef_size, liberty_function, SIMULATOR
+    output = cell.outputs[0]
+    vdd = corner.vdd
+    width, height = lef_size(Path(setting["lef"].format(cell=cell.name)))
+    leak_job = next(job for job in results if job.kind == "leakage")
+    leakages = {}
+    leakage_items = []
+    for start, value in zip(leak_job.starts, results[leak_job]):
+        inputs = start.levels
+        level = start.net_levels[output]
+        leakages[(state_key(inputs, cell.inputs), level)] = value
+        leakage_items.append({"when": arcs.state_text({**inputs, output: level}), "value": round(value, 4)})
+    energies = Energies(cell, flop, leakages, vdd)
+    by_key = {job.key: job for job in results}
+
+    def grid_tables(prefix):
+        delay, slew, energy = [], [], []
+        for row in range(len(grid.slews)):
+            job = by_key[f"{prefix} {row}"]
+            delay.append([]), slew.append([]), energy.append([])
+            start = job.starts[0]
+            stored_output = start.net_levels[output]
+            for run, result in zip(job.runs, results[job]):
+                delay[-1].append(round(move_delay(job, run, result, vdd, output), 6))
+                slew[-1].append(round(result.slew, 6))
+                clocked.settled_at(result, "a", 1 - stored_output, vdd, f"{job.key} {run.label}")
+                energy[-1].append(round(energies.internal(run, result, run.windows[0], start, stored_output,
+                                                          1 - stored_output), 8))
+        return delay, slew, energy
+
+    data = {
+        "cell": cell.name, "corner": corner.as_dict(), "netlist": str(setting["netlists"][cell.name]),
+        "simulator": SIMULATOR, "area_um2": round(width * height, 4), "width_um": width, "height_um": height,
+        "inputs": list(cell.inputs), "outputs": list(cell.outputs),
+        "functions": {output: liberty_function(cell.functions[output])},
+        "ff": {"name": flop.state, "clocked_on": flop.clock,
+               "next_state": liberty_function(cell.state.next_state),
+               "clear": liberty_function(cell.state.clear)},
+        "index_1": list(grid.slews), "index_2": list(grid.loads), "thresholds": grid.thresholds,
+        "constraint_index_1": list(cgrid.pin_slews), "constraint_index_2": list(cgrid.related_slews),
+        "width_index_1": list(cgrid.width_slews), "criterion": CRITERION, "arcs": [], "hidden": [],
+        "constraints": [],
+    }
+    rise = grid_tables("clock rise")
+    fall = grid_tables("clock fall")
+    data["arcs"].append({"output": output, "input": flop.clock, "timing_type": "rising_edge", "sense": "non_unate",
+                         "when": None, "cell_rise": rise[0], "rise_transition": rise[1], "rise_power": rise[2],
+                         "cell_fall": fall[0], "fall_transition": fall[1], "fall_power": fall[2]})
+    chosen, by_point = choice
+    states = clear_states(cell, flop, found)
+    indices = [chosen] if chosen is not None else list(range(len(states)))
+    tables = {index: grid_tables(f"clear {index}") for index in indices}
+    delay, slew, energy = [], [], []
+    for row in range(len(grid.slews)):
+        delay.append([]), slew.append([]), energy.append([])
+        for column in range(len(grid.loads)):
+            index = arcs.slowest([(index, tables[index][0][row][column]) for index in indices])
+            delay[-1].append(tables[index][0][row][column])
+            slew[-1].append(tables[index][1][row][column])
+            energy[-1].append(tables[index][2][row][column])
+    data["arcs"].append({
+        "output": output, "input": flop.clear, "timing_type": "clear",
+        "sense": "positive_unate" if flop.clear_level == 0 else "negative_unate", "when": None,
+        "states": [dict(states[index]) for index in range(len(states))],
+        "chosen": None if chosen is None else dict(states[chosen]),
+        "probes": {f"{row},{column}": [round(delay, 6) for _, delay in delays] for (row, column), delays in by_point.items()},
+        "cell_fall": delay, "fall_transition": slew, "fall_power": energy})
+
+    # Hidden energy, and the charge of each input at the smallest slew
+    charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+    plan = hidden_plan(cell, flop, found)
+    for index, (pin, key, when) in enumerate(plan):
+        job = by_key[f"hidden {index}"]
+        start = job.starts[0]
+        level = start.levels[pin]
+        stored_output = start.net_levels[output]
+        away, back = [], []
+        for run, result in zip(job.runs, results[job]):
+            if not clocked.stood(result, stored_output, vdd):
+                raise SequentialError(f"{cell.name} {corner.name} {job.key} {run.label}: {pin} moves the output")
+            away.append(round(energies.internal(run, result, run.windows[0], start, stored_output, stored_output), 8))
+            back.append(round(energies.internal(run, result, run.windows[1], start, stored_output, stored_output), 8))
+        first_run = results[job][0]
+        swing = {"a": "fall" if level else "rise", "b": "rise" if level else "fall"}
+        for window, half in swing.items():
+            charges[pin][half].append(abs(first_run.charges[window]) / vdd * FARADS_TO_PF)
+        rise_power, fall_power = (back, away) if level else (away, back)
+        data["hidden"].append({"pin": pin, "when": arcs.state_text(when), "rise_power": rise_power,
+                               "fall_power": fall_power})
+    # The clock's fall after it moved the state, with the rise's energy in the output's arc
+    for stored in (0, 1):
+        edge = "rise" if shown(flop, stored) == 0 else "fall"
+        job = by_key[f"clock {edge} 0"]
+        fall_power = []
+        for row in range(len(grid.slews)):
+            job = by_key[f"clock {edge} {row}"]
+            run, result = job.runs[0], results[job][0]
+            after = 1 - job.starts[0].net_levels[output]
+            clocked.settled_at(result, "b", after, vdd, f"{job.key} {run.label}")
+            fall_power.append(round(energies.internal(run, result, run.windows[1], job.starts[0], after, after), 8))
+            if row == 0:
+                charges[flop.clock]["rise"].append(abs(result.charges["a"]) / vdd * FARADS_TO_PF)
+                charges[flop.clock]["fall"].append(abs(result.charges["b"]) / vdd * FARADS_TO_PF)
+        data_levels = moving_data(cell, flop, stored)
+        after_stored = flop.next_state(cell, stored, data_levels)
+        data["hidden"].append({"pin": flop.clock, "when": arcs.state_text(
+            {**data_levels, flop.clear: 1 - flop.clear_level, output: shown(flop, after_stored)}),
+            "rise_power": None, "fall_power": fall_power})
+    data["pins"] = {}
+    for pin in cell.inputs:
+        if not charges[pin]["rise"] or not charges[pin]["fall"]:
+            raise SequentialError(f"{cell.name} {corner.name}: no run measured the charge of {pin}")
+        rise_cap = sum(charges[pin]["rise"]) / len(charges[pin]["rise"])
+        fall_cap = sum(charges[pin]["fall"]) / len(charges[pin]["fall"])
+        data["pins"][pin] = {"rise_capacitance": round(rise_cap, 7), "fall_capacitance": round(fall_cap, 7),
+                             "capacitance": round((rise_cap + fall_cap) / 2, 7)}
+
+    # Constraints: the worst side state at each point
+    tables_by_check = {}
+    trials = 0
+    for job, result in results.items():
+        if job.kind != "constraint":
+            continue
+        trials += result["trials"]
+        for position, (check, index) in enumerate(job.checks):
+            tables_by_check.setdefault(check, []).append((index, job, result["tables"][position]))
+    for check, entries in tables_by_check.items():
+        entries.sort(key=lambda entry: entry[0])
+        points = constraint_points(check, cgrid)
+        worst_values = {}
+        for point in points:
+            index = search.worst([(entry[0], entry[2]["values"][point]) for entry in entries])
+            worst_values[point] = next(entry[2]["values"][point] for entry in entries if entry[0] == index)
+        if check.pulse:
+            values = [worst_values[point] for point in points]
+        else:
+            rows = sorted({point[0] for point in points})
+            columns = sorted({point[1] for point in points})
+            values = [[worst_values[(row, column)] for column in columns] for row in rows]
+        data["constraints"].append({
+            "pin": check.pin, "related": check.related, "timing_type": check.timing_type, "table": check.table,
+            "moves": check.moves, "values": values,
+            "states": [dict(entry[1].starts[0].inputs + ((output, entry[1].starts[0].net_levels[output]),))
+                       for entry in entries],
+            "per_state": [[entry[2]["values"][point] for point in points] for entry in entries]})
+    data["constraints"].sort(key=lambda item: (item["pin"], item["timing_type"], item["table"]))
+    data["leakage"] = leakage_items
+    data["cell_leakage_power"] = round(sum(item["value"] for item in leakage_items) / len(leakage_items), 4)
+    data["transients"] = sum(len(job.runs) for job in results if job.kind == "runs") + trials
+    return data
