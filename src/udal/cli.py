@@ -133,9 +133,6 @@ def model_views(build, cell):
     """Liberty of every corner and the Verilog model, as the characteriser wrote them."""
     libraries = sorted((build / "lib").glob(f"*/{cell.name}.lib"))
     verilog = build / "verilog" / f"{cell.name}.v"
-    # A sequential cell has no models until its clocked arcs are characterised
-    if cell.state:
-        return []
     if not libraries or not verilog.is_file():
         raise magic.MagicError(f"Liberty or Verilog of {cell.name} missing under {build}, run make models first")
     return libraries + [verilog]

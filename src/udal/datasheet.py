@@ -1,11 +1,14 @@
 # Cell datasheet
 
+import re
 from itertools import combinations
+from pathlib import Path
 
 import networkx as nx
 
-from .characterise.liberty_read import Library, LibertyError, read
-from .characterise.verilog import DATASHEET_POINT
+from .characterise.liberty_read import (CONSTRAINT_TYPES, Library, LibertyError, numeric, parse, read, read_cell,
+                                        read_templates)
+from .characterise.verilog import DATASHEET_POINT, clear_pin
 from .expression import Inverted, Literal, Parallel, Series
 
 SENSE_WORDS = {"positive_unate": "positive unate", "negative_unate": "negative unate", "non_unate": "non-unate"}
@@ -155,9 +158,12 @@ def stated_point(libraries):
         for pin in library.cell.pins.values():
             for timing in pin.timings:
                 for table in (timing.cell_rise, timing.rise_transition, timing.cell_fall, timing.fall_transition):
-                    points.add((table.index_1[row], table.index_2[column]))
+                    if table is not None:
+                        points.add((table.index_1[row], table.index_2[column]))
             for power in pin.internal_powers:
                 for table in (power.rise_power, power.fall_power):
+                    if table is None:
+                        continue
                     points.add((table.index_1[row], table.index_2[column]) if table.index_2
                                else (table.index_1[row], None))
     slews = {slew for slew, _ in points}
@@ -174,6 +180,51 @@ def arc_name(related_pin, output):
 
 def condition_text(when):
     return f"`{cell_text(when)}`" if when else "any"
+
+
+def energy_text(table, row):
+    """Energy in fJ at index_1[row] of a one-row table, or 0 where the Liberty gives a scalar 0."""
+    return "0" if table is None else f"{1000 * table.at(row):.2f}"
+
+
+def capacitance_lines(library, inputs):
+    lines = ["| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |", "|---|---|---|---|"]
+    for pin in inputs:
+        values = (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance)
+        if None in values:
+            raise LibertyError(f"{library.path}: input {pin.name} lacks capacitance, rise_capacitance "
+                               "or fall_capacitance")
+        lines.append(f"| {pin.name} | " + " | ".join(f"{1000 * value:.2f}" for value in values) + " |")
+    return lines
+
+
+def hidden_lines(inputs, row):
+    lines = ["| Input | Condition | Input rise (fJ) | Input fall (fJ) |", "|---|---|---|---|"]
+    for pin in inputs:
+        for power in pin.internal_powers:
+            lines.append(f"| {pin.name} | {condition_text(power.when)} | {energy_text(power.rise_power, row)} | "
+                         f"{energy_text(power.fall_power, row)} |")
+    return lines
+
+
+def leakage_lines(cell_name, library):
+    """The leakage of each state and the mean, which is cell_leakage_power where the file gives it."""
+    liberty_cell = library.cell
+    if not liberty_cell.leakages:
+        raise LibertyError(f"{library.path}: cell {cell_name} has no leakage_power groups")
+    mean = liberty_cell.cell_leakage_power
+    if mean is None:
+        mean = sum(leakage.value for leakage in liberty_cell.leakages) / len(liberty_cell.leakages)
+    lines = ["| Input state | Leakage (pW) |", "|---|---|"]
+    lines += [f"| {condition_text(leakage.when)} | {leakage.value:.1f} |" for leakage in liberty_cell.leakages]
+    return lines + [f"| Mean | {mean:.1f} |"]
+
+
+def corner_heading(corner, library):
+    where = [f"{library.voltage:g} V" if library.voltage is not None else None,
+             f"{library.temperature:g} °C" if library.temperature is not None else None]
+    where = ", ".join(part for part in where if part)
+    return [f"### {corner}" + (f" ({where})" if where else ""), ""]
 
 
 def corner_figures(cell, library, run):
@@ -201,14 +252,7 @@ def corner_figures(cell, library, run):
     lines += [""] + made
 
     # tabulate input capacitance
-    lines += ["| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |", "|---|---|---|---|"]
-    for pin in inputs:
-        values = (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance)
-        if None in values:
-            raise LibertyError(f"{library.path}: input {pin.name} lacks capacitance, rise_capacitance "
-                               "or fall_capacitance")
-        lines.append(f"| {pin.name} | " + " | ".join(f"{1000 * value:.2f}" for value in values) + " |")
-    lines += [""] + made
+    lines += capacitance_lines(library, inputs) + [""] + made
 
     # tabulate energy per transition
     lines += ["| Arc | Condition | Output rise (fJ) | Output fall (fJ) |", "|---|---|---|---|"]
@@ -218,23 +262,11 @@ def corner_figures(cell, library, run):
                          f"{1000 * power.rise_power.at(row, column):.2f} | "
                          f"{1000 * power.fall_power.at(row, column):.2f} |")
     lines += [""] + made
-    hidden = [(pin, power) for pin in inputs for power in pin.internal_powers]
-    if hidden:
-        lines += ["| Input | Condition | Input rise (fJ) | Input fall (fJ) |", "|---|---|---|---|"]
-        for pin, power in hidden:
-            lines.append(f"| {pin.name} | {condition_text(power.when)} | {1000 * power.rise_power.at(row):.2f} | "
-                         f"{1000 * power.fall_power.at(row):.2f} |")
-        lines += [""] + made
+    if any(pin.internal_powers for pin in inputs):
+        lines += hidden_lines(inputs, row) + [""] + made
 
     # tabulate leakage
-    if not liberty_cell.leakages:
-        raise LibertyError(f"{library.path}: cell {cell.name} has no leakage_power groups")
-    mean = liberty_cell.cell_leakage_power
-    if mean is None:
-        mean = sum(leakage.value for leakage in liberty_cell.leakages) / len(liberty_cell.leakages)
-    lines += ["| Input state | Leakage (pW) |", "|---|---|"]
-    lines += [f"| {condition_text(leakage.when)} | {leakage.value:.1f} |" for leakage in liberty_cell.leakages]
-    lines += [f"| Mean | {mean:.1f} |", ""] + made
+    lines += leakage_lines(cell.name, library) + [""] + made
     return lines
 
 
@@ -257,11 +289,249 @@ def figures(cell, liberty_by_corner, run):
         "",
     ]
     for corner, library in libraries.items():
-        where = [f"{library.voltage:g} V" if library.voltage is not None else None,
-                 f"{library.temperature:g} °C" if library.temperature is not None else None]
-        where = ", ".join(part for part in where if part)
-        lines += [f"### {corner}" + (f" ({where})" if where else ""), ""]
+        lines += corner_heading(corner, library)
         lines += corner_figures(cell, library, run)
+    return lines
+
+
+# Read a flop's figures beside the kit's own flop
+
+KIT_FLOP = "sg13g2_dfrbp_1"
+# The kit flop's pins in the roles of ours
+KIT_CLOCK, KIT_DATA, KIT_CLEAR, KIT_OUTPUT = "CLK", "D", "RESET_B", "Q"
+# Constraints are read at the smallest slews of their tables
+CONSTRAINT_POINT = (0, 0)
+
+
+def read_library_cell(path, name):
+    """One cell of a Liberty file that holds many, such as the kit's, with the library's templates."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file missing: {path}")
+    source = str(path)
+    tree = parse(path.read_text(), source)
+    groups = [group for group in tree.all("cell") if group.name == name]
+    if len(groups) != 1:
+        raise LibertyError(f"{source}: library {tree.name} holds {len(groups)} cells named {name}, not one")
+    attributes = {key: numeric(tree, key, source, required=False) for key in ("nom_voltage", "nom_temperature")}
+    cell = read_cell(groups[0], read_templates(tree, source), source)
+    return Library(name=tree.name, path=source, attributes=attributes, cell=cell, tree=tree)
+
+
+def literals(when):
+    """The literals of a condition that is one product, such as (D * RESET_B * !Q)."""
+    if not when:
+        return set()
+    if re.search(r"[+|^]", when):
+        raise LibertyError(f"condition '{when}' is not one product of literals")
+    return set(re.split(r"[\s*&]+", when.replace("(", " ").replace(")", " ").strip()))
+
+
+def liberty_pin(library, name):
+    pin = library.cell.pins.get(name)
+    if pin is None:
+        raise LibertyError(f"{library.path}: cell {library.cell.name} has no pin {name}")
+    return pin
+
+
+def timing_table(library, pin_name, timing_type, related, table):
+    """One table of the single timing group of this type and related pin."""
+    found = [timing for timing in liberty_pin(library, pin_name).timings
+             if timing.timing_type == timing_type and timing.related_pin == related]
+    where = f"{library.path}: pin {pin_name} of {library.cell.name}"
+    if len(found) != 1:
+        raise LibertyError(f"{where} has {len(found)} {timing_type} groups related to {related}, not one")
+    if getattr(found[0], table) is None:
+        raise LibertyError(f"{where}: the {timing_type} group related to {related} has no {table}")
+    return getattr(found[0], table)
+
+
+def arc_power(library, output, related, table):
+    found = [power for power in liberty_pin(library, output).internal_powers if power.related_pin == related]
+    where = f"{library.path}: pin {output} of {library.cell.name}"
+    if len(found) != 1:
+        raise LibertyError(f"{where} has {len(found)} internal_power groups related to {related}, not one")
+    if getattr(found[0], table) is None:
+        raise LibertyError(f"{where}: the internal_power group related to {related} has no {table}")
+    return getattr(found[0], table)
+
+
+def idle_cycle(library, clock, output, chosen):
+    """Mean energy of one clock rise and fall over the two levels of the output, from the clock's
+    internal_power groups whose condition passes chosen."""
+    row = DATASHEET_POINT[0]
+    groups = [power for power in liberty_pin(library, clock).internal_powers if chosen(literals(power.when))]
+    levels = sorted(literal for power in groups for literal in literals(power.when)
+                    if literal.lstrip("!") == output)
+    where = f"{library.path}: clock {clock} of {library.cell.name}"
+    if levels != sorted([output, f"!{output}"]):
+        raise LibertyError(f"{where} needs one idle internal_power group at each level of {output}, "
+                           f"has {[power.when for power in groups]}")
+    if any(power.rise_power is None or power.fall_power is None for power in groups):
+        raise LibertyError(f"{where}: an idle internal_power group lacks its rise_power or fall_power table")
+    return sum(power.rise_power.at(row) + power.fall_power.at(row) for power in groups) / len(groups)
+
+
+def constraint_point(libraries):
+    """Slews in ns at the smallest index of every constraint table: constrained pin and clock, and pulse."""
+    pairs, singles = set(), set()
+    for library in libraries:
+        for pin in library.cell.pins.values():
+            for timing in pin.timings:
+                if timing.timing_type not in CONSTRAINT_TYPES:
+                    continue
+                for table in (timing.rise_constraint, timing.fall_constraint):
+                    if table is None:
+                        continue
+                    if table.index_2:
+                        pairs.add((table.index_1[CONSTRAINT_POINT[0]], table.index_2[CONSTRAINT_POINT[1]]))
+                    else:
+                        singles.add(table.index_1[CONSTRAINT_POINT[0]])
+    if len(pairs) != 1 or len(singles) != 1:
+        raise LibertyError(f"the constraint tables disagree at their smallest slews: pin and clock "
+                           f"{sorted(pairs)} ns, pulse {sorted(singles)} ns")
+    return (*pairs.pop(), singles.pop())
+
+
+def flop_roles(cell):
+    """Clock, clear pin, clear's idle literal, data pins, and the tables of the clear's release and pulse."""
+    state = cell.state
+    if state is None or state.clear is None:
+        raise LibertyError(f"{cell.name} is not a flop with a clear")
+    clock = state.clocked_on
+    clear, edge = clear_pin(cell)
+    active_low = edge == "negedge"
+    data = [name for name in cell.inputs if name not in (clock, clear)]
+    release, pulse = ("rise_constraint", "fall_constraint") if active_low else ("fall_constraint", "rise_constraint")
+    return clock, clear, clear if active_low else f"!{clear}", data, release, pulse
+
+
+def edge_text(pin, table):
+    return f"{pin} {'rises' if table == 'rise_constraint' else 'falls'}"
+
+
+def flop_corner_figures(cell, library, kit, run):
+    row, column = DATASHEET_POINT
+    made = [f"Run: {run}.", ""]
+    clock, clear, idle, data, release, pulse = flop_roles(cell)
+    missing = [name for name in cell.inputs + cell.outputs if name not in library.cell.pins]
+    if missing:
+        raise LibertyError(f"{library.path} has no pin {', '.join(missing)} of {cell.name}")
+    inputs = [library.cell.pins[name] for name in cell.inputs]
+
+    def headings(unit):
+        return f"| {cell.name} ({unit}) | {KIT_FLOP} ({unit}) |"
+
+    def beside(label, ours, theirs, scale, digits):
+        return f"| {label} | {scale * ours:.{digits}f} | {scale * theirs:.{digits}f} |"
+
+    # tabulate clocked delays and slews
+    lines = ["| Arc | Figure " + headings("ps"), "|---|---|---|---|"]
+    for output in cell.outputs:
+        arcs = [(clock, KIT_CLOCK, "rising_edge", table) for table in
+                ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+        arcs += [(clear, KIT_CLEAR, "clear", table) for table in ("cell_fall", "fall_transition")]
+        for related, kit_related, timing_type, table in arcs:
+            ours = timing_table(library, output, timing_type, related, table).at(row, column)
+            theirs = timing_table(kit, KIT_OUTPUT, timing_type, kit_related, table).at(row, column)
+            figure = f"{'rise' if 'rise' in table else 'fall'} {'delay' if table.startswith('cell') else 'slew'}"
+            lines.append(beside(f"{arc_name(related, output)} | {figure}", ours, theirs, 1000, 1))
+    lines += [""] + made
+
+    # tabulate constraints
+    checks = []
+    for pin in data:
+        checks += [(kind, pin, KIT_DATA, timing_type, clock, KIT_CLOCK, table)
+                   for kind, timing_type in (("Setup", "setup_rising"), ("Hold", "hold_rising"))
+                   for table in ("rise_constraint", "fall_constraint")]
+    checks += [("Recovery", clear, KIT_CLEAR, "recovery_rising", clock, KIT_CLOCK, release),
+               ("Removal", clear, KIT_CLEAR, "removal_rising", clock, KIT_CLOCK, release)]
+    widths = [(clock, KIT_CLOCK, "rise_constraint"), (clock, KIT_CLOCK, "fall_constraint"),
+              (clear, KIT_CLEAR, pulse)]
+    checks += [("Pulse width", pin, kit_pin, "min_pulse_width", pin, kit_pin, table)
+               for pin, kit_pin, table in widths]
+    lines += ["| Constraint | Edge or level " + headings("ps"), "|---|---|---|---|"]
+    for kind, pin, kit_pin, timing_type, related, kit_related, table in checks:
+        ours = timing_table(library, pin, timing_type, related, table)
+        theirs = timing_table(kit, kit_pin, timing_type, kit_related, table)
+        if timing_type == "min_pulse_width":
+            ours, theirs = ours.at(CONSTRAINT_POINT[0]), theirs.at(CONSTRAINT_POINT[0])
+            where = "high" if table == "rise_constraint" else "low"
+        else:
+            ours, theirs = ours.at(*CONSTRAINT_POINT), theirs.at(*CONSTRAINT_POINT)
+            where = edge_text(pin, table)
+        lines.append(beside(f"{kind} of {pin} | {where}", ours, theirs, 1000, 1))
+    lines += [""] + made
+
+    # tabulate energy per event
+    lines += ["| Event " + headings("fJ"), "|---|---|---|"]
+    for output in cell.outputs:
+        events = [(clock, KIT_CLOCK, "rise_power", "rises"), (clock, KIT_CLOCK, "fall_power", "falls"),
+                  (clear, KIT_CLEAR, "fall_power", "falls")]
+        for related, kit_related, table, moves in events:
+            ours = arc_power(library, output, related, table).at(row, column)
+            theirs = arc_power(kit, KIT_OUTPUT, kit_related, table).at(row, column)
+            lines.append(beside(f"{arc_name(related, output)}, {output} {moves}", ours, theirs, 1000, 2))
+        holding = {f"!{pin}" for pin in data} | {idle}
+        ours = idle_cycle(library, clock, output, lambda found: holding <= found)
+        theirs = idle_cycle(kit, KIT_CLOCK, KIT_OUTPUT, lambda found: {KIT_CLEAR, KIT_DATA, KIT_OUTPUT} <= found
+                            or {KIT_CLEAR, f"!{KIT_DATA}", f"!{KIT_OUTPUT}"} <= found)
+        lines.append(beside(f"Idle {clock} cycle, {output} held", ours, theirs, 1000, 2))
+    lines += [""] + made
+    if any(pin.internal_powers for pin in inputs):
+        lines += hidden_lines(inputs, row) + [""] + made
+
+    # tabulate input capacitance
+    lines += capacitance_lines(library, inputs) + [""] + made
+
+    # tabulate leakage
+    if kit.cell.cell_leakage_power is None:
+        raise LibertyError(f"{kit.path}: cell {KIT_FLOP} has no cell_leakage_power")
+    lines += leakage_lines(cell.name, library)
+    lines += [f"| {KIT_FLOP} mean | {kit.cell.cell_leakage_power:.1f} |", ""] + made
+    return lines
+
+
+def flop_figures(cell, liberty_by_corner, run, kit_by_corner):
+    """Markdown lines of a flop's Figures section, from its Liberty file and the kit's of each corner."""
+    libraries = {corner: library if isinstance(library, Library) else read(library)
+                 for corner, library in liberty_by_corner.items()}
+    missing = [corner for corner in libraries if corner not in kit_by_corner]
+    if missing:
+        raise LibertyError(f"no kit Liberty given for corner {', '.join(missing)}")
+    kits = {corner: kit_by_corner[corner] if isinstance(kit_by_corner[corner], Library)
+            else read_library_cell(kit_by_corner[corner], KIT_FLOP) for corner in libraries}
+    for corner, library in libraries.items():
+        if library.cell.name != cell.name:
+            raise LibertyError(f"{library.path} ({corner}) describes {library.cell.name}, not {cell.name}")
+        if kits[corner].cell.name != KIT_FLOP:
+            raise LibertyError(f"{kits[corner].path} ({corner}) describes {kits[corner].cell.name}, not {KIT_FLOP}")
+    slew, load = stated_point([*libraries.values(), *kits.values()])
+    pin_slew, clock_slew, pulse_slew = constraint_point([*libraries.values(), *kits.values()])
+    clock, clear, idle, data, _, _ = flop_roles(cell)
+    holding = " and ".join(f"{pin} low" for pin in data)
+    lines = [
+        "## Figures",
+        "",
+        f"Delays, slews and energies are read from the cell's Liberty files at an input slew of {1000 * slew:g} ps "
+        f"and an output load of {1000 * load:g} fF. Setup, hold, recovery and removal are read at the smallest "
+        f"slews of their tables, {1000 * pin_slew:g} ps on the constrained pin and {1000 * clock_slew:g} ps on "
+        f"{clock}, and pulse widths at a slew of {1000 * pulse_slew:g} ps. The internal energy of an arc is drawn "
+        "from the supply when the output rises or falls, not counting the charge of the load. The idle cycle is "
+        f"one rise and one fall of {clock} with {holding} and {clear} {'high' if idle == clear else 'low'}, so the "
+        f"stored bit holds, averaged over its two levels. The hidden energy of an input is drawn each time it "
+        f"switches in the states listed, and a hidden energy of 0 is counted in an output arc instead.",
+        "",
+        f"The {KIT_FLOP} figures are read from the kit's Liberty files at the same points, and their "
+        "characterisation and energy definition are the kit's own (its internal energy may include the energy of "
+        "the load), so you are comparing the two Liberty views rather than the circuits. Its pin "
+        f"{KIT_DATA} stands beside {' and '.join(data)}, and its idle cycle holds {KIT_DATA} at the level of "
+        f"{KIT_OUTPUT}.",
+        "",
+    ]
+    for corner, library in libraries.items():
+        lines += corner_heading(corner, library)
+        lines += flop_corner_figures(cell, library, kits[corner], run)
     return lines
 
 

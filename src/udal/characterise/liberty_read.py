@@ -8,6 +8,16 @@ from pathlib import Path
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+# The tables each timing type must hold, and those it may hold
+TABLES_OF_TYPE = {
+    "combinational": (TIMING_TABLES, ()),
+    "rising_edge": (TIMING_TABLES, ()),
+    "clear": (("cell_fall", "fall_transition"), ()),
+    "preset": (("cell_rise", "rise_transition"), ()),
+    **{kind: ((), CONSTRAINT_TABLES) for kind in CONSTRAINT_TYPES},
+}
 
 TOKEN = re.compile(r"""
     (?P<newline>\n)
@@ -67,21 +77,34 @@ class Table:
 
 @dataclass
 class Timing:
+    """A timing group; a clear arc has only its fall tables, a constraint only its constraint tables."""
     related_pin: str
     timing_sense: str
     when: str
-    cell_rise: Table
-    rise_transition: Table
-    cell_fall: Table
-    fall_transition: Table
+    cell_rise: Table = None
+    rise_transition: Table = None
+    cell_fall: Table = None
+    fall_transition: Table = None
+    timing_type: str = "combinational"
+    rise_constraint: Table = None
+    fall_constraint: Table = None
 
 
 @dataclass
 class InternalPower:
+    """Internal energy tables; a table given as the scalar 0 is None."""
     related_pin: str
     when: str
     rise_power: Table
     fall_power: Table
+
+
+@dataclass
+class Flop:
+    name: str
+    clocked_on: str
+    next_state: str
+    clear: str = None
 
 
 @dataclass
@@ -109,6 +132,7 @@ class Cell:
     cell_leakage_power: float
     leakages: list
     pins: dict
+    flop: Flop = None
 
     @property
     def inputs(self):
@@ -359,6 +383,26 @@ def named_tables(group, names, templates, source):
     return tables
 
 
+def optional_tables(group, names, templates, source, scalar_zero=False):
+    """The tables of these names that the group holds, at most one each; a scalar 0 table is None."""
+    tables = {}
+    for name in names:
+        found = group.all(name)
+        if len(found) > 1:
+            raise LibertyError(f"{source}:{group.line}: {group.kind} group has {len(found)} {name} tables")
+        if not found:
+            continue
+        if scalar_zero and found[0].name == "scalar":
+            rows = found[0].complex.get("values")
+            if not rows or len(rows) != 1 or len(rows[0]) != 1 or numbers(rows[0][0], source, found[0].line,
+                                                                        name) != [0.0]:
+                raise LibertyError(f"{source}:{found[0].line}: a scalar {name} must be the single value 0")
+            tables[name] = None
+            continue
+        tables[name] = read_table(found[0], templates, source)
+    return tables
+
+
 # Read the cell, its pins and arcs
 
 def read_pin(group, templates, source):
@@ -369,12 +413,25 @@ def read_pin(group, templates, source):
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         setattr(pin, name, numeric(group, name, source, required=False))
     for timing in group.all("timing"):
+        timing_type = attribute(timing, "timing_type", source, required=False) or "combinational"
+        needed = TABLES_OF_TYPE.get(timing_type)
+        if needed is None:
+            raise LibertyError(f"{source}:{timing.line}: timing_type {timing_type} is not one this project writes")
+        required, optional = needed
+        tables = named_tables(timing, required, templates, source)
+        tables.update(optional_tables(timing, optional, templates, source))
+        if timing_type in CONSTRAINT_TYPES and not tables:
+            raise LibertyError(f"{source}:{timing.line}: {timing_type} group has no constraint table")
         pin.timings.append(Timing(related_pin=attribute(timing, "related_pin", source),
-                                  timing_sense=attribute(timing, "timing_sense", source),
+                                  timing_sense=attribute(timing, "timing_sense", source,
+                                                         required=timing_type not in CONSTRAINT_TYPES),
                                   when=attribute(timing, "when", source, required=False),
-                                  **named_tables(timing, TIMING_TABLES, templates, source)))
+                                  timing_type=timing_type, **tables))
     for power in group.all("internal_power"):
-        tables = named_tables(power, POWER_TABLES, templates, source)
+        tables = optional_tables(power, POWER_TABLES, templates, source, scalar_zero=True)
+        if not tables:
+            raise LibertyError(f"{source}:{power.line}: internal_power group has no rise_power or fall_power")
+        tables = {name: tables.get(name) for name in POWER_TABLES}
         pin.internal_powers.append(InternalPower(related_pin=attribute(power, "related_pin", source,
                                                                        required=False),
                                                  when=attribute(power, "when", source, required=False),
@@ -394,9 +451,18 @@ def read_cell(group, templates, source):
     leakages = [Leakage(when=attribute(leakage, "when", source, required=False),
                         value=numeric(leakage, "value", source))
                 for leakage in group.all("leakage_power")]
+    flops = group.all("ff")
+    if len(flops) > 1:
+        raise LibertyError(f"{source}:{group.line}: cell {group.name} has {len(flops)} ff groups")
+    flop = None
+    if flops:
+        ff = flops[0]
+        flop = Flop(name=ff.name, clocked_on=attribute(ff, "clocked_on", source),
+                    next_state=attribute(ff, "next_state", source),
+                    clear=attribute(ff, "clear", source, required=False))
     return Cell(name=group.name, area=numeric(group, "area", source),
                 cell_leakage_power=numeric(group, "cell_leakage_power", source, required=False),
-                leakages=leakages, pins=pins)
+                leakages=leakages, pins=pins, flop=flop)
 
 
 def read_text(text, source="<text>"):

@@ -5,8 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-from .. import table
-from ..comparison import verilog_expression
+from .. import expression, table
+from ..comparison import ComparisonError, state_lines, verilog_expression
 from .liberty_read import LibertyError, read
 
 GENERATOR = "udal.characterise.verilog"
@@ -67,11 +67,96 @@ def path_line(timing, output, inputs):
     return path
 
 
+# Timing checks take their limits at the smallest slews of the constraint tables, the edges of a gate-level
+# simulation
+CHECK_POINT = (0, 0)
+CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
+          "removal_rising": "removal", "min_pulse_width": "width"}
+
+
+def constraint_value(pin, timing_type, table):
+    found = [timing for timing in pin.timings if timing.timing_type == timing_type]
+    if len(found) != 1 or getattr(found[0], table) is None:
+        raise LibertyError(f"pin {pin.name} has no single {timing_type} group with a {table}")
+    values = getattr(found[0], table)
+    return values.at(*CHECK_POINT) if values.index_2 else values.at(CHECK_POINT[0])
+
+
+def clear_pin(cell):
+    """The clear's pin and the edge that asserts it."""
+    clear = cell.state.clear
+    if isinstance(clear, expression.Inverted) and isinstance(clear.part, expression.Literal):
+        return clear.part.name, "negedge"
+    if isinstance(clear, expression.Literal):
+        return clear.name, "negedge" if clear.inverted else "posedge"
+    raise LibertyError(f"{cell.name}: clear '{clear}' is not one pin")
+
+
+def sequential_lines(cell, liberty_cell):
+    """The register, its paths and its timing checks, which turn the stored bit unknown when violated."""
+    state = cell.state
+    clock = state.clocked_on
+    if liberty_cell.flop is None or liberty_cell.flop.clocked_on != clock:
+        raise LibertyError(f"{cell.name}: the Liberty file has no ff group clocked on {clock}")
+    lines = ["  reg notifier;"]
+    lines += state_lines(state)
+    lines.append(f"  always @(notifier) {state.name} <= 1'bx;")
+    lines += [f"  assign {output} = {verilog_expression(cell.functions[output])};" for output in cell.outputs]
+    pins = liberty_cell.pins
+    data = [pin for pin in cell.inputs if pin != clock]
+    paths, checks = [], []
+    for output in cell.outputs:
+        for timing in pins[output].timings:
+            rise_fall = delays_of(timing)
+            if timing.timing_type == "rising_edge":
+                paths.append(f"(posedge {timing.related_pin} => ({output} : {data[0]})) = {rise_fall};")
+            elif timing.timing_type in ("clear", "preset"):
+                pin, sense = clear_pin(cell)
+                level = "1'b0" if timing.timing_type == "clear" else "1'b1"
+                paths.append(f"({sense} {pin} => ({output} : {level})) = {rise_fall};")
+            else:
+                raise LibertyError(f"{cell.name}: arc {timing.related_pin} to {output} is {timing.timing_type}")
+    clear, clear_sense = clear_pin(cell) if state.clear is not None else (None, None)
+    release = "posedge" if clear_sense == "negedge" else "negedge"
+    for pin in cell.inputs:
+        liberty_pin = pins[pin]
+        kinds = {timing.timing_type for timing in liberty_pin.timings}
+        if {"setup_rising", "hold_rising"} & kinds:
+            for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                setup = constraint_value(liberty_pin, "setup_rising", table)
+                hold = constraint_value(liberty_pin, "hold_rising", table)
+                checks.append(f"$setuphold (posedge {clock}, {edge} {pin}, {setup:.4f}, {hold:.4f}, notifier);")
+        if {"recovery_rising", "removal_rising"} & kinds:
+            table = "rise_constraint" if release == "posedge" else "fall_constraint"
+            recovery = constraint_value(liberty_pin, "recovery_rising", table)
+            removal = constraint_value(liberty_pin, "removal_rising", table)
+            checks.append(f"$recrem ({release} {pin}, posedge {clock}, {recovery:.4f}, {removal:.4f}, notifier);")
+        if "min_pulse_width" in kinds:
+            for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                group = [timing for timing in liberty_pin.timings if timing.timing_type == "min_pulse_width"][0]
+                if getattr(group, table) is not None:
+                    width = constraint_value(liberty_pin, "min_pulse_width", table)
+                    checks.append(f"$width ({edge} {pin}, {width:.4f}, 0, notifier);")
+    if not paths:
+        raise LibertyError(f"{cell.name}: the Liberty file has no clocked arcs")
+    return lines, paths, checks
+
+
+def delays_of(timing):
+    rise = timing.cell_rise.at(*DATASHEET_POINT) if timing.cell_rise else None
+    fall = timing.cell_fall.at(*DATASHEET_POINT) if timing.cell_fall else None
+    rise = fall if rise is None else rise
+    fall = rise if fall is None else fall
+    return f"({rise:.3f}, {fall:.3f})"
+
+
 def write(cell, library):
     """verilog/CELL.v text from the stated functions and the typical-corner Liberty."""
     liberty_cell = library.cell
     if liberty_cell.name != cell.name:
         raise LibertyError(f"{library.path} describes {liberty_cell.name}, not {cell.name}")
+    if cell.state is not None:
+        return write_sequential(cell, library)
     source = liberty_path(cell.name).as_posix()
     ports = cell.outputs + cell.inputs
     lines = [
@@ -98,6 +183,28 @@ def write(cell, library):
         raise LibertyError(f"{library.path}: cell {cell.name} has no timing groups")
     lines += ["", "  specify"]
     lines += [f"    {path}" for path in paths]
+    lines += ["  endspecify", "endmodule", "", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def write_sequential(cell, library):
+    source = liberty_path(cell.name).as_posix()
+    ports = cell.outputs + cell.inputs
+    body, paths, checks = sequential_lines(cell, library.cell)
+    lines = [
+        f"// {cell.name}: generated by {GENERATOR} from {TABLE} and {source}, do not edit",
+        "// Path delays at input slew index_1[1] and load index_2[1]; timing checks at the smallest slews",
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        "",
+        f"module {cell.name} ({', '.join(ports)});",
+    ]
+    lines += [f"  output {name};" for name in cell.outputs]
+    lines += [f"  input {name};" for name in cell.inputs]
+    lines.append("")
+    lines += body
+    lines += ["", "  specify"]
+    lines += [f"    {line}" for line in paths + checks]
     lines += ["  endspecify", "endmodule", "", "`endcelldefine", ""]
     return "\n".join(lines)
 

@@ -19,24 +19,7 @@ class ViewsError(Exception):
     pass
 
 
-NOT_CHARACTERISED = ("## Figures\n\nThe cell is sequential, and its clocked arcs are not characterised yet, so it has no "
-                     "Liberty file or Verilog model and this datasheet gives no delay, energy or leakage figure.\n")
-
-
-def write_sequential(cell, build):
-    """The datasheet of a sequential cell, without figures until its clocked arcs are characterised."""
-    layout_part = build / "doc" / "layout" / f"{cell.name}.md"
-    if not layout_part.is_file():
-        raise ViewsError(f"layout datasheet missing: {layout_part} (run udal build first)")
-    sheet = build / "doc" / "datasheets" / f"{cell.name}.md"
-    sheet.parent.mkdir(parents=True, exist_ok=True)
-    sheet.write_text(layout_part.read_text().rstrip("\n") + "\n\n" + NOT_CHARACTERISED)
-    return [sheet]
-
-
 def write_views(cell, corners, build):
-    if cell.state:
-        return write_sequential(cell, build)
     libraries = {}
     for corner in corners:
         path = build / "lib" / corner.name / f"{cell.name}.lib"
@@ -55,7 +38,12 @@ def write_views(cell, corners, build):
     layout_part = build / "doc" / "layout" / f"{cell.name}.md"
     if not layout_part.is_file():
         raise ViewsError(f"layout datasheet missing: {layout_part} (run udal build first)")
-    lines = datasheet.figures(cell, libraries, RUN.format(simulator=SIMULATOR, cell=cell.name))
+    run = RUN.format(simulator=SIMULATOR, cell=cell.name)
+    if cell.state:
+        kits = {corner.name: corners_module.kit_liberty(corner) for corner in corners}
+        lines = datasheet.flop_figures(cell, libraries, run, kits)
+    else:
+        lines = datasheet.figures(cell, libraries, run)
     sheet = build / "doc" / "datasheets" / f"{cell.name}.md"
     sheet.parent.mkdir(parents=True, exist_ok=True)
     sheet.write_text(layout_part.read_text().rstrip("\n") + "\n\n" + "\n".join(lines).rstrip("\n") + "\n")
