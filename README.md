@@ -48,9 +48,9 @@ width_um = 3.36
 | ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 10 | 3.36 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, logic, liberty, arcs and rebuilt |
 | ud_ha_1 | CO = A·B, S = A⊕B | 14 | 5.28 x 3.78 | as ud_a2oa21oi_1 |
 | ud_fa_1 | CO = maj(A, B, CI), S = A⊕B⊕CI | 28 | 10.56 x 3.78 | as ud_a2oa21oi_1; CI is wired partly on Metal2 |
-| ud_tffr_1 | Q toggles on a rising CLK edge when T = 1; RESET_B low clears Q | 40 | 19.68 x 3.78 | drawn; signed off in drc, lvs, pex, lef, abutment, original, rebuilt and its toggle and idle-energy benches; no Liberty or Verilog yet; eight nets are wired partly on Metal2 |
+| ud_tffr_1 | Q toggles on a rising CLK edge when T = 1; RESET_B low clears Q | 40 | 19.68 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, rebuilt, logic, liberty and its toggle and idle-energy benches, and in arcs but for the CLK energy item under signoff/pending; eight nets are wired partly on Metal2 |
 
-Each combinational cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v; ud_tffr_1 gets them with the characterisation of its clocked arcs. The remaining cells of the specification (ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
+Every cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v; ud_tffr_1's model adds timing checks. The remaining cells of the specification (ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
 
 Each cell has a datasheet in doc/datasheets/ that gives its pins, its stages with their gate orders, its size, its wiring, and its delay, slew, input capacitance, energy per transition and leakage at both corners, read from its Liberty files. doc/kit_comparison.md compares each cell's area with the kit cells that Yosys maps its function onto, and names the Yosys command.
 
@@ -173,6 +173,24 @@ Metal2 is used only when no placement routes on Metal1 and poly. The generator t
 | Pin capacitance | charge from the input source over the swing, averaged over every side state at the smallest slew and load |
 | Leakage | a DC operating point in every input state |
 | Parallel runs | one job per arc, side-state search, hidden-energy pin or leakage list, each in its own folder under build/characterise/work/, one thread each, on as many workers as the machine has cores |
+
+### Flops
+
+A cell with a stored bit (ud_tffr_1) is characterised by `udal.characterise.sequential` in the same run. Each transient starts from a DC operating point with every stage net set near the level it holds in a stored state, and each run checks those levels before its first edge. The stored states are found by walking the cell table at switch level from the clear through single-input changes, so a state such as CLK high with the latched T at 1 or at 0 is reached as the cell would reach it.
+
+| Item | Choice |
+|---|---|
+| CLK to Q | `rising_edge`, both edges of Q on the 7 by 7 grid, T high |
+| RESET_B to Q | `clear`, Q falling, in the slowest of the six stored states with Q high, probed at the corners and the centre as for combinational side states |
+| Constraints | setup and hold of T (both edges), recovery and removal of RESET_B against the rising CLK, on the kit's 4 by 4 constraint index; minimum pulse width of CLK high, CLK low and RESET_B low on its 4-point index; the worst stored state at each point |
+| Criterion | an output that must move does so once, no later than 1.1 times its delay with the other edge 2 ns away, and ends at its new rail; an output that must stand stays within 10% of the supply of its rail |
+| Search | bisection to 1 ps within 3 ns beyond both ramps, from the neighbouring grid point's result moved as its row moves; a search that works at its lower limit, fails at its upper limit or needs more than 40 trials stops the run |
+| Hidden energy | CLK with T low (the idle cycle) and, after a toggle, the CLK fall with T high; T and RESET_B in every state that moves no output, each from the state in which the inputs have kept their levels since CLK was low |
+| Leakage | a DC operating point in each of the 12 states of CLK, T, RESET_B and Q |
+
+The tables of one stored state run side by side in one ngspice process per trial. In the run of this issue's last commit, ud_tffr_1 took 4250 transients in 255 s for both corners on 8 workers (30 minutes of processor time).
+
+Note that the latched T is stored too, and a Liberty `when` cannot name it. After a toggle in which T falls while CLK is high, the next CLK fall still draws about 36 fJ, where the idle cycle with T low since CLK was low draws 0.3 fJ. The Liberty file gives the steady case. signoff's energy item for CLK may take the other history, so it stands in signoff/pending with the measured figures, and tests/test_flop_energy.py checks both cases with a simulation of its own.
 
 The characteriser prints each job as it ends, with the cell, the corner, the arcs whose tables are complete and the jobs done, each out of its total, and at the end the number of transients and operating points it ran. It stops on any ngspice error, any measurement that is missing or not a number, and any output that has not settled within 2% of its rail at the end of each half of a transient.
 

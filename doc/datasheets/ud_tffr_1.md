@@ -48,4 +48,174 @@ The picture shows every layer of build/gds/ud_tffr_1.gds. It is built by `make` 
 
 ## Figures
 
-The cell is sequential, and its clocked arcs are not characterised yet, so it has no Liberty file or Verilog model and this datasheet gives no delay, energy or leakage figure.
+Delays, slews and energies are read from the cell's Liberty files at an input slew of 96.6 ps and an output load of 23.4 fF. Setup, hold, recovery and removal are read at the smallest slews of their tables, 18.6 ps on the constrained pin and 18.6 ps on CLK, and pulse widths at a slew of 18.6 ps. The internal energy of an arc is drawn from the supply when the output rises or falls, not counting the charge of the load. The idle cycle is one rise and one fall of CLK with T low and RESET_B high, so the stored bit holds, averaged over its two levels. The hidden energy of an input is drawn each time it switches in the states listed, and a hidden energy of 0 is counted in an output arc instead.
+
+The sg13g2_dfrbp_1 figures are read from the kit's Liberty files at the same points, and their characterisation and energy definition are the kit's own (its internal energy may include the energy of the load), so you are comparing the two Liberty views rather than the circuits. Its pin D stands beside T, and its idle cycle holds D at the level of Q.
+
+### typ_1p20V_25C (1.2 V, 25 °C)
+
+| Arc | Figure | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
+|---|---|---|---|
+| CLK → Q | rise delay | 492.5 | 286.6 |
+| CLK → Q | fall delay | 422.6 | 261.6 |
+| CLK → Q | rise slew | 208.3 | 103.3 |
+| CLK → Q | fall slew | 167.2 | 79.0 |
+| RESET_B → Q | fall delay | 315.7 | 336.5 |
+| RESET_B → Q | fall slew | 159.2 | 78.8 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Constraint | Edge or level | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
+|---|---|---|---|
+| Setup of T | T rises | 214.0 | 112.5 |
+| Setup of T | T falls | 24.0 | 114.9 |
+| Hold of T | T rises | -151.0 | -56.2 |
+| Hold of T | T falls | -7.0 | -31.8 |
+| Recovery of RESET_B | RESET_B rises | -131.0 | 119.8 |
+| Removal of RESET_B | RESET_B rises | 187.0 | -102.7 |
+| Pulse width of CLK | high | 219.0 | 111.8 |
+| Pulse width of CLK | low | 199.0 | 131.1 |
+| Pulse width of RESET_B | low | 148.0 | 111.8 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Event | ud_tffr_1 (fJ) | sg13g2_dfrbp_1 (fJ) |
+|---|---|---|
+| CLK → Q, Q rises | 26.20 | 46.55 |
+| CLK → Q, Q falls | 27.85 | 47.34 |
+| RESET_B → Q, Q falls | 31.20 | 38.17 |
+| Idle CLK cycle, Q held | 0.36 | 25.94 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Input | Condition | Input rise (fJ) | Input fall (fJ) |
+|---|---|---|---|
+| CLK | `!T*RESET_B*!Q` | -4.09 | 4.45 |
+| CLK | `!T*RESET_B*Q` | -4.09 | 4.45 |
+| CLK | `!T*!RESET_B` | -4.09 | 4.45 |
+| CLK | `T*!RESET_B` | 20.19 | 30.36 |
+| CLK | `T*RESET_B*Q` | 0 | 36.24 |
+| CLK | `T*RESET_B*!Q` | 0 | 36.93 |
+| T | `!CLK*RESET_B*!Q` | 11.69 | 15.52 |
+| T | `!CLK*RESET_B*Q` | 11.69 | 15.53 |
+| T | `!CLK*!RESET_B` | 11.69 | 15.52 |
+| T | `CLK*RESET_B*!Q` | 0.84 | 4.40 |
+| T | `CLK*RESET_B*Q` | 0.70 | 4.46 |
+| T | `CLK*!RESET_B` | 0.84 | 4.40 |
+| RESET_B | `!CLK*!T*!Q` | 2.25 | 8.45 |
+| RESET_B | `!CLK*T*!Q` | 2.24 | 8.44 |
+| RESET_B | `CLK*!T*!Q` | 2.24 | 8.44 |
+| RESET_B | `CLK*T*!Q` | 2.24 | 8.44 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
+|---|---|---|---|
+| CLK | 5.95 | 5.91 | 5.99 |
+| T | 2.64 | 2.64 | 2.64 |
+| RESET_B | 5.97 | 5.97 | 5.97 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Input state | Leakage (pW) |
+|---|---|
+| `!CLK*!T*!RESET_B*!Q` | 382.2 |
+| `!CLK*!T*RESET_B*!Q` | 487.5 |
+| `!CLK*!T*RESET_B*Q` | 485.3 |
+| `!CLK*T*!RESET_B*!Q` | 401.4 |
+| `!CLK*T*RESET_B*!Q` | 506.7 |
+| `!CLK*T*RESET_B*Q` | 504.4 |
+| `CLK*!T*!RESET_B*!Q` | 355.4 |
+| `CLK*!T*RESET_B*!Q` | 460.6 |
+| `CLK*!T*RESET_B*Q` | 468.4 |
+| `CLK*T*!RESET_B*!Q` | 397.3 |
+| `CLK*T*RESET_B*!Q` | 502.5 |
+| `CLK*T*RESET_B*Q` | 473.0 |
+| Mean | 452.1 |
+| sg13g2_dfrbp_1 mean | 567.0 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+### slow_1p08V_125C (1.08 V, 125 °C)
+
+| Arc | Figure | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
+|---|---|---|---|
+| CLK → Q | rise delay | 784.8 | 429.1 |
+| CLK → Q | fall delay | 676.8 | 398.3 |
+| CLK → Q | rise slew | 323.9 | 160.1 |
+| CLK → Q | fall slew | 275.4 | 130.1 |
+| RESET_B → Q | fall delay | 493.8 | 508.0 |
+| RESET_B → Q | fall slew | 262.7 | 130.0 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Constraint | Edge or level | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
+|---|---|---|---|
+| Setup of T | T rises | 340.0 | 188.3 |
+| Setup of T | T falls | 39.0 | 183.4 |
+| Hold of T | T rises | -242.0 | -92.9 |
+| Hold of T | T falls | -8.0 | -46.5 |
+| Recovery of RESET_B | RESET_B rises | -213.0 | 200.5 |
+| Removal of RESET_B | RESET_B rises | 312.0 | -171.2 |
+| Pulse width of CLK | high | 368.0 | 175.9 |
+| Pulse width of CLK | low | 317.0 | 214.4 |
+| Pulse width of RESET_B | low | 235.0 | 169.5 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Event | ud_tffr_1 (fJ) | sg13g2_dfrbp_1 (fJ) |
+|---|---|---|
+| CLK → Q, Q rises | 21.39 | 37.23 |
+| CLK → Q, Q falls | 22.71 | 37.78 |
+| RESET_B → Q, Q falls | 25.30 | 30.32 |
+| Idle CLK cycle, Q held | 0.30 | 21.34 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Input | Condition | Input rise (fJ) | Input fall (fJ) |
+|---|---|---|---|
+| CLK | `!T*RESET_B*!Q` | -3.26 | 3.56 |
+| CLK | `!T*RESET_B*Q` | -3.26 | 3.56 |
+| CLK | `!T*!RESET_B` | -3.26 | 3.56 |
+| CLK | `T*!RESET_B` | 16.57 | 24.68 |
+| CLK | `T*RESET_B*Q` | 0 | 29.55 |
+| CLK | `T*RESET_B*!Q` | 0 | 30.06 |
+| T | `!CLK*RESET_B*!Q` | 9.48 | 12.52 |
+| T | `!CLK*RESET_B*Q` | 9.48 | 12.52 |
+| T | `!CLK*!RESET_B` | 9.48 | 12.52 |
+| T | `CLK*RESET_B*!Q` | 0.73 | 3.51 |
+| T | `CLK*RESET_B*Q` | 0.62 | 3.55 |
+| T | `CLK*!RESET_B` | 0.73 | 3.51 |
+| RESET_B | `!CLK*!T*!Q` | 2.01 | 6.87 |
+| RESET_B | `!CLK*T*!Q` | 2.01 | 6.87 |
+| RESET_B | `CLK*!T*!Q` | 2.01 | 6.87 |
+| RESET_B | `CLK*T*!Q` | 2.01 | 6.87 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
+|---|---|---|---|
+| CLK | 5.85 | 5.81 | 5.89 |
+| T | 2.56 | 2.56 | 2.56 |
+| RESET_B | 5.82 | 5.82 | 5.81 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
+
+| Input state | Leakage (pW) |
+|---|---|
+| `!CLK*!T*!RESET_B*!Q` | 1633.9 |
+| `!CLK*!T*RESET_B*!Q` | 2562.1 |
+| `!CLK*!T*RESET_B*Q` | 2853.3 |
+| `!CLK*T*!RESET_B*!Q` | 1677.8 |
+| `!CLK*T*RESET_B*!Q` | 2606.0 |
+| `!CLK*T*RESET_B*Q` | 2897.3 |
+| `CLK*!T*!RESET_B*!Q` | 1427.4 |
+| `CLK*!T*RESET_B*!Q` | 2355.7 |
+| `CLK*!T*RESET_B*Q` | 2452.7 |
+| `CLK*T*!RESET_B*!Q` | 1813.9 |
+| `CLK*T*RESET_B*!Q` | 2742.1 |
+| `CLK*T*RESET_B*Q` | 2632.5 |
+| Mean | 2304.6 |
+| sg13g2_dfrbp_1 mean | 2633.7 |
+
+Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
