@@ -1,9 +1,8 @@
 # Transient runs of a flop: decks that start from a stored state, their measures and their judgement
 
-import math
-import re
 from dataclasses import dataclass, field
 
+from .deck import parse as deck_parse
 from .deck import DeckError, SETTLED_FRACTION, TAU_BASE_NS, TAU_PER_PF_NS, load_name, source, SUPPLY, INSTANCE
 from .flop import stage_nets
 
@@ -42,11 +41,6 @@ CHECK_FRACTION = 0.10
 # whether the output moved in time, keep ngspice's default integration, which takes 40% fewer steps
 DELAY_OPTIONS = ".option klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16"
 CONSTRAINT_OPTIONS = ".option klu"
-MARKER = re.compile(r"^run (\d+)$")
-VALUE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.e]+|[-+]?nan|[-+]?inf)(\s|$)")
-FAILED = re.compile(r"^meas\s+tran\s+(o_[a-z0-9_]+)\s.*failed!$")
-FAILED_HEAD = re.compile(r"^error:\s+measure\s+(o_[a-z0-9_]+)\s")
-TROUBLE = re.compile(r"\b(error|fatal|aborted|iteration limit|timestep too small|singular|failed)\b", re.IGNORECASE)
 
 
 def ramp_of(slew, grid):
@@ -229,51 +223,8 @@ def leakage_deck(cell, ports, corner, netlist, library, start):
     return "\n".join(lines) + "\n"
 
 
-def normalised(line):
-    """A printed line with its name made plain: v(xcell.net) as v_xcell_net, i(vsupply) as i_supply."""
-    name, equals, rest = line.partition("=")
-    if not equals:
-        return line
-    name = name.replace(f"i({SUPPLY})", "i_supply").replace("v(", "v_").replace(")", "").replace(".", "_")
-    return f"{name}={rest}"
-
-
 def parse(text, count):
-    """Values of each run by name; a measure named o_... that fails is None, any other trouble raises."""
-    results = {}
-    current = None
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        lowered = line.lower()
-        failed = FAILED.match(lowered) or FAILED_HEAD.match(lowered)
-        if failed:
-            if current is None:
-                raise DeckError(f"a measure failed before the first run, log line {number}")
-            results[current][failed.group(1)] = None
-            continue
-        if TROUBLE.search(line):
-            raise DeckError(f"ngspice trouble in log line {number}: {line}")
-        marker = MARKER.match(line)
-        if marker:
-            current = int(marker.group(1))
-            if current in results or current >= count:
-                raise DeckError(f"run {current} is repeated or beyond the {count} runs of the deck")
-            results[current] = {}
-            continue
-        found = VALUE.match(normalised(lowered))
-        if not found or current is None:
-            continue
-        try:
-            value = float(found.group(2))
-        except ValueError:
-            raise DeckError(f"run {current}: '{found.group(2)}' in log line {number} is not a number") from None
-        if not math.isfinite(value):
-            raise DeckError(f"run {current}: {found.group(1)} is not finite")
-        results[current][found.group(1)] = value
-    missing = [index for index in range(count) if index not in results]
-    if missing:
-        raise DeckError(f"runs {missing} are missing from the log")
-    return results
+    return deck_parse(text, count, optional=True)
 
 
 def need(values, key, where):

@@ -158,12 +158,34 @@ def leakage_deck(cell, ports, corner, netlist, library, states):
     return "\n".join(lines) + "\n"
 
 
-def parse(text, count):
-    """Values of each run by name; a missing run, an error or a garbled value raises."""
+FAILED = re.compile(r"^meas\s+tran\s+(o_[a-z0-9_]+)\s.*failed!$")
+FAILED_HEAD = re.compile(r"^error:\s+measure\s+(o_[a-z0-9_]+)\s")
+
+
+def normalised(line):
+    """A printed line with its name made plain: v(xcell.net) as v_xcell_net, i(vsupply) as i_supply."""
+    name, equals, rest = line.partition("=")
+    if not equals:
+        return line
+    name = name.replace(f"i({SUPPLY})", "i_supply").replace("v(", "v_").replace(")", "").replace(".", "_")
+    return f"{name}={rest}"
+
+
+def parse(text, count, optional=False):
+    """Values of each run by name; a missing run, an error or a garbled value raises.
+
+    With optional, a measure named o_... that fails is None, as where an output never crosses."""
     results = {}
     current = None
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
+        lowered = line.lower()
+        failed = optional and (FAILED.match(lowered) or FAILED_HEAD.match(lowered))
+        if failed:
+            if current is None:
+                raise DeckError(f"a measure failed before the first run, log line {number}")
+            results[current][failed.group(1)] = None
+            continue
         if TROUBLE.search(line):
             raise DeckError(f"ngspice trouble in log line {number}: {line}")
         marker = MARKER.match(line)
@@ -173,7 +195,7 @@ def parse(text, count):
                 raise DeckError(f"run {current} is repeated or beyond the {count} runs of the deck")
             results[current] = {}
             continue
-        found = VALUE.match(line.lower().replace("i(vsupply)", "i_supply").replace("v(", "v_").replace(")", ""))
+        found = VALUE.match(normalised(lowered))
         if not found or current is None:
             continue
         try:

@@ -6,10 +6,10 @@ from concurrent.futures import ProcessPoolExecutor, FIRST_COMPLETED, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import expression, truth
+from .. import truth
 from . import arcs, clocked, flop as flop_module, search
 from .clocked import Edge, Run, Window
-from .deck import DeckError, SUPPLY
+from .deck import DeckError
 
 JOULES_TO_PJ = 1e12
 PF_TO_FARADS = 1e-12
