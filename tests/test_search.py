@@ -62,21 +62,6 @@ def test_an_empty_range_fails():
         search.run_search(search.bisect(0.1, 1, 1), threshold(0.5))
 
 
-def test_lockstep_gives_each_search_its_own_result():
-    searches = {"a": search.bisect(0.0, -2, 2), "b": search.bisect(0.0, -2, 2)}
-    limits = {"a": 0.25, "b": -0.6}
-    rounds = []
-
-    def many(pairs):
-        rounds.append(len(pairs))
-        return [value >= limits[key] for key, value in pairs]
-
-    found = search.lockstep(searches, many)
-    assert limits["a"] <= found["a"] <= limits["a"] + search.RESOLUTION_NS
-    assert limits["b"] <= found["b"] <= limits["b"] + search.RESOLUTION_NS
-    assert rounds[0] == 2
-
-
 def test_the_worst_is_the_largest_in_either_order():
     assert search.worst([(0, 0.120), (1, 0.135)]) == 1
     assert search.worst([(0, 0.135), (1, 0.120)]) == 0

@@ -114,16 +114,6 @@ def matching(cell, flop, want, found=None):
     return sorted(chosen, key=lambda item: (len(item[1]), item[0]))
 
 
-def first_matching(cell, flop, want, found=None):
-    key, _ = matching(cell, flop, want, found)[0]
-    return dict(key)
-
-
-def stored_level(flop, values):
-    """The stored bit that the output shows."""
-    return values[flop.output] ^ int(flop.inverted)
-
-
 def input_states(cell, flop):
     """Every vector of the inputs, each with the stored bits that the clear allows."""
     states = []

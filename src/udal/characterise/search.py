@@ -84,28 +84,6 @@ def run_search(search, oracle):
         return stop.value
 
 
-def lockstep(searches, oracle_many):
-    """Drive several searches together: oracle_many maps a list of (key, value) to a list of outcomes.
-
-    Returns the result of each search by key. Each round asks the oracle once for every search still open."""
-    results = {}
-    current = {}
-    for key, search in searches.items():
-        current[key] = next(search)
-    while current:
-        keys = list(current)
-        outcomes = oracle_many([(key, current[key]) for key in keys])
-        if len(outcomes) != len(keys):
-            raise SearchError(f"{len(outcomes)} outcomes for {len(keys)} trials")
-        for key, outcome in zip(keys, outcomes):
-            try:
-                current[key] = searches[key].send(outcome)
-            except StopIteration as stop:
-                results[key] = stop.value
-                del current[key]
-    return results
-
-
 def worst(values):
     """Index of the largest constraint from a list of (state index, value) pairs; ties keep the first.
 

@@ -25,7 +25,7 @@ FIRST_GUESS_NS = {"setup_rising": 0.1, "hold_rising": 0.0, "recovery_rising": 0.
                   "min_pulse_width": 0.2}
 SMALLEST_WIDTH_NS = 0.001
 
-CRITERION = (f"constraints by bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbouring grid point: an "
+CRITERION = (f"bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbouring grid point; an "
              f"output that must move does so once, no later than {1 + clocked.PUSH_OUT:g} times its delay with "
              f"the other edge {SAFE_NS:g} ns away, and ends at its new rail; an output that must stand never "
              f"leaves its rail by more than {clocked.GLITCH * 100:g}% of the supply; the worst side state is "
@@ -70,9 +70,6 @@ def checks(cell, flop, found=None):
     def first(want):
         return flop_module.matching(cell, flop, want, found)[0][0]
 
-    def shown(stored):
-        return stored ^ int(flop.inverted)
-
     live = {flop.clear: 1 - flop.clear_level}
     made = []
     for pin in flop.data:
@@ -85,7 +82,7 @@ def checks(cell, flop, found=None):
                     if flop.next_state(cell, stored, {pin: level}) == flop.next_state(cell, stored, {pin: 1 - level}):
                         continue
                     moves = flop.next_state(cell, stored, {pin: captured}) != stored
-                    key = first({**live, flop.clock: 0, pin: 1 - level, flop.output: shown(stored)})
+                    key = first({**live, flop.clock: 0, pin: 1 - level, flop.output: shown(flop, stored)})
                     by_move.setdefault(moves, []).append(key)
                 for moves, states in sorted(by_move.items()):
                     made.append((Check(pin, flop.clock, timing_type, table, level, before, moves), states))
@@ -97,17 +94,17 @@ def checks(cell, flop, found=None):
     made.append((Check(flop.clear, flop.clock, "removal_rising", release, 1 - flop.clear_level, False, False),
                  [start]))
     # Pulses: the clock high and low with data that moves the state, and the clear from a stored 1
-    high = [first({**live, flop.clock: 0, **moving_data(cell, flop, stored), flop.output: shown(stored)})
+    high = [first({**live, flop.clock: 0, **moving_data(cell, flop, stored), flop.output: shown(flop, stored)})
             for stored in (0, 1)]
     made.append((Check(flop.clock, flop.clock, "min_pulse_width", "rise_constraint", 1, True, True, "first"),
                  high))
     low = []
     for stored in (0, 1):
-        low += side({**live, flop.clock: 1, **moving_data(cell, flop, stored), flop.output: shown(stored)})
+        low += side({**live, flop.clock: 1, **moving_data(cell, flop, stored), flop.output: shown(flop, stored)})
     made.append((Check(flop.clock, flop.clock, "min_pulse_width", "fall_constraint", 0, True, True, "last"), low))
     made.append((Check(flop.clear, flop.clear, "min_pulse_width", "fall_constraint" if flop.clear_level == 0
                        else "rise_constraint", flop.clear_level, True, True, "first"),
-                 side({**live, flop.output: shown(1)})))
+                 side({**live, flop.output: shown(flop, 1)})))
     return made
 
 

@@ -1,0 +1,119 @@
+# The flop's constraint criteria, its stimulus and the tables it searches
+
+import pytest
+
+from conftest import ROOT
+from udal import table
+from udal.characterise import clocked, flop, sequential
+
+VDD = 1.2
+
+
+def outcome(first=None, second=None, highest=0.0, lowest=0.0, end=0.0):
+    return clocked.Outcome(first=first, second=second, highest=highest, lowest=lowest, end=end)
+
+
+def test_a_move_just_inside_the_push_out_counts():
+    found = outcome(first=1.0 + 0.3299, highest=VDD, end=VDD)
+    assert clocked.moved(found, 1.0, 0, VDD, limit=0.33) == pytest.approx(0.3299)
+
+
+def test_a_move_just_past_the_push_out_does_not():
+    found = outcome(first=1.0 + 0.3301, highest=VDD, end=VDD)
+    assert clocked.moved(found, 1.0, 0, VDD, limit=0.33) is None
+
+
+def test_a_move_that_returns_or_ends_short_does_not_count():
+    assert clocked.moved(outcome(first=1.2, second=1.5, highest=VDD, end=0.0), 1.0, 0, VDD) is None
+    short = VDD * (1 - clocked.END_FRACTION) - 0.001
+    assert clocked.moved(outcome(first=1.2, highest=VDD, end=short), 1.0, 0, VDD) is None
+    assert clocked.moved(outcome(first=1.2, highest=VDD, end=short + 0.002), 1.0, 0, VDD) is not None
+
+
+def test_a_move_before_the_deciding_edge_does_not_count():
+    assert clocked.moved(outcome(first=0.9, highest=VDD, end=VDD), 1.0, 0, VDD) is None
+
+
+def test_a_falling_move_counts_from_a_high_output():
+    assert clocked.moved(outcome(first=1.3, highest=VDD, lowest=0.0, end=0.0), 1.0, 1, VDD) == pytest.approx(0.3)
+
+
+def test_a_glitch_just_under_the_limit_stands():
+    assert clocked.stood(outcome(highest=VDD * clocked.GLITCH - 0.001), 0, VDD)
+
+
+def test_a_glitch_just_past_the_limit_does_not_stand():
+    assert not clocked.stood(outcome(highest=VDD * clocked.GLITCH + 0.001), 0, VDD)
+    assert not clocked.stood(outcome(highest=VDD, lowest=VDD * (1 - clocked.GLITCH) - 0.001, end=VDD), 1, VDD)
+
+
+def test_a_crossing_never_stands():
+    assert not clocked.stood(outcome(first=1.1, second=1.2), 0, VDD)
+
+
+def crossings(points, level):
+    """Times at which a PWL text of (time, volts) pairs crosses level, by straight lines."""
+    values = points.split()
+    pairs = [(float(values[index][:-1]), float(values[index + 1])) for index in range(0, len(values), 2)]
+    found = []
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("width", [0.5, 0.05, 0.01])
+def test_a_pulse_crosses_half_supply_at_both_edges(width):
+    ramp = 0.1
+    edges = (clocked.Edge("CLK", 1.0, 1, ramp), clocked.Edge("CLK", 1.0 + width, 0, ramp))
+    found = crossings(clocked.pwl("CLK", 0, edges, VDD), VDD / 2)
+    assert found == pytest.approx([1.0, 1.0 + width])
+
+
+def test_an_edge_to_the_level_already_held_fails():
+    with pytest.raises(clocked.DeckError):
+        clocked.pwl("CLK", 1, (clocked.Edge("CLK", 1.0, 1, 0.1),), VDD)
+
+
+@pytest.fixture(scope="module")
+def tffr():
+    cell = table.load(ROOT / "cells" / "table.toml")["ud_tffr_1"]
+    return cell, flop.flop_of(cell)
+
+
+def test_the_tables_expect_the_stated_function(tffr):
+    cell, found_flop = tffr
+    expected = {
+        ("setup_rising", "T", "rise_constraint"): True,
+        ("setup_rising", "T", "fall_constraint"): False,
+        ("hold_rising", "T", "rise_constraint"): False,
+        ("hold_rising", "T", "fall_constraint"): True,
+        ("recovery_rising", "RESET_B", "rise_constraint"): True,
+        ("removal_rising", "RESET_B", "rise_constraint"): False,
+        ("min_pulse_width", "CLK", "rise_constraint"): True,
+        ("min_pulse_width", "CLK", "fall_constraint"): True,
+        ("min_pulse_width", "RESET_B", "fall_constraint"): True,
+    }
+    made = sequential.checks(cell, found_flop)
+    assert {(check.timing_type, check.pin, check.table): check.moves for check, _ in made} == expected
+    for check, states in made:
+        for state in states:
+            levels = dict(state)
+            assert levels["RESET_B"] == (0 if check.timing_type in ("recovery_rising", "removal_rising") else 1)
+            if check.pin == "T":
+                assert levels["T"] == 1 - check.level and levels["CLK"] == 0
+
+
+def test_setup_and_hold_run_from_both_stored_bits(tffr):
+    cell, found_flop = tffr
+    made = {(check.timing_type, check.table): states for check, states in sequential.checks(cell, found_flop)}
+    assert sorted(dict(state)["Q"] for state in made[("setup_rising", "rise_constraint")]) == [0, 1]
+    assert sorted(dict(state)["Q"] for state in made[("hold_rising", "fall_constraint")]) == [0, 1]
+
+
+def test_a_flop_without_a_clear_is_refused(tffr):
+    cell, _ = tffr
+    bare = table.Cell(cell.name, cell.drive, cell.height, cell.inputs, cell.outputs, cell.functions, cell.stages,
+                      cell.n_width_um, cell.p_width_um, state=table.State("IQ", "CLK", cell.state.next_state))
+    with pytest.raises(flop.FlopError, match="clear"):
+        flop.flop_of(bare)
