@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 # Run the sources of this tree, also in signoff's fault copies
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all library models views check pytest signoff test clean
+.PHONY: all library models liberty views check pytest signoff test clean
 
 all: library models
 
@@ -33,6 +33,10 @@ models: library
 	$(PYTHON) -m udal.characterise
 	$(PYTHON) -m udal.characterise.write
 	$(PYTHON) -m udal.characterise.views
+
+# Write Liberty from the last characterisation results straight over the committed files
+liberty: | $(ENVIRONMENT)
+	$(PYTHON) -m udal.characterise.write --out lib
 
 # Copy the built views and the area report over the committed ones
 views: library models
