@@ -522,6 +522,12 @@ def flop_figures(cell, liberty_by_corner, run, kit_by_corner):
         f"stored bit holds, averaged over its two levels. The hidden energy of an input is drawn each time it "
         f"switches in the states listed, and a hidden energy of 0 is counted in an output arc instead.",
         "",
+        f"Each hidden energy is taken in the steady state, in which the inputs have kept their levels since {clock} "
+        f"was last low. The cell also holds the latched {' and '.join(data)}, which no Liberty condition can name. "
+        f"After a toggle, the next fall of {clock} draws about the energy of the {clock} fall row with "
+        f"{' and '.join(data)} high even where {' and '.join(data)} has fallen while {clock} was high, as the "
+        f"carry input of a counter does. A power analysis from these files counts the idle figure there instead.",
+        "",
         f"The {KIT_FLOP} figures are read from the kit's Liberty files at the same points, and their "
         "characterisation and energy definition are the kit's own (its internal energy may include the energy of "
         "the load), so you are comparing the two Liberty views rather than the circuits. Its pin "

@@ -50,6 +50,8 @@ The picture shows every layer of build/gds/ud_tffr_1.gds. It is built by `make` 
 
 Delays, slews and energies are read from the cell's Liberty files at an input slew of 96.6 ps and an output load of 23.4 fF. Setup, hold, recovery and removal are read at the smallest slews of their tables, 18.6 ps on the constrained pin and 18.6 ps on CLK, and pulse widths at a slew of 18.6 ps. The internal energy of an arc is drawn from the supply when the output rises or falls, not counting the charge of the load. The idle cycle is one rise and one fall of CLK with T low and RESET_B high, so the stored bit holds, averaged over its two levels. The hidden energy of an input is drawn each time it switches in the states listed, and a hidden energy of 0 is counted in an output arc instead.
 
+Each hidden energy is taken in the steady state, in which the inputs have kept their levels since CLK was last low. The cell also holds the latched T, which no Liberty condition can name. After a toggle, the next fall of CLK draws about the energy of the CLK fall row with T high even where T has fallen while CLK was high, as the carry input of a counter does. A power analysis from these files counts the idle figure there instead.
+
 The sg13g2_dfrbp_1 figures are read from the kit's Liberty files at the same points, and their characterisation and energy definition are the kit's own (its internal energy may include the energy of the load), so you are comparing the two Liberty views rather than the circuits. Its pin D stands beside T, and its idle cycle holds D at the level of Q.
 
 ### typ_1p20V_25C (1.2 V, 25 °C)
