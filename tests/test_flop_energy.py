@@ -4,20 +4,14 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from flop_bench import LIBERTY, STEP_NS, head, typical
 from udal import truth
-from udal.characterise import corners, liberty_read
+from udal.characterise import liberty_read
 
-CELL = "ud_tffr_1"
-CORNER = "typ_1p20V_25C"
-EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
-LIBERTY = ROOT / "lib" / CORNER / f"{CELL}.lib"
-RELEASE_NS = 0.3
 RISE_NS = 3.0
 FALL_NS = 6.0
 END_NS = 9.0
 T_FALL_NS = 4.5
-STEP_NS = 0.002
 FACTOR = 1.2
 VALUE = re.compile(r"^(e_[a-z]+)\s*=\s*([-+0-9.e]+)", re.MULTILINE)
 
@@ -26,18 +20,10 @@ def deck(corner, slew, t_high, t_falls):
     """From reset: RESET_B released, then CLK up and down; T high or low from the start, or falling while CLK is high."""
     ramp = slew / 0.6
     vdd = corner.vdd
-    library = truth.kit_file(None, truth.MODEL_LIBRARY)
     t_wave = f"PWL(0 {vdd * t_high:g})"
     if t_falls:
         t_wave = f"PWL(0 {vdd:g} {T_FALL_NS}n {vdd:g} {T_FALL_NS + ramp:.6g}n 0)"
-    return "\n".join([
-        f"* {CELL} hidden CLK energy",
-        f".lib {library} {corner.model_section}",
-        f".temp {corner.temp:g}",
-        f".include {EXTRACTED}",
-        f"xflop q clk t reset_b vdd 0 {CELL}",
-        f"vdd vdd 0 {vdd:g}",
-        f"vreset reset_b 0 PWL(0 0 {RELEASE_NS}n 0 {RELEASE_NS + ramp:.6g}n {vdd:g})",
+    return "\n".join(head(corner, "hidden CLK energy", ramp) + [
         f"vt t 0 {t_wave}",
         f"vclk clk 0 PWL(0 0 {RISE_NS - ramp / 2:.6g}n 0 {RISE_NS + ramp / 2:.6g}n {vdd:g} "
         f"{FALL_NS - ramp / 2:.6g}n {vdd:g} {FALL_NS + ramp / 2:.6g}n 0)",
@@ -67,8 +53,7 @@ def liberty():
     library = liberty_read.read(LIBERTY)
     powers = {power.when: power for power in library.cell.pins["CLK"].internal_powers}
     leakages = {leakage.when: leakage.value for leakage in library.cell.leakages}
-    corner = next(corner for corner in corners.load_corners(ROOT / corners.LIMITS) if corner.name == CORNER)
-    return {"powers": powers, "leakages": leakages, "corner": corner, "slew": library.cell.pins["CLK"]
+    return {"powers": powers, "leakages": leakages, "corner": typical(), "slew": library.cell.pins["CLK"]
             .internal_powers[0].fall_power.index_1[0]}
 
 

@@ -4,18 +4,12 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from flop_bench import LIBERTY, STEP_NS, head, typical
 from udal import truth
-from udal.characterise import clocked, corners, liberty_read
+from udal.characterise import clocked, liberty_read
 
-CELL = "ud_tffr_1"
-CORNER = "typ_1p20V_25C"
-EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
-LIBERTY = ROOT / "lib" / CORNER / f"{CELL}.lib"
 MARGIN_NS = 0.020
 CLOCK_NS = 3.0
-RELEASE_NS = 0.3
-STEP_NS = 0.002
 CROSSING = re.compile(r"^tq\s*=\s*([-+0-9.e]+)", re.MULTILINE)
 
 
@@ -24,15 +18,7 @@ def setup_deck(corner, setup_ns, slew_ns, load_pf):
     ramp = slew_ns / 0.6
     vdd = corner.vdd
     t_edge = CLOCK_NS - setup_ns
-    library = truth.kit_file(None, truth.MODEL_LIBRARY)
-    return "\n".join([
-        f"* {CELL} setup of T rising, {setup_ns * 1000:.1f} ps",
-        f".lib {library} {corner.model_section}",
-        f".temp {corner.temp:g}",
-        f".include {EXTRACTED}",
-        f"xflop q clk t reset_b vdd 0 {CELL}",
-        f"vdd vdd 0 {vdd:g}",
-        f"vreset reset_b 0 PWL(0 0 {RELEASE_NS}n 0 {RELEASE_NS + ramp:.6g}n {vdd:g})",
+    return "\n".join(head(corner, f"setup of T rising, {setup_ns * 1000:.1f} ps", ramp) + [
         f"vt t 0 PWL(0 0 {t_edge - ramp / 2:.6g}n 0 {t_edge + ramp / 2:.6g}n {vdd:g})",
         f"vclk clk 0 PWL(0 0 {CLOCK_NS - ramp / 2:.6g}n 0 {CLOCK_NS + ramp / 2:.6g}n {vdd:g})",
         f"cq q 0 {load_pf:g}p",
@@ -74,8 +60,7 @@ def test_the_table_point_is_the_one_simulated(stated):
 
 
 def test_t_rising_20_ps_before_the_setup_toggles_in_time(stated, tmp_path):
-    corner = next(corner for corner in corners.load_corners(ROOT / corners.LIMITS) if corner.name == CORNER)
-    delay = crossing(corner, stated["setup"] + MARGIN_NS, stated["slew"], stated["load"], tmp_path / "early")
+    delay = crossing(typical(), stated["setup"] + MARGIN_NS, stated["slew"], stated["load"], tmp_path / "early")
     print(f"setup {stated['setup'] * 1000:.1f} ps; T {MARGIN_NS * 1000:g} ps earlier: Q rises "
           f"{delay * 1000:.1f} ps after CLK, Liberty clock-to-Q {stated['delay'] * 1000:.1f} ps")
     assert delay is not None
@@ -83,8 +68,7 @@ def test_t_rising_20_ps_before_the_setup_toggles_in_time(stated, tmp_path):
 
 
 def test_t_rising_20_ps_after_the_setup_does_not_toggle_in_time(stated, tmp_path):
-    corner = next(corner for corner in corners.load_corners(ROOT / corners.LIMITS) if corner.name == CORNER)
-    delay = crossing(corner, stated["setup"] - MARGIN_NS, stated["slew"], stated["load"], tmp_path / "late")
+    delay = crossing(typical(), stated["setup"] - MARGIN_NS, stated["slew"], stated["load"], tmp_path / "late")
     shown = "never" if delay is None else f"{delay * 1000:.1f} ps after CLK"
     print(f"setup {stated['setup'] * 1000:.1f} ps; T {MARGIN_NS * 1000:g} ps later: Q rises {shown}")
     assert delay is None or delay > (1 + clocked.PUSH_OUT) * stated["delay"]

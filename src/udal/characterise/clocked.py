@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 from .deck import parse as deck_parse
+from .deck import cell_lines
 from .deck import DeckError, SETTLED_FRACTION, TAU_BASE_NS, TAU_PER_PF_NS, load_name, source, SUPPLY, INSTANCE
 from .flop import stage_nets
 
@@ -148,15 +149,7 @@ def pwl(pin, start_level, edges, vdd):
 
 
 def header(cell, ports, corner, netlist, library, start, options=DELAY_OPTIONS):
-    lines = [
-        f"* {cell.name} clocked characterisation, {corner.name}",
-        f".lib {library} {corner.model_section}",
-        f".temp {corner.temp:g}",
-        f".include {netlist}",
-        "",
-        f"{INSTANCE} {' '.join('0' if port == 'VSS' else port for port in ports)} {cell.name}",
-        f"{SUPPLY} VDD 0 DC {corner.vdd:g}",
-    ]
+    lines = cell_lines(cell, ports, corner, netlist, library, "clocked characterisation")
     levels = start.levels
     lines.extend(f"{source(pin)} {pin} 0 PWL(0 {corner.vdd * levels[pin]:g})" for pin in cell.inputs)
     lines.extend(f"{load_name(output)} {output} 0 1f" for output in cell.outputs)

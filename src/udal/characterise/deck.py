@@ -77,10 +77,10 @@ def timing(run, grid, vdd):
     return {"ramp": ramp, "step": step, "start": START_NS, "end": START_NS + ramp + settle}
 
 
-def header(cell, ports, corner, netlist, library, swept=None):
-    """Deck head; the swept pin starts as a PWL source so that alter can reshape it."""
-    lines = [
-        f"* {cell.name} characterisation, {corner.name}",
+def cell_lines(cell, ports, corner, netlist, library, title):
+    """Title, models, the cell's netlist and instance, and its supply."""
+    return [
+        f"* {cell.name} {title}, {corner.name}",
         f".lib {library} {corner.model_section}",
         f".temp {corner.temp:g}",
         f".include {netlist}",
@@ -88,6 +88,11 @@ def header(cell, ports, corner, netlist, library, swept=None):
         f"{INSTANCE} {' '.join('0' if port == 'VSS' else port for port in ports)} {cell.name}",
         f"{SUPPLY} VDD 0 DC {corner.vdd:g}",
     ]
+
+
+def header(cell, ports, corner, netlist, library, swept=None):
+    """Deck head; the swept pin starts as a PWL source so that alter can reshape it."""
+    lines = cell_lines(cell, ports, corner, netlist, library, "characterisation")
     lines.extend(f"{source(pin)} {pin} 0 PWL(0 0 1n 0)" if pin == swept else f"{source(pin)} {pin} 0 DC 0"
                  for pin in cell.inputs)
     lines.extend(f"{load_name(output)} {output} 0 1f" for output in cell.outputs)
