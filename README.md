@@ -190,7 +190,7 @@ A cell with a stored bit (ud_tffr_1) is characterised by `udal.characterise.sequ
 
 The Verilog model of a flop states the register from the table and gives `$setuphold`, `$recrem` and `$width` checks with the Liberty values at the smallest slews, each turning the stored bit unknown through a notifier when violated. Icarus Verilog 13 warns that timing checks are not supported and ignores them, so in Icarus a violation leaves the register at the value it clocked in.
 
-The tables of one stored state run side by side in one ngspice process per trial. In the run of this issue's last commit, ud_tffr_1 took 4250 transients in 255 s for both corners on 8 workers (30 minutes of processor time).
+The tables of one stored state run side by side in one ngspice process per trial. Run alone on 8 workers with the code of commit 188f781 (`python -m udal.characterise ud_tffr_1`), ud_tffr_1 took 4250 transients in 255 s for both corners, 30 minutes of processor time.
 
 Note that the latched T is stored too, and a Liberty `when` cannot name it. After a toggle in which T falls while CLK is high, the next CLK fall still draws about 36 fJ, where the idle cycle with T low since CLK was low draws 0.3 fJ. The Liberty file gives the steady case. signoff's energy item for CLK may take the other history, so it stands in signoff/pending with the measured figures, and tests/test_flop_energy.py checks both cases with a simulation of its own.
 
