@@ -83,6 +83,16 @@ def verilog(cell):
     return "\n".join(lines) + "\n"
 
 
+def clear_edge(state):
+    """The clear's pin and the edge that asserts it."""
+    clear = state.clear
+    if isinstance(clear, expression.Inverted) and isinstance(clear.part, expression.Literal):
+        return clear.part.name, "negedge"
+    if isinstance(clear, expression.Literal):
+        return clear.name, "negedge" if clear.inverted else "posedge"
+    raise ComparisonError(f"clear '{clear}' is not one pin, so it cannot be an asynchronous reset")
+
+
 def state_lines(state):
     """A register for the stored bit, with its clear as an asynchronous reset of one pin."""
     lines = [f"  reg {state.name};"]
@@ -90,15 +100,9 @@ def state_lines(state):
     if state.clear is None:
         lines.append(f"  always @({edge}) {state.name} <= {verilog_expression(state.next_state)};")
         return lines
-    clear = state.clear
-    if isinstance(clear, expression.Inverted) and isinstance(clear.part, expression.Literal):
-        pin, sense = clear.part.name, "negedge"
-    elif isinstance(clear, expression.Literal):
-        pin, sense = clear.name, "negedge" if clear.inverted else "posedge"
-    else:
-        raise ComparisonError(f"clear '{clear}' is not one pin, so it cannot be an asynchronous reset")
+    pin, sense = clear_edge(state)
     lines += [f"  always @({edge} or {sense} {pin})",
-              f"    if ({verilog_expression(clear)}) {state.name} <= 1'b0;",
+              f"    if ({verilog_expression(state.clear)}) {state.name} <= 1'b0;",
               f"    else {state.name} <= {verilog_expression(state.next_state)};"]
     return lines
 

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from .deck import parse as deck_parse
-from .deck import cell_lines
+from .deck import cell_lines, ramp_of
 from .deck import DeckError, SETTLED_FRACTION, TAU_BASE_NS, TAU_PER_PF_NS, load_name, source, SUPPLY, INSTANCE
 from .flop import stage_nets
 
@@ -42,12 +42,6 @@ CHECK_FRACTION = 0.10
 # whether the output moved in time, keep ngspice's default integration, which takes 40% fewer steps
 DELAY_OPTIONS = ".option klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16"
 CONSTRAINT_OPTIONS = ".option klu"
-
-
-def ramp_of(slew, grid):
-    lower = grid.thresholds["slew_lower_threshold_pct_rise"] / 100
-    upper = grid.thresholds["slew_upper_threshold_pct_rise"] / 100
-    return slew / (upper - lower)
 
 
 def settle_ns(load):

@@ -63,11 +63,16 @@ def load_name(output):
     return f"c_{output.lower()}"
 
 
-def timing(run, grid, vdd):
-    """Ramp, step and window of each half of a run, in ns; both halves start from a DC operating point."""
+def ramp_of(slew, grid):
+    """The full-swing ramp time of a straight edge with this slew between the library's thresholds."""
     lower = grid.thresholds["slew_lower_threshold_pct_rise"] / 100
     upper = grid.thresholds["slew_upper_threshold_pct_rise"] / 100
-    ramp = run.slew / (upper - lower)
+    return slew / (upper - lower)
+
+
+def timing(run, grid, vdd):
+    """Ramp, step and window of each half of a run, in ns; both halves start from a DC operating point."""
+    ramp = ramp_of(run.slew, grid)
     load = max(load for _, load in run.loads)
     settle = SETTLE_TAUS * (TAU_BASE_NS + TAU_PER_PF_NS * load) + SETTLE_MARGIN_NS
     step = max(SMALLEST_STEP_NS, (SLEW_BASE_NS + SLEW_PER_PF_NS * load + SLEW_PER_RAMP * ramp) / STEP_DIVISOR)

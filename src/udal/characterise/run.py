@@ -66,6 +66,14 @@ def moves_and_levels(cell, run):
     return moves, levels
 
 
+def job_folder(setting, job):
+    """An empty folder of its own for one job."""
+    folder = Path(setting["work"]) / job.corner / job.cell / job.key.replace(" ", "_")
+    if folder.exists():
+        shutil.rmtree(folder)
+    return folder
+
+
 def execute(job, setting):
     """Run one job's deck in its own folder and return its figures."""
     cell = cell_of(setting["table"], job.cell)
@@ -74,9 +82,7 @@ def execute(job, setting):
     netlist = setting["netlists"][job.cell]
     ports = netlist_ports(netlist, job.cell)
     library = truth.kit_file(None, MODEL_LIBRARY)
-    folder = Path(setting["work"]) / job.corner / job.cell / job.key.replace(" ", "_")
-    if folder.exists():
-        shutil.rmtree(folder)
+    folder = job_folder(setting, job)
     if job.leakage:
         text = leakage_deck(cell, ports, corner, Path(netlist).resolve(), library, [dict(state) for state in job.runs])
     else:

@@ -1,15 +1,14 @@
 # Characterisation of a flop: clock-to-output and clear arcs, constraints by bisection, power and leakage
 
 import json
-import shutil
 from concurrent.futures import ProcessPoolExecutor, FIRST_COMPLETED, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import truth
-from . import arcs, clocked, flop as flop_module, search
+from . import arcs, clocked, corners as corners_module, flop as flop_module, run as run_module, search
 from .clocked import Edge, Run, Window
-from .deck import DeckError
+from .deck import DeckError, ramp_of
 
 JOULES_TO_PJ = 1e12
 PF_TO_FARADS = 1e-12
@@ -125,14 +124,14 @@ def standing_data(cell, flop, stored):
 
 def constraint_run(check, offset, slew_pin, slew_related, grid, load, wait):
     """One trial of a constraint at a distance offset in ns; the output is timed from the deciding edge."""
-    ramp_pin = clocked.ramp_of(slew_pin, grid)
+    ramp_pin = ramp_of(slew_pin, grid)
     if check.pulse:
         first = clocked.LEAD_NS + ramp_pin / 2
         second = first + offset
         edges = (Edge(check.pin, first, check.level, ramp_pin), Edge(check.pin, second, 1 - check.level, ramp_pin))
         timed = second if check.timed == "last" else first
         return Run(edges, load, second + ramp_pin / 2 + wait, clocked.CONSTRAINT_STEP_NS, timed_from=timed)
-    ramp_related = clocked.ramp_of(slew_related, grid)
+    ramp_related = ramp_of(slew_related, grid)
     pin_time, clock_time = (0.0, offset) if check.before else (offset, 0.0)
     shift = clocked.LEAD_NS - min(pin_time - ramp_pin / 2, clock_time - ramp_related / 2)
     pin_time += shift
@@ -144,7 +143,7 @@ def constraint_run(check, offset, slew_pin, slew_related, grid, load, wait):
 
 def toggle_run(pin, start_level, slew, load, grid, slew_edge=None):
     """pin moves away from its start level and back, each edge given time to settle; windows a and b."""
-    ramp = clocked.ramp_of(slew, grid)
+    ramp = ramp_of(slew, grid)
     settle = clocked.settle_ns(load)
     first = clocked.LEAD_NS + ramp / 2
     second = first + ramp + settle
@@ -176,21 +175,12 @@ class Job:
     checks: tuple = ()
 
 
-def job_folder(setting, job):
-    folder = Path(setting["work"]) / job.corner / job.cell / job.key.replace(" ", "_")
-    if folder.exists():
-        shutil.rmtree(folder)
-    return folder
-
-
 def context(job, setting):
-    from .run import cell_of, netlist_ports, MODEL_LIBRARY
-    from . import corners as corners_module
-    cell = cell_of(setting["table"], job.cell)
+    cell = run_module.cell_of(setting["table"], job.cell)
     corner = corners_module.Corner(**setting["corners"][job.corner])
     netlist = Path(setting["netlists"][job.cell]).resolve()
-    return cell, corner, setting["grids"][job.corner], netlist_ports(netlist, job.cell), netlist, \
-        truth.kit_file(None, MODEL_LIBRARY)
+    return cell, corner, setting["grids"][job.corner], run_module.netlist_ports(netlist, job.cell), netlist, \
+        truth.kit_file(None, run_module.MODEL_LIBRARY)
 
 
 def simulate(cell, corner, grid, ports, netlist, library, start, runs, folder, where,
@@ -208,7 +198,7 @@ def simulate(cell, corner, grid, ports, netlist, library, start, runs, folder, w
 def execute(job, setting):
     """Run one job in its own folder: a list of runs from one state, leakage points, or a constraint table."""
     cell, corner, grid, ports, netlist, library = context(job, setting)
-    folder = job_folder(setting, job)
+    folder = run_module.job_folder(setting, job)
     where = f"{job.cell} {job.corner} {job.key}"
     if job.kind == "runs":
         return simulate(cell, corner, grid, ports, netlist, library, job.starts[0], job.runs, folder, where)
@@ -267,7 +257,7 @@ def constraint_table(job, setting, cell, corner, grid, ports, netlist, library, 
 
     def ramps(check, point):
         pin_slew, related_slew = point_slews(check, cgrid, point)
-        return clocked.ramp_of(pin_slew, grid) + (0 if check.pulse else clocked.ramp_of(related_slew, grid))
+        return ramp_of(pin_slew, grid) + (0 if check.pulse else ramp_of(related_slew, grid))
 
     def outcomes(items):
         runs = []
@@ -379,16 +369,12 @@ def hidden_plan(cell, flop, found):
 
 
 def labelled(run, label):
-    return Run(run.edges, run.load, run.end, run.step, run.windows, run.timed_from, run.slew, label)
+    return replace(run, label=label)
 
 
 def clear_states(cell, flop, found):
     return [key for key, _ in flop_module.matching(cell, flop, {flop.clear: 1 - flop.clear_level,
                                                                  flop.output: shown(flop, 1)}, found)]
-
-
-def probe_points(grid):
-    return list(grid.corner_points) + [grid.centre]
 
 
 def clock_start(cell, flop, found, stored):
@@ -419,7 +405,7 @@ def plan_jobs(cell, flop, corner, grid, found):
     # Clear: every stored-1 state, probed at the corners and the centre of the grid
     for index, key in enumerate(clear_states(cell, flop, found)):
         runs = tuple(labelled(toggle_run(flop.clear, live, grid.slews[row], grid.loads[column], grid, "fall"),
-                              f"probe {row},{column}") for row, column in probe_points(grid))
+                              f"probe {row},{column}") for row, column in run_module.probe_points(grid))
         jobs.append(Job(cell.name, corner.name, f"probe {index}", "runs", (freeze_start(cell, key),), runs))
     for index, (pin, key, _) in enumerate(hidden_plan(cell, flop, found)):
         level = dict(key)[pin]
@@ -457,7 +443,7 @@ def move_delay(job, run, result, vdd, output):
 
 def probe_choice(jobs, results, grid, vdd, output):
     """The slowest stored-1 state of the clear arc at the probe points, or None where the points disagree."""
-    points = probe_points(grid)
+    points = run_module.probe_points(grid)
     by_point = {point: [] for point in points}
     for job in jobs:
         index = int(job.key.split()[1])
@@ -516,7 +502,6 @@ class Tracker:
 
 def characterise_flops(cells, corners, setting, out, count):
     """Characterise each flop at each corner and write its results file; returns the paths written."""
-    from . import corners as corners_module
     grids = {corner.name: corners_module.read_grid(corner) for corner in corners}
     cgrids = {name: corners_module.read_constraint_grid(grid) for name, grid in grids.items()}
     setting = dict(setting, grids=grids, constraint_grids=cgrids,
@@ -608,10 +593,9 @@ class Energies:
 
 
 def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting):
-    from .run import lef_size, liberty_function, SIMULATOR
     output = cell.outputs[0]
     vdd = corner.vdd
-    width, height = lef_size(Path(setting["lef"].format(cell=cell.name)))
+    width, height = run_module.lef_size(Path(setting["lef"].format(cell=cell.name)))
     leak_job = next(job for job in results if job.kind == "leakage")
     leakages = {}
     leakage_items = []
@@ -640,12 +624,13 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting)
 
     data = {
         "cell": cell.name, "corner": corner.as_dict(), "netlist": str(setting["netlists"][cell.name]),
-        "simulator": SIMULATOR, "area_um2": round(width * height, 4), "width_um": width, "height_um": height,
+        "simulator": run_module.SIMULATOR, "area_um2": round(width * height, 4), "width_um": width,
+        "height_um": height,
         "inputs": list(cell.inputs), "outputs": list(cell.outputs),
-        "functions": {output: liberty_function(cell.functions[output])},
+        "functions": {output: run_module.liberty_function(cell.functions[output])},
         "ff": {"name": flop.state, "clocked_on": flop.clock,
-               "next_state": liberty_function(cell.state.next_state),
-               "clear": liberty_function(cell.state.clear)},
+               "next_state": run_module.liberty_function(cell.state.next_state),
+               "clear": run_module.liberty_function(cell.state.clear)},
         "index_1": list(grid.slews), "index_2": list(grid.loads), "thresholds": grid.thresholds,
         "constraint_index_1": list(cgrid.pin_slews), "constraint_index_2": list(cgrid.related_slews),
         "width_index_1": list(cgrid.width_slews), "criterion": CRITERION, "arcs": [], "hidden": [],
@@ -700,7 +685,6 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting)
     # The clock's fall after it moved the state, with the rise's energy in the output's arc
     for stored in (0, 1):
         edge = "rise" if shown(flop, stored) == 0 else "fall"
-        job = by_key[f"clock {edge} 0"]
         fall_power = []
         for row in range(len(grid.slews)):
             job = by_key[f"clock {edge} {row}"]

@@ -5,8 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-from .. import expression, table
-from ..comparison import ComparisonError, state_lines, verilog_expression
+from .. import table
+from ..comparison import ComparisonError, clear_edge, state_lines, verilog_expression
 from .liberty_read import LibertyError, read
 
 GENERATOR = "udal.characterise.verilog"
@@ -84,12 +84,10 @@ def constraint_value(pin, timing_type, table):
 
 def clear_pin(cell):
     """The clear's pin and the edge that asserts it."""
-    clear = cell.state.clear
-    if isinstance(clear, expression.Inverted) and isinstance(clear.part, expression.Literal):
-        return clear.part.name, "negedge"
-    if isinstance(clear, expression.Literal):
-        return clear.name, "negedge" if clear.inverted else "posedge"
-    raise LibertyError(f"{cell.name}: clear '{clear}' is not one pin")
+    try:
+        return clear_edge(cell.state)
+    except ComparisonError as error:
+        raise LibertyError(f"{cell.name}: {error}") from None
 
 
 def sequential_lines(cell, liberty_cell):
