@@ -1,11 +1,12 @@
 # Half and full adder stages, placement and wiring checks
 
+from concurrent.futures import ProcessPoolExecutor
 from types import SimpleNamespace
 
 import networkx as nx
 import pytest
 
-from udal import conduction, datasheet, expression, network, place, rows, schematic, stick, table
+from udal import cli, conduction, datasheet, expression, network, place, rows, schematic, stick, table
 
 SUPPLIES = {"VSS", "VDD"}
 
@@ -186,3 +187,38 @@ def test_sizing_factors_are_drawn(root, kit):
                    box.y0 <= contact.y0 and contact.y1 <= box.y1 for box in strips), contact
     devices = [line for line in schematic.write(cell, kit).splitlines() if line.startswith("M")]
     assert sum("w=370.00n" in line for line in devices) == 5 and sum("w=560.00n" in line for line in devices) == 5
+
+
+def test_wire_row_fills_a_gap_of_two_pitches(kit):
+    rules = rows.Rules(kit)
+    template = kit.template
+    pitch = max(rules.landing, rules.contact_half + rules.metal1_width // 2) + rules.metal1_space
+    made = rows.make_rows(rules, template, 500, 740)
+    contacted = set(made.n + made.mid + made.p)
+    wires = [index for index in range(len(made.y)) if index not in contacted]
+    steps = [high - low for low, high in zip(made.y, made.y[1:])]
+    print("rows", made.y, "wire rows", wires, "steps", steps)
+    assert wires == [made.mid[-1] + 1]
+    assert made.y[wires[0]] - made.y[made.mid[-1]] == pitch
+    assert made.y[made.p[0]] - made.y[wires[0]] >= pitch
+    assert min(steps) >= pitch
+
+
+def test_wire_rows_just_past_and_short_of_two_pitches():
+    pitch = 390
+    print("gaps of", 2 * pitch, "and", 2 * pitch - 5, "nm, then three pitches")
+    assert rows.with_wire_rows([0, 2 * pitch], pitch) == [0, pitch, 2 * pitch]
+    assert rows.with_wire_rows([0, 2 * pitch - 5], pitch) == [0, 2 * pitch - 5]
+    assert rows.with_wire_rows([0, 3 * pitch + 5, 4 * pitch], pitch) == [0, pitch, 2 * pitch, 3 * pitch + 5,
+                                                                        4 * pitch]
+
+
+def test_pins_never_take_metal2(cells, kit):
+    cell = cells["ud_tffr_1"]
+    with ProcessPoolExecutor(max_workers=len(cli.cores())) as pool:
+        layout = stick.draw(cell, kit, pool)
+    pins = set(cell.inputs + cell.outputs)
+    print("metal2 nets", layout.metal2_nets)
+    assert layout.metal2_nets
+    assert pins.isdisjoint(layout.metal2_nets)
+    assert not [box for box in layout.boxes if box.layer in ("m2", "via1") and box.owner in pins]

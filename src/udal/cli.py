@@ -4,6 +4,7 @@ import argparse
 import os
 import shutil
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -43,12 +44,12 @@ def where(result):
     return "cell" if result.stage == "cell" else f"stage {result.stage}"
 
 
-def build_cell(cell, kit, build):
+def build_cell(cell, kit, build, pool=None):
     """Every view of one cell, into build/."""
     failures = conduction_failures(cell)
     if failures:
         raise ConductionError("conduction check fails: " + "; ".join(failures))
-    layout = stick.draw(cell, kit)
+    layout = stick.draw(cell, kit, pool)
     views = {
         "cdl": schematic.write(cell, kit),
         "mag": magic.write(layout, cell.source),
@@ -89,15 +90,16 @@ def command_build(arguments):
     refuse_failing(cells)
     kit = kit_module.load(arguments.kit)
     build = Path(arguments.build)
-    workers = max(1, min(len(cells), arguments.jobs or len(cores())))
-    print(f"udal build: {len(cells)} cells on {workers} workers")
-    if workers == 1:
-        results = [build_cell(cell, kit, build) for cell in cells]
-    else:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            results = list(pool.map(build_cell, cells, [kit] * len(cells), [build] * len(cells)))
-    for name, width, height in results:
-        print(f"  {name}: {width / 1000:.2f} x {height / 1000:.2f} um")
+    workers = max(1, arguments.jobs or len(cores()))
+    print(f"udal build: {len(cells)} cells, their routings on {workers} workers", flush=True)
+
+    # Draw the cells in turn, each routing its placements side by side
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for cell in cells:
+            started = time.monotonic()
+            name, width, height = build_cell(cell, kit, build, pool if workers > 1 else None)
+            print(f"  {name}: {width / 1000:.2f} x {height / 1000:.2f} um, {time.monotonic() - started:.0f} s",
+                  flush=True)
     return 0
 
 

@@ -167,13 +167,14 @@ def make_rows(rules, template, n_width, p_width):
     p_rows = fill(p_low, p_high, from_top=True)
     if not n_rows or not mid_rows or not p_rows:
         raise LayoutError("the row holds no Metal1 row in a diffusion or in the poly contact channel")
-    ys = n_rows + mid_rows + p_rows
-    count_n, count_mid = len(n_rows), len(mid_rows)
+
+    ys = with_wire_rows(n_rows + mid_rows + p_rows, pitch)
+    index = {y: position for position, y in enumerate(ys)}
     return Rows(
         y=ys,
-        n=list(range(count_n)),
-        mid=list(range(count_n, count_n + count_mid)),
-        p=list(range(count_n + count_mid, len(ys))),
+        n=[index[y] for y in n_rows],
+        mid=[index[y] for y in mid_rows],
+        p=[index[y] for y in p_rows],
         n_bottom=n_bottom,
         n_top=n_top,
         p_bottom=p_bottom,
@@ -183,6 +184,17 @@ def make_rows(rules, template, n_width, p_width):
         edge=edge,
         cut=2 * rules.pad_half + rules.poly_space,
     )
+
+
+def with_wire_rows(ys, pitch):
+    """The rows with a wire row added wherever a gap holds a whole pitch on each side; such a row runs over
+    the gates and carries no contact."""
+    found = []
+    for y in ys:
+        while found and y - found[-1] >= 2 * pitch:
+            found.append(found[-1] + pitch)
+        found.append(y)
+    return found
 
 
 def strips(column, rows):

@@ -3,7 +3,6 @@
 import itertools
 import random
 from collections import defaultdict
-from itertools import combinations
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -56,44 +55,65 @@ def net_orders(nets):
     return unique
 
 
-def attempt(cell, columns, kit, rules, rows, metal2=()):
-    """Route and compact one placement, keeping the narrowest of several routings.
+def routing(task):
+    """Route and compact one placement with one adjacency weight and net order.
 
-    metal2 names the nets that may use Metal2.
-    """
+    Returns (key, layout, width, wire, iterations), or the reason it failed as a string."""
+    cell, columns, kit, rules, rows, metal2, adjacency, order = task
     template = kit.template
     ports = set(cell.outputs + cell.inputs)
     grid = make_grid(columns, rows, rules, bool(metal2))
     nets = make_nets(columns, rows, ports, cell.inputs, SUPPLIES, metal2)
-    best = None
-    failures = []
-    for adjacency, order in itertools.product(ADJACENCY, net_orders(nets)):
-        # Leave a placement after three failed routings, to bound the time spent on congested ones
-        if best is None and len(failures) >= GIVE_UP:
-            break
-        try:
-            routes, iterations = router.route(grid, nets, adjacency=adjacency, seed_order=order)
-        except router.RouteError as error:
-            failures.append(str(error))
+    try:
+        routes, iterations = router.route(grid, nets, adjacency=adjacency, seed_order=order)
+    except router.RouteError as error:
+        return str(error)
+    extend_contacts(columns, rows, routes, grid)
+    wide = landings(routes, ports)
+    boxes = column_boxes(columns, rows, routes, rules, wide, template)
+    x, width = compact(columns, boxes, rules, template, edge_margins(rules, template))
+    layout = assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width)
+    small = small_islands(layout, rules)
+    if small:
+        return f"metal below its least area at {small[0]}"
+    used = x[-1]
+    wire = sum(len(result.edges) for result in routes.values())
+    upper = sum(router.is_metal2(node) for result in routes.values() for node in result.nodes)
+    return (width, upper, used, wire), layout, width, wire, iterations
+
+
+def attempts(cell, kit, rules, rows, choices, run):
+    """Route each choice (a placement's columns and its Metal2 nets) several times, keeping the narrowest.
+
+    The first GIVE_UP routings of every choice run together, and the rest only for the choices that routed
+    once, to bound the time spent on congested placements. Returns a result or a list of failures per choice."""
+    plans = []
+    for columns, metal2 in choices:
+        nets = make_nets(columns, rows, set(cell.outputs + cell.inputs), cell.inputs, SUPPLIES, metal2)
+        plans.append([(cell, columns, kit, rules, rows, metal2, adjacency, order)
+                      for adjacency, order in itertools.product(ADJACENCY, net_orders(nets))])
+    outcomes = [[] for _ in plans]
+    first = [(index, task) for index, tasks in enumerate(plans) for task in tasks[:GIVE_UP]]
+    for (index, _), outcome in zip(first, run(routing, [task for _, task in first])):
+        outcomes[index].append(outcome)
+    rest = [(index, task) for index, tasks in enumerate(plans)
+            if any(not isinstance(outcome, str) for outcome in outcomes[index]) for task in tasks[GIVE_UP:]]
+    for (index, _), outcome in zip(rest, run(routing, [task for _, task in rest])):
+        outcomes[index].append(outcome)
+
+    # Keep the narrowest routing of each choice, the earliest on a tie
+    found = []
+    for results in outcomes:
+        routed = [outcome for outcome in results if not isinstance(outcome, str)]
+        if not routed:
+            found.append([outcome for outcome in results])
             continue
-        extend_contacts(columns, rows, routes, grid)
-        wide = landings(routes, ports)
-        boxes = column_boxes(columns, rows, routes, rules, wide, template)
-        x, width = compact(columns, boxes, rules, template, edge_margins(rules, template))
-        layout = assemble(cell, kit, rules, rows, columns, routes, wide, boxes, x, width)
-        small = small_islands(layout, rules)
-        if small:
-            failures.append(f"metal below its least area at {small[0]}")
-            continue
-        used = x[-1]
-        wire = sum(len(result.edges) for result in routes.values())
-        upper = sum(router.is_metal2(node) for result in routes.values() for node in result.nodes)
-        key = (width, upper, used, wire)
-        if best is None or key < best[0]:
-            best = (key, (layout, width, wire, iterations))
-    if best is None:
-        raise router.RouteError(failures[0])
-    return best[1]
+        best = routed[0]
+        for outcome in routed[1:]:
+            if outcome[0] < best[0]:
+                best = outcome
+        found.append(best[1:])
+    return found
 
 
 def small_islands(layout, rules):
@@ -111,10 +131,11 @@ def small_islands(layout, rules):
     return found
 
 
-def routes_at_all(cell, columns, rules, rows, metal2):
+def routes_at_all(task):
     """The first of a few routings that succeeds, or None."""
+    cell, columns, rules, rows, metal2 = task
     grid = make_grid(columns, rows, rules, bool(metal2))
-    nets = make_nets(columns, rows, set(cell.outputs + cell.inputs), cell.inputs, SUPPLIES, metal2)
+    nets = make_nets(columns, rows, set(cell.inputs + cell.outputs), cell.inputs, SUPPLIES, metal2)
     for adjacency in ADJACENCY[:GIVE_UP]:
         try:
             return router.route(grid, nets, adjacency=adjacency)[0]
@@ -123,48 +144,41 @@ def routes_at_all(cell, columns, rules, rows, metal2):
     return None
 
 
-def fewest_metal2(cell, columns, rules, rows):
-    """The smallest sets of nets that must take Metal2 for this placement to route, or [].
-
-    The candidates are the nets that take Metal2 when every net may.
-    """
-    nets = set(cell.inputs + cell.outputs) | {net for column in columns for net in (column.gate, column.p_gate) if net}
-    nets |= {net for column in columns for net in (column.n_net, column.p_net) if net}
-    signals = sorted(nets - set(SUPPLIES))
-    routes = routes_at_all(cell, columns, rules, rows, signals)
-    if routes is None:
-        return []
-    candidates = sorted(name for name, result in routes.items()
-                        if any(router.is_metal2(node) for node in result.nodes))
-    # Try smaller sets first, up to METAL2_TRIALS routings, then fall back on every candidate
-    trials = 0
-    for size in range(1, len(candidates)):
-        found = []
-        for subset in combinations(candidates, size):
-            if trials >= METAL2_TRIALS:
-                return found or [tuple(candidates)]
-            trials += 1
-            if routes_at_all(cell, columns, rules, rows, subset) is not None:
-                found.append(subset)
-        if found:
-            return found
-    return [tuple(candidates)]
+def metal2_candidates(cell, columns, rules, rows, run=map):
+    """The nets that take Metal2 when every net but the pins may, for each placement's columns, or None
+    where a placement does not route even then."""
+    tasks = []
+    for placed in columns:
+        nets = set(cell.inputs + cell.outputs) | {net for column in placed for net in (column.gate, column.p_gate)
+                                                  if net}
+        nets |= {net for column in placed for net in (column.n_net, column.p_net) if net}
+        # Keep pins on Metal1 and poly, because a pin joined through Metal2 under OBS loses its access points
+        signals = tuple(sorted(nets - set(SUPPLIES) - set(cell.inputs + cell.outputs)))
+        tasks.append((cell, placed, rules, rows, signals))
+    found = []
+    for routes in run(routes_at_all, tasks):
+        if routes is None:
+            found.append(None)
+            continue
+        found.append(tuple(sorted(name for name, result in routes.items()
+                                  if any(router.is_metal2(node) for node in result.nodes))))
+    return found
 
 
 # Placements routed per cell, best estimate first, and Metal2 choices routed in full
 PLACEMENTS = 8
 METAL2_CHOICES = 4
-# Routings spent looking for fewer Metal2 nets on one placement
-METAL2_TRIALS = 24
 SUPPLIES = ("VSS", "VDD")
 
 
-def draw(cell, kit):
-    """Place, route and compact the best placements; keep the narrowest."""
+def draw(cell, kit, pool=None):
+    """Place, route and compact the best placements; keep the narrowest. pool, an executor, runs the
+    routings side by side."""
     from . import table
 
     if cell.rows != 1:
         raise LayoutError(f"{cell.name}: double-height cells are not drawn yet")
+    run = pool.map if pool is not None else map
     rules = Rules(kit)
     template = kit.template
     widths = {index: cell.device_widths(stage, rules.grid) for index, stage in enumerate(cell.stages)}
@@ -172,22 +186,20 @@ def draw(cell, kit):
     rows.widths = widths
     stage_orders = [table.orders(cell, stage)[0] for stage in cell.stages]
     arrangements = place.arrangements(cell, stage_orders, PLACEMENTS)
+    placed = [place.make_columns(cell, arrangement) for arrangement in arrangements]
     failures = []
 
     # Route on Metal1 and poly first
     choices = [(rank, arrangement, ()) for rank, arrangement in enumerate(arrangements)]
-    best = route_choices(cell, kit, rules, rows, choices, failures)
+    best = route_choices(cell, kit, rules, rows, choices, placed, failures, run)
 
     # Take Metal2 inside the cell only where no placement routes without it, on the fewest nets
     if best is None:
-        found = []
-        for rank, arrangement in enumerate(arrangements):
-            columns = place.make_columns(cell, arrangement)
-            for subset in fewest_metal2(cell, columns, rules, rows):
-                found.append((len(subset), rank, arrangement, subset))
-        least = min((item[0] for item in found), default=None)
-        choices = [(rank, arrangement, subset) for size, rank, arrangement, subset in found if size == least]
-        best = route_choices(cell, kit, rules, rows, choices[:METAL2_CHOICES], failures)
+        found = [(len(nets), rank, nets) for rank, nets in
+                 enumerate(metal2_candidates(cell, placed, rules, rows, run)) if nets is not None]
+        found.sort()
+        choices = [(rank, arrangements[rank], nets) for _, rank, nets in found[:METAL2_CHOICES]]
+        best = route_choices(cell, kit, rules, rows, choices, placed, failures, run)
     if best is None:
         raise LayoutError(f"{cell.name}: no placement could be routed: " + "; ".join(failures))
     _, arrangement, (layout, width, wire, iterations) = best
@@ -199,15 +211,13 @@ def draw(cell, kit):
     return layout
 
 
-def route_choices(cell, kit, rules, rows, choices, failures):
+def route_choices(cell, kit, rules, rows, choices, placed, failures, run=map):
     """The narrowest of the routed choices, each a placement and the nets that may take Metal2."""
+    results = attempts(cell, kit, rules, rows, [(placed[rank], metal2) for rank, _, metal2 in choices], run)
     best = None
-    for rank, arrangement, metal2 in choices:
-        columns = place.make_columns(cell, arrangement)
-        try:
-            result = attempt(cell, columns, kit, rules, rows, metal2)
-        except router.RouteError as error:
-            failures.append(str(error))
+    for (rank, arrangement, metal2), result in zip(choices, results):
+        if isinstance(result, list):
+            failures.extend(result[:1])
             continue
         _, width, wire, _ = result
         key = (width, wire, rank, metal2)

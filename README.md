@@ -135,7 +135,7 @@ A garbled expression, a net that the cell does not have, an empty expression, a 
 | Gate order | `udal.euler` | every common Euler trail of each stage with the fewest diffusion breaks, then the fewest contacts |
 | Schematic | `udal.schematic` | build/cdl/CELL.cdl from the networks, with sg13_lv_nmos and sg13_lv_pmos |
 | Placement | `udal.place` | the stages side by side in every order and orientation, sharing a diffusion column where two meet at both supplies, ranked by diffusion breaks and by the most nets across one gap |
-| Rows | `udal.rows` | the Metal1 rows over the N strip, the poly contact channel and the P strip, and the rule values the layout uses |
+| Rows | `udal.rows` | the Metal1 rows over the N strip, the poly contact channel and the P strip, wire rows over the gates where a gap leaves room, and the rule values the layout uses |
 | Nets and grid | `udal.wiring` | the terminals of every net on the routing grid, and the contacts that a routing implies |
 | Routing | `udal.route` | Metal1 (and Metal2 where needed) routed by negotiated congestion |
 | Endcaps | `udal.endcaps` | the Metal1 and Metal2 endcaps of every contact, via and wire end |
@@ -146,9 +146,11 @@ A garbled expression, a net that the cell does not have, an empty expression, a 
 | Datasheet, layout part | `udal.datasheet`, `udal.picture` | build/doc/layout/CELL.md from the table and the layout, and a picture of the GDS rendered by KLayout |
 | Area report | `udal.comparison` | build/doc/kit_comparison.md, from Yosys's mapping of each stated function onto the kit's cells |
 
-The eight best placements are routed. A placement is routed several times (three adjacency weights and up to eight fixed routing orders), a placement that fails its first three routings is left, and the narrowest result is kept. Contacts get their Metal1 endcap (rule M1.c1) above or below where the column leaves room, and to the side where it does not, so that compaction pays for it in width. Vias get theirs the same way (rules V1.c1 and M2.c1), and a Metal1 or Metal2 piece smaller than its layer's least area (rules M1.d and M2.d) makes the routing fail.
+The eight best placements are routed. A placement is routed several times (three adjacency weights and up to eight fixed routing orders), a placement that fails its first three routings is left, and the narrowest result is kept. The routings of all placements of a cell run side by side on as many workers as the machine has cores, and the cells are drawn one after another.
 
-Metal2 is used only when no placement routes on Metal1 and poly. The generator then looks for the fewest nets that must take Metal2, starting from the nets that take it when every net may, in at most 24 routings per placement before it settles for all of those nets, and prices a Metal2 node at 40 Metal1 nodes so that those nets use as little of it as they can. Metal2 runs on rows at least its pitch apart, and every Metal2 and Via1 shape is an obstruction in the LEF. The cell's datasheet names the nets and the reason.
+Metal1 runs on rows at the pitch that clears two Via1 landings. The N strip, the poly contact channel and the P strip each hold their own rows, and where the gap between the channel and a strip leaves a whole pitch on each side (0.78 um between the channel and the P strip of ud_tffr_1), one more row is added there. It carries Metal1 across the gates and no contact. Contacts get their Metal1 endcap (rule M1.c1) above or below where the column leaves room, and to the side where it does not, so that compaction pays for it in width. Vias get theirs the same way (rules V1.c1 and M2.c1), and a Metal1 or Metal2 piece smaller than its layer's least area (rules M1.d and M2.d) makes the routing fail.
+
+Metal2 is used only when no placement routes on Metal1 and poly. The generator then routes every placement once with every net but the pins allowed on Metal2, and routes in full the four placements whose routing put the fewest nets on Metal2, with only those nets allowed on it. A Metal2 node is priced at 40 Metal1 nodes so that those nets use as little of it as they can. A pin never takes Metal2: it is joined on Metal1 and poly, because a pin whose pieces meet only through Metal2 under OBS has no access point for the router at some placements. Metal2 runs on rows at least its pitch apart, and every Metal2 and Via1 shape is an obstruction in the LEF. The cell's datasheet names the nets and the reason.
 
 ## Characterisation
 
