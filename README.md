@@ -198,12 +198,13 @@ The characteriser prints each job as it ends, with the cell, the corner, the arc
 
 ## Benches
 
-The benches in benches/ are plain ngspice decks that signoff runs on the extracted cells, at both corners, and each has its document in doc/benches/ with its stimulus, figures, limits and results.
+The benches in benches/ are plain ngspice decks that signoff runs on the extracted cells, at both corners. The bench tffr_pulse is a command instead (src/udal/pulsebench.py), which writes its deck from the committed Liberty of each corner. Each bench has its document in doc/benches/ with its stimulus, figures, limits and results.
 
 | Bench | Cell | Figure | Limit | Status |
 |---|---|---|---|---|
 | tffr_toggle | ud_tffr_1 | `wrong_samples`, Q against a reference after each CLK edge and reset event | 0 | 0 of 40 at both corners |
 | tffr_idle | ud_tffr_1, sg13g2_dfrbp_1 | `idle_energy_fj`, supply energy plus CLK pin charge per idle cycle | at most 8 fJ | 7.54 fJ at typ_1p20V_25C and 6.04 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 |
+| tffr_pulse | ud_tffr_1 | `wrong_samples`, Q after each CLK rise with T high, at the Liberty minimum CLK high and low widths of every slew, with the largest and the smallest Liberty load | 0 | 4 of 48 at both corners, all at 0.3 pF, where the CLK high pulses lose their toggles |
 
 Each is a [[bench]] of signoff/udal.toml with a [[spec]] row, and the figures above come from signoff's run of them on the extracted cell (documents in doc/benches/).
 
