@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 # Run the sources of this tree, also in signoff's fault copies
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all library models liberty views check pytest signoff test clean
+.PHONY: all library pinaccess models liberty views check pytest signoff test clean
 
 all: library models
 
@@ -26,6 +26,10 @@ $(VENV)/bin/python:
 library: | $(ENVIRONMENT)
 	$(UDAL) build $(CELLS)
 	$(PYTHON) -m udal.comparison --out build/doc/kit_comparison.md
+
+# Place every cell (or CELLS) alone at each offset to the Metal2 tracks and ask the router for its pin access
+pinaccess: library
+	$(PYTHON) -m udal.pinaccess $(CELLS)
 
 # Extract what was just drawn, characterise it at every corner, then write Liberty, Verilog and datasheets
 models: library
@@ -58,8 +62,8 @@ endef
 signoff: library models
 	$(signoff_run)
 
-# Test on the views and models just built, then sign them off
-test: library models
+# Check pin access on the library just built, test on its views and models, then sign them off
+test: library pinaccess models
 	$(PYTHON) -m pytest -q
 	$(signoff_run)
 
