@@ -15,13 +15,14 @@ make test     # build, test and sign off
 
 On first use `make` creates the Python environment .venv with `python3.11 -m venv` and installs the project with its test extras from PyPI into it, and later runs reuse it. To use another interpreter, give `PYTHON=path/to/python` (it must have the project's dependencies) or `BASE_PYTHON=path/to/python3.11` (for the environment).
 
-What the project cannot install for you must be on your PATH: Python 3.11 as `python3.11`, Magic 8.3, netgen, KLayout, ngspice 45, Yosys, Icarus Verilog, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset).
+What the project cannot install for you must be on your PATH: Python 3.11 as `python3.11`, Magic 8.3, netgen, KLayout, ngspice 45, Yosys, Icarus Verilog, OpenROAD, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset), and `FLOW_HOME` at the flow folder of OpenROAD-flow-scripts, whose platform ihp-sg13g2 the pin access check places cells in (/opt/orfs/flow when it is unset).
 
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell into build/ and the area report against the kit's cells, then characterises the cells (`make models`); `make library CELLS="ud_ha_1"` builds only the cells named |
 | `make models` | extracts the cells with `signoff extract`, characterises them at both corners, and writes build/lib/, build/verilog/ and the datasheets |
-| `make test` | builds the library and its models, runs the pytest tests on them and then `signoff run signoff/udal.toml`, and prints signoff/pending |
+| `make pinaccess` | places each cell alone at every offset to the Metal2 tracks and asks OpenROAD's detailed router for the access points of its signal pins (see "Pin access" below); `make pinaccess CELLS="ud_ha_1"` judges only the cells named |
+| `make test` | builds the library, checks its pin access, builds the models, runs the pytest tests on them and then `signoff run signoff/udal.toml`, and prints signoff/pending |
 | `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
 | `.ci/run` | what CI runs on a clean clone: checks for the tools above on a plain PATH, then runs `make test` with that PATH and an empty HOME |
@@ -222,6 +223,24 @@ The generator reads these numbers from the kit on every build. They are given he
 | Pins | Metal1, each with a segment at least 0.21 um wide and 0.29 um long for a Via1 landing |
 
 Every layer is kept at least half its spacing rule from the cell's sides, and the P diffusion 0.11 um, so that the pSD that Magic grows stays inside the template.
+
+## Pin access
+
+Every signal pin must be reachable by OpenROAD's detailed router wherever the cell can be placed. `make pinaccess`, which `make test` runs before the models are built, places each cell alone in a floorplan of the ORFS platform ihp-sg13g2 (its tech LEF, its sg13g2_stdcell.lef for the CoreSite, its make_tracks.tcl and its routing layers Metal2 to Metal5) and runs the router's `pin_access` command. A site is 0.48 um wide and the Metal2 tracks are 0.42 um apart, so the pattern of sites and tracks repeats every 3.36 um and a cell can stand at 7 offsets to the tracks. The check places the cell at each offset in an R0 row (orientations R0 and MY) and in an MX row (orientations MX and R180), which makes 28 placements per cell. VDD and VSS are not judged.
+
+Each placement is one OpenROAD run with one thread, and the runs of all cells share as many workers as the machine gives the check cores. The check prints one line for each cell as it ends, and a summary line. A pin without an access point reads as follows.
+
+```
+pinaccess ud_tffr_1: RESET_B has no access point at offset 0 (x = 0.00 um), R0 row, R0
+```
+
+The offset k places the cell's left edge at x = 0.48·k um from a point where a site edge lies on a Metal2 track, in the row and orientation named. The Tcl script, netlist and log of each run are kept in build/pinaccess/CELL/ under the placement's name, here R0row_R0_off0. When one pin has no access point, `pin_access` stops with a Tcl error, so the check reads the router's DRT-0073 lines rather than the database. The router names only the first such pin of a placement, so the check runs that placement again with the named pin left unconnected (R0row_R0_off0.2 and so on) until no further pin fails.
+
+The check also fails, and says why, when it cannot judge a cell: when OpenROAD is missing or stops, a LEF or platform file is missing or unreadable, a log lacks the script's end marker or holds an error line other than DRT-0073, the router names a pin that the cell does not have, or the cell has no signal pin. To judge cells from another LEF, such as the kit's, give the file and the cell names.
+
+```
+.venv/bin/python -m udal.pinaccess --lef /opt/orfs/flow/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef sg13g2_dfrbp_1
+```
 
 ## Repository
 
