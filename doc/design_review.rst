@@ -1,7 +1,9 @@
 Design review
 =============
 
-Each row is a fault found in the plan before design work, with its failing case. Rows 1 to 12 come from the first review of the plan, whose reviewers worked concrete cases with the kit's files and short simulations. Rows 13 to 16 are cases from a second review that was done by reading alone. They concern parts that are not built yet, so each was checked here against the plan by reasoning and none was simulated.
+Each row is a fault found in the plan before design work, with its failing case. Rows 1 to 12 come from the first review of the plan, whose reviewers worked concrete cases with the kit's files and short simulations. Rows 13 to 16 are cases from a second review that was done by reading alone. They concern parts that are not built yet, so each was checked here against the plan by reasoning and none was simulated. Rows 17 to 20 come from a review of the changed block, also by reading alone, and concern the block, which is not built yet.
+
+Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases on the extracted ud_tffr_1 and on the kit's ORFS platform.
 
 "Not covered yet" names the row of signoff/pending that holds the item until the part that covers it is built.
 
@@ -58,7 +60,7 @@ Each row is a fault found in the plan before design work, with its failing case.
      - The kit-only counter spends 19 fJ per flop per idle cycle at tt, so merging toggle and carry logic alone gives an energy ratio of 0.82 at best and about 0.91 in practice, against 0.85 required.
      - blocks sign-off
      - The counter cells gate their internal clock with their own enable, with a budget of 8 fJ per idle cycle per slice at tt. The bench states its stimulus and reports idle energy per cycle too.
-     - On the extracted ud_tffr_1 the idle bench (benches/tffr_idle.sp, cell supply plus the CLK pin's charge) gives at most 7.54 fJ per cycle at typ_1p20V_25C and 6.04 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 in the same deck, as signoff's [[spec]] row tffr_idle_energy (at most 8 fJ) in every CI run; a hand estimate of the capacitance on CLK agrees within a factor of 0.85 (tests/test_benches.py). Not covered yet: udal:spec:energy_ratio, plan:bench:counter_energy
+     - On the extracted ud_tffr_1 the idle bench (benches/tffr_idle.sp, cell supply plus the CLK pin's charge) gives at most 6.17 fJ per cycle at typ_1p20V_25C and 4.93 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 in the same deck, as signoff's [[spec]] row tffr_idle_energy (at most 8 fJ) in every CI run; the bench gives 0.81 to 0.83 times a hand estimate of the capacitance on CLK (tests/test_benches.py). Not covered yet: udal:spec:energy_ratio, plan:bench:counter_energy
    * - 10
      - With internal energy on output arcs only, a flop's CLK pin carries none, and the kit's dfrbp_1 tables include load energy, so a Liberty sum reads 1.57 times the simulated counter.
      - blocks sign-off
@@ -94,3 +96,43 @@ Each row is a fault found in the plan before design work, with its failing case.
      - wrong result
      - Holds for the plan. A third flop is added in the CLK domain and the count enable is formed from the second and third flops only, in both versions.
      - not covered yet: plan:block:pixel_counter
+   * - 17
+     - Two extracted blocks of at least 700 devices each cost about 6 s per clock period in ngspice, so 64 pulses at one every 4 periods take about 28 minutes per corner and CI about 75 minutes.
+     - blocks sign-off
+     - The bench takes N pulses, sized from a measured run of 10 periods so that one corner takes at most 8 minutes, and at least 16. Idle energy comes from 4 periods after the window.
+     - not covered yet: plan:bench:counter_energy
+   * - 18
+     - At count 1 the gated clock rises at 30.1 ns and a neighbour fires at 29.9 ns, so T0 falls at 30.15 ns. Bit 0's latch holds 0, bit 1's, one and2 delay later, holds 1, and the count goes from 1 to 3.
+     - wrong result
+     - The inhibit passes a flop in the CLK domain and acts on the enable of the block's clock gate, so one decision holds for every bit. Tests move NHIT within 0.2 ns of the enabling edge at counts 1 and 127.
+     - not covered yet: plan:block:pixel_counter
+   * - 19
+     - Dead-time cases at phases k/8 of a period with a second pulse 2.5 periods later put DISC edges on CLK edges at k = 0 and k = 4, where the zero-delay RTL reference counts 1 or 2 by event order.
+     - wastes a day
+     - The phases are (k + 0.5)/8. A second pulse 1.5 periods later always counts once, one at the stated bound always twice, and 2.5 periods has a table of expected counts per phase.
+     - not covered yet: plan:block:pixel_counter
+   * - 20
+     - At the slow corner a first pulse at -0.3 ns, the enable from 20.5 to 30.5 ns and the clear's release at about 30.6 ns plus recovery lose a second pulse at 30.7 ns, 3.1 periods after the first.
+     - minor
+     - The dead time is stated as three periods plus 1.5 ns and tested at that bound.
+     - not covered yet: plan:block:pixel_counter
+   * - 21
+     - The master stage and the slave keeper of ud_tffr_1 read Q itself. At typ_1p20V_25C with T high, the extracted cell never toggles with 100 fF on Q and a 300 ps CLK high pulse, nor with 300 fF and any pulse up to 500 ps, while its Liberty allows 0.3 pF and a 219 ps pulse.
+     - wrong result
+     - The master and the slave keeper read the inner node QI, which a small inverter makes from SB, and an output inverter of its own drives Q, as in the kit's flops.
+     - COVERED_21
+   * - 22
+     - A repair that makes RESET_B reachable by putting its own Metal2 into its PIN breaks the specification's rails and pins on Metal1, and signoff's lef check would not notice.
+     - wrong result
+     - Pins stay on Metal1. The generator never puts a pin net on Metal2, so a pin's pieces are joined on Metal1 and poly, and the LEF writer lists every Metal2 and Via1 shape under OBS.
+     - COVERED_22
+   * - 23
+     - 112 placements of ud_tffr_1 took 852 s on 2 threads (173 s for sg13g2_dfrbp_1), so a sweep of four flop-like cells alone would break 60 minutes of CI on 2 cores.
+     - blocks sign-off
+     - The check places each cell at the 7 offsets that the 0.42 um Metal2 tracks allow against the 0.48 um site, in one R0 row and one MX row with both orientations each (28 placements), with cells in parallel and a budget of 5 minutes on 8 cores.
+     - COVERED_23
+   * - 24
+     - When one pin has no access point, pin_access stops with a Tcl error and stores none, so a check that reads the database reports every pin of every placement as missing. A test written as failing at the offset that OBS leaves open has its sense backwards.
+     - minor
+     - The check reads the router's DRT-0073 lines, and its test cell must pass at the open offset and fail at the others.
+     - COVERED_24

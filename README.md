@@ -195,7 +195,7 @@ The Verilog model of a flop states the register from the table and gives `$setup
 
 The tables of one stored state run side by side in one ngspice process per trial. Run alone on 8 workers with the code of commit 188f781 (`python -m udal.characterise ud_tffr_1`), ud_tffr_1 took 4250 transients in 255 s for both corners, 30 minutes of processor time.
 
-Note that the latched T is stored too, and a Liberty `when` cannot name it. After a toggle in which T falls while CLK is high, the next CLK fall still draws about 36 fJ, where the idle cycle with T low since CLK was low draws 0.3 fJ. The Liberty file gives the steady case. signoff's energy item for CLK may take the other history, so it stands in signoff/pending with the measured figures, and tests/test_flop_energy.py checks both cases with a simulation of its own.
+Note that the latched T is stored too, and a Liberty `when` cannot name it. After a toggle in which T falls while CLK is high, the next CLK fall still draws 47.6 fJ at typ_1p20V_25C and 38.7 fJ at slow_1p08V_125C, where the idle cycle with T low since CLK was low draws less than 0.3 fJ (runs of the deck of tests/test_flop_energy.py on the cell of this release). The Liberty file gives the steady case. signoff's energy item for CLK may take the other history, so it stands in signoff/pending with the measured figures, and tests/test_flop_energy.py checks both cases with a simulation of its own.
 
 The characteriser prints each job as it ends, with the cell, the corner, the arcs whose tables are complete and the jobs done, each out of its total, and at the end the number of transients and operating points it ran. It stops on any ngspice error, any measurement that is missing or not a number, and any output that has not settled within 2% of its rail at the end of each half of a transient.
 
@@ -206,8 +206,8 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 | Bench | Cell | Figure | Limit | Status |
 |---|---|---|---|---|
 | tffr_toggle | ud_tffr_1 | `wrong_samples`, Q against a reference after each CLK edge and reset event | 0 | 0 of 40 at both corners |
-| tffr_idle | ud_tffr_1, sg13g2_dfrbp_1 | `idle_energy_fj`, supply energy plus CLK pin charge per idle cycle | at most 8 fJ | 7.54 fJ at typ_1p20V_25C and 6.04 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 |
-| tffr_pulse | ud_tffr_1 | `wrong_samples`, Q after each CLK rise with T high, at the Liberty minimum CLK high and low widths of every slew, with the largest and the smallest Liberty load | 0 | 4 of 48 at both corners, all at 0.3 pF, where the CLK high pulses lose their toggles |
+| tffr_idle | ud_tffr_1, sg13g2_dfrbp_1 | `idle_energy_fj`, supply energy plus CLK pin charge per idle cycle | at most 8 fJ | 6.17 fJ at typ_1p20V_25C and 4.93 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 |
+| tffr_pulse | ud_tffr_1 | `wrong_samples`, Q after each CLK rise with T high, at the Liberty minimum CLK high and low widths of every slew, with the largest and the smallest Liberty load | 0 | 0 of 48 at both corners; 4 of 48, all at 0.3 pF, before Q left the storage loop |
 
 Each is a [[bench]] of signoff/udal.toml with a [[spec]] row, and the figures above come from signoff's run of them on the extracted cell (documents in doc/benches/).
 

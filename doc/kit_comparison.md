@@ -12,5 +12,5 @@ yosys -p "read_verilog $CELL.v; synth -top $CELL; dfflibmap -liberty $LIB; abc -
 |---|---|---:|---|---:|---:|
 | ud_a2oa21oi_1 | 3.36 x 3.78 | 12.70 | sg13g2_a22oi_1 + sg13g2_or2_1 | 19.92 | 0.64 |
 | ud_ha_1 | 5.28 x 3.78 | 19.96 | sg13g2_and2_1 + sg13g2_xor2_1 | 23.59 | 0.85 |
-| ud_fa_1 | 10.56 x 3.78 | 39.92 | sg13g2_a21oi_1 + sg13g2_a22oi_1 + sg13g2_inv_1 + sg13g2_nand3_1 + 2 × sg13g2_nor2_1 | 48.95 | 0.82 |
-| ud_tffr_1 | 19.68 x 3.78 | 74.39 | sg13g2_dfrbpq_1 + sg13g2_xor2_1 | 63.50 | 1.17 |
+| ud_fa_1 | 10.08 x 3.78 | 38.10 | sg13g2_a21oi_1 + sg13g2_a22oi_1 + sg13g2_inv_1 + sg13g2_nand3_1 + 2 × sg13g2_nor2_1 | 48.95 | 0.78 |
+| ud_tffr_1 | 18.72 x 3.78 | 70.76 | sg13g2_dfrbpq_1 + sg13g2_xor2_1 | 63.50 | 1.11 |

@@ -34,14 +34,14 @@ The deck also prints the parts of each figure in joules (`supply_tffr_q0`, `cloc
 
 ## Results
 
-These figures come from `signoff run signoff/udal.toml --only drawn,spec` on the cell extracted from its layout (Magic, capacitance only), in this working tree before commit. sg13g2_dfrbp_1 is the netlist that signoff gives for the kit's cell. signoff runs the deck at both corners as the [[bench]] tffr_idle, and the [[spec]] row tffr_idle_energy holds `idle_energy_fj` to at most 8 fJ.
+These figures come from `signoff sim signoff/udal.toml tffr_idle` at each corner, on the cell extracted from its layout (Magic, capacitance only) by `signoff extract`, for the cell of this release. sg13g2_dfrbp_1 is the netlist that signoff gives for the kit's cell. signoff runs the deck at both corners as the [[bench]] tffr_idle, and the [[spec]] row tffr_idle_energy holds `idle_energy_fj` to at most 8 fJ.
 
 | Corner | ud_tffr_1, Q at 0 (fJ) | ud_tffr_1, Q at 1 (fJ) | `idle_energy_fj` | `dfrbp_idle_energy_fj` |
 |---|---:|---:|---:|---:|
-| typ_1p20V_25C | 7.50 | 7.54 | 7.54 | 26.3 |
-| slow_1p08V_125C | 6.00 | 6.04 | 6.04 | 21.3 |
+| typ_1p20V_25C | 6.14 | 6.17 | 6.17 | 26.3 |
+| slow_1p08V_125C | 4.90 | 4.93 | 4.93 | 21.3 |
 
-Nearly all of the ud_tffr_1 figure is the CLK pin. On the schematic the same deck gave 4.45 fJ at typ_1p20V_25C. The difference is the wiring that the layout adds to CLK (3.0 fF in the extracted netlist, partly on Metal2), so the margin to the 8 fJ limit is small at typ_1p20V_25C. sg13g2_dfrbp_1 takes most of its figure from its own supply, because its internal clock inverters switch on every cycle.
+Nearly all of the ud_tffr_1 figure is the CLK pin. The wiring that the layout adds to CLK is 2.1 fF in the extracted netlist, all on Metal1 and poly. The cell of the previous release had 3.0 fF there, partly on Metal2, and gave 7.54 fJ at typ_1p20V_25C and 6.04 fJ at slow_1p08V_125C. sg13g2_dfrbp_1 takes most of its figure from its own supply, because its internal clock inverters switch on every cycle.
 
 ## Hand estimate
 
@@ -49,16 +49,16 @@ The estimate is the capacitance that CLK switches times VDD². An idle cycle swi
 
 | Device | Type | W x L (um) | Role | Counted | C at typ_1p20V_25C (fF) |
 |---|---|---|---|---|---:|
-| X22 | PMOS | 0.74 x 0.13 | T latch, write | overlap only (EN and s1_p1 low) | 0.670 |
-| X35 | NMOS | 0.50 x 0.13 | T latch, keeper | channel and overlap (EN and s3_n1 low) | 0.847 |
-| X29 | NMOS | 0.50 x 0.13 | GCLKB NAND | overlap only (GCLKB high, s4_n1 at VDD − Vt) | 0.594 |
-| X25 | PMOS | 0.74 x 0.13 | GCLKB NAND | channel and overlap (GCLKB and VDD high) | 1.045 |
+| X10 | PMOS | 0.74 x 0.13 | T latch, write | overlap only (EN and s1_p1 low) | 0.670 |
+| X38 | NMOS | 0.50 x 0.13 | T latch, keeper | channel and overlap (EN and s3_n1 low) | 0.847 |
+| X2 | NMOS | 0.50 x 0.13 | GCLKB NAND | overlap only (GCLKB high, s4_n1 at VDD − Vt) | 0.594 |
+| X22 | PMOS | 0.74 x 0.13 | GCLKB NAND | channel and overlap (GCLKB and VDD high) | 1.045 |
 
 | Corner | Estimate (fJ) | Bench, Q at 0 (fJ) | Ratio | Bench, Q at 1 (fJ) | Ratio |
 |---|---:|---:|---:|---:|---:|
-| typ_1p20V_25C | 8.90 | 7.50 | 0.84 | 7.54 | 0.85 |
-| slow_1p08V_125C | 7.06 | 6.00 | 0.85 | 6.04 | 0.86 |
+| typ_1p20V_25C | 7.55 | 6.14 | 0.81 | 6.17 | 0.82 |
+| slow_1p08V_125C | 5.96 | 4.90 | 0.82 | 4.93 | 0.83 |
 
-These come from `pytest -s tests/test_benches.py` on the extracted netlist, whose CLK wiring (3.0 fF) the estimate counts as grounded.
+These come from `pytest -s tests/test_benches.py` on the extracted netlist, whose CLK wiring (2.1 fF) the estimate counts as grounded.
 
 The estimate must be within a factor of 1.5 of the bench figure either way. `tests/test_benches.py` runs the deck at both corners and compares each state's figure with the estimate. It also checks that a figure exactly 1.51 times the estimate, or 1.51 times below it, is refused. The test reads the extracted netlist in `build/extracted/`, fails when it is missing, and prints the devices it counts by their names in that netlist. You can see its output with `python -m pytest -s tests/test_benches.py`.

@@ -48,11 +48,11 @@ The expected levels run on from the clear regardless of what Q did before. A los
 
 ## Results
 
-These figures come from `signoff sim signoff/udal.toml tffr_pulse --corner typ_1p20V_25C` and the same with `--corner slow_1p08V_125C`, on the cell extracted from its layout (Magic, capacitance only) by `signoff extract`, in this working tree before commit. The typical run took 49 s and the slow run 77 s, side by side on one thread each.
+These figures come from `signoff sim signoff/udal.toml tffr_pulse --corner typ_1p20V_25C` and the same with `--corner slow_1p08V_125C`, on the cell extracted from its layout (Magic, capacitance only) by `signoff extract`, with the Liberty of this release. Its master stage and slave keeper read the inner node QI, and an output inverter of its own drives Q.
 
 | Corner | samples | wrong_samples | at 0.3 pF | at 0.001 pF |
 |---|---:|---:|---:|---:|
-| typ_1p20V_25C | 48 | 4 | 4 | 0 |
-| slow_1p08V_125C | 48 | 4 | 4 | 0 |
+| typ_1p20V_25C | 48 | 0 | 0 | 0 |
+| slow_1p08V_125C | 48 | 0 | 0 | 0 |
 
-At 0.3 pF neither CLK high pulse toggles Q at any slew, at either corner, while the rise of step 3 and both low pulses do. Each run so shows one wrong sample, after step 1. At 0.001 pF every sample is right. The cell fails the [[spec]] row tffr_pulse, which holds `wrong_samples` to 0, because its master stage and slave keeper read Q itself.
+The cell of the previous release, whose master stage and slave keeper read Q itself, gave 4 wrong samples of 48 at both corners, all at 0.3 pF. There, neither CLK high pulse toggled Q at any slew, while the plain rise and both low pulses did, so each run showed one wrong sample. The [[spec]] row tffr_pulse holds `wrong_samples` to 0 at both corners.

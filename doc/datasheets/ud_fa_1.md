@@ -2,7 +2,7 @@
 
 # ud_fa_1
 
-ud_fa_1 gives CO = A·B + A·CI + B·CI, S = A·!B·!CI + !A·B·!CI + !A·!B·CI + A·B·CI. It holds 28 transistors in 4 stages and is 10.56 um wide and 3.78 um tall (39.92 um²), 22 sites of the kit's core row.
+ud_fa_1 gives CO = A·B + A·CI + B·CI, S = A·!B·!CI + !A·B·!CI + !A·!B·CI + A·B·CI. It holds 28 transistors in 4 stages and is 10.08 um wide and 3.78 um tall (38.10 um²), 21 sites of the kit's core row.
 
 ## Pins
 
@@ -31,7 +31,7 @@ From left to right the row holds the stages CO (CO_N), CO_N (B A CI A B), S_N (C
 
 ## Wiring
 
-CI is wired partly on Metal2 inside the cell. Its Metal2 and Via1 shapes are listed under OBS in the LEF, so the router does not use Metal2 over them. No placement of the stages could be wired on Metal1 and poly alone. The poly contacts of A, B, CI and CO_N alternate pairwise along the contact row, and one metal layer can join at most two nets that alternate pairwise, one on each side of the row.
+CO_N, S_N are wired partly on Metal2 inside the cell. Their Metal2 and Via1 shapes are listed under OBS in the LEF, so the router does not use Metal2 over them. No placement of the stages could be wired on Metal1 and poly alone. The poly contacts of A, B, CI and CO_N alternate pairwise along the contact row, and one metal layer can join at most two nets that alternate pairwise, one on each side of the row.
 
 ## Layout
 
@@ -47,37 +47,37 @@ Every figure is read from the cell's Liberty files at an input slew of 96.6 ps a
 
 | Arc | Condition | Sense | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
 |---|---|---|---|---|---|---|
-| A → CO | any | positive unate | 211.4 | 237.6 | 110.5 | 97.0 |
-| B → CO | any | positive unate | 210.6 | 238.6 | 110.5 | 96.7 |
-| CI → CO | any | positive unate | 199.7 | 223.8 | 109.9 | 100.3 |
-| A → S | `(!B*!CI)+(B*CI)` | positive unate | 222.8 | 257.1 | 110.6 | 97.2 |
-| A → S | `(!B*CI)+(B*!CI)` | negative unate | 318.1 | 295.4 | 107.0 | 88.4 |
-| B → S | `(!A*!CI)+(A*CI)` | positive unate | 229.3 | 262.9 | 110.9 | 97.3 |
-| B → S | `(!A*CI)+(A*!CI)` | negative unate | 316.4 | 294.8 | 107.0 | 88.3 |
-| CI → S | `(!A*!B)+(A*B)` | positive unate | 230.2 | 268.0 | 110.6 | 97.2 |
-| CI → S | `(!A*B)+(A*!B)` | negative unate | 296.2 | 277.8 | 106.4 | 90.5 |
+| A → CO | any | positive unate | 203.6 | 225.6 | 110.4 | 96.4 |
+| B → CO | any | positive unate | 204.0 | 230.0 | 110.5 | 96.1 |
+| CI → CO | any | positive unate | 198.0 | 221.9 | 109.8 | 99.7 |
+| A → S | `(!B*!CI)+(B*CI)` | positive unate | 214.7 | 245.8 | 110.2 | 96.2 |
+| A → S | `(!B*CI)+(B*!CI)` | negative unate | 302.2 | 283.4 | 106.8 | 87.7 |
+| B → S | `(!A*!CI)+(A*CI)` | positive unate | 222.3 | 253.0 | 110.3 | 96.2 |
+| B → S | `(!A*CI)+(A*!CI)` | negative unate | 302.4 | 284.2 | 106.8 | 87.7 |
+| CI → S | `(!A*!B)+(A*B)` | positive unate | 221.9 | 259.2 | 110.0 | 96.3 |
+| CI → S | `(!A*B)+(A*!B)` | negative unate | 291.2 | 271.3 | 106.3 | 89.4 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
 
 | Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
 |---|---|---|---|
-| A | 11.64 | 11.65 | 11.62 |
-| B | 12.17 | 12.15 | 12.19 |
-| CI | 10.04 | 10.04 | 10.05 |
+| A | 10.76 | 10.76 | 10.77 |
+| B | 11.77 | 11.74 | 11.80 |
+| CI | 9.63 | 9.64 | 9.62 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
 
 | Arc | Condition | Output rise (fJ) | Output fall (fJ) |
 |---|---|---|---|
-| A → CO | any | 8.25 | 15.42 |
-| B → CO | any | 6.82 | 15.49 |
-| CI → CO | any | 6.34 | 13.74 |
-| A → S | `(!B*!CI)+(B*CI)` | 2.27 | 20.17 |
-| A → S | `(!B*CI)+(B*!CI)` | 15.40 | 8.27 |
-| B → S | `(!A*!CI)+(A*CI)` | 0.27 | 21.67 |
-| B → S | `(!A*CI)+(A*!CI)` | 16.11 | 6.84 |
-| CI → S | `(!A*!B)+(A*B)` | 1.56 | 21.32 |
-| CI → S | `(!A*B)+(A*!B)` | 13.75 | 6.33 |
+| A → CO | any | 7.27 | 14.73 |
+| B → CO | any | 5.65 | 15.69 |
+| CI → CO | any | 6.38 | 13.06 |
+| A → S | `(!B*!CI)+(B*CI)` | 2.99 | 17.70 |
+| A → S | `(!B*CI)+(B*!CI)` | 14.72 | 7.29 |
+| B → S | `(!A*!CI)+(A*CI)` | 0.53 | 19.95 |
+| B → S | `(!A*CI)+(A*!CI)` | 15.87 | 5.68 |
+| CI → S | `(!A*!B)+(A*B)` | 3.83 | 18.64 |
+| CI → S | `(!A*B)+(A*!B)` | 13.07 | 6.37 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
 
@@ -99,47 +99,47 @@ Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on b
 
 | Arc | Condition | Sense | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
 |---|---|---|---|---|---|---|
-| A → CO | any | positive unate | 321.4 | 362.8 | 172.2 | 157.3 |
-| B → CO | any | positive unate | 323.3 | 366.5 | 172.2 | 156.6 |
-| CI → CO | any | positive unate | 301.2 | 340.2 | 171.2 | 162.2 |
-| A → S | `(!B*!CI)+(B*CI)` | positive unate | 342.8 | 396.7 | 172.2 | 157.7 |
-| A → S | `(!B*CI)+(B*!CI)` | negative unate | 489.7 | 459.4 | 165.9 | 143.9 |
-| B → S | `(!A*!CI)+(A*CI)` | positive unate | 356.0 | 409.4 | 172.5 | 158.3 |
-| B → S | `(!A*CI)+(A*!CI)` | negative unate | 490.6 | 461.6 | 165.9 | 143.8 |
-| CI → S | `(!A*!B)+(A*B)` | positive unate | 359.8 | 417.1 | 172.2 | 157.6 |
-| CI → S | `(!A*B)+(A*!B)` | negative unate | 453.9 | 430.2 | 165.1 | 147.1 |
+| A → CO | any | positive unate | 307.1 | 341.7 | 171.9 | 156.2 |
+| B → CO | any | positive unate | 311.2 | 351.2 | 171.9 | 155.7 |
+| CI → CO | any | positive unate | 297.8 | 336.6 | 171.0 | 161.6 |
+| A → S | `(!B*!CI)+(B*CI)` | positive unate | 329.6 | 377.9 | 171.4 | 156.1 |
+| A → S | `(!B*CI)+(B*!CI)` | negative unate | 462.3 | 438.7 | 165.7 | 143.1 |
+| B → S | `(!A*!CI)+(A*CI)` | positive unate | 344.5 | 392.6 | 171.8 | 156.5 |
+| B → S | `(!A*CI)+(A*!CI)` | negative unate | 466.3 | 443.3 | 165.6 | 143.1 |
+| CI → S | `(!A*!B)+(A*B)` | positive unate | 345.6 | 403.0 | 171.4 | 155.9 |
+| CI → S | `(!A*B)+(A*!B)` | negative unate | 445.4 | 419.2 | 164.8 | 145.5 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
 
 | Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
 |---|---|---|---|
-| A | 11.26 | 11.29 | 11.22 |
-| B | 11.78 | 11.77 | 11.79 |
-| CI | 9.71 | 9.72 | 9.71 |
+| A | 10.38 | 10.39 | 10.38 |
+| B | 11.37 | 11.35 | 11.40 |
+| CI | 9.30 | 9.32 | 9.28 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
 
 | Arc | Condition | Output rise (fJ) | Output fall (fJ) |
 |---|---|---|---|
-| A → CO | any | 6.89 | 12.47 |
-| B → CO | any | 5.77 | 12.40 |
-| CI → CO | any | 5.25 | 11.08 |
-| A → S | `(!B*!CI)+(B*CI)` | 2.27 | 16.25 |
-| A → S | `(!B*CI)+(B*!CI)` | 12.46 | 6.88 |
-| B → S | `(!A*!CI)+(A*CI)` | 0.66 | 17.51 |
-| B → S | `(!A*CI)+(A*!CI)` | 13.00 | 5.77 |
-| CI → S | `(!A*!B)+(A*B)` | 1.62 | 17.03 |
-| CI → S | `(!A*B)+(A*!B)` | 11.06 | 5.25 |
+| A → CO | any | 6.06 | 11.86 |
+| B → CO | any | 4.80 | 12.56 |
+| CI → CO | any | 5.28 | 10.52 |
+| A → S | `(!B*!CI)+(B*CI)` | 2.85 | 14.21 |
+| A → S | `(!B*CI)+(B*!CI)` | 11.86 | 6.06 |
+| B → S | `(!A*!CI)+(A*CI)` | 0.88 | 16.09 |
+| B → S | `(!A*CI)+(A*!CI)` | 12.77 | 4.80 |
+| CI → S | `(!A*!B)+(A*B)` | 3.43 | 14.86 |
+| CI → S | `(!A*B)+(A*!B)` | 10.50 | 5.28 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_fa_1.spice at each corner).
 
 | Input state | Leakage (pW) |
 |---|---|
-| `!A*!B*!CI` | 1439.4 |
-| `!A*!B*CI` | 2173.6 |
+| `!A*!B*!CI` | 1439.3 |
+| `!A*!B*CI` | 2173.5 |
 | `!A*B*!CI` | 1988.9 |
 | `!A*B*CI` | 1974.1 |
-| `A*!B*!CI` | 1830.2 |
+| `A*!B*!CI` | 1830.1 |
 | `A*!B*CI` | 1815.3 |
 | `A*B*!CI` | 2108.2 |
 | `A*B*CI` | 2388.2 |

@@ -2,7 +2,7 @@
 
 # ud_tffr_1
 
-ud_tffr_1 gives Q = IQ, where IQ is the stored bit. A rising edge of CLK sets it to T·!IQ + !T·IQ, and !RESET_B clears it whatever the clock does. It holds 40 transistors in 12 stages and is 19.68 um wide and 3.78 um tall (74.39 um²), 41 sites of the kit's core row.
+ud_tffr_1 gives Q = IQ, where IQ is the stored bit. A rising edge of CLK sets it to T·!IQ + !T·IQ, and !RESET_B clears it whatever the clock does. It holds 42 transistors in 13 stages and is 18.72 um wide and 3.78 um tall (70.76 um²), 39 sites of the kit's core row.
 
 ## Pins
 
@@ -27,18 +27,19 @@ Each stage drives its output low through its N network, which is built from the 
 | EN | clocked, enabled by the pair CLK (N) and GCLKB (P) | `ENB` | 4 | ENB CLK |
 | GCLKB | static, P network the dual of N | `CLK&EN` | 4 | EN CLK |
 | GCLK | static, P network the dual of N | `GCLKB` | 2 | GCLKB |
-| M | clocked, enabled by the pair GCLKB (N) and GCLK (P) | `Q` | 4 | Q GCLKB |
+| M | clocked, enabled by the pair GCLKB (N) and GCLK (P) | `QI` | 4 | QI GCLKB |
 | MB | static, P network the dual of N | `M&RESET_B` | 4 | M RESET_B |
 | M | clocked, enabled by the pair GCLK (N) and GCLKB (P) | `MB` | 4 | MB GCLK |
 | SB | transmission pair GCLK (N) and GCLKB (P) | `MB` | 2 | GCLK |
-| SB | clocked, enabled by the pair GCLKB (N) and GCLK (P) | `Q&RESET_B` | 6 | GCLKB Q RESET_B |
+| SB | clocked, enabled by the pair GCLKB (N) and GCLK (P) | `QI&RESET_B` | 6 | GCLKB QI RESET_B |
+| QI | static, P network the dual of N | `SB` | 2 | SB |
 | Q | static, P network the dual of N | `SB` | 2 | SB |
 
-From left to right the row holds the stages TB (T), EN (TB GCLKB), ENB (EN), EN (ENB CLK), GCLKB (EN CLK), GCLK (GCLKB), M (Q GCLKB), MB (M RESET_B), M (MB GCLK), SB (GCLK), SB (GCLKB Q RESET_B) and Q (SB), with 7 diffusion breaks. Stages that meet at both supplies share one diffusion column.
+From left to right the row holds the stages TB (T), EN (TB GCLKB), ENB (EN), EN (ENB CLK), GCLKB (EN CLK), GCLK (GCLKB), M (QI GCLKB), MB (M RESET_B), M (MB GCLK), SB (GCLK), SB (GCLKB QI RESET_B), QI (SB) and Q (SB), with 7 diffusion breaks. Stages that meet at both supplies share one diffusion column.
 
 ## Wiring
 
-CLK, EN, ENB, GCLK, GCLKB, M, RESET_B, SB are wired partly on Metal2 inside the cell. Their Metal2 and Via1 shapes are listed under OBS in the LEF, so the router does not use Metal2 over them. No placement of the stages could be wired on Metal1 and poly alone. The poly contacts of GCLKB, Q and RESET_B alternate pairwise along the contact row, and one metal layer can join at most two nets that alternate pairwise, one on each side of the row.
+EN, GCLK, GCLKB, M, MB, SB are wired partly on Metal2 inside the cell. Their Metal2 and Via1 shapes are listed under OBS in the LEF, so the router does not use Metal2 over them. No placement of the stages could be wired on Metal1 and poly alone. The poly contacts of GCLKB, QI and RESET_B alternate pairwise along the contact row, and one metal layer can join at most two nets that alternate pairwise, one on each side of the row.
 
 ## Layout
 
@@ -58,82 +59,82 @@ The sg13g2_dfrbp_1 figures are read from the kit's Liberty files at the same poi
 
 | Arc | Figure | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
 |---|---|---|---|
-| CLK → Q | rise delay | 492.5 | 286.6 |
-| CLK → Q | fall delay | 422.6 | 261.6 |
-| CLK → Q | rise slew | 208.3 | 103.3 |
-| CLK → Q | fall slew | 167.2 | 79.0 |
-| RESET_B → Q | fall delay | 315.7 | 336.5 |
-| RESET_B → Q | fall slew | 159.2 | 78.8 |
+| CLK → Q | rise delay | 497.0 | 286.6 |
+| CLK → Q | fall delay | 414.2 | 261.6 |
+| CLK → Q | rise slew | 173.6 | 103.3 |
+| CLK → Q | fall slew | 141.4 | 79.0 |
+| RESET_B → Q | fall delay | 319.9 | 336.5 |
+| RESET_B → Q | fall slew | 137.6 | 78.8 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Constraint | Edge or level | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
 |---|---|---|---|
-| Setup of T | T rises | 214.0 | 112.5 |
+| Setup of T | T rises | 240.0 | 112.5 |
 | Setup of T | T falls | 24.0 | 114.9 |
-| Hold of T | T rises | -151.0 | -56.2 |
-| Hold of T | T falls | -7.0 | -31.8 |
-| Recovery of RESET_B | RESET_B rises | -131.0 | 119.8 |
-| Removal of RESET_B | RESET_B rises | 187.0 | -102.7 |
-| Pulse width of CLK | high | 219.0 | 111.8 |
-| Pulse width of CLK | low | 199.0 | 131.1 |
-| Pulse width of RESET_B | low | 148.0 | 111.8 |
+| Hold of T | T rises | -163.0 | -56.2 |
+| Hold of T | T falls | -4.0 | -31.8 |
+| Recovery of RESET_B | RESET_B rises | -113.0 | 119.8 |
+| Removal of RESET_B | RESET_B rises | 171.0 | -102.7 |
+| Pulse width of CLK | high | 229.0 | 111.8 |
+| Pulse width of CLK | low | 217.0 | 131.1 |
+| Pulse width of RESET_B | low | 156.0 | 111.8 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Event | ud_tffr_1 (fJ) | sg13g2_dfrbp_1 (fJ) |
 |---|---|---|
-| CLK → Q, Q rises | 26.20 | 46.55 |
-| CLK → Q, Q falls | 27.85 | 47.34 |
-| RESET_B → Q, Q falls | 31.20 | 38.17 |
-| Idle CLK cycle, Q held | 0.36 | 25.94 |
+| CLK → Q, Q rises | 31.73 | 46.55 |
+| CLK → Q, Q falls | 30.30 | 47.34 |
+| RESET_B → Q, Q falls | 32.14 | 38.17 |
+| Idle CLK cycle, Q held | 0.28 | 25.94 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Input | Condition | Input rise (fJ) | Input fall (fJ) |
 |---|---|---|---|
-| CLK | `!T*RESET_B*!Q` | -4.09 | 4.45 |
-| CLK | `!T*RESET_B*Q` | -4.09 | 4.45 |
-| CLK | `!T*!RESET_B` | -4.09 | 4.45 |
-| CLK | `T*!RESET_B` | 20.19 | 30.36 |
-| CLK | `T*RESET_B*Q` | 0 | 36.24 |
-| CLK | `T*RESET_B*!Q` | 0 | 36.93 |
-| T | `!CLK*RESET_B*!Q` | 11.69 | 15.52 |
-| T | `!CLK*RESET_B*Q` | 11.69 | 15.53 |
-| T | `!CLK*!RESET_B` | 11.69 | 15.52 |
-| T | `CLK*RESET_B*!Q` | 0.84 | 4.40 |
-| T | `CLK*RESET_B*Q` | 0.70 | 4.46 |
-| T | `CLK*!RESET_B` | 0.84 | 4.40 |
-| RESET_B | `!CLK*!T*!Q` | 2.25 | 8.45 |
-| RESET_B | `!CLK*T*!Q` | 2.24 | 8.44 |
-| RESET_B | `CLK*!T*!Q` | 2.24 | 8.44 |
-| RESET_B | `CLK*T*!Q` | 2.24 | 8.44 |
+| CLK | `!T*RESET_B*!Q` | -3.41 | 3.69 |
+| CLK | `!T*RESET_B*Q` | -3.41 | 3.69 |
+| CLK | `!T*!RESET_B` | -3.41 | 3.69 |
+| CLK | `T*!RESET_B` | 22.06 | 27.47 |
+| CLK | `T*RESET_B*Q` | 0 | 34.72 |
+| CLK | `T*RESET_B*!Q` | 0 | 37.06 |
+| T | `!CLK*RESET_B*!Q` | 12.35 | 16.12 |
+| T | `!CLK*RESET_B*Q` | 12.35 | 16.11 |
+| T | `!CLK*!RESET_B` | 12.34 | 16.12 |
+| T | `CLK*RESET_B*!Q` | 0.84 | 4.39 |
+| T | `CLK*RESET_B*Q` | 0.71 | 4.45 |
+| T | `CLK*!RESET_B` | 0.84 | 4.39 |
+| RESET_B | `!CLK*!T*!Q` | 4.05 | 8.59 |
+| RESET_B | `!CLK*T*!Q` | 4.05 | 8.58 |
+| RESET_B | `CLK*!T*!Q` | 4.04 | 8.58 |
+| RESET_B | `CLK*T*!Q` | 4.04 | 8.58 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
 |---|---|---|---|
-| CLK | 5.95 | 5.91 | 5.99 |
-| T | 2.64 | 2.64 | 2.64 |
-| RESET_B | 5.97 | 5.97 | 5.97 |
+| CLK | 4.92 | 4.89 | 4.96 |
+| T | 2.63 | 2.63 | 2.63 |
+| RESET_B | 5.78 | 5.78 | 5.78 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Input state | Leakage (pW) |
 |---|---|
-| `!CLK*!T*!RESET_B*!Q` | 382.2 |
-| `!CLK*!T*RESET_B*!Q` | 487.5 |
-| `!CLK*!T*RESET_B*Q` | 485.3 |
-| `!CLK*T*!RESET_B*!Q` | 401.4 |
-| `!CLK*T*RESET_B*!Q` | 506.7 |
-| `!CLK*T*RESET_B*Q` | 504.4 |
-| `CLK*!T*!RESET_B*!Q` | 355.4 |
-| `CLK*!T*RESET_B*!Q` | 460.6 |
-| `CLK*!T*RESET_B*Q` | 468.4 |
-| `CLK*T*!RESET_B*!Q` | 397.3 |
-| `CLK*T*RESET_B*!Q` | 502.5 |
-| `CLK*T*RESET_B*Q` | 473.0 |
-| Mean | 452.1 |
+| `!CLK*!T*!RESET_B*!Q` | 435.5 |
+| `!CLK*!T*RESET_B*!Q` | 540.7 |
+| `!CLK*!T*RESET_B*Q` | 508.3 |
+| `!CLK*T*!RESET_B*!Q` | 454.6 |
+| `!CLK*T*RESET_B*!Q` | 559.9 |
+| `!CLK*T*RESET_B*Q` | 527.5 |
+| `CLK*!T*!RESET_B*!Q` | 408.6 |
+| `CLK*!T*RESET_B*!Q` | 513.9 |
+| `CLK*!T*RESET_B*Q` | 491.4 |
+| `CLK*T*!RESET_B*!Q` | 450.5 |
+| `CLK*T*RESET_B*!Q` | 555.8 |
+| `CLK*T*RESET_B*Q` | 496.0 |
+| Mean | 495.2 |
 | sg13g2_dfrbp_1 mean | 567.0 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
@@ -142,82 +143,82 @@ Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on b
 
 | Arc | Figure | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
 |---|---|---|---|
-| CLK → Q | rise delay | 784.8 | 429.1 |
-| CLK → Q | fall delay | 676.8 | 398.3 |
-| CLK → Q | rise slew | 323.9 | 160.1 |
-| CLK → Q | fall slew | 275.4 | 130.1 |
-| RESET_B → Q | fall delay | 493.8 | 508.0 |
-| RESET_B → Q | fall slew | 262.7 | 130.0 |
+| CLK → Q | rise delay | 797.0 | 429.1 |
+| CLK → Q | fall delay | 662.3 | 398.3 |
+| CLK → Q | rise slew | 272.7 | 160.1 |
+| CLK → Q | fall slew | 232.2 | 130.1 |
+| RESET_B → Q | fall delay | 498.1 | 508.0 |
+| RESET_B → Q | fall slew | 226.7 | 130.0 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Constraint | Edge or level | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
 |---|---|---|---|
-| Setup of T | T rises | 340.0 | 188.3 |
-| Setup of T | T falls | 39.0 | 183.4 |
-| Hold of T | T rises | -242.0 | -92.9 |
-| Hold of T | T falls | -8.0 | -46.5 |
-| Recovery of RESET_B | RESET_B rises | -213.0 | 200.5 |
-| Removal of RESET_B | RESET_B rises | 312.0 | -171.2 |
-| Pulse width of CLK | high | 368.0 | 175.9 |
-| Pulse width of CLK | low | 317.0 | 214.4 |
-| Pulse width of RESET_B | low | 235.0 | 169.5 |
+| Setup of T | T rises | 380.0 | 188.3 |
+| Setup of T | T falls | 38.0 | 183.4 |
+| Hold of T | T rises | -264.0 | -92.9 |
+| Hold of T | T falls | -2.0 | -46.5 |
+| Recovery of RESET_B | RESET_B rises | -184.0 | 200.5 |
+| Removal of RESET_B | RESET_B rises | 288.0 | -171.2 |
+| Pulse width of CLK | high | 381.0 | 175.9 |
+| Pulse width of CLK | low | 344.0 | 214.4 |
+| Pulse width of RESET_B | low | 243.0 | 169.5 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Event | ud_tffr_1 (fJ) | sg13g2_dfrbp_1 (fJ) |
 |---|---|---|
-| CLK → Q, Q rises | 21.39 | 37.23 |
-| CLK → Q, Q falls | 22.71 | 37.78 |
-| RESET_B → Q, Q falls | 25.30 | 30.32 |
-| Idle CLK cycle, Q held | 0.30 | 21.34 |
+| CLK → Q, Q rises | 25.84 | 37.23 |
+| CLK → Q, Q falls | 24.66 | 37.78 |
+| RESET_B → Q, Q falls | 26.03 | 30.32 |
+| Idle CLK cycle, Q held | 0.23 | 21.34 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Input | Condition | Input rise (fJ) | Input fall (fJ) |
 |---|---|---|---|
-| CLK | `!T*RESET_B*!Q` | -3.26 | 3.56 |
-| CLK | `!T*RESET_B*Q` | -3.26 | 3.56 |
-| CLK | `!T*!RESET_B` | -3.26 | 3.56 |
-| CLK | `T*!RESET_B` | 16.57 | 24.68 |
-| CLK | `T*RESET_B*Q` | 0 | 29.55 |
-| CLK | `T*RESET_B*!Q` | 0 | 30.06 |
-| T | `!CLK*RESET_B*!Q` | 9.48 | 12.52 |
-| T | `!CLK*RESET_B*Q` | 9.48 | 12.52 |
-| T | `!CLK*!RESET_B` | 9.48 | 12.52 |
-| T | `CLK*RESET_B*!Q` | 0.73 | 3.51 |
-| T | `CLK*RESET_B*Q` | 0.62 | 3.55 |
-| T | `CLK*!RESET_B` | 0.73 | 3.51 |
-| RESET_B | `!CLK*!T*!Q` | 2.01 | 6.87 |
-| RESET_B | `!CLK*T*!Q` | 2.01 | 6.87 |
-| RESET_B | `CLK*!T*!Q` | 2.01 | 6.87 |
-| RESET_B | `CLK*T*!Q` | 2.01 | 6.87 |
+| CLK | `!T*RESET_B*!Q` | -2.72 | 2.95 |
+| CLK | `!T*RESET_B*Q` | -2.72 | 2.95 |
+| CLK | `!T*!RESET_B` | -2.72 | 2.95 |
+| CLK | `T*!RESET_B` | 18.04 | 22.27 |
+| CLK | `T*RESET_B*Q` | 0 | 28.26 |
+| CLK | `T*RESET_B*!Q` | 0 | 30.10 |
+| T | `!CLK*RESET_B*!Q` | 10.01 | 13.00 |
+| T | `!CLK*RESET_B*Q` | 10.01 | 13.00 |
+| T | `!CLK*!RESET_B` | 10.00 | 13.01 |
+| T | `CLK*RESET_B*!Q` | 0.73 | 3.49 |
+| T | `CLK*RESET_B*Q` | 0.62 | 3.54 |
+| T | `CLK*!RESET_B` | 0.73 | 3.49 |
+| RESET_B | `!CLK*!T*!Q` | 3.44 | 6.97 |
+| RESET_B | `!CLK*T*!Q` | 3.44 | 6.96 |
+| RESET_B | `CLK*!T*!Q` | 3.44 | 6.96 |
+| RESET_B | `CLK*T*!Q` | 3.44 | 6.96 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Input | Capacitance (fF) | Rise (fF) | Fall (fF) |
 |---|---|---|---|
-| CLK | 5.85 | 5.81 | 5.89 |
-| T | 2.56 | 2.56 | 2.56 |
-| RESET_B | 5.82 | 5.82 | 5.81 |
+| CLK | 4.82 | 4.79 | 4.86 |
+| T | 2.55 | 2.55 | 2.55 |
+| RESET_B | 5.63 | 5.63 | 5.63 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
 
 | Input state | Leakage (pW) |
 |---|---|
-| `!CLK*!T*!RESET_B*!Q` | 1633.9 |
-| `!CLK*!T*RESET_B*!Q` | 2562.1 |
-| `!CLK*!T*RESET_B*Q` | 2853.3 |
-| `!CLK*T*!RESET_B*!Q` | 1677.8 |
-| `!CLK*T*RESET_B*!Q` | 2606.0 |
-| `!CLK*T*RESET_B*Q` | 2897.3 |
-| `CLK*!T*!RESET_B*!Q` | 1427.4 |
-| `CLK*!T*RESET_B*!Q` | 2355.7 |
-| `CLK*!T*RESET_B*Q` | 2452.7 |
-| `CLK*T*!RESET_B*!Q` | 1813.9 |
-| `CLK*T*RESET_B*!Q` | 2742.1 |
-| `CLK*T*RESET_B*Q` | 2632.5 |
-| Mean | 2304.6 |
+| `!CLK*!T*!RESET_B*!Q` | 1947.1 |
+| `!CLK*!T*RESET_B*!Q` | 2875.3 |
+| `!CLK*!T*RESET_B*Q` | 2930.6 |
+| `!CLK*T*!RESET_B*!Q` | 1991.0 |
+| `!CLK*T*RESET_B*!Q` | 2919.3 |
+| `!CLK*T*RESET_B*Q` | 2974.6 |
+| `CLK*!T*!RESET_B*!Q` | 1740.6 |
+| `CLK*!T*RESET_B*!Q` | 2668.8 |
+| `CLK*!T*RESET_B*Q` | 2529.8 |
+| `CLK*T*!RESET_B*!Q` | 2127.1 |
+| `CLK*T*RESET_B*!Q` | 3055.3 |
+| `CLK*T*RESET_B*Q` | 2709.6 |
+| Mean | 2539.1 |
 | sg13g2_dfrbp_1 mean | 2633.7 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
