@@ -46,10 +46,10 @@ width_um = 3.36
 
 | Cell | Function | Transistors | Size (um) | Status |
 |---|---|---|---|---|
-| ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 10 | 3.36 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, logic, liberty, arcs and rebuilt |
+| ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 10 | 3.36 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, logic, liberty, arcs and rebuilt; every pin reachable at all 28 placements of `make pinaccess` |
 | ud_ha_1 | CO = A·B, S = A⊕B | 14 | 5.28 x 3.78 | as ud_a2oa21oi_1 |
-| ud_fa_1 | CO = maj(A, B, CI), S = A⊕B⊕CI | 28 | 10.56 x 3.78 | as ud_a2oa21oi_1; CI is wired partly on Metal2 |
-| ud_tffr_1 | Q toggles on a rising CLK edge when T = 1; RESET_B low clears Q | 40 | 19.68 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, rebuilt, logic, liberty and its toggle and idle-energy benches, and in arcs but for the CLK energy item under signoff/pending; eight nets are wired partly on Metal2 |
+| ud_fa_1 | CO = maj(A, B, CI), S = A⊕B⊕CI | 28 | 10.08 x 3.78 | as ud_a2oa21oi_1; CO_N and S_N are wired partly on Metal2 |
+| ud_tffr_1 | Q toggles on a rising CLK edge when T = 1; RESET_B low clears Q | 42 | 18.72 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, rebuilt, logic, liberty and its toggle, idle-energy and minimum-pulse benches, and in arcs but for the CLK energy item at slow_1p08V_125C under signoff/pending; every pin reachable at all 28 placements; six inner nets are wired partly on Metal2, and no pin is |
 
 Every cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v; ud_tffr_1's model adds timing checks. The remaining cells of the specification (ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
 
@@ -59,7 +59,9 @@ ud_a2oa21oi_1 is the worked gate of "Complementary MOS structures" (section "Des
 
 ud_ha_1 is built from complex gates and output inverters. CO_N = !(A·B) and S_N = !((A+B)·CO_N) are static stages, and two inverters drive CO and S.
 
-ud_fa_1 is the mirror full adder of "Complementary MOS structures" (section "A complete example"). The carry stage CO_N pulls down through A·B + CI·(A+B), and its P network has the same series-parallel structure reflected about the output, so that no path from CO_N to a supply crosses more than two devices (the notes' symmetric carry network, in the part of section "A complete example" that computes CO). The sum stage S_N pulls down through A·B·CI + CO_N·(A+B+CI), which is self-dual in A, B, CI and CO_N, so it is a mirror stage too. Two inverters drive CO and S. The carry and sum stages share one diffusion strip, as in the notes' Euler path. A, B and CI each drive gates in both stages, and along the contact row their poly contacts alternate with those of CO_N. One metal layer can join at most two nets that alternate pairwise, one on each side of the row, so one net (CI) runs partly on Metal2 inside the cell.
+ud_fa_1 is the mirror full adder of "Complementary MOS structures" (section "A complete example"). The carry stage CO_N pulls down through A·B + CI·(A+B), and its P network has the same series-parallel structure reflected about the output, so that no path from CO_N to a supply crosses more than two devices (the notes' symmetric carry network, in the part of section "A complete example" that computes CO). The sum stage S_N pulls down through A·B·CI + CO_N·(A+B+CI), which is self-dual in A, B, CI and CO_N, so it is a mirror stage too. Two inverters drive CO and S. The carry and sum stages share one diffusion strip, as in the notes' Euler path. A, B and CI each drive gates in both stages, and along the contact row their poly contacts alternate with those of CO_N. One metal layer can join at most two nets that alternate pairwise, one on each side of the row, so two inner nets (CO_N and S_N) run partly on Metal2 inside the cell, while the pins stay on Metal1 and poly.
+
+ud_tffr_1 holds T in a latch that is transparent while CLK is low, and the latched T (EN) gates the internal clock, GCLKB = !(CLK·EN). Q therefore toggles only on a rising CLK edge with T = 1, and an idle cycle moves no node but the latch's clocked gates. The master is a clocked inverter with a keeper, the slave is a transmission gate with a clocked keeper, and RESET_B enters the master's NAND and the slave keeper. The master and the slave keeper read the inner node QI, which a small inverter makes from the slave node SB, and a separate output inverter drives Q. A load on Q therefore slows no node of the storage loop. The cell before this repair, whose master and keeper read Q itself, lost every toggle of a minimum-width CLK high pulse at 0.3 pF, a load its Liberty allowed, in the bench tffr_pulse, which now holds the cell to its Liberty's minimum pulse widths at the largest and smallest loads.
 
 ## The cell table
 
@@ -115,7 +117,7 @@ state = { name = "IQ", clocked_on = "CLK", next_state = "T&!IQ | !T&IQ", clear =
 function = { Q = "IQ" }
 ```
 
-Its stages may then name any net the cell makes, in any order. Several stages may drive one net, as a latch's input stage and its keeper do. Instead of the combinational walk, the cell is walked at switch level through every single-input change from every input vector, starting from the clear, once with every internal net at 0 and once at 1. Each net settles in unit-delay passes. A net that two stages drive to different levels, or that does not settle, fails the check, and so does an output that differs from the stated state after a step. ud_tffr_1 is written this way, and its 40 devices pass.
+Its stages may then name any net the cell makes, in any order. Several stages may drive one net, as a latch's input stage and its keeper do. Instead of the combinational walk, the cell is walked at switch level through every single-input change from every input vector, starting from the clear, once with every internal net at 0 and once at 1. Each net settles in unit-delay passes. A net that two stages drive to different levels, or that does not settle, fails the check, and so does an output that differs from the stated state after a step. ud_tffr_1 is written this way, and its 42 devices pass.
 
 In the layout a pair is one poly column cut between the strips. The N half is contacted on the lowest row of the poly contact channel and the P half on the highest, so the channel must hold two contact rows at least two poly pads and the poly spacing apart. With drive 1 widths (0.74 and 1.12 um) it does not, so ud_tffr_1's stages are drawn at 0.50 and 0.74 um. A cell of more than six stages keeps the stages in the table's order, which follows the signal, and a beam search picks each stage's gate order and orientation by the fewest nets across one gap, then breaks and net spans.
 
