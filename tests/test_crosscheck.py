@@ -199,3 +199,18 @@ def test_slowest_refuses_bad_lists(name, call):
     with pytest.raises(arcs.ArcError) as error:
         call()
     print(f"{name}: {error.value}")
+
+
+# Ratios exactly at a bound, in binary fractions so that no rounding moves them off it
+@pytest.mark.parametrize("measured, estimate, bound", [(2.0, 1.0, "upper"), (1.0, 2.0, "lower")])
+def test_within_factor_takes_a_ratio_exactly_at_its_bound(measured, estimate, bound):
+    found = crosscheck.within_factor(measured, estimate, 2.0)
+    print(f"{measured} against {estimate} within 2, at the {bound} bound: {found}")
+    assert found
+
+
+@pytest.mark.parametrize("measured, bound", [(125.0, "upper"), (75.0, "lower")])
+def test_within_fraction_takes_a_ratio_exactly_at_its_bound(measured, bound):
+    found = crosscheck.within_fraction(measured, 100.0, 0.25)
+    print(f"{measured} against 100 within 25%, at the {bound} bound: {found}")
+    assert found
