@@ -116,3 +116,71 @@ def test_chains_run_side_by_side():
     assert max(rounds) == 2
     assert found["one"][(2,)] == pytest.approx(0.8, abs=search.RESOLUTION_NS)
     assert found["two"][(1,)] == pytest.approx(0.4, abs=search.RESOLUTION_NS)
+
+
+# Starts from the neighbours, in whole numbers that no single changed token of predicted reproduces
+FIRST = 7.0
+TABLE = {(0, 0): 11.0, (0, 1): 17.0, (0, 2): 30.0, (0, 3): 52.0,
+         (1, 0): 23.0, (1, 1): 41.0, (1, 2): 67.0, (1, 3): 101.0,
+         (2, 0): 43.0, (2, 1): 71.0, (2, 2): 113.0, (2, 3): 163.0,
+         (3, 0): 79.0, (3, 1): 127.0, (3, 2): 191.0, (3, 3): 269.0}
+TABLE_STARTS = {(0, 0): 7.0, (0, 1): 11.0, (0, 2): 23.0, (0, 3): 43.0,
+                (1, 0): 11.0, (1, 1): 29.0, (1, 2): 54.0, (1, 3): 89.0,
+                (2, 0): 35.0, (2, 1): 61.0, (2, 2): 97.0, (2, 3): 147.0,
+                (3, 0): 63.0, (3, 1): 107.0, (3, 2): 169.0, (3, 3): 241.0}
+ROW = {(0,): 5.0, (1,): 13.0, (2,): 29.0, (3,): 61.0}
+ROW_STARTS = {(0,): 7.0, (1,): 5.0, (2,): 21.0, (3,): 45.0}
+
+
+@pytest.mark.parametrize("point, start", [
+    ((0, 0), 7.0),     # nothing known
+    ((0, 1), 11.0),    # row 0, one point before
+    ((0, 2), 23.0),    # row 0, along the line of the two before
+    ((0, 3), 43.0),
+    ((1, 0), 11.0),    # column 0, one point above
+    ((2, 0), 35.0),    # column 0, along the line of the two above
+    ((3, 0), 63.0),
+    ((1, 1), 29.0),    # the left neighbour moved as the row above moves
+    ((2, 3), 147.0),
+    ((3, 3), 241.0),
+])
+def test_a_table_start_is_predicted_from_its_neighbours(point, start):
+    found = search.predicted(point, TABLE, FIRST)
+    print(f"{point}: {found}")
+    assert found == start
+
+
+@pytest.mark.parametrize("point, start", [((0,), 7.0), ((1,), 5.0), ((2,), 21.0), ((3,), 45.0)])
+def test_a_row_start_is_predicted_from_the_points_before(point, start):
+    found = search.predicted(point, ROW, FIRST)
+    print(f"{point}: {found}")
+    assert found == start
+
+
+def chain_starts(points, values):
+    """The start that a table chain gives each point's search, where each search finds values[point]."""
+    starts = {}
+
+    def searching(point, guess):
+        starts[point] = guess
+        return None
+
+    chain = search.table_chain(points, FIRST, searching)
+    point, _ = next(chain)
+    try:
+        while True:
+            point, _ = chain.send(values[point])
+    except StopIteration as stop:
+        assert stop.value == values
+    return starts
+
+
+def test_a_table_chain_starts_every_point_from_its_neighbours():
+    starts = chain_starts(sorted(TABLE), TABLE)
+    for row in range(4):
+        print(" ".join(f"{starts[(row, column)]:6g}" for column in range(4)))
+    assert starts == TABLE_STARTS
+
+
+def test_a_row_chain_starts_every_point_from_the_points_before():
+    assert chain_starts(sorted(ROW), ROW) == ROW_STARTS
