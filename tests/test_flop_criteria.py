@@ -1,12 +1,18 @@
 # The flop's constraint criteria, its stimulus and the tables it searches
 
+from pathlib import Path
+
 import pytest
 
 from conftest import ROOT
 from udal import table
 from udal.characterise import clocked, flop, sequential
+from udal.characterise.corners import Grid
 
 VDD = 1.2
+THRESHOLDS = {"output_threshold_pct_rise": 50.0, "slew_lower_threshold_pct_rise": 20.0,
+              "slew_upper_threshold_pct_rise": 80.0}
+GRID = Grid((0.0186, 0.5), (0.001, 0.3), THRESHOLDS, Path("nokit.lib"))
 
 
 def outcome(first=None, second=None, highest=0.0, lowest=0.0, end=0.0):
@@ -111,9 +117,58 @@ def test_setup_and_hold_run_from_both_stored_bits(tffr):
     assert sorted(dict(state)["Q"] for state in made[("hold_rising", "fall_constraint")]) == [0, 1]
 
 
+def test_clock_pulses_run_from_both_stored_bits_and_the_clear_pulse_from_a_one(tffr):
+    cell, found_flop = tffr
+    made = {(check.pin, check.table): states for check, states in sequential.checks(cell, found_flop)
+            if check.pulse}
+    assert sorted(dict(state)["Q"] for state in made[("CLK", "rise_constraint")]) == [0, 1]
+    assert sorted({dict(state)["Q"] for state in made[("CLK", "fall_constraint")]}) == [0, 1]
+    assert {dict(state)["Q"] for state in made[("RESET_B", "fall_constraint")]} == {1}
+
+
 def test_a_flop_without_a_clear_is_refused(tffr):
     cell, _ = tffr
     bare = table.Cell(cell.name, cell.drive, cell.height, cell.inputs, cell.outputs, cell.functions, cell.stages,
                       cell.n_width_um, cell.p_width_um, state=table.State("IQ", "CLK", cell.state.next_state))
     with pytest.raises(flop.FlopError, match="clear"):
         flop.flop_of(bare)
+
+
+# The side of the clock edge that each check's constrained edge takes, read from the timing type alone
+BEFORE_THE_CLOCK = {"setup_rising": True, "recovery_rising": True, "hold_rising": False, "removal_rising": False}
+
+
+@pytest.mark.parametrize("pin_slew, related_slew", [(0.0186, 0.5), (0.5, 0.0186)])
+def test_each_check_puts_its_edge_on_its_side_of_the_clock(tffr, pin_slew, related_slew):
+    cell, found_flop = tffr
+    offset, wait = 0.137, 1.0
+    made = sequential.checks(cell, found_flop)
+    assert {check.timing_type for check, _ in made} == set(BEFORE_THE_CLOCK) | {"min_pulse_width"}
+    for check, states in made:
+        for state in states:
+            assert dict(state)[check.pin] == 1 - check.level
+            assert check.pulse or dict(state)[check.related] == 0
+        run = sequential.constraint_run(check, offset, pin_slew, related_slew, GRID, 0.001, wait)
+        if check.pulse:
+            first, second = run.edges
+            print(f"{check.name}: {check.pin} at {first.time:.4f} and {second.time:.4f} ns")
+            assert (first.pin, second.pin) == (check.pin, check.pin)
+            assert (first.level, second.level) == (check.level, 1 - check.level)
+            assert second.time - first.time == pytest.approx(offset)
+            assert first.time - first.ramp / 2 == pytest.approx(clocked.LEAD_NS)
+            assert run.timed_from == (first.time if check.timed == "first" else second.time)
+            assert run.end == pytest.approx(second.time + second.ramp / 2 + wait)
+            continue
+        (edge,) = [edge for edge in run.edges if edge.pin == check.pin]
+        (clock,) = [edge for edge in run.edges if edge.pin == check.related]
+        print(f"{check.name}: {check.pin} at {edge.time:.4f} ns, {check.related} at {clock.time:.4f} ns")
+        assert edge.level == check.level and clock.level == 1
+        if BEFORE_THE_CLOCK[check.timing_type]:
+            assert edge.time < clock.time
+            assert clock.time - edge.time == pytest.approx(offset)
+        else:
+            assert edge.time > clock.time
+            assert edge.time - clock.time == pytest.approx(offset)
+        assert run.timed_from == clock.time
+        assert min(edge.time - edge.ramp / 2, clock.time - clock.ramp / 2) == pytest.approx(clocked.LEAD_NS)
+        assert run.end == pytest.approx(max(edge.time + edge.ramp / 2, clock.time + clock.ramp / 2) + wait)
