@@ -7,7 +7,7 @@ import pytest
 from conftest import ROOT
 from udal import table
 from udal.characterise import clocked, flop, sequential
-from udal.characterise.corners import Grid
+from udal.characterise.corners import ConstraintGrid, Grid
 
 VDD = 1.2
 THRESHOLDS = {"output_threshold_pct_rise": 50.0, "slew_lower_threshold_pct_rise": 20.0,
@@ -172,3 +172,54 @@ def test_each_check_puts_its_edge_on_its_side_of_the_clock(tffr, pin_slew, relat
         assert run.timed_from == clock.time
         assert min(edge.time - edge.ramp / 2, clock.time - clock.ramp / 2) == pytest.approx(clocked.LEAD_NS)
         assert run.end == pytest.approx(max(edge.time + edge.ramp / 2, clock.time + clock.ramp / 2) + wait)
+
+
+# The worst side state at each point, from two side states of a 2 by 3 table and of a pulse width
+SETUP = sequential.Check("T", "CLK", "setup_rising", "rise_constraint", 1, True, True)
+PULSE = sequential.Check("CLK", "CLK", "min_pulse_width", "rise_constraint", 1, True, True, "first")
+WORST_GRID = ConstraintGrid((0.0186, 0.5), (0.0186, 0.5, 1.263), (0.0186, 0.5))
+LOW = clocked.Start((("CLK", 0), ("T", 0), ("RESET_B", 1)), (("Q", 0), ("SB", 1)))
+HIGH = clocked.Start((("CLK", 0), ("T", 0), ("RESET_B", 1)), (("Q", 1), ("SB", 0)))
+SETUP_BY_STATE = [{(0, 0): 0.10, (0, 1): 0.30, (0, 2): -0.05, (1, 0): 0.21, (1, 1): 0.20, (1, 2): 0.44},
+                  {(0, 0): 0.12, (0, 1): 0.25, (0, 2): -0.02, (1, 0): 0.21, (1, 1): 0.26, (1, 2): 0.40}]
+PULSE_BY_STATE = [{(0,): 0.15, (1,): 0.40}, {(0,): 0.18, (1,): 0.35}]
+
+
+def constraint_results(order):
+    """Two jobs, each from one stored state: the low one holds setup's state 0 and the pulse's state 1."""
+    low = sequential.Job("ud_tffr_1", "typ_1p20V_25C", "checks 0", "constraint", (LOW,),
+                         checks=((SETUP, 0), (PULSE, 1)))
+    high = sequential.Job("ud_tffr_1", "typ_1p20V_25C", "checks 1", "constraint", (HIGH,),
+                          checks=((PULSE, 0), (SETUP, 1)))
+    runs = sequential.Job("ud_tffr_1", "typ_1p20V_25C", "clock rise 0", "runs", (LOW,))
+    results = {
+        low: {"tables": {0: {"values": SETUP_BY_STATE[0]}, 1: {"values": PULSE_BY_STATE[1]}}, "trials": 7},
+        high: {"tables": {0: {"values": PULSE_BY_STATE[0]}, 1: {"values": SETUP_BY_STATE[1]}}, "trials": 5},
+        runs: [],
+    }
+    return {job: results[job] for job in sorted(results, key=lambda job: order.index(job.key))}
+
+
+@pytest.mark.parametrize("order", [["checks 0", "clock rise 0", "checks 1"], ["checks 1", "checks 0", "clock rise 0"]])
+def test_the_worst_side_state_is_kept_at_every_point(order):
+    found = sequential.worst_constraints(constraint_results(order), WORST_GRID, "Q")
+    for item in found:
+        print(f"{item['timing_type']} {item['pin']}: {item['values']}")
+    low = {"CLK": 0, "T": 0, "RESET_B": 1, "Q": 0}
+    high = {"CLK": 0, "T": 0, "RESET_B": 1, "Q": 1}
+    assert found == [
+        {"pin": "CLK", "related": "CLK", "timing_type": "min_pulse_width", "table": "rise_constraint",
+         "moves": True, "values": [0.18, 0.40], "states": [high, low], "per_state": [[0.15, 0.40], [0.18, 0.35]]},
+        {"pin": "T", "related": "CLK", "timing_type": "setup_rising", "table": "rise_constraint", "moves": True,
+         "values": [[0.12, 0.30, -0.02], [0.21, 0.26, 0.44]], "states": [low, high],
+         "per_state": [[0.10, 0.30, -0.05, 0.21, 0.20, 0.44], [0.12, 0.25, -0.02, 0.21, 0.26, 0.40]]},
+    ]
+
+
+def test_a_side_state_without_a_value_at_a_point_fails():
+    results = constraint_results(["checks 0", "checks 1", "clock rise 0"])
+    high = next(job for job in results if job.key == "checks 1")
+    results[high] = {"tables": {0: {"values": PULSE_BY_STATE[0]},
+                                1: {"values": {**SETUP_BY_STATE[1], (1, 2): None}}}, "trials": 5}
+    with pytest.raises(sequential.search.SearchError):
+        sequential.worst_constraints(results, WORST_GRID, "Q")

@@ -710,14 +710,24 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting)
                              "capacitance": round((rise_cap + fall_cap) / 2, 7)}
 
     # Constraints: the worst side state at each point
+    data["constraints"] = worst_constraints(results, cgrid, output)
+    trials = sum(result["trials"] for job, result in results.items() if job.kind == "constraint")
+    data["leakage"] = leakage_items
+    data["cell_leakage_power"] = round(sum(item["value"] for item in leakage_items) / len(leakage_items), 4)
+    data["transients"] = sum(len(job.runs) for job in results if job.kind == "runs") + trials
+    return data
+
+
+def worst_constraints(results, cgrid, output):
+    """Every constraint table of one cell at one corner from the results of its constraint jobs, each point
+    from its worst side state, ordered by pin, timing type and table."""
     tables_by_check = {}
-    trials = 0
     for job, result in results.items():
         if job.kind != "constraint":
             continue
-        trials += result["trials"]
         for position, (check, index) in enumerate(job.checks):
             tables_by_check.setdefault(check, []).append((index, job, result["tables"][position]))
+    constraints = []
     for check, entries in tables_by_check.items():
         entries.sort(key=lambda entry: entry[0])
         points = constraint_points(check, cgrid)
@@ -731,14 +741,11 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting)
             rows = sorted({point[0] for point in points})
             columns = sorted({point[1] for point in points})
             values = [[worst_values[(row, column)] for column in columns] for row in rows]
-        data["constraints"].append({
+        constraints.append({
             "pin": check.pin, "related": check.related, "timing_type": check.timing_type, "table": check.table,
             "moves": check.moves, "values": values,
             "states": [dict(entry[1].starts[0].inputs + ((output, entry[1].starts[0].net_levels[output]),))
                        for entry in entries],
             "per_state": [[entry[2]["values"][point] for point in points] for entry in entries]})
-    data["constraints"].sort(key=lambda item: (item["pin"], item["timing_type"], item["table"]))
-    data["leakage"] = leakage_items
-    data["cell_leakage_power"] = round(sum(item["value"] for item in leakage_items) / len(leakage_items), 4)
-    data["transients"] = sum(len(job.runs) for job in results if job.kind == "runs") + trials
-    return data
+    constraints.sort(key=lambda item: (item["pin"], item["timing_type"], item["table"]))
+    return constraints
