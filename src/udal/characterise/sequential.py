@@ -465,14 +465,19 @@ def run_pool(first, setting, count, follow, report):
         return results
     with ProcessPoolExecutor(max_workers=count) as pool:
         pending = {pool.submit(execute, job, setting): job for job in first}
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                job = pending.pop(future)
-                results[job] = future.result()
-                report(job)
-                for more in follow(job, results[job]):
-                    pending[pool.submit(execute, more, setting)] = more
+        try:
+            while pending:
+                done, _ = wait(pending, return_when=FIRST_COMPLETED)
+                for future in done:
+                    job = pending.pop(future)
+                    results[job] = future.result()
+                    report(job)
+                    for more in follow(job, results[job]):
+                        pending[pool.submit(execute, more, setting)] = more
+        except BaseException:
+            # Drop the jobs not yet started, so that a failed job stops the run when those running end
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
     return results
 
 
