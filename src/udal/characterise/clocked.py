@@ -30,7 +30,7 @@ PUSH_OUT = 0.10
 GLITCH = 0.10
 END_FRACTION = 0.10
 # Time the output is watched after the deciding edge, beyond the pushed-out delay, as a share of the
-# reference delay and at least this many ns
+# reference delay and at least this many ns, and at least the output's settling time at its load
 TAIL_SHARE = 1.0
 TAIL_NS = 0.3
 # A stored state is taken from a DC operating point with every stage net set near its level; each run
@@ -45,7 +45,16 @@ CONSTRAINT_OPTIONS = ".option klu"
 
 
 def settle_ns(load):
-    return DELAY_GUESS_NS + SETTLE_TAUS * (TAU_BASE_NS + TAU_PER_PF_NS * load)
+    return DELAY_GUESS_NS + output_settle_ns(load)
+
+
+def output_settle_ns(load):
+    return SETTLE_TAUS * (TAU_BASE_NS + TAU_PER_PF_NS * load)
+
+
+def watch_ns(reference, load):
+    """Time a constraint trial watches the output after its deciding edge, given the reference delay."""
+    return (1 + PUSH_OUT) * reference + max(TAIL_NS, TAIL_SHARE * reference, output_settle_ns(load))
 
 
 def delay_step(load, ramp):

@@ -27,8 +27,10 @@ SMALLEST_WIDTH_NS = 0.001
 CRITERION = (f"bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbouring grid point; an "
              f"output that must move does so once, no later than {1 + clocked.PUSH_OUT:g} times its delay with "
              f"the other edge {SAFE_NS:g} ns away, and ends at its new rail; an output that must stand never "
-             f"leaves its rail by more than {clocked.GLITCH * 100:g}% of the supply; the worst side state is "
-             f"taken at each point; the clock is low from a DC start before each rising edge")
+             f"leaves its rail by more than {clocked.GLITCH * 100:g}% of the supply; the search runs at the "
+             f"smallest load of the delay index and every value found is confirmed by the same criterion at "
+             f"its largest load; the worst side state is taken at each point; the clock is low from a DC start "
+             f"before each rising edge")
 
 
 class SequentialError(Exception):
@@ -244,87 +246,178 @@ def point_slews(check, cgrid, point):
 
 
 def constraint_table(job, setting, cell, corner, grid, ports, netlist, library, folder, where):
-    """Bisect every grid point of the job's tables, all from one stored state, the tables side by side.
+    """Bisect every grid point of the job's tables, all from one stored state, the tables side by side, and
+    confirm every value at the largest load.
 
     Returns each table's values and reference delays by its place in job.checks, and the trials run."""
     start = job.starts[0]
-    cgrid = setting["constraint_grids"][job.corner]
-    vdd = corner.vdd
-    load = grid.loads[0]
-    stored_output = start.net_levels[cell.outputs[0]]
-    count = {"trials": 0, "decks": 0}
-    checks_of = {position: check for position, (check, _) in enumerate(job.checks)}
+    output = cell.outputs[0]
+    decks = []
 
-    def ramps(check, point):
-        pin_slew, related_slew = point_slews(check, cgrid, point)
-        return ramp_of(pin_slew, grid) + (0 if check.pulse else ramp_of(related_slew, grid))
+    def simulated(runs):
+        decks.append(len(runs))
+        return simulate(cell, corner, grid, ports, netlist, library, start, runs, folder,
+                        f"{where} deck {len(decks)}", clocked.CONSTRAINT_OPTIONS)
 
-    def outcomes(items):
+    state = arcs.state_text({**start.levels, output: start.net_levels[output]})
+    searches = Searches([check for check, _ in job.checks], setting["constraint_grids"][job.corner], grid,
+                        start.net_levels[output], corner.vdd, simulated, where, state)
+    return searches.run()
+
+
+class Searches:
+    """The constraint searches of one job's tables, all from one stored state, and their confirmation.
+
+    simulated maps a list of runs to their outcomes and is called once a round, each call one ngspice deck.
+    The first round holds the references at the smallest and the largest load of the delay index, the
+    searches run at the smallest, and the last round tries every value found at the largest."""
+
+    def __init__(self, checks, cgrid, grid, stored_output, vdd, simulated, where, state):
+        self.checks = dict(enumerate(checks))
+        self.cgrid = cgrid
+        self.grid = grid
+        self.stored_output = stored_output
+        self.vdd = vdd
+        self.simulated = simulated
+        self.where = where
+        self.state = state
+        self.trials = 0
+        self.decks = 0
+        self.confirmations = 0
+
+    def points(self):
+        return [(position, point) for position, check in self.checks.items()
+                for point in constraint_points(check, self.cgrid)]
+
+    def ramps(self, check, point):
+        pin_slew, related_slew = point_slews(check, self.cgrid, point)
+        return ramp_of(pin_slew, self.grid) + (0 if check.pulse else ramp_of(related_slew, self.grid))
+
+    def outcomes(self, items):
+        """Run (position, point, offset, wait, load) items in one deck; returns the runs and their outcomes."""
         runs = []
-        for position, point, offset, wait in items:
-            check = checks_of[position]
-            pin_slew, related_slew = point_slews(check, cgrid, point)
-            runs.append(labelled(constraint_run(check, offset, pin_slew, related_slew, grid, load, wait),
-                                 f"{check.name} at {point}, {offset * 1000:.1f} ps"))
-        count["trials"] += len(runs)
-        count["decks"] += 1
-        return runs, simulate(cell, corner, grid, ports, netlist, library, start, runs, folder,
-                              f"{where} deck {count['decks']}", clocked.CONSTRAINT_OPTIONS)
+        for position, point, offset, wait, load in items:
+            check = self.checks[position]
+            pin_slew, related_slew = point_slews(check, self.cgrid, point)
+            runs.append(labelled(constraint_run(check, offset, pin_slew, related_slew, self.grid, load, wait),
+                                 f"{check.name} at {point}, {offset * 1000:.1f} ps, {load:g} pF"))
+        self.trials += len(runs)
+        self.decks += 1
+        self.confirmations += sum(1 for *_, load in items if load != self.grid.loads[0])
+        found = self.simulated(runs)
+        if len(found) != len(runs):
+            raise SequentialError(f"{self.where}: {len(found)} outcomes for {len(runs)} runs")
+        return runs, found
 
-    # The references: the other edge far away, or a long pulse
-    safe = [(position, point, SAFE_NS + ramps(check, point), clocked.settle_ns(load))
-            for position, check in checks_of.items() for point in constraint_points(check, cgrid)]
-    runs, found = outcomes(safe)
-    references = {}
-    for (position, point, _, _), run, result in zip(safe, runs, found):
-        check = checks_of[position]
-        if check.moves:
-            delay = clocked.moved(result, run.timed_from, stored_output, vdd)
-            if delay is None:
-                raise SequentialError(f"{where}: {check.name} at {point}: the output does not move cleanly with "
-                                      f"the edges {SAFE_NS:g} ns apart")
-            references[(position, point)] = delay
-        elif not clocked.stood(result, stored_output, vdd):
-            raise SequentialError(f"{where}: {check.name} at {point}: the output does not stand with the edges "
-                                  f"{SAFE_NS:g} ns apart")
+    def failure(self, position, point, load, text):
+        check = self.checks[position]
+        pin_slew, related_slew = point_slews(check, self.cgrid, point)
+        slews = f"{check.pin} slew {pin_slew:g} ns"
+        if not check.pulse:
+            slews += f", {check.related} slew {related_slew:g} ns"
+        return f"{check.name} at point {point} ({slews}, load {load:g} pF) from the state {self.state}: {text}"
 
-    def waited(position, point):
-        reference = references.get((position, point), clocked.DELAY_GUESS_NS)
-        return (1 + clocked.PUSH_OUT) * reference + max(clocked.TAIL_NS, clocked.TAIL_SHARE * reference)
+    def stop(self, failures):
+        if failures:
+            raise SequentialError(f"{self.where}: " + "\n  ".join(failures))
 
-    def judge(position, point, run, result):
-        if checks_of[position].moves:
-            limit = (1 + clocked.PUSH_OUT) * references[(position, point)]
-            return clocked.moved(result, run.timed_from, stored_output, vdd, limit) is not None
-        return clocked.stood(result, stored_output, vdd)
+    def references(self, loads):
+        """The other edge far away, or a long pulse, at each load in one deck; the delay of each check whose
+        output moves, by (load, position, point)."""
+        items = [(position, point, SAFE_NS + self.ramps(self.checks[position], point), clocked.settle_ns(load), load)
+                 for load in loads for position, point in self.points()]
+        runs, found = self.outcomes(items)
+        delays = {}
+        failures = []
+        for (position, point, _, _, load), run, result in zip(items, runs, found):
+            if self.checks[position].moves:
+                delay = clocked.moved(result, run.timed_from, self.stored_output, self.vdd)
+                if delay is None:
+                    failures.append(self.failure(position, point, load, f"the output does not move cleanly with "
+                                                 f"the edges {SAFE_NS:g} ns apart; {account(run, result)}"))
+                else:
+                    delays[(load, position, point)] = delay
+            elif not clocked.stood(result, self.stored_output, self.vdd):
+                failures.append(self.failure(position, point, load, f"the output does not stand with the edges "
+                                             f"{SAFE_NS:g} ns apart; {account(run, result)}"))
+        self.stop(failures)
+        return delays
 
-    def oracle(trials):
-        items = [(position, point, offset, waited(position, point)) for position, point, offset in trials]
-        runs, found = outcomes(items)
-        return [judge(position, point, run, result)
-                for (position, point, _), run, result in zip(trials, runs, found)]
+    def limit(self, delays, load, position, point):
+        return (1 + clocked.PUSH_OUT) * delays[(load, position, point)]
 
-    def searching_for(check):
+    def judged(self, delays, load, trials):
+        """Each (position, point, offset) trial at load in one deck, with the run, its outcome and whether
+        the cell works there by the references at that load."""
+        items = [(position, point, offset,
+                  clocked.watch_ns(delays.get((load, position, point), clocked.DELAY_GUESS_NS), load), load)
+                 for position, point, offset in trials]
+        runs, found = self.outcomes(items)
+        judged = []
+        for (position, point, _), run, result in zip(trials, runs, found):
+            if self.checks[position].moves:
+                limit = self.limit(delays, load, position, point)
+                works = clocked.moved(result, run.timed_from, self.stored_output, self.vdd, limit) is not None
+            else:
+                works = clocked.stood(result, self.stored_output, self.vdd)
+            judged.append((run, result, works))
+        return judged
+
+    def searching_for(self, check):
         def searching(point, guess):
             if check.pulse:
-                lower, upper = SMALLEST_WIDTH_NS, SPAN_NS + ramps(check, point)
+                lower, upper = SMALLEST_WIDTH_NS, SPAN_NS + self.ramps(check, point)
             else:
-                lower, upper = -(SPAN_NS + ramps(check, point)), SPAN_NS + ramps(check, point)
+                lower, upper = -(SPAN_NS + self.ramps(check, point)), SPAN_NS + self.ramps(check, point)
             return search.bisect(guess, lower, upper)
         return searching
 
-    chains = {position: search.table_chain(constraint_points(check, cgrid), FIRST_GUESS_NS[check.timing_type],
-                                           searching_for(check))
-              for position, check in checks_of.items()}
-    try:
-        values = search.chained(chains, oracle)
-    except search.SearchError as error:
-        raise SequentialError(f"{where}: {error}") from error
-    return {"tables": {position: {"values": {point: round(value, 4) for point, value in values[position].items()},
-                                  "references": {point: round(references[(position, point)], 6)
-                                                 for point in values[position] if (position, point) in references}}
-                       for position in checks_of},
-            "trials": count["trials"], "decks": count["decks"]}
+    def confirm(self, values, delays, load):
+        """Try every value found at load in one deck; SequentialError names each that fails there."""
+        trials = [(position, point, values[position][point]) for position, point in self.points()]
+        failures = []
+        for (position, point, value), (run, result, works) in zip(trials, self.judged(delays, load, trials)):
+            if works:
+                continue
+            if self.checks[position].moves:
+                needed = (f"must move once within {self.limit(delays, load, position, point):.4f} ns of the "
+                          f"deciding edge and end at its new rail")
+            else:
+                needed = "must stand"
+            failures.append(self.failure(position, point, load, f"the value {value * 1000:.1f} ps found at "
+                                         f"{self.grid.loads[0]:g} pF fails, the output {needed}; "
+                                         f"{account(run, result)}"))
+        self.stop(failures)
+
+    def run(self):
+        small, large = self.grid.loads[0], self.grid.loads[-1]
+        delays = self.references((small, large))
+        chains = {position: search.table_chain(constraint_points(check, self.cgrid),
+                                               FIRST_GUESS_NS[check.timing_type], self.searching_for(check))
+                  for position, check in self.checks.items()}
+        try:
+            values = search.chained(chains, lambda trials: [works for _, _, works in
+                                                            self.judged(delays, small, trials)])
+        except search.SearchError as error:
+            raise SequentialError(f"{self.where} from the state {self.state}: {error}") from error
+        self.confirm(values, delays, large)
+        return {"tables": {position: {"values": {point: round(value, 4) for point, value in values[position].items()},
+                                      "references": {point: round(delays[(small, position, point)], 6)
+                                                     for point in values[position]
+                                                     if (small, position, point) in delays}}
+                           for position in self.checks},
+                "trials": self.trials, "decks": self.decks, "confirmations": self.confirmations}
+
+
+def account(run, result):
+    """What the output did in a run, for a message."""
+    crossings = [time - run.timed_from for time in (result.first, result.second) if time is not None]
+    if crossings:
+        moved = "crosses half supply at " + " and ".join(f"{time:.4f} ns" for time in crossings)
+        moved += " from the deciding edge"
+    else:
+        moved = "never crosses half supply"
+    return f"it {moved}, spans {result.lowest:.3f} to {result.highest:.3f} V and ends at {result.end:.3f} V"
 
 
 # Lead side
@@ -553,9 +646,10 @@ def characterise_flops(cells, corners, setting, out, count):
     transients = sum(len(job.runs) for job in results if job.kind == "runs")
     transients += sum(result["trials"] for job, result in results.items() if job.kind == "constraint")
     decks = sum(result["decks"] for job, result in results.items() if job.kind == "constraint")
+    confirmations = sum(result["confirmations"] for job, result in results.items() if job.kind == "constraint")
     points = sum(len(job.starts) for job in results if job.kind == "leakage")
-    print(f"characterise: flops took {transients} transients ({decks} constraint decks) and {points} operating "
-          f"points", flush=True)
+    print(f"characterise: flops took {transients} transients ({decks} constraint decks, {confirmations} transients "
+          f"at the largest load) and {points} operating points", flush=True)
     written = []
     for name, (cell, flop, found) in flops.items():
         for corner in corners:

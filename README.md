@@ -185,6 +185,7 @@ A cell with a stored bit (ud_tffr_1) is characterised by `udal.characterise.sequ
 | Constraints | setup and hold of T (both edges), recovery and removal of RESET_B against the rising CLK, on the kit's 4 by 4 constraint index; minimum pulse width of CLK high, CLK low and RESET_B low on its 4-point index; the worst stored state at each point |
 | Criterion | an output that must move does so once, no later than 1.1 times its delay with the other edge 2 ns away, and ends at its new rail; an output that must stand stays within 10% of the supply of its rail |
 | Search | bisection to 1 ps within 3 ns beyond both ramps, from the neighbouring grid point's result moved as its row moves; a search that works at its lower limit, fails at its upper limit or needs more than 40 trials stops the run |
+| Confirmation | the searches run at the smallest load of the delay index, and every value found is tried again at its largest load, judged by the same criterion against a reference run at that load with the output watched long enough to settle there; a value that fails stops the run with an error that names the cell, corner, check, grid point and stored state |
 | Hidden energy | CLK with T low (the idle cycle) and, after a toggle, the CLK fall with T high; T and RESET_B in every state that moves no output, each from the state in which the inputs have kept their levels since CLK was low |
 | Leakage | a DC operating point in each of the 12 states of CLK, T, RESET_B and Q |
 
@@ -194,7 +195,7 @@ The tables of one stored state run side by side in one ngspice process per trial
 
 Note that the latched T is stored too, and a Liberty `when` cannot name it. After a toggle in which T falls while CLK is high, the next CLK fall still draws about 36 fJ, where the idle cycle with T low since CLK was low draws 0.3 fJ. The Liberty file gives the steady case. signoff's energy item for CLK may take the other history, so it stands in signoff/pending with the measured figures, and tests/test_flop_energy.py checks both cases with a simulation of its own.
 
-The characteriser prints each job as it ends, with the cell, the corner, the arcs whose tables are complete and the jobs done, each out of its total, and at the end the number of transients and operating points it ran. It stops on any ngspice error, any measurement that is missing or not a number, and any output that has not settled within 2% of its rail at the end of each half of a transient.
+The characteriser prints each job as it ends, with the cell, the corner, the arcs whose tables are complete and the jobs done, each out of its total, and at the end the number of transients (and how many of them ran at the largest load) and operating points it ran. It stops on any ngspice error, any measurement that is missing or not a number, and any output that has not settled within 2% of its rail at the end of each half of a transient.
 
 ## Benches
 
