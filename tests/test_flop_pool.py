@@ -1,5 +1,6 @@
 # The flop characteriser's worker pool stops at the first failed job
 
+import multiprocessing
 import time
 
 import pytest
@@ -27,3 +28,4 @@ def test_a_failed_job_drops_the_jobs_not_yet_started(monkeypatch, tmp_path):
     ran = sorted(path.name for path in tmp_path.iterdir())
     print(f"{len(ran)} of {JOBS - 1} other jobs ran: {ran}")
     assert len(ran) < JOBS // 2
+    assert not multiprocessing.active_children()

@@ -556,21 +556,23 @@ def run_pool(first, setting, count, follow, report):
             report(job)
             queue += follow(job, results[job])
         return results
-    with ProcessPoolExecutor(max_workers=count) as pool:
+    pool = ProcessPoolExecutor(max_workers=count)
+    try:
         pending = {pool.submit(execute, job, setting): job for job in first}
-        try:
-            while pending:
-                done, _ = wait(pending, return_when=FIRST_COMPLETED)
-                for future in done:
-                    job = pending.pop(future)
-                    results[job] = future.result()
-                    report(job)
-                    for more in follow(job, results[job]):
-                        pending[pool.submit(execute, more, setting)] = more
-        except BaseException:
-            # Drop the jobs not yet started, so that a failed job stops the run when those running end
-            pool.shutdown(wait=False, cancel_futures=True)
-            raise
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                job = pending.pop(future)
+                results[job] = future.result()
+                report(job)
+                for more in follow(job, results[job]):
+                    pending[pool.submit(execute, more, setting)] = more
+    except BaseException:
+        # Drop the jobs not yet started, so that a failed job stops the run when those running end; a with
+        # block would shut the pool down again without cancelling and let every queued job run
+        pool.shutdown(cancel_futures=True)
+        raise
+    pool.shutdown()
     return results
 
 
