@@ -29,26 +29,36 @@ WORKS_FROM_NS = {"setup_rising": 0.052, "hold_rising": 0.0173, "recovery_rising"
 INTRINSIC_NS = 0.15
 TAU_BASE_NS = 0.01
 TAU_PER_PF_NS = 3.0
+# Where it resolves late, its latch net sits at half supply until this long after the deciding edge
+RESOLVED_NS = 2.5
 
 
 class MadeUpFlop:
     """Outcomes of a flop that works where a trial's offset reaches its timing type's threshold at the run's
     load. Where it works a moving output crosses once, slowed by push where the offset is short of the
     reference's, and comes near its new rail as an RC would by the run's end; where it does not, the output
-    does the opposite (stands where it should move, moves where it should stand)."""
+    does the opposite (stands where it should move, moves where it should stand). In a band of offsets
+    just past the threshold it resolves late, RESOLVED_NS after the deciding edge, and then fails."""
 
-    def __init__(self, checks, stored_output, extra=None, push=None, dead_from=None):
+    def __init__(self, checks, stored_output, extra=None, push=None, dead_from=None, late_band=0.0,
+                 stuck_from=None):
         self.checks = {check.name: check for check in checks}
         self.stored_output = stored_output
         self.extra = extra or {}
         self.push = push or {}
         self.dead_from = dead_from
+        self.late_band = late_band
+        self.stuck_from = stuck_from
         self.decks = []
 
     def __call__(self, cell, corner, grid, ports, netlist, library, start, runs, folder, where, options):
         assert options == clocked.CONSTRAINT_OPTIONS
         self.decks.append(list(runs))
-        return [self.outcome(run) for run in runs]
+        found = [self.outcome(run) for run in runs]
+        for run, result in zip(runs, found):
+            if self.stuck_from is not None and run.load >= self.stuck_from:
+                result.ends["EN"] = CORNER.vdd / 2
+        return found
 
     def offset(self, check, run):
         first, second = run.edges
@@ -61,12 +71,16 @@ class MadeUpFlop:
         offset = self.offset(check, run)
         reference = offset > sequential.SAFE_NS
         threshold = WORKS_FROM_NS[check.timing_type] + self.extra.get((check.name, run.load), 0.0)
-        works = offset >= threshold
+        works = offset >= threshold + self.late_band
         if self.dead_from is not None and run.load >= self.dead_from:
             works = False
         rail = CORNER.vdd * self.stored_output
+        if offset >= threshold and not works and run.end < run.timed_from + RESOLVED_NS:
+            return clocked.Outcome(first=None, second=None, highest=rail, lowest=rail, end=rail,
+                                   ends={"EN": CORNER.vdd / 2, "Q": rail})
         if works != check.moves:
-            return clocked.Outcome(first=None, second=None, highest=rail, lowest=rail, end=rail)
+            return clocked.Outcome(first=None, second=None, highest=rail, lowest=rail, end=rail,
+                                   ends={"EN": 0.0, "Q": rail})
         tau = TAU_BASE_NS + TAU_PER_PF_NS * run.load
         delay = INTRINSIC_NS + math.log(2) * tau
         if not reference:
@@ -74,7 +88,8 @@ class MadeUpFlop:
         crossing = run.timed_from + delay
         left = 0.5 * CORNER.vdd * math.exp(-(run.end - crossing) / tau)
         end = left if self.stored_output else CORNER.vdd - left
-        return clocked.Outcome(first=crossing, second=None, highest=max(end, rail), lowest=min(end, rail), end=end)
+        return clocked.Outcome(first=crossing, second=None, highest=max(end, rail), lowest=min(end, rail), end=end,
+                               ends={"EN": 0.0, "Q": end})
 
 
 @pytest.fixture(scope="module")
@@ -199,3 +214,29 @@ def test_the_watch_at_the_smallest_load_is_that_of_the_searches_before():
         before = (1 + clocked.PUSH_OUT) * reference + max(clocked.TAIL_NS, clocked.TAIL_SHARE * reference)
         assert clocked.watch_ns(reference, SMALL) == before
     assert clocked.watch_ns(0.2, LARGE) == (1 + clocked.PUSH_OUT) * 0.2 + clocked.output_settle_ns(LARGE)
+
+
+def test_a_cell_still_resolving_at_the_end_of_a_search_trial_is_disturbed(tffr, monkeypatch, tmp_path):
+    # Within 2 ps past its threshold the made-up flop resolves after the searches' watch at the smallest
+    # load ends, and then fails. Judged by its output alone it would pass there and fail the confirmation,
+    # whose watch at the largest load is longer.
+    for job in jobs_of(tffr):
+        result = run_job(tffr, job, made_up(job, late_band=0.002), monkeypatch, tmp_path)
+        for position, (check, _) in enumerate(job.checks):
+            values = result["tables"][position]["values"].values()
+            print(f"{job.key} {check.name}: {sorted(values)}")
+            assert min(values) >= WORKS_FROM_NS[check.timing_type] + 0.002 - 1e-9
+
+
+def test_the_watch_of_a_search_trial_ends_before_the_made_up_flop_resolves():
+    assert clocked.watch_ns(clocked.DELAY_GUESS_NS, SMALL) < RESOLVED_NS < clocked.watch_ns(clocked.DELAY_GUESS_NS, LARGE)
+
+
+def test_a_reference_that_has_not_decided_at_the_largest_load_stops_the_run(tffr, monkeypatch, tmp_path):
+    job = jobs_of(tffr)[0]
+    fake = made_up(job, stuck_from=LARGE)
+    with pytest.raises(sequential.SequentialError, match="the cell has not decided") as error:
+        run_job(tffr, job, fake, monkeypatch, tmp_path)
+    print(error.value)
+    assert "and EN ends at 0.600 V" in str(error.value)
+    assert len(fake.decks) == 1

@@ -15,8 +15,8 @@ THRESHOLDS = {"output_threshold_pct_rise": 50.0, "slew_lower_threshold_pct_rise"
 GRID = Grid((0.0186, 0.5), (0.001, 0.3), THRESHOLDS, Path("nokit.lib"))
 
 
-def outcome(first=None, second=None, highest=0.0, lowest=0.0, end=0.0):
-    return clocked.Outcome(first=first, second=second, highest=highest, lowest=lowest, end=end)
+def outcome(ends=None, first=None, second=None, highest=0.0, lowest=0.0, end=0.0):
+    return clocked.Outcome(first=first, second=second, highest=highest, lowest=lowest, end=end, ends=ends or {})
 
 
 def test_a_move_just_inside_the_push_out_counts():
@@ -55,6 +55,41 @@ def test_a_glitch_just_past_the_limit_does_not_stand():
 
 def test_a_crossing_never_stands():
     assert not clocked.stood(outcome(first=1.1, second=1.2), 0, VDD)
+
+
+def test_a_net_just_inside_the_decided_limit_has_decided():
+    limit = clocked.DECIDED_FRACTION * VDD
+    ends = {"EN": limit - 0.001, "M": VDD - limit + 0.001, "Q": 0.0}
+    assert clocked.undecided(outcome(ends), VDD) == {}
+
+
+def test_a_net_exactly_at_the_decided_limit_has_decided():
+    limit = clocked.DECIDED_FRACTION * VDD
+    assert clocked.undecided(outcome({"EN": limit, "M": VDD, "Q": 0.0}), VDD) == {}
+
+
+@pytest.mark.parametrize("net, value", [("EN", 0.12 + 0.001), ("M", VDD - 0.12 - 0.001), ("SB", VDD / 2)])
+def test_a_net_just_past_the_decided_limit_has_not(net, value):
+    ends = {"EN": 0.0, "M": VDD, "SB": VDD, "Q": 0.0, net: value}
+    assert clocked.DECIDED_FRACTION * VDD == pytest.approx(0.12)
+    assert clocked.undecided(outcome(ends), VDD) == {net: value}
+
+
+def test_a_run_without_the_levels_of_its_nets_fails():
+    with pytest.raises(clocked.DeckError, match="no stage net"):
+        clocked.undecided(outcome(), VDD)
+
+
+def test_an_outcome_needs_every_stage_net_at_the_end():
+    start = clocked.Start((("CLK", 0),), (("EN", 0), ("Q", 1)))
+    run = clocked.Run((), 0.001, 2.0, 0.025)
+    values = {"k_en": 0.0, "k_q": VDD, "o_t1": None, "o_t2": None, "qmax": VDD, "qmin": VDD, "qend": VDD,
+              "z_en": 0.01, "z_q": VDD}
+    found = clocked.outcome(None, start, run, values, VDD, "run 0")
+    assert found.ends == {"EN": 0.01, "Q": VDD}
+    del values["z_en"]
+    with pytest.raises(clocked.DeckError, match="z_en not measured"):
+        clocked.outcome(None, start, run, values, VDD, "run 0")
 
 
 def crossings(points, level):

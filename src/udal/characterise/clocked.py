@@ -29,6 +29,9 @@ CONSTRAINT_STEP_NS = 0.025
 PUSH_OUT = 0.10
 GLITCH = 0.10
 END_FRACTION = 0.10
+# A cell has decided where every stage net ends within this share of the supply of a rail. One still
+# resolving at the end of a trial may yet move its output after the watch, so it counts as disturbed.
+DECIDED_FRACTION = 0.10
 # Time the output is watched after the deciding edge, beyond the pushed-out delay, as a share of the
 # reference delay and at least this many ns, and at least the output's settling time at its load
 TAIL_SHARE = 1.0
@@ -180,6 +183,7 @@ def measures(cell, run, output, vdd, grid):
               f"meas tran qmax max v({name}) from=0 to={last:.7g}n",
               f"meas tran qmin min v({name}) from=0 to={last:.7g}n",
               f"meas tran qend find v({name}) at={last:.7g}n"]
+    lines += [f"meas tran z_{net.lower()} find v({node(cell, net)}) at={last:.7g}n" for net in stage_nets(cell)]
     if run.slew:
         first, second = (low, high) if run.slew == "rise" else (high, low)
         lines.append(f"meas tran o_s trig v({name}) val={first:.6g} {run.slew}=1 "
@@ -249,6 +253,7 @@ class Outcome:
     energies: dict = field(default_factory=dict)
     charges: dict = field(default_factory=dict)
     window_ends: dict = field(default_factory=dict)
+    ends: dict = field(default_factory=dict)
 
 
 def outcome(cell, start, run, values, vdd, where):
@@ -267,6 +272,8 @@ def outcome(cell, start, run, values, vdd, where):
         found.energies[window.name] = -vdd * need(values, f"e_{window.name}", where)
         found.charges[window.name] = need(values, f"c_{window.name}", where)
         found.window_ends[window.name] = need(values, f"v_{window.name}", where)
+    for net, _ in start.nets:
+        found.ends[net] = need(values, f"z_{net.lower()}", where)
     return found
 
 
@@ -291,6 +298,14 @@ def stood(found, stored_output, vdd):
     rail = vdd * stored_output
     deviation = max(abs(found.highest - rail), abs(found.lowest - rail))
     return found.first is None and deviation <= GLITCH * vdd and abs(found.end - rail) <= END_FRACTION * vdd
+
+
+def undecided(found, vdd):
+    """The stage nets that end farther than DECIDED_FRACTION of the supply from both rails, by name."""
+    if not found.ends:
+        raise DeckError("no stage net was measured at the end of the run")
+    return {net: value for net, value in found.ends.items()
+            if min(abs(value), abs(value - vdd)) > DECIDED_FRACTION * vdd}
 
 
 def settled_at(found, window, level, vdd, where):

@@ -27,7 +27,8 @@ SMALLEST_WIDTH_NS = 0.001
 CRITERION = (f"bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbouring grid point; an "
              f"output that must move does so once, no later than {1 + clocked.PUSH_OUT:g} times its delay with "
              f"the other edge {SAFE_NS:g} ns away, and ends at its new rail; an output that must stand never "
-             f"leaves its rail by more than {clocked.GLITCH * 100:g}% of the supply; the search runs at the "
+             f"leaves its rail by more than {clocked.GLITCH * 100:g}% of the supply; in both every stage net "
+             f"ends within {clocked.DECIDED_FRACTION * 100:g}% of the supply of a rail; the search runs at the "
              f"smallest load of the delay index and every value found is confirmed by the same criterion at "
              f"its largest load; the worst side state is taken at each point; the clock is low from a DC start "
              f"before each rising edge")
@@ -330,16 +331,19 @@ class Searches:
         delays = {}
         failures = []
         for (position, point, _, _, load), run, result in zip(items, runs, found):
-            if self.checks[position].moves:
+            if clocked.undecided(result, self.vdd):
+                failures.append(self.failure(position, point, load, f"the cell has not decided with the edges "
+                                             f"{SAFE_NS:g} ns apart; {account(run, result, self.vdd)}"))
+            elif self.checks[position].moves:
                 delay = clocked.moved(result, run.timed_from, self.stored_output, self.vdd)
                 if delay is None:
                     failures.append(self.failure(position, point, load, f"the output does not move cleanly with "
-                                                 f"the edges {SAFE_NS:g} ns apart; {account(run, result)}"))
+                                                 f"the edges {SAFE_NS:g} ns apart; {account(run, result, self.vdd)}"))
                 else:
                     delays[(load, position, point)] = delay
             elif not clocked.stood(result, self.stored_output, self.vdd):
                 failures.append(self.failure(position, point, load, f"the output does not stand with the edges "
-                                             f"{SAFE_NS:g} ns apart; {account(run, result)}"))
+                                             f"{SAFE_NS:g} ns apart; {account(run, result, self.vdd)}"))
         self.stop(failures)
         return delays
 
@@ -360,7 +364,7 @@ class Searches:
                 works = clocked.moved(result, run.timed_from, self.stored_output, self.vdd, limit) is not None
             else:
                 works = clocked.stood(result, self.stored_output, self.vdd)
-            judged.append((run, result, works))
+            judged.append((run, result, works and not clocked.undecided(result, self.vdd)))
         return judged
 
     def searching_for(self, check):
@@ -385,8 +389,8 @@ class Searches:
             else:
                 needed = "must stand"
             failures.append(self.failure(position, point, load, f"the value {value * 1000:.1f} ps found at "
-                                         f"{self.grid.loads[0]:g} pF fails, the output {needed}; "
-                                         f"{account(run, result)}"))
+                                         f"{self.grid.loads[0]:g} pF fails, the output {needed} and the cell "
+                                         f"must decide; {account(run, result, self.vdd)}"))
         self.stop(failures)
 
     def run(self):
@@ -409,15 +413,19 @@ class Searches:
                 "trials": self.trials, "decks": self.decks, "confirmations": self.confirmations}
 
 
-def account(run, result):
-    """What the output did in a run, for a message."""
+def account(run, result, vdd):
+    """What the output and the cell did in a run, for a message."""
     crossings = [time - run.timed_from for time in (result.first, result.second) if time is not None]
     if crossings:
         moved = "crosses half supply at " + " and ".join(f"{time:.4f} ns" for time in crossings)
         moved += " from the deciding edge"
     else:
         moved = "never crosses half supply"
-    return f"it {moved}, spans {result.lowest:.3f} to {result.highest:.3f} V and ends at {result.end:.3f} V"
+    text = f"it {moved}, spans {result.lowest:.3f} to {result.highest:.3f} V and ends at {result.end:.3f} V"
+    between = clocked.undecided(result, vdd)
+    if between:
+        text += ", and " + ", ".join(f"{net} ends at {value:.3f} V" for net, value in between.items())
+    return text
 
 
 # Lead side

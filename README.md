@@ -183,7 +183,7 @@ A cell with a stored bit (ud_tffr_1) is characterised by `udal.characterise.sequ
 | CLK to Q | `rising_edge`, both edges of Q on the 7 by 7 grid, T high |
 | RESET_B to Q | `clear`, Q falling, in the slowest of the six stored states with Q high, probed at the corners and the centre as for combinational side states |
 | Constraints | setup and hold of T (both edges), recovery and removal of RESET_B against the rising CLK, on the kit's 4 by 4 constraint index; minimum pulse width of CLK high, CLK low and RESET_B low on its 4-point index; the worst stored state at each point |
-| Criterion | an output that must move does so once, no later than 1.1 times its delay with the other edge 2 ns away, and ends at its new rail; an output that must stand stays within 10% of the supply of its rail |
+| Criterion | an output that must move does so once, no later than 1.1 times its delay with the other edge 2 ns away, and ends at its new rail; an output that must stand stays within 10% of the supply of its rail; in both, every stage net ends within 10% of the supply of a rail, so that a cell still resolving at the end of a trial counts as disturbed |
 | Search | bisection to 1 ps within 3 ns beyond both ramps, from the neighbouring grid point's result moved as its row moves; a search that works at its lower limit, fails at its upper limit or needs more than 40 trials stops the run |
 | Confirmation | the searches run at the smallest load of the delay index, and every value found is tried again at its largest load, judged by the same criterion against a reference run at that load with the output watched long enough to settle there; a value that fails stops the run with an error that names the cell, corner, check, grid point and stored state |
 | Hidden energy | CLK with T low (the idle cycle) and, after a toggle, the CLK fall with T high; T and RESET_B in every state that moves no output, each from the state in which the inputs have kept their levels since CLK was low |
