@@ -19,7 +19,6 @@ THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0
 SMALL, LARGE = 0.001, 0.3
 GRID = Grid((0.0186, 0.5), (SMALL, 0.1, LARGE), THRESHOLDS, Path("nokit.lib"))
 CGRID = ConstraintGrid((0.0186, 0.5), (0.0186, 0.5), (0.0186, 0.5))
-WHERE = "ud_tffr_1 typ_1p20V_25C checks 0"
 
 # The made-up flop works from these offsets at the smallest load, in ns, by timing type
 WORKS_FROM_NS = {"setup_rising": 0.052, "hold_rising": 0.0173, "recovery_rising": 0.061,
