@@ -34,14 +34,16 @@ RESOLVED_NS = 2.5
 
 class MadeUpFlop:
     """Outcomes of a flop that works where a trial's offset reaches its timing type's threshold at the run's
-    load. Where it works a moving output crosses once, slowed by push where the offset is short of the
-    reference's, and comes near its new rail as an RC would by the run's end; where it does not, the output
-    does the opposite (stands where it should move, moves where it should stand). In a band of offsets
-    just past the threshold it resolves late, RESOLVED_NS after the deciding edge, and then fails."""
+    load, and below works_below where that is given. Where it works a moving output crosses once, slowed by
+    push in every run but the references of a job's first deck, and comes near its new rail as an RC would by
+    the run's end; where it does not, the output does the opposite (stands where it should move, moves where
+    it should stand). In a band of offsets just past the threshold it resolves late, RESOLVED_NS after the
+    deciding edge, and then fails."""
 
     def __init__(self, checks, stored_output, extra=None, push=None, dead_from=None, late_band=0.0,
-                 stuck_from=None):
+                 stuck_from=None, works_below=None):
         self.checks = {check.name: check for check in checks}
+        self.works_below = works_below or {}
         self.stored_output = stored_output
         self.extra = extra or {}
         self.push = push or {}
@@ -52,8 +54,10 @@ class MadeUpFlop:
 
     def __call__(self, cell, corner, grid, ports, netlist, library, start, runs, folder, where, options):
         assert options == clocked.CONSTRAINT_OPTIONS
+        # The first deck of a job holds its references
+        reference = not self.decks
         self.decks.append(list(runs))
-        found = [self.outcome(run) for run in runs]
+        found = [self.outcome(run, reference) for run in runs]
         for run, result in zip(runs, found):
             if self.stuck_from is not None and run.load >= self.stuck_from:
                 result.ends["EN"] = CORNER.vdd / 2
@@ -65,12 +69,13 @@ class MadeUpFlop:
             return second.time - first.time
         return first.time - second.time
 
-    def outcome(self, run):
+    def outcome(self, run, reference):
         check = self.checks[run.label.split(" at ")[0]]
         offset = self.offset(check, run)
-        reference = offset > sequential.SAFE_NS
         threshold = WORKS_FROM_NS[check.timing_type] + self.extra.get((check.name, run.load), 0.0)
         works = offset >= threshold + self.late_band
+        if not reference and offset >= self.works_below.get((check.name, run.load), math.inf):
+            works = False
         if self.dead_from is not None and run.load >= self.dead_from:
             works = False
         rail = CORNER.vdd * self.stored_output
@@ -154,21 +159,45 @@ def test_the_confirmation_runs_watch_the_output_settle_at_the_largest_load(tffr,
         assert watched >= clocked.output_settle_ns(LARGE)
 
 
-def test_a_value_that_fails_at_the_largest_load_stops_the_run(tffr, monkeypatch, tmp_path):
+def test_a_value_that_fails_at_the_largest_load_is_searched_again_there(tffr, monkeypatch, tmp_path):
     for job in jobs_of(tffr):
         check = job.checks[-1][0]
+        position = len(job.checks) - 1
         # Make the largest load need 1.5 ps more than the smallest, just past the search's resolution
-        with pytest.raises(sequential.SequentialError) as error:
-            run_job(tffr, job, made_up(job, extra={(check.name, LARGE): 0.0015}), monkeypatch, tmp_path)
-        message = str(error.value)
-        print(message)
-        state = "*".join(name if level else f"!{name}" for name, level in
-                         {**job.starts[0].levels, "Q": job.starts[0].net_levels["Q"]}.items())
-        assert message.startswith(f"ud_tffr_1 typ_1p20V_25C {job.key}: {check.name} at point ")
-        assert f"load {LARGE:g} pF" in message and f"from the state {state}" in message
-        assert "fails" in message
-        failing = [line for line in message.splitlines() if " at point " in line]
-        assert len(failing) == len(sequential.constraint_points(check, CGRID))
+        result = run_job(tffr, job, made_up(job, extra={(check.name, LARGE): 0.0015}), monkeypatch, tmp_path)
+        table = result["tables"][position]
+        threshold = WORKS_FROM_NS[check.timing_type] + 0.0015
+        print(f"{job.key} {check.name}: {table['values']}, raised at {table['raised']}")
+        assert sorted(map(tuple, table["raised"])) == sorted(sequential.constraint_points(check, CGRID))
+        for value in table["values"].values():
+            assert threshold - 1e-4 <= value <= threshold + search.RESOLUTION_NS + 1e-4
+        for other in range(position):
+            assert result["tables"][other]["raised"] == []
+
+
+def test_a_value_that_no_search_at_the_largest_load_can_find_stops_the_run(tffr, monkeypatch, tmp_path):
+    job = jobs_of(tffr)[0]
+    check = job.checks[-1][0]
+    # The largest load works only in a window 0.5 ps wide, 20 ps past the value found, which the search's
+    # doubling steps pass over
+    threshold = WORKS_FROM_NS[check.timing_type] + 0.02
+    behaviour = {"extra": {(check.name, LARGE): 0.02}, "works_below": {(check.name, LARGE): threshold + 0.0005}}
+    with pytest.raises(sequential.SequentialError, match="still disturbed at the upper limit") as error:
+        run_job(tffr, job, made_up(job, **behaviour), monkeypatch, tmp_path)
+    print(error.value)
+    assert f"searched again at {LARGE:g} pF: {check.name} at point " in str(error.value)
+
+
+def test_a_raised_value_that_fails_at_the_smallest_load_stops_the_run(tffr, monkeypatch, tmp_path):
+    job = jobs_of(tffr)[0]
+    check = job.checks[-1][0]
+    # The largest load needs 20 ps more, and the smallest stops working 10 ps past its own threshold
+    behaviour = {"extra": {(check.name, LARGE): 0.02},
+                 "works_below": {(check.name, SMALL): WORKS_FROM_NS[check.timing_type] + 0.01}}
+    with pytest.raises(sequential.SequentialError, match=f"found at {LARGE:g} pF fails") as error:
+        run_job(tffr, job, made_up(job, **behaviour), monkeypatch, tmp_path)
+    print(error.value)
+    assert f"load {SMALL:g} pF" in str(error.value)
 
 
 def test_a_value_with_room_at_the_largest_load_passes(tffr, monkeypatch, tmp_path):
@@ -188,13 +217,14 @@ def test_the_push_out_at_the_largest_load_is_against_its_own_reference(tffr, mon
     if passes:
         result = run_job(tffr, job, made_up(job, push={LARGE: push}), monkeypatch, tmp_path)
         print(f"pushed out {push}: passes with {result['confirmations']} runs at the largest load")
+        assert all(table["raised"] == [] for table in result["tables"].values())
         return
-    with pytest.raises(sequential.SequentialError, match="must move once within") as error:
+    # The made-up flop pushes out every trial at the largest load alike, so no value can be found there
+    with pytest.raises(sequential.SequentialError, match="still disturbed at the upper limit") as error:
         run_job(tffr, job, made_up(job, push={LARGE: push}), monkeypatch, tmp_path)
     print(f"pushed out {push}: {error.value}")
-    reference = INTRINSIC_NS + math.log(2) * (TAU_BASE_NS + TAU_PER_PF_NS * LARGE)
-    assert f"within {(1 + clocked.PUSH_OUT) * reference:.4f} ns" in str(error.value)
-    assert f"crosses half supply at {push * reference:.4f} ns from the deciding edge" in str(error.value)
+    check = next(check for check, _ in job.checks if check.moves)
+    assert f"searched again at {LARGE:g} pF: {check.name} at point " in str(error.value)
 
 
 def test_a_reference_that_fails_at_the_largest_load_stops_the_run_before_the_searches(tffr, monkeypatch, tmp_path):

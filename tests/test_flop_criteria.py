@@ -228,8 +228,10 @@ def constraint_results(order):
                           checks=((PULSE, 0), (SETUP, 1)))
     runs = sequential.Job("ud_tffr_1", "typ_1p20V_25C", "clock rise 0", "runs", (LOW,))
     results = {
-        low: {"tables": {0: {"values": SETUP_BY_STATE[0]}, 1: {"values": PULSE_BY_STATE[1]}}, "trials": 7},
-        high: {"tables": {0: {"values": PULSE_BY_STATE[0]}, 1: {"values": SETUP_BY_STATE[1]}}, "trials": 5},
+        low: {"tables": {0: {"values": SETUP_BY_STATE[0], "raised": [[1, 2]]},
+                         1: {"values": PULSE_BY_STATE[1], "raised": []}}, "trials": 7},
+        high: {"tables": {0: {"values": PULSE_BY_STATE[0], "raised": [[1]]},
+                          1: {"values": SETUP_BY_STATE[1], "raised": [[1, 2], [0, 0]]}}, "trials": 5},
         runs: [],
     }
     return {job: results[job] for job in sorted(results, key=lambda job: order.index(job.key))}
@@ -244,17 +246,19 @@ def test_the_worst_side_state_is_kept_at_every_point(order):
     high = {"CLK": 0, "T": 0, "RESET_B": 1, "Q": 1}
     assert found == [
         {"pin": "CLK", "related": "CLK", "timing_type": "min_pulse_width", "table": "rise_constraint",
-         "moves": True, "values": [0.18, 0.40], "states": [high, low], "per_state": [[0.15, 0.40], [0.18, 0.35]]},
+         "moves": True, "values": [0.18, 0.40], "states": [high, low], "per_state": [[0.15, 0.40], [0.18, 0.35]],
+         "raised_at_largest_load": [(1,)]},
         {"pin": "T", "related": "CLK", "timing_type": "setup_rising", "table": "rise_constraint", "moves": True,
          "values": [[0.12, 0.30, -0.02], [0.21, 0.26, 0.44]], "states": [low, high],
-         "per_state": [[0.10, 0.30, -0.05, 0.21, 0.20, 0.44], [0.12, 0.25, -0.02, 0.21, 0.26, 0.40]]},
+         "per_state": [[0.10, 0.30, -0.05, 0.21, 0.20, 0.44], [0.12, 0.25, -0.02, 0.21, 0.26, 0.40]],
+         "raised_at_largest_load": [(0, 0), (1, 2)]},
     ]
 
 
 def test_a_side_state_without_a_value_at_a_point_fails():
     results = constraint_results(["checks 0", "checks 1", "clock rise 0"])
     high = next(job for job in results if job.key == "checks 1")
-    results[high] = {"tables": {0: {"values": PULSE_BY_STATE[0]},
-                                1: {"values": {**SETUP_BY_STATE[1], (1, 2): None}}}, "trials": 5}
+    results[high] = {"tables": {0: {"values": PULSE_BY_STATE[0], "raised": []},
+                                1: {"values": {**SETUP_BY_STATE[1], (1, 2): None}, "raised": []}}, "trials": 5}
     with pytest.raises(sequential.search.SearchError):
         sequential.worst_constraints(results, WORST_GRID, "Q")

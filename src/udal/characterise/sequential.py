@@ -29,8 +29,8 @@ CRITERION = (f"bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbou
              f"the other edge {SAFE_NS:g} ns away, and ends at its new rail; an output that must stand never "
              f"leaves its rail by more than {clocked.GLITCH * 100:g}% of the supply; in both every stage net "
              f"ends within {clocked.DECIDED_FRACTION * 100:g}% of the supply of a rail; the search runs at the "
-             f"smallest load of the delay index and every value found is confirmed by the same criterion at "
-             f"its largest load; the worst side state is taken at each point; the clock is low from a DC start "
+             f"smallest load of the delay index and every value found is tried by the same criterion at its "
+             f"largest load, where a value that fails is searched again and the larger kept; the worst side state is taken at each point; the clock is low from a DC start "
              f"before each rising edge")
 
 
@@ -377,21 +377,48 @@ class Searches:
         return searching
 
     def confirm(self, values, delays, load):
-        """Try every value found at load in one deck; SequentialError names each that fails there."""
+        """Try every value found at load in one deck. A value that fails there is searched again at load from
+        itself upwards, and the larger is kept, so that the table holds at every load of the index. Returns
+        the values and the (position, point) of each that was raised."""
         trials = [(position, point, values[position][point]) for position, point in self.points()]
+        failing = [(position, point) for (position, point, _), (_, _, works)
+                   in zip(trials, self.judged(delays, load, trials)) if not works]
+        if not failing:
+            return values, []
+
+        # Search each failing point again at load, bracketed below by the value that failed there
+        def named(position, point, inner):
+            try:
+                return (yield from inner)
+            except search.SearchError as error:
+                raise search.SearchError(self.failure(position, point, load, str(error))) from error
+
+        def chain(position, point):
+            upper = SPAN_NS + self.ramps(self.checks[position], point)
+            found = yield point, named(position, point, search.bisect(values[position][point],
+                                                                       values[position][point], upper))
+            return found
+
+        chains = {(position, point): chain(position, point) for position, point in failing}
+        try:
+            raised = search.chained(chains, lambda trials: [works for _, _, works in self.judged(
+                delays, load, [(key[0], point, value) for key, point, value in trials])])
+        except search.SearchError as error:
+            raise SequentialError(f"{self.where}, searched again at {load:g} pF: {error}") from error
+        values = {position: dict(table) for position, table in values.items()}
+        for (position, point), value in raised.items():
+            values[position][point] = value
+
+        # Check the raised values at the smallest load too
+        small = self.grid.loads[0]
+        again = [(position, point, values[position][point]) for position, point in failing]
         failures = []
-        for (position, point, value), (run, result, works) in zip(trials, self.judged(delays, load, trials)):
-            if works:
-                continue
-            if self.checks[position].moves:
-                needed = (f"must move once within {self.limit(delays, load, position, point):.4f} ns of the "
-                          f"deciding edge and end at its new rail")
-            else:
-                needed = "must stand"
-            failures.append(self.failure(position, point, load, f"the value {value * 1000:.1f} ps found at "
-                                         f"{self.grid.loads[0]:g} pF fails, the output {needed} and the cell "
-                                         f"must decide; {account(run, result, self.vdd)}"))
+        for (position, point, value), (run, result, works) in zip(again, self.judged(delays, small, again)):
+            if not works:
+                failures.append(self.failure(position, point, small, f"the value {value * 1000:.1f} ps found at "
+                                             f"{load:g} pF fails; {account(run, result, self.vdd)}"))
         self.stop(failures)
+        return values, failing
 
     def run(self):
         small, large = self.grid.loads[0], self.grid.loads[-1]
@@ -404,8 +431,10 @@ class Searches:
                                                             self.judged(delays, small, trials)])
         except search.SearchError as error:
             raise SequentialError(f"{self.where} from the state {self.state}: {error}") from error
-        self.confirm(values, delays, large)
+        values, raised = self.confirm(values, delays, large)
         return {"tables": {position: {"values": {point: round(value, 4) for point, value in values[position].items()},
+                                      "raised": [list(point) for raised_position, point in raised
+                                                 if raised_position == position],
                                       "references": {point: round(delays[(small, position, point)], 6)
                                                      for point in values[position]
                                                      if (small, position, point) in delays}}
@@ -657,9 +686,11 @@ def characterise_flops(cells, corners, setting, out, count):
     transients += sum(result["trials"] for job, result in results.items() if job.kind == "constraint")
     decks = sum(result["decks"] for job, result in results.items() if job.kind == "constraint")
     confirmations = sum(result["confirmations"] for job, result in results.items() if job.kind == "constraint")
+    raised = sum(len(table["raised"]) for job, result in results.items() if job.kind == "constraint"
+                 for table in result["tables"].values())
     points = sum(len(job.starts) for job in results if job.kind == "leakage")
     print(f"characterise: flops took {transients} transients ({decks} constraint decks, {confirmations} transients "
-          f"at the largest load) and {points} operating points", flush=True)
+          f"at the largest load, {raised} points searched again there) and {points} operating points", flush=True)
     written = []
     for name, (cell, flop, found) in flops.items():
         for corner in corners:
@@ -855,6 +886,8 @@ def worst_constraints(results, cgrid, output):
             "moves": check.moves, "values": values,
             "states": [dict(entry[1].starts[0].inputs + ((output, entry[1].starts[0].net_levels[output]),))
                        for entry in entries],
-            "per_state": [[entry[2]["values"][point] for point in points] for entry in entries]})
+            "per_state": [[entry[2]["values"][point] for point in points] for entry in entries],
+            "raised_at_largest_load": sorted({tuple(point) for entry in entries
+                                              for point in entry[2]["raised"]})})
     constraints.sort(key=lambda item: (item["pin"], item["timing_type"], item["table"]))
     return constraints

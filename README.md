@@ -190,7 +190,7 @@ A cell with a stored bit (ud_tffr_1) is characterised by `udal.characterise.sequ
 | Constraints | setup and hold of T (both edges), recovery and removal of RESET_B against the rising CLK, on the kit's 4 by 4 constraint index; minimum pulse width of CLK high, CLK low and RESET_B low on its 4-point index; the worst stored state at each point |
 | Criterion | an output that must move does so once, no later than 1.1 times its delay with the other edge 2 ns away, and ends at its new rail; an output that must stand stays within 10% of the supply of its rail; in both, every stage net ends within 10% of the supply of a rail, so that a cell still resolving at the end of a trial counts as disturbed |
 | Search | bisection to 1 ps within 3 ns beyond both ramps, from the neighbouring grid point's result moved as its row moves; a search that works at its lower limit, fails at its upper limit or needs more than 40 trials stops the run |
-| Confirmation | the searches run at the smallest load of the delay index, and every value found is tried again at its largest load, judged by the same criterion against a reference run at that load with the output watched long enough to settle there; a value that fails stops the run with an error that names the cell, corner, check, grid point and stored state |
+| Confirmation | the searches run at the smallest load of the delay index, and every value found is tried again at its largest load, judged by the same criterion against a reference run at that load with the output watched long enough to settle there; a value that fails there is searched again at that load, bracketed below by itself, the larger value is kept and tried once more at the smallest load, and a search or trial that fails stops the run with an error that names the cell, corner, check, grid point and stored state |
 | Hidden energy | CLK with T low (the idle cycle) and, after a toggle, the CLK fall with T high; T and RESET_B in every state that moves no output, each from the state in which the inputs have kept their levels since CLK was low |
 | Leakage | a DC operating point in each of the 12 states of CLK, T, RESET_B and Q |
 
@@ -272,3 +272,5 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | dual_series | the dual keeps one P pair in series where it must be parallel | `make check` prints "conduction check fails" |
 | euler_order | the P strip of the first placed stage is drawn in the reverse of the common gate order, which breaks ud_a2oa21oi_1 | lvs |
 | a2oa21oi_swap | the pin labels A1 and B1 trade places in ud_a2oa21oi_1 | lvs, and logic (as a2oa21oi_swap_logic) |
+| constraint_edge_swap | the Liberty writer swaps the rise and fall constraint tables of a flop | arcs |
+| q_in_loop | the master stage and the slave keeper of ud_tffr_1 read Q instead of the inner node QI, as before the repair | the spec row tffr_pulse |
