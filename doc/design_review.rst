@@ -120,19 +120,19 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - The master stage and the slave keeper of ud_tffr_1 read Q itself. At typ_1p20V_25C with T high, the extracted cell never toggles with 100 fF on Q and a 300 ps CLK high pulse, nor with 300 fF and any pulse up to 500 ps, while its Liberty allows 0.3 pF and a 219 ps pulse.
      - wrong result
      - The master and the slave keeper read the inner node QI, which a small inverter makes from SB, and an output inverter of its own drives Q, as in the kit's flops.
-     - COVERED_21
+     - The bench tffr_pulse (src/udal/pulsebench.py), as signoff's [[spec]] row tffr_pulse in every CI run, toggles the extracted cell with T high at the Liberty minimum CLK high and low widths of every slew, at 0.3 pF and 0.001 pF: 0 wrong samples of 48 at both corners, against 4 of 48, all at 0.3 pF, on the cell before the repair. The fault q_in_loop puts Q back in the loop and must fail that row. The characteriser tries every constraint and pulse-width value at the largest load of the delay index and searches it again there where it fails (tests/test_flop_confirmation.py). On the cell before the repair the minimum RESET_B low pulse found at 1 fF did not clear Q at 0.3 pF.
    * - 22
      - A repair that makes RESET_B reachable by putting its own Metal2 into its PIN breaks the specification's rails and pins on Metal1, and signoff's lef check would not notice.
      - wrong result
      - Pins stay on Metal1. The generator never puts a pin net on Metal2, so a pin's pieces are joined on Metal1 and poly, and the LEF writer lists every Metal2 and Via1 shape under OBS.
-     - COVERED_22
+     - tests/test_adders.py, test_pins_never_take_metal2: ud_tffr_1 is drawn with six inner nets on Metal2 and no pin among them. signoff's lef check in every CI run, and the pin access check of row 23, which every cell passes.
    * - 23
      - 112 placements of ud_tffr_1 took 852 s on 2 threads (173 s for sg13g2_dfrbp_1), so a sweep of four flop-like cells alone would break 60 minutes of CI on 2 cores.
      - blocks sign-off
      - The check places each cell at the 7 offsets that the 0.42 um Metal2 tracks allow against the 0.48 um site, in one R0 row and one MX row with both orientations each (28 placements), with cells in parallel and a budget of 5 minutes on 8 cores.
-     - COVERED_23
+     - ``make pinaccess`` (src/udal/pinaccess.py) in every CI run: each placement is one OpenROAD run with one thread, on as many workers as the machine has cores, and every cell of the table passes at all 28 placements. The closing note of each issue gives its time on 8 cores. tests/test_pinaccess.py, test_kit_flop_passes_everywhere: sg13g2_dfrbp_1 passes at all 28 placements.
    * - 24
      - When one pin has no access point, pin_access stops with a Tcl error and stores none, so a check that reads the database reports every pin of every placement as missing. A test written as failing at the offset that OBS leaves open has its sense backwards.
      - minor
      - The check reads the router's DRT-0073 lines, and its test cell must pass at the open offset and fail at the others.
-     - COVERED_24
+     - tests/test_pinaccess.py: test_open_column_passes_at_one_offset_only (a test cell whose pins are open at one offset passes there and fails at the other six in all four orientations), test_log_names_the_failing_placements, test_log_without_end_marker_fails, test_log_with_unknown_error_fails and test_log_naming_a_pin_the_cell_lacks_fails. A placement whose pin fails is run again with that pin unconnected, so that every pin without an access point is named.
