@@ -25,7 +25,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - Counted simulations times measured seconds put characterisation at about 30 minutes on 8 cores against 10 budgeted, and 256 increments of two counters at over 15 minutes per corner.
      - blocks sign-off
      - Budgets are counted simulations times measured time, at 8 cores with an estimate for 2. One ngspice process per arc with a ``.control`` loop, bisection started from the neighbouring point, side states found at the table's corners, capacitance-only extraction and a 64-pulse window.
-     - Characterisation of the three combinational central cells at both corners runs 8476 transients and 88 operating points in 106 ngspice processes, in 182 s on 8 cores (``make views``, 24 minutes of processor time, so about 12 minutes on 2 cores). Each process loads the models once and runs its transients from a ``.control`` list, and a side state is swept over the whole table only where the probes at the table's corners and centre disagree. The cell build and ``signoff run`` are timed in the closing note of each issue. Not covered yet: the energy bench (plan:bench:counter_energy) and the constraint searches of the flops (plan:cell:ud_tffr_1).
+     - Characterisation of the three combinational central cells at both corners runs 8476 transients and 88 operating points in 106 ngspice processes, in 182 s on 8 cores (``make views``, 24 minutes of processor time, so about 12 minutes on 2 cores). Each process loads the models once and runs its transients from a ``.control`` list, and a side state is swept over the whole table only where the probes at the table's corners and centre disagree. The cell build and ``signoff run`` are timed in the closing note of each issue. The constraint searches of ud_tffr_1, with every value tried again at the largest load, took 5092 transients in 327 s on 8 workers for both corners (38 minutes of processor time). Not covered yet: the energy bench (plan:bench:counter_energy).
    * - 3
      - At count 0x7F a DISC pulse 0.5 ns before a CLK rise at the slow corner reaches bit 0 at once and bit 7 up to 1.4 ns later, so the count becomes 0x00; a latch cleared only by read-out counts one pulse on every clock.
      - wrong result

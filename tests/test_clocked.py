@@ -26,7 +26,7 @@ def test_toggle_flop_passes_every_check(toggle_flop):
     devices = sum(stage.n.graph.number_of_edges() + stage.p.graph.number_of_edges() for stage in toggle_flop.stages)
     for result in results:
         print(f"{result.stage}: {result.vectors} vectors, {'pass' if result.passed else result.failures}")
-    assert devices == 40
+    assert devices == 42
     assert all(result.passed for result in results)
     assert results[-1].vectors == 2 * (1 + 3 * 2 ** 3)
 
@@ -67,7 +67,7 @@ def test_reference_toggles_on_rising_clock_and_clears(toggle_flop):
     ('pull_down = "TB"\nenable = "GCLKB"\nenable_b = "CLK"', 'pull_down = "TB"\nenable = "CLK"\nenable_b = "GCLKB"',
      "step"),
     # A slave keeper without RESET_B holds Q through a reset while the internal clock is low
-    ('pull_down = "Q&RESET_B"', 'pull_down = "Q"', "the stated function gives"),
+    ('pull_down = "QI&RESET_B"', 'pull_down = "QI"', "the stated function gives"),
 ])
 def test_walk_catches_a_broken_flop(tmp_path, old, new, says):
     broken = load_changed(tmp_path, old, new)
@@ -80,12 +80,12 @@ def test_walk_catches_a_broken_flop(tmp_path, old, new, says):
 
 
 def test_clocked_stage_without_a_complement_is_refused(tmp_path):
-    broken = load_changed(tmp_path, 'pull_down = "Q"\nenable = "GCLKB"\nenable_b = "GCLK"',
-                          'pull_down = "Q"\nenable = "GCLKB"\nenable_b = "GCLKB"')
+    broken = load_changed(tmp_path, 'pull_down = "QI"\nenable = "GCLKB"\nenable_b = "GCLK"',
+                          'pull_down = "QI"\nenable = "GCLKB"\nenable_b = "GCLKB"')
     result = next(result for result in table.check(broken) if not result.passed)
     print(result.stage, result.failures[0])
     assert result.stage == "M"
-    assert result.failures[0] == "vector Q=0 GCLKB=1: enabled and neither network conducts"
+    assert result.failures[0] == "vector QI=0 GCLKB=1: enabled and neither network conducts"
 
 
 def test_transmission_pair_that_is_not_complementary_is_refused(tmp_path):

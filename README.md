@@ -196,7 +196,7 @@ A cell with a stored bit (ud_tffr_1) is characterised by `udal.characterise.sequ
 
 The Verilog model of a flop states the register from the table and gives `$setuphold`, `$recrem` and `$width` checks with the Liberty values at the smallest slews, each turning the stored bit unknown through a notifier when violated. Icarus Verilog 13 warns that timing checks are not supported and ignores them, so in Icarus a violation leaves the register at the value it clocked in.
 
-The tables of one stored state run side by side in one ngspice process per trial. Run alone on 8 workers with the code of commit 188f781 (`python -m udal.characterise ud_tffr_1`), ud_tffr_1 took 4250 transients in 255 s for both corners, 30 minutes of processor time.
+The tables of one stored state run side by side in one ngspice process per trial. Run alone on 8 workers (`python -m udal.characterise ud_tffr_1`, on the cell and code of this release), ud_tffr_1 took 5092 transients in 327 s for both corners, 38 minutes of processor time. 857 of those transients ran at the largest load, and 5 points of single stored states were searched again there.
 
 Note that the latched T is stored too, and a Liberty `when` cannot name it. After a toggle in which T falls while CLK is high, the next CLK fall still draws 47.6 fJ at typ_1p20V_25C and 38.7 fJ at slow_1p08V_125C, where the idle cycle with T low since CLK was low draws less than 0.3 fJ (runs of the deck of tests/test_flop_energy.py on the cell of this release). The Liberty file gives the steady case. signoff's energy item for CLK may take the other history, so it stands in signoff/pending with the measured figures, and tests/test_flop_energy.py checks both cases with a simulation of its own.
 
@@ -234,7 +234,7 @@ Every layer is kept at least half its spacing rule from the cell's sides, and th
 
 Every signal pin must be reachable by OpenROAD's detailed router wherever the cell can be placed. `make pinaccess`, which `make test` runs before the models are built, places each cell alone in a floorplan of the ORFS platform ihp-sg13g2 (its tech LEF, its sg13g2_stdcell.lef for the CoreSite, its make_tracks.tcl and its routing layers Metal2 to Metal5) and runs the router's `pin_access` command. A site is 0.48 um wide and the Metal2 tracks are 0.42 um apart, so the pattern of sites and tracks repeats every 3.36 um and a cell can stand at 7 offsets to the tracks. The check places the cell at each offset in an R0 row (orientations R0 and MY) and in an MX row (orientations MX and R180), which makes 28 placements per cell. VDD and VSS are not judged.
 
-Each placement is one OpenROAD run with one thread, and the runs of all cells share as many workers as the machine gives the check cores. The check prints one line for each cell as it ends, and a summary line. For the four cells of the table it took about 680 s of processor time, most of it for ud_tffr_1 at about 17 s per placement, which came to 118 s on 8 cores shared with other work and 353 s on 2 cores. A pin without an access point reads as follows.
+Each placement is one OpenROAD run with one thread, and the runs of all cells share as many workers as the machine gives the check cores. The check prints one line for each cell as it ends, and a summary line. For the four cells of this release it took about 640 s of processor time, most of it for ud_tffr_1, which came to 85 s on 8 cores shared with other work (`python -m udal.pinaccess`). On 2 cores the same work takes about 5.5 minutes, as a run of the earlier cells under `taskset -c 0,1` took 353 s for 680 s of processor time. A pin without an access point reads as follows.
 
 ```
 pinaccess ud_tffr_1: RESET_B has no access point at offset 0 (x = 0.00 um), R0 row, R0
