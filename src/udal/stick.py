@@ -106,7 +106,7 @@ def attempts(cell, kit, rules, rows, choices, run):
     for results in outcomes:
         routed = [outcome for outcome in results if not isinstance(outcome, str)]
         if not routed:
-            found.append([outcome for outcome in results])
+            found.append(list(results))
             continue
         best = routed[0]
         for outcome in routed[1:]:
@@ -193,7 +193,8 @@ def draw(cell, kit, pool=None):
     choices = [(rank, arrangement, ()) for rank, arrangement in enumerate(arrangements)]
     best = route_choices(cell, kit, rules, rows, choices, placed, failures, run)
 
-    # Take Metal2 inside the cell only where no placement routes without it, on the fewest nets
+    # Take Metal2 inside the cell only where no placement routes without it, on the placements that need it
+    # for the fewest nets
     if best is None:
         found = [(len(nets), rank, nets) for rank, nets in
                  enumerate(metal2_candidates(cell, placed, rules, rows, run)) if nets is not None]
