@@ -125,7 +125,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - A repair that makes RESET_B reachable by putting its own Metal2 into its PIN breaks the specification's rails and pins on Metal1, and signoff's lef check would not notice.
      - wrong result
      - Pins stay on Metal1. The generator never puts a pin net on Metal2, so a pin's pieces are joined on Metal1 and poly, and the LEF writer lists every Metal2 and Via1 shape under OBS.
-     - tests/test_adders.py, test_pins_never_take_metal2: ud_tffr_1 is drawn with six inner nets on Metal2 and no pin among them. signoff's lef check in every CI run, and the pin access check of row 23, which every cell passes.
+     - tests/test_adders.py, test_pins_never_take_metal2: the built LEF of ud_tffr_1 has Via1 shapes under OBS and none on the Metal1 of a pin, and a Via1 moved onto RESET_B is found. signoff's lef check in every CI run, and the pin access check of row 23, which every cell passes.
    * - 23
      - 112 placements of ud_tffr_1 took 852 s on 2 threads (173 s for sg13g2_dfrbp_1), so a sweep of four flop-like cells alone would break 60 minutes of CI on 2 cores.
      - blocks sign-off

@@ -1,12 +1,11 @@
 # Half and full adder stages, placement and wiring checks
 
-from concurrent.futures import ProcessPoolExecutor
 from types import SimpleNamespace
 
 import networkx as nx
 import pytest
 
-from udal import cli, conduction, datasheet, expression, network, place, rows, schematic, stick, table
+from udal import conduction, datasheet, expression, network, place, rows, schematic, stick, table
 
 SUPPLIES = {"VSS", "VDD"}
 
@@ -213,12 +212,48 @@ def test_wire_rows_just_past_and_short_of_two_pitches():
                                                                         4 * pitch]
 
 
-def test_pins_never_take_metal2(cells, kit):
+def lef_rectangles(text):
+    """Metal1 rectangles of each signal pin and the Via1 rectangles under OBS, from LEF text."""
+    pins, vias = {}, []
+    owner, layer = None, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            owner = words[1] if words[1] not in ("VDD", "VSS") else None
+        elif words[:1] == ["OBS"]:
+            owner = "OBS"
+        elif words[:1] == ["END"] and len(words) == 2 and words[1] != "LIBRARY":
+            owner = None if owner != "OBS" else owner
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"] and owner:
+            box = tuple(float(word) for word in words[1:5])
+            if owner == "OBS" and layer == "Via1":
+                vias.append(box)
+            elif owner != "OBS" and layer == "Metal1":
+                pins.setdefault(owner, []).append(box)
+    return pins, vias
+
+
+def vias_on_pins(text):
+    pins, vias = lef_rectangles(text)
+    return sorted((name, via) for name, boxes in pins.items() for box in boxes for via in vias
+                  if via[0] < box[2] and box[0] < via[2] and via[1] < box[3] and box[1] < via[3])
+
+
+def test_pins_never_take_metal2(root, cells):
     cell = cells["ud_tffr_1"]
-    with ProcessPoolExecutor(max_workers=len(cli.cores())) as pool:
-        layout = stick.draw(cell, kit, pool)
-    pins = set(cell.inputs + cell.outputs)
-    print("metal2 nets", layout.metal2_nets)
-    assert layout.metal2_nets
-    assert pins.isdisjoint(layout.metal2_nets)
-    assert not [box for box in layout.boxes if box.layer in ("m2", "via1") and box.owner in pins]
+    path = root / "build" / "lef" / f"{cell.name}.lef"
+    text = path.read_text()
+    pins, vias = lef_rectangles(text)
+    print(f"{path}: pins {sorted(pins)}, {len(vias)} Via1 shapes under OBS")
+    assert sorted(pins) == sorted(cell.inputs + cell.outputs)
+    assert vias
+    assert vias_on_pins(text) == []
+
+    # A Via1 moved onto a piece of RESET_B is found
+    x0, y0, x1, y1 = pins["RESET_B"][0]
+    moved = text.replace("      RECT " + " ".join(f"{value:g}" for value in vias[0]) + " ;",
+                         f"      RECT {x0:g} {y0:g} {min(x1, x0 + 0.19):g} {min(y1, y0 + 0.19):g} ;", 1)
+    assert moved != text
+    assert [name for name, _ in vias_on_pins(moved)] == ["RESET_B"]

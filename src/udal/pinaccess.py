@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -537,14 +538,16 @@ def main(argv=None):
         print(f"pinaccess: {error}", file=sys.stderr)
         return 1
 
+    started = time.monotonic()
     verdicts = check(cells, platform, arguments.build)
+    elapsed = f"{time.monotonic() - started:.0f} s"
     failed = [f"{name} ({len(verdict.failures)} failing placements"
               + (f", {len(verdict.errors)} not judged)" if verdict.errors else ")")
               for name, verdict in verdicts.items() if verdict.failures or verdict.errors]
     if failed:
-        print(f"pinaccess: FAIL, {len(failed)} of {len(verdicts)} cells: {', '.join(failed)}")
+        print(f"pinaccess: FAIL, {len(failed)} of {len(verdicts)} cells in {elapsed}: {', '.join(failed)}")
         return 1
-    print(f"pinaccess: pass, {len(verdicts)} cells at {len(placements(platform))} placements each")
+    print(f"pinaccess: pass, {len(verdicts)} cells at {len(placements(platform))} placements each in {elapsed}")
     return 0
 
 
