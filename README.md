@@ -234,7 +234,7 @@ Every layer is kept at least half its spacing rule from the cell's sides, and th
 
 Every signal pin must be reachable by OpenROAD's detailed router wherever the cell can be placed. `make pinaccess`, which `make test` runs before the models are built, places each cell alone in a floorplan of the ORFS platform ihp-sg13g2 (its tech LEF, its sg13g2_stdcell.lef for the CoreSite, its make_tracks.tcl and its routing layers Metal2 to Metal5) and runs the router's `pin_access` command. A site is 0.48 um wide and the Metal2 tracks are 0.42 um apart, so the pattern of sites and tracks repeats every 3.36 um and a cell can stand at 7 offsets to the tracks. The check places the cell at each offset in an R0 row (orientations R0 and MY) and in an MX row (orientations MX and R180), which makes 28 placements per cell. VDD and VSS are not judged.
 
-Each placement is one OpenROAD run with one thread, and the runs of all cells share as many workers as the machine gives the check cores. The check prints one line for each cell as it ends, and a summary line. For the four cells of this release it took about 640 s of processor time, most of it for ud_tffr_1, which came to 85 s on 8 cores shared with other work (`python -m udal.pinaccess`). On 2 cores the same work takes about 5.5 minutes, as a run of the earlier cells under `taskset -c 0,1` took 353 s for 680 s of processor time. A pin without an access point reads as follows.
+Each placement is one OpenROAD run with one thread, and the runs of all cells share as many workers as the machine gives the check cores. The check prints one line for each cell as it ends, and a summary line. For the four cells of this release it took about 640 s of processor time, most of it for ud_tffr_1, which came to 85 s on 8 cores shared with other work (`python -m udal.pinaccess`) and to 311 s in a run of `.ci/run` pinned to 2 cores with `taskset -c 0,1`. The summary line gives the time of each run. A pin without an access point reads as follows.
 
 ```
 pinaccess ud_tffr_1: RESET_B has no access point at offset 0 (x = 0.00 um), R0 row, R0
