@@ -30,8 +30,8 @@ CRITERION = (f"bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbou
              f"leaves its rail by more than {clocked.GLITCH * 100:g}% of the supply; in both every stage net "
              f"ends within {clocked.DECIDED_FRACTION * 100:g}% of the supply of a rail; the search runs at the "
              f"smallest load of the delay index and every value found is tried by the same criterion at its "
-             f"largest load, where a value that fails is searched again and the larger kept; the worst side state is taken at each point; the clock is low from a DC start "
-             f"before each rising edge")
+             f"largest load, where a value that fails is searched again and the larger kept; the worst side "
+             f"state is taken at each point; the clock is low from a DC start before each rising edge")
 
 
 class SequentialError(Exception):
@@ -271,7 +271,8 @@ class Searches:
 
     simulated maps a list of runs to their outcomes and is called once a round, each call one ngspice deck.
     The first round holds the references at the smallest and the largest load of the delay index, the
-    searches run at the smallest, and the last round tries every value found at the largest."""
+    searches run at the smallest, and a round then tries every value found at the largest. A value that fails
+    there is searched again at the largest load, and the larger is tried once more at the smallest."""
 
     def __init__(self, checks, cgrid, grid, stored_output, vdd, simulated, where, state):
         self.checks = dict(enumerate(checks))
