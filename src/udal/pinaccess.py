@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit as kit_module
+from .characterise import run as run_module
 from . import table
 
 DEFAULT_FLOW_HOME = "/opt/orfs/flow"
@@ -434,7 +435,7 @@ def check(cells, platform, build, workers=None):
 
     # Start the widest cells first, they take longest
     jobs.sort(key=lambda job: -job[0].width)
-    workers = workers or len(os.sched_getaffinity(0))
+    workers = workers or run_module.workers()
     print(f"pinaccess: {len(cells)} cells, {len(everywhere)} placements each, on {workers} workers", flush=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(judge, cell, placement, platform, folder): (cell, placement)
