@@ -1,0 +1,65 @@
+# Pixel counter block
+
+The pixel counter is an 8-bit counter of discriminator hits with a hit flag, a cluster-size sum and a column read-out. It is the block in which the central cells of udal are placed and routed beside the kit's cells, and it is written once as RTL (block/rtl/pixel_counter.v) and built in two versions:
+
+- The own version (block/netlist/pixel_counter_own.v) is a structural netlist of udal and kit cells. Its counter bits are ud_tffr_1, and its counter clock is gated by sg13g2_lgcp_1.
+- The kit-only version is the RTL mapped by the flow's Yosys onto sg13g2_stdcell alone, with enable flops and no clock gating.
+
+Both versions take their read-out from block/netlist/pixel_readout_kit.v, which instantiates the kit's tri-state drivers. This read-out is a module of its own, so that synthesis never sees `SEL ? count : 8'bz`, which it would map onto plain wires with no drivers. block/rtl/pixel_readout.v is its behavioural twin, used only as the reference in simulation.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | counter clock, 100 MHz |
+| RESET_B | input | asynchronous clear of every flop, active low |
+| DISC | input | discriminator pulse; its rising edge is a hit |
+| NHIT[2:0] | input | hit flags of the three other pixels of the 2 by 2 cluster |
+| MASK | input | when high, hits set HIT but are not counted |
+| SEL | input | pixel select for read-out |
+| CLR_B | input | read-out clear of HIT, active low |
+| HIT | output | hit flag |
+| COL[7:0] | inout | column bus: the count while SEL is high, high impedance otherwise |
+| CSIZE[2:0] | output | number of hit pixels in the cluster (HIT and NHIT), 0 to 4 |
+
+## Function
+
+A rising edge of DISC sets a request flag, whose data input is tied high. Three flops in the CLK domain sample the flag, and the count enable is the second flop's output while the third is still low, so exactly one enable cycle follows each request. A first flop that settles late therefore never reaches the counter. The enable clears the request flag, and so does RESET_B.
+
+An inhibit flop samples, at every CLK edge, whether the hit may be counted. A hit is counted when MASK is low and at most one of NHIT[2:0] is high. The enable and the sampled inhibit together drive the enable input of the counter's clock gate, so that one decision holds for every bit of the counter. NHIT and MASK are asynchronous to CLK, and they reach the counter only through the inhibit flop.
+
+The counter counts at the CLK edge after the one that raised the enable. Bit 0 toggles at every gated edge, and bit i toggles when bits 0 to i - 1 are all 1, through a chain of AND gates into the T inputs of the counter bits.
+
+HIT is a second flag, set by the rising edge of DISC and cleared by CLR_B or RESET_B. CSIZE is the sum of HIT and the three NHIT flags.
+
+### Dead time
+
+Pulses that arrive while a request is pending are counted once with it, and a pulse that arrives while the enable holds the request clear is lost. The dead time is three clock periods plus 1.5 ns, 31.5 ns at 100 MHz. A pulse that follows the previous counted pulse by more than the dead time is always counted. The 1.5 ns cover the clear and recovery delays of the request flag at the slow corner.
+
+## Cells
+
+| Instance | Cell | Role |
+|---|---|---|
+| request_flag | sg13g2_dfrbp_1 | request flag, clocked by DISC with its data tied high |
+| sync_1, sync_2, sync_3 | sg13g2_dfrbp_1 | synchroniser of the request in the CLK domain |
+| enable_gate | sg13g2_nand2_1 | enable_b = !(sync2 · !sync3) |
+| request_clear | sg13g2_and2_1 | clears the request while the enable is high or RESET_B is low |
+| cluster_arbiter | ud_a2oa21oi_1 | cluster_ok = !(NHIT[1] · NHIT[2] + NHIT[0] · (NHIT[1] + NHIT[2])), low when two or more neighbours are hit |
+| mask_gate | sg13g2_nor2b_1 | allow_next = !MASK · cluster_ok |
+| allow_flag | sg13g2_dfrbp_1 | samples allow_next in the CLK domain |
+| count_gate | sg13g2_nor2b_1 | gate = !enable_b · allow |
+| clock_gate | sg13g2_lgcp_1 | counter clock, CLK gated by gate, which it latches while CLK is low |
+| count_0 to count_7 | ud_tffr_1 | counter bits; each gates its own internal clock with its latched T |
+| carry_2 to carry_7 | sg13g2_and2_1 | carry chain, T(i) = T(i - 1) · Q(i - 1); T(1) is Q(0) |
+| tie_high | sg13g2_tiehi | T(0) and the data inputs of both flags |
+| hit_clear | sg13g2_and2_1 | clears HIT while CLR_B or RESET_B is low |
+| hit_flag | sg13g2_dfrbp_1 | HIT, clocked by DISC with its data tied high |
+| cluster_sum | ud_fa_1 | HIT + NHIT[0] + NHIT[1] |
+| size_low | ud_ha_1 | CSIZE[0], and the carry of the low bit |
+| size_high | ud_ha_1 | CSIZE[1] and CSIZE[2] from the two carries |
+| readout/select_inverter | sg13g2_inv_1 | TE_B of the drivers from SEL |
+| readout/driver_0 to driver_7 | sg13g2_ebufn_2 | column bus drivers |
+
+ud_a2oa21oi_1 computes the inverted majority of the three neighbour flags when its A inputs take NHIT[1] and NHIT[2], its B1 input takes NHIT[0] and its C inputs take NHIT[1] and NHIT[2] again.
+
+The request flag, the hit flag and the read-out drivers are kit cells in this block. ud_hitlatch_1 and ud_cntro_1 replace them when they are built.
