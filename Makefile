@@ -9,10 +9,11 @@ ENVIRONMENT := $(filter $(VENV)/bin/python,$(PYTHON))
 UDAL = $(PYTHON) -m udal.cli
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 # Run the sources of this tree, also in signoff's fault copies
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all library pinaccess models liberty views check pytest signoff test clean
+.PHONY: all library pinaccess models liberty views check pytest signoff test block block-own block-kit clean
 
 all: library models
 
@@ -66,6 +67,35 @@ signoff: library models
 test: library pinaccess models
 	$(PYTHON) -m pytest -q
 	$(signoff_run)
+
+# The two block versions run side by side on half the cores each
+NUM_CORES ?= $(shell nproc)
+BLOCK_CORES = $(shell echo $$(( $(NUM_CORES) > 1 ? $(NUM_CORES) / 2 : 1 )))
+
+# Place and route both versions of the pixel counter, then summarise them
+block: library
+	@mkdir -p build/block
+	$(MAKE) --no-print-directory -j2 block-own block-kit
+	$(PYTHON) -m udal.blocksummary --work build/block
+
+# Run one version's flow in a single call, from synthesis to the final GDS, then write its typical SDF.
+# The flow copies a netlist with its old time stamp, so each flow target of its own would start from synthesis again.
+block-own block-kit: block-%:
+	@rm -rf build/block/$*
+	@mkdir -p build/block/$*
+	@echo "block $*: ORFS flow on $(BLOCK_CORES) cores, log in build/block/$*/flow.log"
+	@start=$$(date +%s); \
+	if ! env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/flow/$*/config.mk \
+	    NUM_CORES=$(BLOCK_CORES) > build/block/$*/flow.log 2>&1; then \
+	  tail -n 20 build/block/$*/flow.log; echo "block $*: flow failed, see build/block/$*/flow.log"; exit 1; \
+	fi; \
+	seconds=$$(( $$(date +%s) - start )); \
+	printf 'seconds = %s\ncores = %s\n' $$seconds $(BLOCK_CORES) > build/block/$*/flow_time; \
+	echo "block $*: flow took $$seconds s on $(BLOCK_CORES) cores"
+	@BLOCK_RESULTS=build/block/$*/results/ihp-sg13g2/pixel_counter_$*/base BLOCK_SDF=build/block/$*/pixel_counter_$*.sdf \
+	  openroad -exit -no_splash -no_init block/flow/sdf.tcl > build/block/$*/sdf.log 2>&1 \
+	  || { cat build/block/$*/sdf.log; echo "block $*: SDF failed"; exit 1; }
+	@echo "block $*: wrote build/block/$*/pixel_counter_$*.sdf"
 
 clean:
 	rm -rf build
