@@ -22,3 +22,7 @@ export DONT_BUFFER_PORTS = 1
 
 # Fix the detailed router's seed
 export OR_SEED = 42
+
+# Keep CTS from balancing the clock gate's latency with delay buffers and from adding dummy loads.
+# Each would hang on the ungated CLK and switch in every cycle, and no path runs between the gated and ungated flops.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load
