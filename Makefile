@@ -60,11 +60,11 @@ define signoff_run
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 endef
 
-signoff: library models
+signoff: library models block
 	$(signoff_run)
 
-# Check pin access on the library just built, test on its views and models, then sign them off
-test: library pinaccess models
+# Check pin access on the library just built, route the block, test on its views and models, then sign them off
+test: library pinaccess models block
 	$(PYTHON) -m pytest -q
 	$(signoff_run)
 
