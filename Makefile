@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 # Run the sources of this tree, also in signoff's fault copies
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all library pinaccess models liberty views check pytest signoff test clean
+.PHONY: all library pinaccess models liberty views check pytest signoff test blocktest clean
 
 all: library models
 
@@ -66,6 +66,21 @@ signoff: library models
 test: library pinaccess models
 	$(PYTHON) -m pytest -q
 	$(signoff_run)
+
+# Routed netlists of the pixel counter and their typical SDF, from the block's flow
+BLOCK_OWN_NETLIST ?= build/block/own/results/ihp-sg13g2/pixel_counter_own/base/6_final.v
+BLOCK_OWN_SDF ?= build/block/own/pixel_counter_own.sdf
+BLOCK_KIT_NETLIST ?= build/block/kit/results/ihp-sg13g2/pixel_counter_kit/base/6_final.v
+BLOCK_KIT_SDF ?= build/block/kit/pixel_counter_kit.sdf
+
+# Run both routed netlists against the RTL in Icarus, each with its SDF, and fail on any difference
+blocktest: | $(ENVIRONMENT)
+	@status=0; \
+	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_OWN_NETLIST) --sdf $(BLOCK_OWN_SDF) --top pixel_counter_own \
+		--out build/blocktest/own || status=1; \
+	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_KIT_NETLIST) --sdf $(BLOCK_KIT_SDF) --top pixel_counter_kit \
+		--out build/blocktest/kit || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
