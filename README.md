@@ -25,6 +25,7 @@ What the project cannot install for you must be on your PATH: Python 3.11 as `py
 | `make test` | builds the library, checks its pin access, builds the models, runs the pytest tests on them and then `signoff run signoff/udal.toml`, and prints signoff/pending |
 | `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
+| `make blocktest` | runs both routed netlists of the pixel counter against its RTL in Icarus Verilog, each with its typical SDF (see "Block test" below); `BLOCK_OWN_NETLIST`, `BLOCK_OWN_SDF`, `BLOCK_KIT_NETLIST` and `BLOCK_KIT_SDF` name other files |
 | `.ci/run` | what CI runs on a clean clone: checks for the tools above on a plain PATH, then runs `make test` with that PATH and an empty HOME |
 
 `signoff` is a tool this project needs and does not contain. It judges DRC, LVS, extraction, LEF, abutment, originality, the Liberty and Verilog models against fresh ngspice runs, and the rebuilt views. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the library is not released while that list holds a row.
@@ -248,6 +249,32 @@ The check also fails, and says why, when it cannot judge a cell: when OpenROAD i
 .venv/bin/python -m udal.pinaccess --lef /opt/orfs/flow/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef sg13g2_dfrbp_1
 ```
 
+## Block test
+
+The gate-level testbench block/tb/pixel_counter_tb.v puts one netlist of the pixel counter and its RTL (block/rtl/) in the same Icarus Verilog simulation and drives both with the same inputs. It compares HIT, COL and CSIZE of the two sides with each other and with the values it expects, so that a fault of the RTL fails as well. It compares only 4 ns after a CLK rise or later, away from every stimulus, where the netlist's delays have settled. COL is compared by `===`, so that it must be 8'bz while SEL is low.
+
+| Case | What is checked |
+|---|---|
+| reset | a DISC pulse during reset is not counted, and every output is cleared |
+| counting | every count from reset through 127 to 128 and 255 to 0, and the bus at counts 0, 85, 127, 128, 170 and 255 with SEL low and high |
+| pulses within a period | 1 to 6 pulses between two CLK edges, and two pulses 8 ns apart across an edge, count once |
+| second pulses | first pulse at (k + 0.5)/8 of a period after a CLK rise for k = 0 to 7, second pulse 1.5 periods later (one count), at the dead time of 3 periods plus 1.5 ns (two counts), and 2.5 periods later (the table below) |
+| setup window | DISC rising 10 to 50 ps before a CLK rise counts once |
+| long pulse | DISC high for longer than the dead time counts once |
+| inhibit near the edge | NHIT and MASK moving 0.2 and 0.1 ns before and after the enabling CLK edge at counts 1 and 127, into and out of the veto |
+| inhibit | one pulse with each of the 16 values of MASK and NHIT |
+| cluster size | CSIZE over the 16 values of HIT and NHIT, HIT set by DISC and cleared by CLR_B |
+
+A second pulse 2.5 periods after the first is lost while the enable holds the request flag clear, and it is counted once the count edge has passed. The testbench prints this table with the counts of both sides.
+
+| k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| counts | 1 | 1 | 1 | 1 | 2 | 2 | 2 | 2 |
+
+At k = 4 the second pulse comes 0.625 ns after the count edge, inside the 1.5 ns that the dead time allows for the flag's clear and recovery, so this entry depends on the netlist's delays. Icarus ignores timing checks, so a recovery violation of the flag shows in the simulation only as the count.
+
+The runner (`python -m udal.blocktest`) writes the RTL with its modules renamed, a copy of the netlist and the SDF that Icarus reads into build/blocktest/VERSION/, compiles with `iverilog -g2012 -gspecify`, runs vvp and prints the testbench's lines, and ends with one line that says pass or FAIL. It fails on a missing tool, netlist or SDF, a compile error, a crash, a missing, repeated or garbled summary line, zero checks, any mismatch, any SDF error or warning of vvp, and, with SDF, on a netlist delay that stays zero. Icarus's SDF reader needs three changes to the SDF that OpenROAD writes. It skips COND entries and stops reading at a COND that contains `~`, so the runner gives each pin pair one IOPATH with the largest of its entries. Its INTERCONNECT annotation (`-ginterconnect`) reported "Could not insert intermodpath" on nets of the own netlist, so the wire delays are dropped and the largest is printed. It cannot find an instance whose escaped name holds a dot, as the kit-only netlist's do, so such names become plain in both files. The kit's Verilog models have 68 `ifnone` paths on edges, which Icarus drops with a warning, and the conditional paths of the same pins take the SDF delays instead. The testbench prints four netlist delays (CLK to COL, SEL to COL, DISC to HIT and NHIT to CSIZE), and tests/test_blocktest.py checks them against an SDF in which every path rises in 0.1 ns and falls in 0.2 ns.
+
 ## Repository
 
 | Path | Contents |
@@ -259,6 +286,7 @@ The check also fails, and says why, when it cannot judge a cell: when OpenROAD i
 | signoff/udal.toml | the sign-off configuration; signoff/udal.limits.toml is the locked copy of the specification's limits |
 | signoff/pending | what is not met or not built yet, with the reason |
 | benches/ | ngspice benches, with their documents in doc/benches/ |
+| block/ | the pixel counter's RTL (rtl/), netlists (netlist/) and gate-level testbench (tb/) |
 | tests/ | pytest tests, tests/cases/ (inputs written for the tests), tests/faults/ (deliberate test bugs) |
 | doc/design_review.rst | the failing cases found in review of the plan and what covers each |
 | build/ | everything built; never committed |
