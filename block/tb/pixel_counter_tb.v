@@ -188,26 +188,26 @@ module pixel_counter_tb;
         end
     endtask
 
-    // Two pulses a given time apart, the first at (phase + 0.5)/8 of a period after a CLK rise
-    task automatic pulse_pair(input integer phase, input real gap, input integer counts, input string label);
+    // Two pulses a given time apart, the first a given time after a CLK rise
+    task automatic pulse_pair(input real first, input real gap, input integer counts, input string label);
         integer reference_before, netlist_before;
         begin
             reset_block(1'b0);
             reference_before = read_count(reference_col);
             netlist_before = read_count(netlist_col);
             @(posedge CLK);
-            #((phase + 0.5) * PERIOD / 8.0);
+            #(first);
             pulse(PULSE);
             #(gap - PULSE);
             pulse(PULSE);
             expected_count = expected_count + counts;
             expected_hit = 1'b1;
             settle(5);
-            check($sformatf("%s, first pulse at (%0d + 0.5)/8 of a period", label, phase));
+            check(label);
             reference_counts = read_count(reference_col) - reference_before;
             netlist_counts = read_count(netlist_col) - netlist_before;
-            $display("blocktest pair: %s, first pulse at (%0d + 0.5)/8 of a period: expected %0d, reference %0d, netlist %0d",
-                     label, phase, counts, reference_counts, netlist_counts);
+            $display("blocktest pair: %s: expected %0d, reference %0d, netlist %0d",
+                     label, counts, reference_counts, netlist_counts);
         end
     endtask
 
@@ -339,12 +339,20 @@ module pixel_counter_tb;
         // Second pulses at 1.5 periods, at the dead time and at 2.5 periods
         $display("blocktest case: second pulses at 1.5 periods, at the dead time and at 2.5 periods");
         for (phase = 0; phase < 8; phase = phase + 1) begin
-            pulse_pair(phase, 1.5 * PERIOD, 1, "second pulse 1.5 periods later");
-            pulse_pair(phase, DEAD_TIME, 2, "second pulse at the dead time");
-            pulse_pair(phase, 2.5 * PERIOD, late_counts[phase], "second pulse 2.5 periods later");
+            offset = (phase + 0.5) * PERIOD / 8.0;
+            pulse_pair(offset, 1.5 * PERIOD, 1,
+                       $sformatf("first pulse at (%0d + 0.5)/8 of a period, second 1.5 periods later", phase));
+            pulse_pair(offset, DEAD_TIME, 2,
+                       $sformatf("first pulse at (%0d + 0.5)/8 of a period, second at the dead time", phase));
+            pulse_pair(offset, 2.5 * PERIOD, late_counts[phase],
+                       $sformatf("first pulse at (%0d + 0.5)/8 of a period, second 2.5 periods later", phase));
             late_reference[phase] = reference_counts;
             late_netlist[phase] = netlist_counts;
         end
+
+        // A first pulse just after a CLK rise waits longest for its count edge, so its second pulse at the dead
+        // time comes closest to that edge, 1.6 ns after it
+        pulse_pair(0.1, DEAD_TIME, 2, "first pulse 0.1 ns after a CLK rise, second at the dead time");
         $display("blocktest table: first pulse at (k + 0.5)/8 of a period after a CLK rise, second 2.5 periods later");
         for (phase = 0; phase < 8; phase = phase + 1)
             $display("blocktest table: k = %0d, table %0d counts, reference %0d, netlist %0d",

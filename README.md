@@ -258,7 +258,7 @@ The gate-level testbench block/tb/pixel_counter_tb.v puts one netlist of the pix
 | reset | a DISC pulse during reset is not counted, and every output is cleared |
 | counting | every count from reset through 127 to 128 and 255 to 0, and the bus at counts 0, 85, 127, 128, 170 and 255 with SEL low and high |
 | pulses within a period | 1 to 6 pulses between two CLK edges, and two pulses 8 ns apart across an edge, count once |
-| second pulses | first pulse at (k + 0.5)/8 of a period after a CLK rise for k = 0 to 7, second pulse 1.5 periods later (one count), at the dead time of 3 periods plus 1.5 ns (two counts), and 2.5 periods later (the table below) |
+| second pulses | first pulse at (k + 0.5)/8 of a period after a CLK rise for k = 0 to 7, second pulse 1.5 periods later (one count), at the dead time of 3 periods plus 1.5 ns (two counts), and 2.5 periods later (the table below); and a first pulse 0.1 ns after a CLK rise, whose second pulse at the dead time comes 1.6 ns after the count edge, the closest that the dead time allows (two counts) |
 | setup window | DISC rising 10 to 50 ps before a CLK rise counts once |
 | long pulse | DISC high for longer than the dead time counts once |
 | inhibit near the edge | NHIT and MASK moving 0.2 and 0.1 ns before and after the enabling CLK edge at counts 1 and 127, into and out of the veto |
