@@ -143,10 +143,10 @@ class Conversion:
 
 
 def convert_sdf(tree, source):
-    """Keep one unconditional IOPATH per pin pair and edge, the largest of its COND entries, and drop
+    """Keep one unconditional IOPATH per pin pair and edge with the largest value of its entries, and drop
     INTERCONNECT and TIMINGCHECK entries.
 
-    Icarus gives every module path between two pins the delay of any IOPATH that names them, whatever its
+    OpenROAD writes min::max with the typical value empty, which Icarus takes by default. Icarus gives every module path between two pins the delay of any IOPATH that names them, whatever its
     condition, skips COND entries, and stops reading the file at a COND whose expression holds ~. Its
     INTERCONNECT annotation reported errors on nets of the own netlist, so wire delays are dropped and their
     largest is reported."""

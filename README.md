@@ -258,7 +258,8 @@ The gate-level testbench block/tb/pixel_counter_tb.v puts one netlist of the pix
 | reset | a DISC pulse during reset is not counted, and every output is cleared |
 | counting | every count from reset through 127 to 128 and 255 to 0, and the bus at counts 0, 85, 127, 128, 170 and 255 with SEL low and high |
 | pulses within a period | 1 to 6 pulses between two CLK edges, and two pulses 8 ns apart across an edge, count once |
-| second pulses | first pulse at (k + 0.5)/8 of a period after a CLK rise for k = 0 to 7, second pulse 1.5 periods later (one count), at the dead time of 3 periods plus 1.5 ns (two counts), and 2.5 periods later (the table below); and a first pulse 0.1 ns after a CLK rise, whose second pulse at the dead time comes 1.6 ns after the count edge, the closest that the dead time allows (two counts) |
+| second pulses | first pulse at (k + 0.5)/8 of a period after a CLK rise for k = 0 to 7, second pulse 1.5 periods later (one count), at the dead time of 3 periods plus 1.5 ns (two counts), and 2.5 periods later (the table below) |
+| closest second pulse | first pulse 0.1 ns after a CLK rise, second at the dead time, which comes 1.6 ns after the count edge, the closest that the dead time allows (two counts) |
 | setup window | DISC rising 10 to 50 ps before a CLK rise counts once |
 | long pulse | DISC high for longer than the dead time counts once |
 | inhibit near the edge | NHIT and MASK moving 0.2 and 0.1 ns before and after the enabling CLK edge at counts 1 and 127, into and out of the veto |
@@ -273,7 +274,9 @@ A second pulse 2.5 periods after the first is lost while the enable holds the re
 
 At k = 4 the second pulse comes 0.625 ns after the count edge, inside the 1.5 ns that the dead time allows for the flag's clear and recovery, so this entry depends on the netlist's delays. Icarus ignores timing checks, so a recovery violation of the flag shows in the simulation only as the count.
 
-The runner (`python -m udal.blocktest`) writes the RTL with its modules renamed, a copy of the netlist and the SDF that Icarus reads into build/blocktest/VERSION/, compiles with `iverilog -g2012 -gspecify`, runs vvp and prints the testbench's lines, and ends with one line that says pass or FAIL. It fails on a missing tool, netlist or SDF, a compile error, a crash, a missing, repeated or garbled summary line, zero checks, any mismatch, any SDF error or warning of vvp, and, with SDF, on a netlist delay that stays zero. Icarus's SDF reader needs three changes to the SDF that OpenROAD writes. It skips COND entries and stops reading at a COND that contains `~`, so the runner gives each pin pair one IOPATH with the largest of its entries. Its INTERCONNECT annotation (`-ginterconnect`) reported "Could not insert intermodpath" on nets of the own netlist, so the wire delays are dropped and the largest is printed. It cannot find an instance whose escaped name holds a dot, as the kit-only netlist's do, so such names become plain in both files. The kit's Verilog models have 68 `ifnone` paths on edges, which Icarus drops with a warning, and the conditional paths of the same pins take the SDF delays instead. The testbench prints four netlist delays (CLK to COL, SEL to COL, DISC to HIT and NHIT to CSIZE), and tests/test_blocktest.py checks them against an SDF in which every path rises in 0.1 ns and falls in 0.2 ns.
+The runner (`python -m udal.blocktest`) writes the RTL with its modules renamed, a copy of the netlist and the SDF that Icarus reads into build/blocktest/VERSION/, compiles with `iverilog -g2012 -gspecify`, runs vvp and prints the testbench's lines, and ends with one line that says pass or FAIL. It fails on a missing tool, netlist or SDF, a compile error, a crash, a missing, repeated or garbled summary line, zero checks, any mismatch, any SDF error or warning of vvp, and, with SDF, on a netlist delay that stays zero. Icarus's SDF reader needs four changes to the SDF that OpenROAD writes. OpenROAD writes each delay as min::max with the typical value empty, which Icarus takes by default, so that no delay is applied, and the runner writes the larger value alone. Icarus skips COND entries and stops reading at a COND that contains `~`, as those of ud_fa_1 and ud_ha_1 do, so the runner gives each pin pair one IOPATH with the largest of its entries. Its INTERCONNECT annotation (`-ginterconnect`) reported "Could not insert intermodpath" on nets of the own netlist, so the wire delays are dropped and the largest is printed. It cannot find an instance whose escaped name holds a dot, as the kit-only netlist's do, so such names become plain in both files. The kit's Verilog models have 68 `ifnone` paths on edges, which Icarus drops with a "sorry" message, and the conditional paths of the same pins take the SDF delays instead. Timing checks are ignored, in the kit's models and in ud_tffr_1's, so a setup or recovery violation never shows as such. The testbench prints four netlist delays (CLK to COL, SEL to COL, DISC to HIT and NHIT to CSIZE), and tests/test_blocktest.py checks them against an SDF in which every path rises in 0.1 ns and falls in 0.2 ns.
+
+On the routed netlists and typical SDF of the flow, `make blocktest` ran both versions in 0.8 s, 4560 checks each.
 
 ## Repository
 
