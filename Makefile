@@ -13,7 +13,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # Run the sources of this tree, also in signoff's fault copies
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all library pinaccess models liberty views check pytest signoff test block block-own block-kit clean
+.PHONY: all library pinaccess models liberty views check pytest signoff test block block-own block-kit blocktest clean
 
 all: library models
 
@@ -63,8 +63,8 @@ endef
 signoff: library models block
 	$(signoff_run)
 
-# Check pin access on the library just built, route the block, test on its views and models, then sign them off
-test: library pinaccess models block
+# Check pin access on the library just built, route and test the block, test on its views and models, then sign them off
+test: library pinaccess models block blocktest
 	$(PYTHON) -m pytest -q
 	$(signoff_run)
 
@@ -96,6 +96,21 @@ block-own block-kit: block-%:
 	  openroad -exit -no_splash -no_init block/flow/sdf.tcl > build/block/$*/sdf.log 2>&1 \
 	  || { cat build/block/$*/sdf.log; echo "block $*: SDF failed"; exit 1; }
 	@echo "block $*: wrote build/block/$*/pixel_counter_$*.sdf"
+
+# Routed netlists of the pixel counter and their typical SDF, from the block's flow
+BLOCK_OWN_NETLIST ?= build/block/own/results/ihp-sg13g2/pixel_counter_own/base/6_final.v
+BLOCK_OWN_SDF ?= build/block/own/pixel_counter_own.sdf
+BLOCK_KIT_NETLIST ?= build/block/kit/results/ihp-sg13g2/pixel_counter_kit/base/6_final.v
+BLOCK_KIT_SDF ?= build/block/kit/pixel_counter_kit.sdf
+
+# Run both routed netlists against the RTL in Icarus, each with its SDF, and fail on any difference
+blocktest: | $(ENVIRONMENT)
+	@status=0; \
+	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_OWN_NETLIST) --sdf $(BLOCK_OWN_SDF) --top pixel_counter_own \
+		--out build/blocktest/own || status=1; \
+	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_KIT_NETLIST) --sdf $(BLOCK_KIT_SDF) --top pixel_counter_kit \
+		--out build/blocktest/kit || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
