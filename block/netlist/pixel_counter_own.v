@@ -14,7 +14,7 @@ module pixel_counter_own (CLK, RESET_B, DISC, NHIT, MASK, SEL, CLR_B, HIT, COL, 
     output [2:0] CSIZE;
 
     wire one;
-    wire request, request_clear_b, enable_b;
+    wire request, request_clear_b, enable_b, reset;
     wire sync1, sync2, sync3, sync3_b;
     wire cluster_ok, allow_next, allow, gate;
     wire counter_clock;
@@ -26,10 +26,12 @@ module pixel_counter_own (CLK, RESET_B, DISC, NHIT, MASK, SEL, CLR_B, HIT, COL, 
     // Tie T0 and the flags' data high
     sg13g2_tiehi tie_high (.L_HI(one));
 
-    // Set the request on a DISC rise; the enable and RESET_B clear it
+    // Set the request on a DISC rise; the enable and RESET_B clear it.
+    // One gate from sync_3 to the clear keeps its release early in the cycle after the count edge.
     sg13g2_dfrbp_1 request_flag (.CLK(DISC), .D(one), .RESET_B(request_clear_b), .Q(request), .Q_N());
+    sg13g2_inv_1 reset_inverter (.A(RESET_B), .Y(reset));
+    sg13g2_a21oi_1 request_clear (.A1(sync2), .A2(sync3_b), .B1(reset), .Y(request_clear_b));
     sg13g2_nand2_1 enable_gate (.A(sync2), .B(sync3_b), .Y(enable_b));
-    sg13g2_and2_1 request_clear (.A(RESET_B), .B(enable_b), .X(request_clear_b));
 
     // Synchronise the request to CLK
     sg13g2_dfrbp_1 sync_1 (.CLK(CLK), .D(request), .RESET_B(RESET_B), .Q(sync1), .Q_N());
