@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault found in the plan before design work, with its failing case. Rows 1 to 12 come from the first review of the plan, whose reviewers worked concrete cases with the kit's files and short simulations. Rows 13 to 16 are cases from a second review that was done by reading alone. They concern parts that are not built yet, so each was checked here against the plan by reasoning and none was simulated. Rows 17 to 20 come from a review of the changed block, also by reading alone, and concern the block, which is not built yet.
+Each row is a fault found in the plan before design work, with its failing case. Rows 1 to 12 come from the first review of the plan, whose reviewers worked concrete cases with the kit's files and short simulations. Rows 13 to 16 are cases from a second review that was done by reading alone. They concerned parts that were not built then, so each was checked against the plan by reasoning and none was simulated. Rows 17 to 20 come from a review of the changed block, also by reading alone. The block was built later, and its gate-level test now runs the cases of rows 13, 16, 18, 19 and 20 on both routed netlists.
 
 Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases on the extracted ud_tffr_1 and on the kit's ORFS platform.
 
@@ -20,7 +20,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - ``assign COL = SEL ? count : 8'bz`` goes through the flow's synthesis onto the kit cells with SEL removed and no sg13g2_ebufn_2, so the kit-only counter has no bus drivers and its column lines toggle with the count.
      - wrong result
      - The read-out is a module of its own kept as a black box; the kit-only version instantiates sg13g2_ebufn_2 with TE_B from SEL through sg13g2_inv_1, the own version ud_cntro_1. The gate-level testbench compares COL with ``8'bz`` by ``===`` while SEL is low.
-     - not covered yet: plan:block:pixel_counter
+     - The read-out of both versions is block/netlist/pixel_readout_kit.v, sg13g2_ebufn_2 with TE_B from SEL through sg13g2_inv_1, and the behavioural read-out is used only as the reference in simulation. ``make blocktest`` compares COL of both routed netlists with ``8'bz`` by ``===`` while SEL is low, at counts 0, 85, 127, 128, 170 and 255, in every CI run; tests/test_blocktest.py, test_readout_driving_always_fails, gives it a read-out that drives COL at all times, which fails. The flow sets ``DONT_BUFFER_PORTS``, so that no port buffer follows a driver. Not covered yet: ud_cntro_1 in the own version (plan:cell:ud_cntro_1)
    * - 2
      - Counted simulations times measured seconds put characterisation at about 30 minutes on 8 cores against 10 budgeted, and 256 increments of two counters at over 15 minutes per corner.
      - blocks sign-off
@@ -30,7 +30,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - At count 0x7F a DISC pulse 0.5 ns before a CLK rise at the slow corner reaches bit 0 at once and bit 7 up to 1.4 ns later, so the count becomes 0x00; a latch cleared only by read-out counts one pulse on every clock.
      - wrong result
      - DISC clocks a toggle flop, and a synchroniser in the CLK domain makes a one-cycle count enable. ud_hitlatch_1 is only the hit flag, set by DISC and cleared by CLR_B. Rows 13 and 16 amend this fix.
-     - not covered yet: plan:block:pixel_counter
+     - Superseded by rows 13 and 16, whose request flag and three-flop synchroniser the block is built with. ``make blocktest`` counts from reset through 127 to 128 and 255 to 0 on both routed netlists, with DISC rising 10 to 50 ps before a CLK rise, DISC during reset, and DISC high for longer than the dead time, in every CI run. Icarus ignores timing checks, so a setup violation of the first synchroniser flop shows only in the count. Not covered yet: ud_hitlatch_1 as the hit flag (plan:cell:ud_hitlatch_1)
    * - 4
      - An LFSR stage made of a flop and an XOR and cleared to zero stays at zero for ever.
      - wrong result
@@ -75,12 +75,12 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - The flow's fill list includes decap_4 and decap_8; one decap_8 leaks more than a dfrbp_1, so the leakage ratio measures die area.
      - wrong result
      - Both blocks list only the kit's fill cells as fillers.
-     - not covered yet: plan:block:pixel_counter
+     - ``FILL_CELLS`` in block/flow/common.mk lists sg13g2_fill_1, _2, _4 and _8 for both versions, and build/block/summary.txt lists every cell of each routed netlist, which holds no decap cell (``make block`` in every CI run). The leakage comparison itself waits for the energy bench (plan:bench:counter_energy)
    * - 13
      - With CLK edges at 0 and 10 ns and DISC pulses at 2 and 6 ns, the DISC toggle flop goes to 1 and back to 0 before the edge at 10 ns, so the synchroniser sees no change and both hits are lost, while HIT is set. Any even number of pulses between two edges is lost.
      - wrong result
      - Holds for the plan: a toggle carries only the parity of the pulses. A hit must set a flag that DISC alone can set and that a synchronised acknowledge clears, counted once per request, with the dead time restated and the bench's pulse spacing kept above it.
-     - not covered yet: plan:block:pixel_counter
+     - The rising edge of DISC sets a request flag (sg13g2_dfrbp_1 with its data tied high) that only the enable and RESET_B clear. ``make blocktest`` sends 1 to 6 pulses between two CLK edges, and two pulses 8 ns apart across an edge, which count once, on both routed netlists in every CI run. Not covered yet: ud_hitlatch_1 as the request flag (plan:cell:ud_hitlatch_1)
    * - 14
      - With the internal clock formed as CLK and T, T rising 1 ns after a CLK rise toggles Q with no new CLK edge; formed as CLK or not T, T falling before a CLK rise makes an internal edge. CI comes from a rippling carry chain, so such changes are normal, and a setup bisection then only returns the bench's low time.
      - wrong result
@@ -95,7 +95,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - With two synchroniser flops the edge detector must XOR the first and the second, so a late-settling first flop passes to the carry chain, and at count 127 some slices see the enable before the next edge and others do not.
      - wrong result
      - Holds for the plan. A third flop is added in the CLK domain and the count enable is formed from the second and third flops only, in both versions.
-     - not covered yet: plan:block:pixel_counter
+     - Three sg13g2_dfrbp_1 sample the request, and the enable is sync2 and not sync3, in both versions (the RTL and block/netlist/pixel_counter_own.v). ``make blocktest`` counts through 127 to 128 on both routed netlists with DISC rising inside the first flop's setup window, in every CI run. Icarus does not model a late-settling flop, so this case checks the logic that follows it, not its metastability
    * - 17
      - Two extracted blocks of at least 700 devices each cost about 6 s per clock period in ngspice, so 64 pulses at one every 4 periods take about 28 minutes per corner and CI about 75 minutes.
      - blocks sign-off
@@ -105,17 +105,17 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - At count 1 the gated clock rises at 30.1 ns and a neighbour fires at 29.9 ns, so T0 falls at 30.15 ns. Bit 0's latch holds 0, bit 1's, one and2 delay later, holds 1, and the count goes from 1 to 3.
      - wrong result
      - The inhibit passes a flop in the CLK domain and acts on the enable of the block's clock gate, so one decision holds for every bit. Tests move NHIT within 0.2 ns of the enabling edge at counts 1 and 127.
-     - not covered yet: plan:block:pixel_counter
+     - The inhibit flop allow_flag samples !MASK and ud_a2oa21oi_1's inverted majority of NHIT, and its output drives the enable of sg13g2_lgcp_1 with the count enable, so one decision holds for every bit. ``make blocktest`` moves NHIT and MASK 0.2 and 0.1 ns before and after the enabling CLK edge at counts 1 and 127 on both routed netlists, and runs one pulse with each of the 16 values of MASK and NHIT, in every CI run
    * - 19
      - Dead-time cases at phases k/8 of a period with a second pulse 2.5 periods later put DISC edges on CLK edges at k = 0 and k = 4, where the zero-delay RTL reference counts 1 or 2 by event order.
      - wastes a day
      - The phases are (k + 0.5)/8. A second pulse 1.5 periods later always counts once, one at the stated bound always twice, and 2.5 periods has a table of expected counts per phase.
-     - not covered yet: plan:block:pixel_counter
+     - ``make blocktest`` puts the first pulse at (k + 0.5)/8 of a period after a CLK rise for k = 0 to 7, with second pulses 1.5 periods later (one count), at the dead time (two counts) and 2.5 periods later (the table in the block's document, section "Gate-level test"), on both routed netlists in every CI run
    * - 20
      - At the slow corner a first pulse at -0.3 ns, the enable from 20.5 to 30.5 ns and the clear's release at about 30.6 ns plus recovery lose a second pulse at 30.7 ns, 3.1 periods after the first.
      - minor
      - The dead time is stated as three periods plus 1.5 ns and tested at that bound.
-     - not covered yet: plan:block:pixel_counter
+     - The block's document states the dead time as three periods plus 1.5 ns. ``make blocktest`` sends a second pulse at that bound after first pulses at eight phases and 0.1 ns after a CLK rise, the closest case, which comes 1.6 ns after the count edge, on both routed netlists with their typical SDF in every CI run. The own version's request flag is cleared through one sg13g2_a21oi_1 from sync_3, and OpenSTA gives its recovery 0.191 ns of slack at typ_1p20V_25C for a DISC rise 0.625 ns after the count edge
    * - 21
      - The master stage and the slave keeper of ud_tffr_1 read Q itself. At typ_1p20V_25C with T high, the extracted cell never toggles with 100 fF on Q and a 300 ps CLK high pulse, nor with 300 fF and any pulse up to 500 ps, while its Liberty allows 0.3 pF and a 219 ps pulse.
      - wrong result

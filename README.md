@@ -15,14 +15,15 @@ make test     # build, test and sign off
 
 On first use `make` creates the Python environment .venv with `python3.11 -m venv` and installs the project with its test extras from PyPI into it, and later runs reuse it. To use another interpreter, give `PYTHON=path/to/python` (it must have the project's dependencies) or `BASE_PYTHON=path/to/python3.11` (for the environment).
 
-What the project cannot install for you must be on your PATH: Python 3.11 as `python3.11`, Magic 8.3, netgen, KLayout, ngspice 45, Yosys, Icarus Verilog, OpenROAD, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset), and `FLOW_HOME` at the flow folder of OpenROAD-flow-scripts, whose platform ihp-sg13g2 the pin access check places cells in (/opt/orfs/flow when it is unset).
+What the project cannot install for you must be on your PATH: Python 3.11 as `python3.11`, Magic 8.3, netgen, KLayout, ngspice 45, Yosys, Icarus Verilog, OpenROAD, and the sign-off command `signoff`. `PDK_ROOT` must point at the folder that holds ihp-sg13g2 (`make` takes /opt/pdk when it is unset), and `FLOW_HOME` at the flow folder of OpenROAD-flow-scripts, whose platform ihp-sg13g2 the pin access check places cells in and the block is routed on (/opt/orfs/flow when it is unset).
 
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell into build/ and the area report against the kit's cells, then characterises the cells (`make models`); `make library CELLS="ud_ha_1"` builds only the cells named |
 | `make models` | extracts the cells with `signoff extract`, characterises them at both corners, and writes build/lib/, build/verilog/ and the datasheets |
 | `make pinaccess` | places each cell alone at every offset to the Metal2 tracks and asks OpenROAD's detailed router for the access points of its signal pins (see "Pin access" below); `make pinaccess CELLS="ud_ha_1"` judges only the cells named |
-| `make test` | builds the library, checks its pin access, builds the models, runs the pytest tests on them and then `signoff run signoff/udal.toml`, and prints signoff/pending |
+| `make test` | builds the library, checks its pin access, builds the models, routes the block and runs its gate-level test, runs the pytest tests and then `signoff run signoff/udal.toml`, and prints signoff/pending |
+| `make block` | places and routes both versions of the pixel counter with OpenROAD through the flow in `FLOW_HOME`, side by side on half of `NUM_CORES` each (by default what `nproc` gives), and writes their SDF and build/block/summary.txt (see doc/block.md) |
 | `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
 | `make blocktest` | runs both routed netlists of the pixel counter against its RTL in Icarus Verilog, each with its typical SDF (see "Block test" below); `BLOCK_OWN_NETLIST`, `BLOCK_OWN_SDF`, `BLOCK_KIT_NETLIST` and `BLOCK_KIT_SDF` name other files |
@@ -52,7 +53,7 @@ width_um = 3.36
 | ud_fa_1 | CO = maj(A, B, CI), S = A⊕B⊕CI | 28 | 10.08 x 3.78 | as ud_a2oa21oi_1; CO_N and S_N are wired partly on Metal2 |
 | ud_tffr_1 | Q toggles on a rising CLK edge when T = 1; RESET_B low clears Q | 42 | 18.72 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, rebuilt, logic, liberty and its toggle, idle-energy and minimum-pulse benches, and in arcs but for the CLK energy item at slow_1p08V_125C under signoff/pending; every pin reachable at all 28 placements; six inner nets are wired partly on Metal2, and no pin is |
 
-Every cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v; ud_tffr_1's model adds timing checks. The remaining cells of the specification (ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1), the routed block and the energy bench are not built yet. Each has a row in signoff/pending.
+Every cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v; ud_tffr_1's model adds timing checks. The four cells are placed and routed beside the kit's cells in the pixel counter block (doc/block.md), whose routed GDS signoff's routed check judges in DRC and LVS. The remaining cells of the specification (ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1) and the energy bench are not built yet. Each has a row in signoff/pending.
 
 Each cell has a datasheet in doc/datasheets/ that gives its pins, its stages with their gate orders, its size, its wiring, and its delay, slew, input capacitance, energy per transition and leakage at both corners, read from its Liberty files. doc/kit_comparison.md compares each cell's area with the kit cells that Yosys maps its function onto, and names the Yosys command.
 
@@ -289,7 +290,7 @@ On the routed netlists and typical SDF of the flow, `make blocktest` ran both ve
 | signoff/udal.toml | the sign-off configuration; signoff/udal.limits.toml is the locked copy of the specification's limits |
 | signoff/pending | what is not met or not built yet, with the reason |
 | benches/ | ngspice benches, with their documents in doc/benches/ |
-| block/ | the pixel counter's RTL (rtl/), netlists (netlist/) and gate-level testbench (tb/) |
+| block/ | the pixel counter's RTL (rtl/), netlists (netlist/), flow set-up (flow/) and gate-level testbench (tb/); its document is doc/block.md |
 | tests/ | pytest tests, tests/cases/ (inputs written for the tests), tests/faults/ (deliberate test bugs) |
 | doc/design_review.rst | the failing cases found in review of the plan and what covers each |
 | build/ | everything built; never committed |

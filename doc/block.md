@@ -42,8 +42,9 @@ Pulses that arrive while a request is pending are counted once with it, and a pu
 |---|---|---|
 | request_flag | sg13g2_dfrbp_1 | request flag, clocked by DISC with its data tied high |
 | sync_1, sync_2, sync_3 | sg13g2_dfrbp_1 | synchroniser of the request in the CLK domain |
+| request_clear | sg13g2_a21oi_1 | clears the request while the enable (sync2 · !sync3) is high or RESET_B is low |
+| reset_inverter | sg13g2_inv_1 | inverts RESET_B for request_clear |
 | enable_gate | sg13g2_nand2_1 | enable_b = !(sync2 · !sync3) |
-| request_clear | sg13g2_and2_1 | clears the request while the enable is high or RESET_B is low |
 | cluster_arbiter | ud_a2oa21oi_1 | cluster_ok = !(NHIT[1] · NHIT[2] + NHIT[0] · (NHIT[1] + NHIT[2])), low when two or more neighbours are hit |
 | mask_gate | sg13g2_nor2b_1 | allow_next = !MASK · cluster_ok |
 | allow_flag | sg13g2_dfrbp_1 | samples allow_next in the CLK domain |
@@ -63,3 +64,46 @@ Pulses that arrive while a request is pending are counted once with it, and a pu
 ud_a2oa21oi_1 computes the inverted majority of the three neighbour flags when its A inputs take NHIT[1] and NHIT[2], its B1 input takes NHIT[0] and its C inputs take NHIT[1] and NHIT[2] again.
 
 The request flag, the hit flag and the read-out drivers are kit cells in this block. ud_hitlatch_1 and ud_cntro_1 replace them when they are built.
+
+## Building the block
+
+`make block` places and routes both versions with OpenROAD through ORFS on the kit's platform ihp-sg13g2, one run folder each (build/block/own and build/block/kit), and then writes a typical-corner SDF of each and the summary build/block/summary.txt. The two runs go side by side on half of `NUM_CORES` each (by default what `nproc` gives). Each version's set-up is block/flow/VERSION/config.mk, with the settings that both share in block/flow/common.mk.
+
+| Setting | Value | Reason |
+|---|---|---|
+| own netlist | `SYNTH_NETLIST_FILES`, the structural netlist and the kit read-out | the flow takes it as it is, with sg13g2_lgcp_1, which the platform only keeps the tools from choosing |
+| kit-only netlist | the flow's Yosys on the RTL, the wrapper and the kit read-out | no udal view is given to this version, so no tool can choose a udal cell |
+| udal views | the built LEF and GDS, the committed typical and slow Liberty | the routed block uses every cell as it is now drawn |
+| `FILL_CELLS` | sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4 and sg13g2_fill_8 | decap cells leak more than a flop and break rule M1.b |
+| `DONT_BUFFER_PORTS` | 1 | a buffer after a tri-state driver would drive COL at all times |
+| power grid | block/flow/pdn.tcl, the platform's ring and Metal1 rails | the platform's TopMetal straps, 75.6 um apart, do not fit the core |
+| `CTS_ARGS` | adds `-no_insertion_delay -dont_use_dummy_load` | with the defaults, CTS balanced the clock gate's latency with delay buffers on the ungated CLK, which switch in every cycle |
+| `OR_SEED` | 42 | fixed seed of the detailed router |
+
+The flow is called once for all its steps. A netlist given through `SYNTH_NETLIST_FILES` is copied with its old time stamp, so a separate call per step would start again from synthesis.
+
+signoff/udal.toml names the own version's final database and GDS under [routed]. signoff's routed check then runs the kit's DRC and LVS on the routed GDS and checks that it uses every row cell of the library as it is now drawn.
+
+## Versions
+
+These figures come from `make block` on this machine with `NUM_CORES=8`, both versions side by side on 4 cores each, after the change of the request clear to sg13g2_a21oi_1. Cells and cell area leave out the fill cells.
+
+| Figure | Own version | Kit-only version |
+|---|---|---|
+| Standard cells | 52 | 69 |
+| Cell area (um²) | 1357.2 | 1306.4 |
+| Core area (um²) | 2946.6 | 2946.6 |
+| Die area (um²) | 8307.4 | 8300.1 |
+| Utilisation | 46.1% | 44.3% |
+| Flow time, synthesis to final GDS (s) | 143 | 97 |
+
+| Cell | Own version | Kit-only version |
+|---|---|---|
+| udal cells | 8 ud_tffr_1, 1 ud_fa_1, 2 ud_ha_1, 1 ud_a2oa21oi_1 | none |
+| flops | 6 sg13g2_dfrbp_1 | 14 sg13g2_dfrbpq_1 |
+| clock gate | 1 sg13g2_lgcp_1 | none |
+| read-out | 8 sg13g2_ebufn_2, 1 sg13g2_inv_1 | 8 sg13g2_ebufn_2, 1 sg13g2_inv_1 |
+| clock tree buffers | 9 sg13g2_buf_2 (3 each on CLK, DISC and the gated clock) | 6 sg13g2_buf_2 |
+| other logic | 7 sg13g2_and2_1, 1 sg13g2_a21oi_1, 1 sg13g2_inv_1, 1 sg13g2_nand2_1, 2 sg13g2_nor2b_1, 3 sg13g2_tiehi | 40 cells, among them 6 sg13g2_xnor2_1 and 5 sg13g2_xor2_1 of the incrementer |
+
+Global and detailed routing take most of the flow time, and most of that is pin access. The die is mostly the margin of the TopMetal ring.
