@@ -78,7 +78,7 @@ block: library
 	$(MAKE) --no-print-directory -j2 block-own block-kit
 	$(PYTHON) -m udal.blocksummary --work build/block
 
-# Run one version's flow in a single call, from synthesis to the final GDS, then write its typical SDF.
+# Run one version's flow in a single call, from synthesis to the final GDS, then write its typical and slow SDF.
 # The flow copies a netlist with its old time stamp, so each flow target of its own would start from synthesis again.
 block-own block-kit: block-%:
 	@rm -rf build/block/$*
@@ -93,23 +93,30 @@ block-own block-kit: block-%:
 	printf 'seconds = %s\ncores = %s\n' $$seconds $(BLOCK_CORES) > build/block/$*/flow_time; \
 	echo "block $*: flow took $$seconds s on $(BLOCK_CORES) cores"
 	@BLOCK_RESULTS=build/block/$*/results/ihp-sg13g2/pixel_counter_$*/base BLOCK_SDF=build/block/$*/pixel_counter_$*.sdf \
+	  BLOCK_SLOW_SDF=build/block/$*/pixel_counter_$*_slow.sdf \
 	  openroad -exit -no_splash -no_init block/flow/sdf.tcl > build/block/$*/sdf.log 2>&1 \
 	  || { cat build/block/$*/sdf.log; echo "block $*: SDF failed"; exit 1; }
-	@echo "block $*: wrote build/block/$*/pixel_counter_$*.sdf"
+	@echo "block $*: wrote build/block/$*/pixel_counter_$*.sdf and build/block/$*/pixel_counter_$*_slow.sdf"
 
-# Routed netlists of the pixel counter and their typical SDF, from the block's flow
+# Routed netlists of the pixel counter and their typical and slow SDF, from the block's flow
 BLOCK_OWN_NETLIST ?= build/block/own/results/ihp-sg13g2/pixel_counter_own/base/6_final.v
 BLOCK_OWN_SDF ?= build/block/own/pixel_counter_own.sdf
+BLOCK_OWN_SLOW_SDF ?= build/block/own/pixel_counter_own_slow.sdf
 BLOCK_KIT_NETLIST ?= build/block/kit/results/ihp-sg13g2/pixel_counter_kit/base/6_final.v
 BLOCK_KIT_SDF ?= build/block/kit/pixel_counter_kit.sdf
+BLOCK_KIT_SLOW_SDF ?= build/block/kit/pixel_counter_kit_slow.sdf
 
-# Run both routed netlists against the RTL in Icarus, each with its SDF, and fail on any difference
+# Run both routed netlists against the RTL in Icarus at both corners, and fail on any difference
 blocktest: | $(ENVIRONMENT)
 	@status=0; \
-	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_OWN_NETLIST) --sdf $(BLOCK_OWN_SDF) --top pixel_counter_own \
-		--out build/blocktest/own || status=1; \
-	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_KIT_NETLIST) --sdf $(BLOCK_KIT_SDF) --top pixel_counter_kit \
-		--out build/blocktest/kit || status=1; \
+	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_OWN_NETLIST) --sdf $(BLOCK_OWN_SDF) --corner typ \
+		--top pixel_counter_own --out build/blocktest/own/typ || status=1; \
+	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_OWN_NETLIST) --sdf $(BLOCK_OWN_SLOW_SDF) --corner slow \
+		--top pixel_counter_own --out build/blocktest/own/slow || status=1; \
+	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_KIT_NETLIST) --sdf $(BLOCK_KIT_SDF) --corner typ \
+		--top pixel_counter_kit --out build/blocktest/kit/typ || status=1; \
+	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_KIT_NETLIST) --sdf $(BLOCK_KIT_SLOW_SDF) --corner slow \
+		--top pixel_counter_kit --out build/blocktest/kit/slow || status=1; \
 	exit $$status
 
 clean:

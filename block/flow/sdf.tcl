@@ -1,6 +1,6 @@
-# Typical-corner SDF of a routed block
+# Typical and slow SDF of a routed block
 
-foreach name {FLOW_HOME BLOCK_RESULTS BLOCK_SDF} {
+foreach name {FLOW_HOME BLOCK_RESULTS BLOCK_SDF BLOCK_SLOW_SDF} {
   if { ![info exists ::env($name)] || $::env($name) == "" } {
     puts "sdf: $name is not set"
     exit 1
@@ -9,18 +9,31 @@ foreach name {FLOW_HOME BLOCK_RESULTS BLOCK_SDF} {
 set results $::env(BLOCK_RESULTS)
 set project [file normalize [file join [file dirname [info script]] .. ..]]
 
+# Corner, Liberty folder name and the SDF it writes
+set corners [list \
+  [list typ typ_1p20V_25C $::env(BLOCK_SDF)] \
+  [list slow slow_1p08V_125C $::env(BLOCK_SLOW_SDF)]]
+
 # Time the flops' clear and set arcs too, which the analyser leaves out by default and would write as 0
 set sta_preset_clear_arcs_enabled 1
 
-# Read the kit's and the udal cells' typical Liberty
-set libraries [list $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib]
-set udal_libraries [lsort [glob -nocomplain $project/lib/typ_1p20V_25C/*.lib]]
-if { [llength $udal_libraries] == 0 } {
-  puts "sdf: no udal Liberty in $project/lib/typ_1p20V_25C"
-  exit 1
-}
-foreach library [concat $libraries $udal_libraries] {
-  read_liberty $library
+# Read the kit's and the udal cells' Liberty of each corner
+define_corners {*}[lmap corner $corners {lindex $corner 0}]
+foreach corner $corners {
+  lassign $corner name conditions
+  set libraries [list $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_$conditions.lib]
+  set udal_libraries [lsort [glob -nocomplain $project/lib/$conditions/*.lib]]
+  if { [llength $udal_libraries] == 0 } {
+    puts "sdf: no udal Liberty in $project/lib/$conditions"
+    exit 1
+  }
+  foreach library [concat $libraries $udal_libraries] {
+    if { ![file readable $library] } {
+      puts "sdf: $library is missing"
+      exit 1
+    }
+    read_liberty -corner $name $library
+  }
 }
 
 # Read the final database with its constraints and parasitics
@@ -32,7 +45,15 @@ foreach file {6_final.odb 6_final.sdc 6_final.spef} {
 }
 read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
-read_spef $results/6_final.spef
 
-write_sdf -divider / -digits 4 -no_timestamp $::env(BLOCK_SDF)
-puts "sdf: wrote $::env(BLOCK_SDF)"
+# Annotate both corners with the same routed parasitics
+foreach corner $corners {
+  read_spef -corner [lindex $corner 0] $results/6_final.spef
+}
+
+# Write one SDF per corner
+foreach corner $corners {
+  lassign $corner name conditions file
+  write_sdf -corner $name -divider / -digits 4 -no_timestamp $file
+  puts "sdf: wrote $file ($conditions)"
+}

@@ -33,6 +33,20 @@ DELAY_NAMES = ("CLK_to_COL", "SEL_to_COL", "DISC_to_HIT", "NHIT_to_CSIZE")
 # Lines of vvp's SDF reader that mean an entry was not applied or not understood
 SDF_FAULTS = ("SDF ERROR", "SDF WARNING", "VPI error", "Error:")
 
+# Voltage and temperature that each corner's SDF must state; a run without SDF has the corner none
+CORNERS = {"typ": (1.20, 25.0), "slow": (1.08, 125.0)}
+NO_CORNER = "none"
+CORNER_LINE = re.compile(r"^blocktest corner: (\S+)$")
+
+# Checks that a run judges at each corner, and the entries it prints without judging them.
+# At slow the k = 4 entry of the 2.5-period table (3 checks) comes inside the dead time, where its count rests on
+# the request flag's recovery, which Icarus does not check.
+CHECKS = {NO_CORNER: 4560, "typ": 4560, "slow": 4557}
+UNJUDGED = {NO_CORNER: (), "typ": (),
+            "slow": ("first pulse at (4 + 0.5)/8 of a period, second 2.5 periods later",)}
+UNJUDGED_LINE = re.compile(r"^blocktest unjudged: (.+?): expected (\d+), reference (-?\d+), netlist (-?\d+), "
+                           r"not judged at (\S+) because .+$")
+
 
 class BlockTestError(Exception):
     pass
@@ -44,6 +58,7 @@ class Result:
     mismatches: int
     delays: dict
     lines: tuple
+    unjudged: tuple = ()
 
 
 # Read SDF as nested lists
@@ -106,6 +121,36 @@ def write_sdf(item, depth=0):
     indent = "\n" + " " * (depth + 1)
     return "(" + "".join((indent if isinstance(part, list) else " " if index else "") + write_sdf(part, depth + 1)
                          for index, part in enumerate(item)) + ")"
+
+
+# Check the SDF's corner
+
+def header_values(tree, keyword, source):
+    """The numbers of one header entry such as (VOLTAGE 1.080::1.080)."""
+    entries = [part for part in tree if isinstance(part, list) and part and part[0] == keyword]
+    if len(entries) != 1 or len(entries[0]) != 2 or isinstance(entries[0][1], list):
+        raise BlockTestError(f"{source}: no single {keyword} entry, so its corner is unknown")
+    values = []
+    for field in entries[0][1].strip('"').split(":"):
+        if field == "":
+            continue
+        try:
+            values.append(float(field))
+        except ValueError:
+            raise BlockTestError(f"{source}: {keyword} {entries[0][1]} is not a number") from None
+    if not values:
+        raise BlockTestError(f"{source}: {keyword} entry is empty, so its corner is unknown")
+    return values
+
+
+def check_corner(tree, corner, source):
+    """Refuse an SDF whose voltage or temperature is not that of the corner named."""
+    voltage, temperature = CORNERS[corner]
+    for keyword, wanted, unit in (("VOLTAGE", voltage, "V"), ("TEMPERATURE", temperature, "C")):
+        for value in header_values(tree, keyword, source):
+            if abs(value - wanted) > 0.0005:
+                raise BlockTestError(f"{source}: {keyword} {value:g} {unit} is not that of the corner {corner} "
+                                     f"({wanted:g} {unit})")
 
 
 # Make SDF that Icarus reads
@@ -280,11 +325,16 @@ def reference_copy():
 
 # Judge the simulation's output
 
-def judge(lines, annotated, delay_names):
-    """Checks and mismatches from the testbench's output; anything unparsed, missing or failed raises."""
+def judge(lines, annotated, delay_names, corner):
+    """Checks and mismatches from the testbench's output at a corner; anything unparsed, missing or failed raises."""
     faults = [line for line in lines if line.startswith(SDF_FAULTS)]
     if faults:
         raise BlockTestError(f"SDF not applied in full: {faults[0]} ({len(faults)} such lines)")
+    errors = [line for line in lines if line.startswith("blocktest error:")]
+    if errors:
+        raise BlockTestError(f"the testbench stopped: {errors[0]}")
+
+    # Summary and listed mismatches
     summaries = [line for line in lines if line.startswith(SUMMARY_START)]
     if not summaries:
         raise BlockTestError("the testbench printed no summary line")
@@ -297,6 +347,8 @@ def judge(lines, annotated, delay_names):
     listed = sum(1 for line in lines if line.startswith("blocktest mismatch:"))
     if listed != mismatches:
         raise BlockTestError(f"the summary gives {mismatches} mismatches and the log lists {listed}")
+
+    # Netlist delays
     delays = {}
     for line in lines:
         if line.startswith("blocktest delay "):
@@ -307,15 +359,44 @@ def judge(lines, annotated, delay_names):
                 delays[found.group(1)] = None if found.group(2) is None else float(found.group(2))
             except ValueError:
                 raise BlockTestError(f"delay line not understood: {line}") from None
+
+    # Corner the testbench ran at
+    corners = [line for line in lines if line.startswith("blocktest corner:")]
+    if len(corners) != 1:
+        raise BlockTestError(f"the testbench printed {len(corners)} corner lines")
+    found = CORNER_LINE.match(corners[0])
+    if not found:
+        raise BlockTestError(f"corner line not understood: {corners[0]}")
+    if found.group(1) != corner:
+        raise BlockTestError(f"the testbench ran at corner {found.group(1)}, and the runner named {corner}")
+
+    # Entries printed without a judgement, which must be exactly those of the corner
+    unjudged = []
+    for line in lines:
+        if line.startswith("blocktest unjudged:"):
+            entry = UNJUDGED_LINE.match(line)
+            if not entry:
+                raise BlockTestError(f"unjudged line not understood: {line}")
+            if entry.group(5) != corner or entry.group(1) not in UNJUDGED[corner] or entry.group(1) in unjudged:
+                raise BlockTestError(f"the testbench left an entry unjudged that it must judge at {corner}: {line}")
+            unjudged.append(entry.group(1))
+    if len(unjudged) != len(UNJUDGED[corner]):
+        raise BlockTestError(f"the testbench printed {len(unjudged)} unjudged entries at {corner}, "
+                             f"where {len(UNJUDGED[corner])} are expected")
+
+    # Count of checks judged
     if checks == 0:
         raise BlockTestError("the testbench made no checks")
+    if checks != CHECKS[corner]:
+        raise BlockTestError(f"the testbench judged {checks} checks at corner {corner}, where {CHECKS[corner]} "
+                             f"are expected")
     if annotated and not mismatches:
         for name in delay_names:
             if name not in delays:
                 raise BlockTestError(f"the testbench printed no delay {name}")
             if delays[name] is None or delays[name] <= 0.0:
                 raise BlockTestError(f"delay {name} is {delays[name]} with SDF, so the SDF did not reach the netlist")
-    return Result(checks, mismatches, delays, tuple(lines))
+    return Result(checks, mismatches, delays, tuple(lines), tuple(unjudged))
 
 
 # Compile and run
@@ -336,7 +417,7 @@ def kit_models():
     return models
 
 
-def prepare(netlist, top, sdf, folder):
+def prepare(netlist, top, sdf, folder, corner):
     """Write the reference, the netlist and the SDF that Icarus reads into the run folder."""
     if not netlist.is_file():
         raise BlockTestError(f"netlist {netlist} is missing")
@@ -357,25 +438,40 @@ def prepare(netlist, top, sdf, folder):
         print(f"blocktest: read-out module from {READOUT}", flush=True)
     converted = None
     if sdf is not None:
-        tree = rename_instances(parse_sdf(sdf.read_text(), sdf))
-        conversion = convert_sdf(tree, sdf)
+        tree = parse_sdf(sdf.read_text(), sdf)
+        check_corner(tree, corner, sdf)
+        conversion = convert_sdf(rename_instances(tree), sdf)
         if conversion.iopaths == 0:
             raise BlockTestError(f"SDF {sdf} has no IOPATH entry")
         converted = folder / "netlist.sdf"
         converted.write_text(write_sdf(conversion.sdf) + "\n")
-        print(f"blocktest: SDF {sdf}, {conversion.iopaths} IOPATH entries ({conversion.merged} with COND, "
-              f"each pin pair given its largest), {conversion.interconnects} INTERCONNECT entries dropped, "
-              f"the largest {conversion.largest_interconnect:.4f} ns", flush=True)
+        print(f"blocktest: SDF {sdf} at corner {corner}, {conversion.iopaths} IOPATH entries "
+              f"({conversion.merged} with COND, each pin pair given its largest), {conversion.interconnects} "
+              f"INTERCONNECT entries dropped, the largest {conversion.largest_interconnect:.4f} ns", flush=True)
     return sources, converted
 
 
-def simulate(netlist, top, sdf, folder):
+def run_corner(sdf, corner):
+    """The corner of a run: the one named, typ for an SDF without a name, none without SDF."""
+    if sdf is None:
+        if corner not in (None, NO_CORNER):
+            raise BlockTestError(f"corner {corner} is named without SDF")
+        return NO_CORNER
+    if corner is None:
+        return "typ"
+    if corner not in CORNERS:
+        raise BlockTestError(f"corner {corner} is not one of {', '.join(CORNERS)}")
+    return corner
+
+
+def simulate(netlist, top, sdf, folder, corner=None):
+    corner = run_corner(sdf, corner)
     iverilog, vvp = tool(IVERILOG), tool(VVP)
     folder = folder.resolve()
     models = kit_models() + sorted(OWN_MODELS.glob("*.v"))
     if not TESTBENCH.is_file():
         raise BlockTestError(f"testbench {TESTBENCH} is missing")
-    sources, converted = prepare(netlist, top, sdf, folder)
+    sources, converted = prepare(netlist, top, sdf, folder, corner)
 
     # Compile
     command = [iverilog, "-g2012", "-s", "pixel_counter_tb", f"-DNETLIST={top}", "-o", str(folder / "sim.vvp")]
@@ -391,11 +487,13 @@ def simulate(netlist, top, sdf, folder):
         raise BlockTestError(f"iverilog failed with status {compiled.returncode}: " + " | ".join(lines[:5]))
     print(f"blocktest: compiled {'with SDF' if converted else 'without SDF, every delay zero'}", flush=True)
 
-    # Run and echo the testbench's lines
+    # Run at the corner and echo the testbench's lines
+    command = [vvp, "-n", str(folder / "sim.vvp"), "-sdf-warn"]
+    if converted is not None:
+        command.append(f"+corner={corner}")
     lines = []
     with open(folder / "sim.log", "w") as log:
-        process = subprocess.Popen([vvp, "-n", str(folder / "sim.vvp"), "-sdf-warn"], stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, cwd=folder)
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
         for line in process.stdout:
             log.write(line)
             line = line.rstrip("\n")
@@ -404,7 +502,7 @@ def simulate(netlist, top, sdf, folder):
         status = process.wait()
     if status != 0:
         raise BlockTestError(f"vvp ended with status {status}")
-    return judge(lines, converted is not None, DELAY_NAMES)
+    return judge(lines, converted is not None, DELAY_NAMES, corner)
 
 
 def main(argv=None):
@@ -415,20 +513,23 @@ def main(argv=None):
     choice = parser.add_mutually_exclusive_group(required=True)
     choice.add_argument("--sdf", type=Path, help="SDF of the netlist")
     choice.add_argument("--no-sdf", action="store_true", help="run with zero delays")
+    parser.add_argument("--corner", help="corner of the SDF, typ (the default) or slow")
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
+    run = f"{arguments.top} at {arguments.corner or ('typ' if arguments.sdf else NO_CORNER)}"
     try:
-        result = simulate(arguments.netlist, arguments.top, arguments.sdf, arguments.out)
+        result = simulate(arguments.netlist, arguments.top, arguments.sdf, arguments.out, arguments.corner)
     except BlockTestError as error:
-        print(f"blocktest {arguments.top}: FAIL, {error}", flush=True)
+        print(f"blocktest {run}: FAIL, {error}", flush=True)
         return 1
     elapsed = time.monotonic() - started
     if result.mismatches:
-        print(f"blocktest {arguments.top}: FAIL, {result.mismatches} mismatches in {result.checks} checks "
+        print(f"blocktest {run}: FAIL, {result.mismatches} mismatches in {result.checks} checks "
               f"({elapsed:.1f} s)", flush=True)
         return 1
-    print(f"blocktest {arguments.top}: pass, {result.checks} checks, no mismatch ({elapsed:.1f} s)", flush=True)
+    unjudged = "".join(f", not judged: {entry}" for entry in result.unjudged)
+    print(f"blocktest {run}: pass, {result.checks} checks, no mismatch{unjudged} ({elapsed:.1f} s)", flush=True)
     return 0
 
 
