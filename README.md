@@ -25,7 +25,7 @@ What the project cannot install for you must be on your PATH: Python 3.11 as `py
 | `make test` | builds the library, checks its pin access, builds the models, runs the pytest tests on them and then `signoff run signoff/udal.toml`, and prints signoff/pending |
 | `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
-| `make blocktest` | runs both routed netlists of the pixel counter against its RTL in Icarus Verilog, each with its typical SDF (see "Block test" below); `BLOCK_OWN_NETLIST`, `BLOCK_OWN_SDF`, `BLOCK_KIT_NETLIST` and `BLOCK_KIT_SDF` name other files |
+| `make blocktest` | runs both routed netlists of the pixel counter against its RTL in Icarus Verilog, each with its typical and its slow SDF (see "Block test" below); `BLOCK_OWN_NETLIST`, `BLOCK_OWN_SDF`, `BLOCK_OWN_SLOW_SDF`, `BLOCK_KIT_NETLIST`, `BLOCK_KIT_SDF` and `BLOCK_KIT_SLOW_SDF` name other files |
 | `.ci/run` | what CI runs on a clean clone: checks for the tools above on a plain PATH, then runs `make test` with that PATH and an empty HOME |
 
 `signoff` is a tool this project needs and does not contain. It judges DRC, LVS, extraction, LEF, abutment, originality, the Liberty and Verilog models against fresh ngspice runs, and the rebuilt views. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the library is not released while that list holds a row.
@@ -272,11 +272,42 @@ A second pulse 2.5 periods after the first is lost while the enable holds the re
 |---|---|---|---|---|---|---|---|---|
 | counts | 1 | 1 | 1 | 1 | 2 | 2 | 2 | 2 |
 
-At k = 4 the second pulse comes 0.625 ns after the count edge, inside the 1.5 ns that the dead time allows for the flag's clear and recovery, so this entry depends on the netlist's delays. Icarus ignores timing checks, so a recovery violation of the flag shows in the simulation only as the count.
+At k = 4 the second pulse comes 0.625 ns after the count edge, inside the 1.5 ns that the dead time allows for the flag's clear and recovery, so this entry depends on the netlist's delays. An OpenSTA recovery check of the request flag on the routed netlists and parasitics, with CLK rising at 0, DISC rising at 0.625 ns and propagated clocks, gives these slacks on the path from the third synchroniser flop, which releases the clear at the count edge.
 
-The runner (`python -m udal.blocktest`) writes the RTL with its modules renamed, a copy of the netlist and the SDF that Icarus reads into build/blocktest/VERSION/, compiles with `iverilog -g2012 -gspecify`, runs vvp and prints the testbench's lines, and ends with one line that says pass or FAIL. It fails on a missing tool, netlist or SDF, a compile error, a crash, a missing, repeated or garbled summary line, zero checks, any mismatch, any SDF error or warning of vvp, and, with SDF, on a netlist delay that stays zero. Icarus's SDF reader needs four changes to the SDF that OpenROAD writes. OpenROAD writes each delay as min::max with the typical value empty, which Icarus takes by default, so that no delay is applied, and the runner writes the larger value alone. Icarus skips COND entries and stops reading at a COND that contains `~`, as those of ud_fa_1 and ud_ha_1 do, so the runner gives each pin pair one IOPATH with the largest of its entries. Its INTERCONNECT annotation (`-ginterconnect`) reported "Could not insert intermodpath" on nets of the own netlist, so the wire delays are dropped and the largest is printed. It cannot find an instance whose escaped name holds a dot, as the kit-only netlist's do, so such names become plain in both files. The kit's Verilog models have 68 `ifnone` paths on edges, which Icarus drops with a "sorry" message, and the conditional paths of the same pins take the SDF delays instead. Timing checks are ignored, in the kit's models and in ud_tffr_1's, so a setup or recovery violation never shows as such. The testbench prints four netlist delays (CLK to COL, SEL to COL, DISC to HIT and NHIT to CSIZE), and tests/test_blocktest.py checks them against an SDF in which every path rises in 0.1 ns and falls in 0.2 ns.
+| Version | Path to the flag's RESET_B | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| own | sync_3 (Q_N), sg13g2_a21oi_1 | +0.191 ns | -0.074 ns |
+| kit | sync[3] (Q), sg13g2_nand2b_1, sg13g2_and2_1 | +0.115 ns | -0.198 ns |
 
-On the routed netlists and typical SDF of the flow, `make blocktest` ran both versions in 0.8 s, 4560 checks each.
+Icarus ignores timing checks, so a recovery violation of the flag shows in the simulation only as the count, and at slow_1p08V_125C that count states nothing. The testbench therefore runs this one entry at slow and prints it with the counts of both sides, but does not judge it.
+
+```
+blocktest unjudged: first pulse at (4 + 0.5)/8 of a period, second 2.5 periods later: expected 2, reference 2, netlist 2, not judged at slow because the second pulse comes inside the dead time, where the count rests on the recovery of the request flag, which Icarus does not check
+```
+
+At typ_1p20V_25C the entry is judged like every other case.
+
+The runner (`python -m udal.blocktest`) writes the RTL with its modules renamed, a copy of the netlist and the SDF that Icarus reads into its run folder, compiles with `iverilog -g2012 -gspecify`, runs vvp and prints the testbench's lines, and ends with one line that names the version and corner and says pass or FAIL. It fails on a missing tool, netlist or SDF, a compile error, a crash, a missing, repeated or garbled summary line, zero checks, any mismatch, any SDF error or warning of vvp, and, with SDF, on a netlist delay that stays zero. It also fails on an unknown corner, an SDF whose VOLTAGE or TEMPERATURE is missing or differs from its corner's, a testbench that reports another corner, a number of checks judged other than that of its corner in the table below, and an unjudged entry other than the one exempt at slow, or that entry missing there. Icarus's SDF reader needs four changes to the SDF that OpenROAD writes. OpenROAD writes each delay as min::max with the typical value empty, which Icarus takes by default, so that no delay is applied, and the runner writes the larger value alone. Icarus skips COND entries and stops reading at a COND that contains `~`, as those of ud_fa_1 and ud_ha_1 do, so the runner gives each pin pair one IOPATH with the largest of its entries. Its INTERCONNECT annotation (`-ginterconnect`) reported "Could not insert intermodpath" on nets of the own netlist, so the wire delays are dropped and the largest is printed. It cannot find an instance whose escaped name holds a dot, as the kit-only netlist's do, so such names become plain in both files. The kit's Verilog models have 68 `ifnone` paths on edges, which Icarus drops with a "sorry" message, and the conditional paths of the same pins take the SDF delays instead. Timing checks are ignored, in the kit's models and in ud_tffr_1's, so a setup or recovery violation never shows as such. The testbench prints four netlist delays (CLK to COL, SEL to COL, DISC to HIT and NHIT to CSIZE), and tests/test_blocktest.py checks them against an SDF in which every path rises in 0.1 ns and falls in 0.2 ns.
+
+### Corners
+
+`make block` writes two SDF files for each version with block/flow/sdf.tcl. Both are made from the routed database and the same parasitics, build/block/VERSION/pixel_counter_VERSION.sdf with the typical Liberty of the kit and of the udal cells, and build/block/VERSION/pixel_counter_VERSION_slow.sdf with their slow_1p08V_125C Liberty. `make blocktest` runs each version at each corner, and each of the four runs has its own folder build/blocktest/VERSION/CORNER/.
+
+| Corner | SDF must state | Checks judged | Entries printed and not judged |
+|---|---|---|---|
+| typ | 1.20 V, 25 °C | 4560 | none |
+| slow | 1.08 V, 125 °C | 4557 | k = 4 of the 2.5-period table (3 checks) |
+
+The runner is given the corner by `--corner` (typ when left out) and passes it to the testbench as the plusarg `+corner=typ` or `+corner=slow`. The testbench exempts the k = 4 entry at slow and nothing else. Without SDF the testbench runs at the corner none and judges every case. The expected numbers of checks are written in src/udal/blocktest.py, and a change to the testbench must change them too.
+
+On the routed netlists of the flow, `make blocktest` ran the four runs in 1.7 s, and every run passed. At slow each version gives the same lines as at typ except the corner, the four delays, the unjudged entry and the summary. At k = 4 both sides of both versions count 2 at both corners, although the recovery check above fails at slow.
+
+| Delay (ns) | own, typ | own, slow | kit, typ | kit, slow |
+|---|---|---|---|---|
+| CLK to COL | 0.900 | 1.467 | 0.480 | 0.760 |
+| SEL to COL | 0.300 | 0.470 | 0.300 | 0.480 |
+| DISC to HIT | 0.360 | 0.560 | 0.350 | 0.550 |
+| NHIT to CSIZE | 0.133 | 0.215 | 0.190 | 0.300 |
 
 ## Repository
 
