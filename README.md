@@ -279,6 +279,8 @@ At k = 4 the second pulse comes 0.625 ns after the count edge, inside the 1.5 ns
 | own | sync_3 (Q_N), sg13g2_a21oi_1 | +0.191 ns | -0.074 ns |
 | kit | sync[3] (Q), sg13g2_nand2b_1, sg13g2_and2_1 | +0.115 ns | -0.198 ns |
 
+With DISC rising at 1.6 ns instead, as the closest second pulse at the dead time does, the same check gives +0.901 ns (own) and +0.777 ns (kit) at slow_1p08V_125C, so the cases at the dead time do not rest on the recovery.
+
 Icarus ignores timing checks, so a recovery violation of the flag shows in the simulation only as the count, and at slow_1p08V_125C that count states nothing. The testbench therefore runs this one entry at slow and prints it with the counts of both sides, but does not judge it.
 
 ```
