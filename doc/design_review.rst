@@ -115,7 +115,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - At the slow corner a first pulse at -0.3 ns, the enable from 20.5 to 30.5 ns and the clear's release at about 30.6 ns plus recovery lose a second pulse at 30.7 ns, 3.1 periods after the first.
      - minor
      - The dead time is stated as three periods plus 1.5 ns and tested at that bound.
-     - The block's document states the dead time as three periods plus 1.5 ns. ``make blocktest`` sends a second pulse at that bound after first pulses at eight phases and 0.1 ns after a CLK rise, the closest case, which comes 1.6 ns after the count edge, on both routed netlists with their typical SDF in every CI run. The own version's request flag is cleared through one sg13g2_a21oi_1 from sync_3, and OpenSTA gives its recovery 0.191 ns of slack at typ_1p20V_25C for a DISC rise 0.625 ns after the count edge
+     - The block's document states the dead time as three periods plus 1.5 ns. ``make blocktest`` sends a second pulse at that bound after first pulses at eight phases and 0.1 ns after a CLK rise, the closest case, which comes 1.6 ns after the count edge, on both routed netlists with their typical and their slow_1p08V_125C SDF in every CI run. Icarus ignores timing checks, so the recovery of the request flag at that pulse was taken once from OpenSTA on the routed netlists and parasitics: +0.901 ns (own) and +0.777 ns (kit) of slack at slow_1p08V_125C (the block's document, section "Gate-level test"). That figure is not recomputed in CI
    * - 21
      - The master stage and the slave keeper of ud_tffr_1 read Q itself. At typ_1p20V_25C with T high, the extracted cell never toggles with 100 fF on Q and a 300 ps CLK high pulse, nor with 300 fF and any pulse up to 500 ps, while its Liberty allows 0.3 pF and a 219 ps pulse.
      - wrong result

@@ -250,67 +250,11 @@ The check also fails, and says why, when it cannot judge a cell: when OpenROAD i
 .venv/bin/python -m udal.pinaccess --lef /opt/orfs/flow/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef sg13g2_dfrbp_1
 ```
 
-## Block test
+## Block
 
-The gate-level testbench block/tb/pixel_counter_tb.v puts one netlist of the pixel counter and its RTL (block/rtl/) in the same Icarus Verilog simulation and drives both with the same inputs. It compares HIT, COL and CSIZE of the two sides with each other and with the values it expects, so that a fault of the RTL fails as well. It compares only 4 ns after a CLK rise or later, away from every stimulus, where the netlist's delays have settled. COL is compared by `===`, so that it must be 8'bz while SEL is low.
+The pixel counter block (block/, documented in doc/block.md) places and routes the four cells beside the kit's cells. `make block` builds it in two versions with OpenROAD through the flow in `FLOW_HOME`: the own version from udal cells with a gated counter clock, and the kit-only version that the flow's Yosys maps onto sg13g2_stdcell alone. signoff/udal.toml names the own version under [routed], so `signoff run` checks the routed GDS in DRC and LVS and checks that it uses every cell as it is now drawn.
 
-| Case | What is checked |
-|---|---|
-| reset | a DISC pulse during reset is not counted, and every output is cleared |
-| counting | every count from reset through 127 to 128 and 255 to 0, and the bus at counts 0, 85, 127, 128, 170 and 255 with SEL low and high |
-| pulses within a period | 1 to 6 pulses between two CLK edges, and two pulses 8 ns apart across an edge, count once |
-| second pulses | first pulse at (k + 0.5)/8 of a period after a CLK rise for k = 0 to 7, second pulse 1.5 periods later (one count), at the dead time of 3 periods plus 1.5 ns (two counts), and 2.5 periods later (the table below) |
-| closest second pulse | first pulse 0.1 ns after a CLK rise, second at the dead time, which comes 1.6 ns after the count edge, the closest that the dead time allows (two counts) |
-| setup window | DISC rising 10 to 50 ps before a CLK rise counts once |
-| long pulse | DISC high for longer than the dead time counts once |
-| inhibit near the edge | NHIT and MASK moving 0.2 and 0.1 ns before and after the enabling CLK edge at counts 1 and 127, into and out of the veto |
-| inhibit | one pulse with each of the 16 values of MASK and NHIT |
-| cluster size | CSIZE over the 16 values of HIT and NHIT, HIT set by DISC and cleared by CLR_B |
-
-A second pulse 2.5 periods after the first is lost while the enable holds the request flag clear, and it is counted once the count edge has passed. The testbench prints this table with the counts of both sides.
-
-| k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| counts | 1 | 1 | 1 | 1 | 2 | 2 | 2 | 2 |
-
-At k = 4 the second pulse comes 0.625 ns after the count edge, inside the 1.5 ns that the dead time allows for the flag's clear and recovery, so this entry depends on the netlist's delays. An OpenSTA recovery check of the request flag on the routed netlists and parasitics, with CLK rising at 0, DISC rising at 0.625 ns and propagated clocks, gives these slacks on the path from the third synchroniser flop, which releases the clear at the count edge.
-
-| Version | Path to the flag's RESET_B | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|---|
-| own | sync_3 (Q_N), sg13g2_a21oi_1 | +0.191 ns | -0.074 ns |
-| kit | sync[3] (Q), sg13g2_nand2b_1, sg13g2_and2_1 | +0.115 ns | -0.198 ns |
-
-With DISC rising at 1.6 ns instead, as the closest second pulse at the dead time does, the same check gives +0.901 ns (own) and +0.777 ns (kit) at slow_1p08V_125C, so the cases at the dead time do not rest on the recovery.
-
-Icarus ignores timing checks, so a recovery violation of the flag shows in the simulation only as the count, and at slow_1p08V_125C that count states nothing. The testbench therefore runs this one entry at slow and prints it with the counts of both sides, but does not judge it.
-
-```
-blocktest unjudged: first pulse at (4 + 0.5)/8 of a period, second 2.5 periods later: expected 2, reference 2, netlist 2, not judged at slow because the second pulse comes inside the dead time, where the count rests on the recovery of the request flag, which Icarus does not check
-```
-
-At typ_1p20V_25C the entry is judged like every other case.
-
-The runner (`python -m udal.blocktest`) writes the RTL with its modules renamed, a copy of the netlist and the SDF that Icarus reads into its run folder, compiles with `iverilog -g2012 -gspecify`, runs vvp and prints the testbench's lines, and ends with one line that names the version and corner and says pass or FAIL. It fails on a missing tool, netlist or SDF, a compile error, a crash, a missing, repeated or garbled summary line, zero checks, any mismatch, any SDF error or warning of vvp, and, with SDF, on a netlist delay that stays zero. It also fails on an unknown corner, an SDF whose VOLTAGE or TEMPERATURE is missing or differs from its corner's, a testbench that reports another corner, a number of checks judged other than that of its corner in the table below, and an unjudged entry other than the one exempt at slow, or that entry missing there. Icarus's SDF reader needs four changes to the SDF that OpenROAD writes. OpenROAD writes each delay as min::max with the typical value empty, which Icarus takes by default, so that no delay is applied, and the runner writes the larger value alone. Icarus skips COND entries and stops reading at a COND that contains `~`, as those of ud_fa_1 and ud_ha_1 do, so the runner gives each pin pair one IOPATH with the largest of its entries. Its INTERCONNECT annotation (`-ginterconnect`) reported "Could not insert intermodpath" on nets of the own netlist, so the wire delays are dropped and the largest is printed. It cannot find an instance whose escaped name holds a dot, as the kit-only netlist's do, so such names become plain in both files. The kit's Verilog models have 68 `ifnone` paths on edges, which Icarus drops with a "sorry" message, and the conditional paths of the same pins take the SDF delays instead. Timing checks are ignored, in the kit's models and in ud_tffr_1's, so a setup or recovery violation never shows as such. The testbench prints four netlist delays (CLK to COL, SEL to COL, DISC to HIT and NHIT to CSIZE), and tests/test_blocktest.py checks them against an SDF in which every path rises in 0.1 ns and falls in 0.2 ns.
-
-### Corners
-
-`make block` writes two SDF files for each version with block/flow/sdf.tcl. Both are made from the routed database and the same parasitics, build/block/VERSION/pixel_counter_VERSION.sdf with the typical Liberty of the kit and of the udal cells, and build/block/VERSION/pixel_counter_VERSION_slow.sdf with their slow_1p08V_125C Liberty. `make blocktest` runs each version at each corner, and each of the four runs has its own folder build/blocktest/VERSION/CORNER/.
-
-| Corner | SDF must state | Checks judged | Entries printed and not judged |
-|---|---|---|---|
-| typ | 1.20 V, 25 °C | 4560 | none |
-| slow | 1.08 V, 125 °C | 4557 | k = 4 of the 2.5-period table (3 checks) |
-
-The runner is given the corner by `--corner` (typ when left out) and passes it to the testbench as the plusarg `+corner=typ` or `+corner=slow`. The testbench exempts the k = 4 entry at slow and nothing else. Without SDF the testbench runs at the corner none and judges every case. The expected numbers of checks are written in src/udal/blocktest.py, and a change to the testbench must change them too.
-
-On the routed netlists of the flow, `make blocktest` ran the four runs in 1.7 s, and every run passed. At slow each version gives the same lines as at typ except the corner, the four delays, the unjudged entry and the summary. At k = 4 both sides of both versions count 2 at both corners, although the recovery check above fails at slow.
-
-| Delay (ns) | own, typ | own, slow | kit, typ | kit, slow |
-|---|---|---|---|---|
-| CLK to COL | 0.900 | 1.467 | 0.480 | 0.760 |
-| SEL to COL | 0.300 | 0.470 | 0.300 | 0.480 |
-| DISC to HIT | 0.360 | 0.560 | 0.350 | 0.550 |
-| NHIT to CSIZE | 0.133 | 0.215 | 0.190 | 0.300 |
+`make blocktest` runs both routed netlists against the block's RTL in Icarus Verilog, each with its SDF at typ_1p20V_25C and at slow_1p08V_125C, and fails on any difference. doc/block.md, section "Gate-level test", lists its cases and what the runner checks.
 
 ## Repository
 
