@@ -131,14 +131,16 @@ A second pulse 2.5 periods after the first is lost while the enable holds the re
 |---|---|---|---|---|---|---|---|---|
 | counts | 1 | 1 | 1 | 1 | 2 | 2 | 2 | 2 |
 
-At k = 4 the second pulse comes 0.625 ns after the count edge, inside the 1.5 ns that the dead time allows for the flag's clear and recovery, so this entry depends on the netlist's delays. An OpenSTA recovery check of the request flag on the routed netlists and parasitics, with CLK rising at 0, DISC rising at 0.625 ns and propagated clocks, gives these slacks on the path from the third synchroniser flop, which releases the clear at the count edge.
+At k = 4 the second pulse comes 0.625 ns after the count edge, inside the 1.5 ns that the dead time allows for the flag's clear and recovery, so this entry depends on the netlist's delays. `make block` ends with an OpenSTA recovery check of the request flag on each routed netlist and its parasitics (`python -m udal.blockrecovery`, which runs block/flow/recovery.tcl). CLK rises at 0, DISC rises 0.625 ns or 1.6 ns later, both through their clock trees, and the path starts at the synchroniser flop that releases the flag's clear at the count edge. These figures come from that command on the routed block of this release.
 
-| Version | Path to the flag's RESET_B | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|---|
-| own | sync_3 (Q_N), sg13g2_a21oi_1 | +0.191 ns | -0.074 ns |
-| kit | sync[3] (Q), sg13g2_nand2b_1, sg13g2_and2_1 | +0.115 ns | -0.198 ns |
+| Version | Path to the flag's RESET_B | DISC at (ns) | typ_1p20V_25C slack (ns) | slow_1p08V_125C slack (ns) |
+|---|---|---|---|---|
+| own | sync_3 (Q_N), sg13g2_a21oi_1 | 0.625 | +0.191 | -0.074 |
+| own | | 1.6 | +1.166 | +0.901 |
+| kit | sync[3] (Q), sg13g2_nand2b_1, sg13g2_and2_1 | 0.625 | +0.115 | -0.199 |
+| kit | | 1.6 | +1.090 | +0.776 |
 
-With DISC rising at 1.6 ns instead, as the closest second pulse at the dead time does, the same check gives +0.901 ns (own) and +0.777 ns (kit) at slow_1p08V_125C, so the cases at the dead time do not rest on the recovery.
+At 1.6 ns, where the closest second pulse at the dead time comes, both versions have margin at slow_1p08V_125C, so the cases at the dead time do not rest on the recovery. OpenSTA puts the release of the own version's clear 0.475 ns after the CLK rise at typ_1p20V_25C, and a one-off Icarus simulation of the same netlist with the SDF that the block test's runner makes from the typical SDF (one delay per pin pair, no wire delays), with one DISC pulse and a probe on the clear, put it 0.430 ns after the rise. That simulation is not kept in the repository.
 
 Icarus ignores timing checks, so a recovery violation of the flag shows in the simulation only as the count, and at slow_1p08V_125C that count states nothing. The testbench therefore runs this one entry at slow and prints it with the counts of both sides, but does not judge it.
 
