@@ -48,10 +48,10 @@ width_um = 3.36
 
 | Cell | Function | Transistors | Size (um) | Status |
 |---|---|---|---|---|
-| ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 10 | 3.36 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, logic, liberty, arcs and rebuilt; every pin reachable at all 28 placements of `make pinaccess` |
+| ud_a2oa21oi_1 | Y = !(A1·A2 + B1·(C1+C2)) | 10 | 3.36 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, logic, liberty, arcs, rebuilt and routed; every pin reachable at all 28 placements of `make pinaccess` |
 | ud_ha_1 | CO = A·B, S = A⊕B | 14 | 5.28 x 3.78 | as ud_a2oa21oi_1 |
 | ud_fa_1 | CO = maj(A, B, CI), S = A⊕B⊕CI | 28 | 10.08 x 3.78 | as ud_a2oa21oi_1; CO_N and S_N are wired partly on Metal2 |
-| ud_tffr_1 | Q toggles on a rising CLK edge when T = 1; RESET_B low clears Q | 42 | 18.72 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, rebuilt, logic, liberty and its toggle, idle-energy and minimum-pulse benches, and in arcs but for the CLK energy item at slow_1p08V_125C under signoff/pending; every pin reachable at all 28 placements; six inner nets are wired partly on Metal2, and no pin is |
+| ud_tffr_1 | Q toggles on a rising CLK edge when T = 1; RESET_B low clears Q | 42 | 18.72 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, rebuilt, routed, logic, liberty and its toggle, idle-energy and minimum-pulse benches, and in arcs but for the CLK energy item at slow_1p08V_125C under signoff/pending; every pin reachable at all 28 placements; six inner nets are wired partly on Metal2, and no pin is |
 
 Every cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v; ud_tffr_1's model adds timing checks. The four cells are placed and routed beside the kit's cells in the pixel counter block (doc/block.md), whose routed GDS signoff's routed check judges in DRC and LVS. The remaining cells of the specification (ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1) and the energy bench are not built yet. Each has a row in signoff/pending.
 
