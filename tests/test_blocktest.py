@@ -27,6 +27,21 @@ def run(capsys, tmp_path, netlist, *sdf, corner=None):
     return status, output.splitlines()
 
 
+def planted(tmp_path, source, name, old, new, extra=""):
+    """A copy of a committed source with one deliberate fault, written for one test."""
+    text = source.read_text()
+    assert text.count(old) == 1, f"{old} is not once in {source}"
+    path = tmp_path / name
+    path.write_text(text.replace(old, new) + extra)
+    return path
+
+
+def swapped_arbiter(tmp_path):
+    # Deliberate test bug: cluster_arbiter's A1 and B1 swapped
+    return planted(tmp_path, OWN, "own_swapped.v", ".A1(NHIT[1]), .A2(NHIT[2]), .B1(NHIT[0])",
+                   ".A1(NHIT[0]), .A2(NHIT[2]), .B1(NHIT[1])")
+
+
 def delays(lines):
     found = {}
     for line in lines:
@@ -56,14 +71,18 @@ def test_sdf_reaches_kit_and_udal_cells(capsys, tmp_path):
 
 
 def test_swapped_arbiter_fails(capsys, tmp_path):
-    status, lines = run(capsys, tmp_path, CASES / "blocktest_own_swapped.v")
+    status, lines = run(capsys, tmp_path, swapped_arbiter(tmp_path))
     assert status == 1
     assert lines[-1].startswith(f"blocktest {TOP} at none: FAIL, ")
     assert any(line.startswith("blocktest mismatch: pulse with MASK 0 and NHIT 010 ") for line in lines)
 
 
 def test_readout_driving_always_fails(capsys, tmp_path):
-    status, lines = run(capsys, tmp_path, CASES / "blocktest_own_driving.v")
+    # Deliberate test bug: the netlist brings a read-out whose drivers are always on
+    driving = (CASES / "blocktest_readout_driving.v").read_text()
+    netlist = planted(tmp_path, OWN, "own_driving.v", "// Pixel counter from udal cells",
+                      "// Pixel counter from udal cells, its read-out driving COL at all times", "\n" + driving)
+    status, lines = run(capsys, tmp_path, netlist)
     assert status == 1
     assert not any(line.startswith("blocktest: read-out module from") for line in lines)
     assert any(line.startswith("blocktest mismatch: SEL low at count 0 ") and "COL zzzzzzzz" in line
@@ -72,9 +91,11 @@ def test_readout_driving_always_fails(capsys, tmp_path):
 
 def test_reference_bug_fails_against_expected_values(capsys, tmp_path, monkeypatch):
     # Reference and netlist share the swapped veto, so they agree with each other and both miss the expected count
-    reference = (CASES / "blocktest_reference_swapped.v", ROOT / "block" / "rtl" / "pixel_readout.v")
-    monkeypatch.setattr(blocktest, "REFERENCE", reference)
-    status, lines = run(capsys, tmp_path, CASES / "blocktest_own_swapped.v")
+    rtl = ROOT / "block" / "rtl" / "pixel_counter.v"
+    swapped = planted(tmp_path, rtl, "reference_swapped.v", "(NHIT[1] & NHIT[2]) | (NHIT[0] & (NHIT[1] | NHIT[2]))",
+                      "(NHIT[0] & NHIT[2]) | (NHIT[1] & (NHIT[1] | NHIT[2]))")
+    monkeypatch.setattr(blocktest, "REFERENCE", (swapped, ROOT / "block" / "rtl" / "pixel_readout.v"))
+    status, lines = run(capsys, tmp_path, swapped_arbiter(tmp_path))
     assert status == 1
     mismatches = [line for line in lines if line.startswith("blocktest mismatch:")]
     assert mismatches
