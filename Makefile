@@ -68,9 +68,10 @@ test: library pinaccess models block blocktest
 	$(PYTHON) -m pytest -q
 	$(signoff_run)
 
-# The two block versions run side by side on half the cores each
+# The two block versions run side by side, each given every core, so that the longer run takes up the cores
+# that the shorter one leaves when it ends
 NUM_CORES ?= $(shell nproc)
-BLOCK_CORES = $(shell echo $$(( $(NUM_CORES) > 1 ? $(NUM_CORES) / 2 : 1 )))
+BLOCK_CORES = $(NUM_CORES)
 
 # Place and route both versions of the pixel counter, then summarise them and time the request flag's recovery
 block: library

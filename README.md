@@ -23,7 +23,7 @@ What the project cannot install for you must be on your PATH: Python 3.11 as `py
 | `make models` | extracts the cells with `signoff extract`, characterises them at both corners, and writes build/lib/, build/verilog/ and the datasheets |
 | `make pinaccess` | places each cell alone at every offset to the Metal2 tracks and asks OpenROAD's detailed router for the access points of its signal pins (see "Pin access" below); `make pinaccess CELLS="ud_ha_1"` judges only the cells named |
 | `make test` | builds the library, checks its pin access, builds the models, routes the block and runs its gate-level test, runs the pytest tests and then `signoff run signoff/udal.toml`, and prints signoff/pending |
-| `make block` | places and routes both versions of the pixel counter with OpenROAD through the flow in `FLOW_HOME`, side by side on half of `NUM_CORES` each (by default what `nproc` gives), and writes their SDF and build/block/summary.txt (see doc/block.md) |
+| `make block` | places and routes both versions of the pixel counter with OpenROAD through the flow in `FLOW_HOME`, side by side, each with `NUM_CORES` threads (by default what `nproc` gives), and writes their SDF and build/block/summary.txt (see doc/block.md) |
 | `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
 | `make blocktest` | runs both routed netlists of the pixel counter against its RTL in Icarus Verilog, each with its typical and its slow SDF (see "Block test" below); `BLOCK_OWN_NETLIST`, `BLOCK_OWN_SDF`, `BLOCK_OWN_SLOW_SDF`, `BLOCK_KIT_NETLIST`, `BLOCK_KIT_SDF` and `BLOCK_KIT_SLOW_SDF` name other files |

@@ -67,7 +67,7 @@ The request flag, the hit flag and the read-out drivers are kit cells in this bl
 
 ## Building the block
 
-`make block` places and routes both versions with OpenROAD through ORFS on the kit's platform ihp-sg13g2, one run folder each (build/block/own and build/block/kit), and then writes a typical-corner SDF of each and the summary build/block/summary.txt. The two runs go side by side on half of `NUM_CORES` each (by default what `nproc` gives). Each version's set-up is block/flow/VERSION/config.mk, with the settings that both share in block/flow/common.mk.
+`make block` places and routes both versions with OpenROAD through ORFS on the kit's platform ihp-sg13g2, one run folder each (build/block/own and build/block/kit), and then writes a typical-corner SDF of each and the summary build/block/summary.txt. The two runs go side by side, each with `NUM_CORES` threads (by default what `nproc` gives), so that the own version, which takes longer, has every core once the kit-only run has ended. Each version's set-up is block/flow/VERSION/config.mk, with the settings that both share in block/flow/common.mk.
 
 | Setting | Value | Reason |
 |---|---|---|
