@@ -72,7 +72,7 @@ The request flag, the hit flag and the read-out drivers are kit cells in this bl
 | Setting | Value | Reason |
 |---|---|---|
 | own netlist | `SYNTH_NETLIST_FILES`, the structural netlist and the kit read-out | the flow takes it as it is, with sg13g2_lgcp_1, which the platform only keeps the tools from choosing |
-| kit-only netlist | the flow's Yosys on the RTL, the wrapper and the kit read-out | no udal view is given to this version, so no tool can choose a udal cell |
+| kit-only netlist | the flow's Yosys on the RTL, the wrapper block/netlist/pixel_counter_kit.v and the kit read-out | no udal view is given to this version, so no tool can choose a udal cell |
 | udal views | the built LEF and GDS, the committed typical and slow Liberty | the routed block uses every cell as it is now drawn |
 | `FILL_CELLS` | sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4 and sg13g2_fill_8 | decap cells leak more than a flop and break rule M1.b |
 | `DONT_BUFFER_PORTS` | 1 | a buffer after a tri-state driver would drive COL at all times |
@@ -86,7 +86,7 @@ signoff/udal.toml names the own version's final database and GDS under [routed].
 
 ## Versions
 
-These figures come from `make block` on this machine with `NUM_CORES=8`, both versions side by side on 4 cores each, after the change of the request clear to sg13g2_a21oi_1. Cells and cell area leave out the fill cells.
+These figures come from `.ci/run` on a clean clone of commit 64e452a on this machine, which has 8 cores, with both flows side by side and 8 threads each (build/block/summary.txt). Cells and cell area leave out the fill cells.
 
 | Figure | Own version | Kit-only version |
 |---|---|---|
@@ -95,7 +95,7 @@ These figures come from `make block` on this machine with `NUM_CORES=8`, both ve
 | Core area (um²) | 2946.6 | 2946.6 |
 | Die area (um²) | 8307.4 | 8300.1 |
 | Utilisation | 46.1% | 44.3% |
-| Flow time, synthesis to final GDS (s) | 143 | 97 |
+| Flow time, synthesis to final GDS (s) | 131 | 100 |
 
 | Cell | Own version | Kit-only version |
 |---|---|---|
@@ -107,6 +107,8 @@ These figures come from `make block` on this machine with `NUM_CORES=8`, both ve
 | other logic | 7 sg13g2_and2_1, 1 sg13g2_a21oi_1, 1 sg13g2_inv_1, 1 sg13g2_nand2_1, 2 sg13g2_nor2b_1, 3 sg13g2_tiehi | 40 cells, among them 6 sg13g2_xnor2_1 and 5 sg13g2_xor2_1 of the incrementer |
 
 Global and detailed routing take most of the flow time, and most of that is pin access. The die is mostly the margin of the TopMetal ring.
+
+On 2 cores (`taskset -c 0,1 make block-own block-kit -j2 NUM_CORES=2` after a build of the library) the two flows took 223 s (own) and 174 s (kit) with 2 threads each. With 1 thread each, as an earlier set-up gave them, they took 270 s and 148 s, and one core stood idle once the kit-only run had ended.
 
 ## Gate-level test
 
@@ -121,7 +123,7 @@ The gate-level testbench block/tb/pixel_counter_tb.v puts one netlist of the pix
 | closest second pulse | first pulse 0.1 ns after a CLK rise, second at the dead time, which comes 1.6 ns after the count edge, the closest that the dead time allows (two counts) |
 | setup window | DISC rising 10 to 50 ps before a CLK rise counts once |
 | long pulse | DISC high for longer than the dead time counts once |
-| inhibit near the edge | NHIT and MASK moving 0.2 and 0.1 ns before and after the enabling CLK edge at counts 1 and 127, into and out of the veto |
+| inhibit near the edge | NHIT and MASK moving 0.2 and 0.1 ns before and after the enabling CLK edge (the edge at which the count changes) at counts 1 and 127, into and out of the veto |
 | inhibit | one pulse with each of the 16 values of MASK and NHIT |
 | cluster size | CSIZE over the 16 values of HIT and NHIT, HIT set by DISC and cleared by CLR_B |
 
