@@ -75,7 +75,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - The flow's fill list includes decap_4 and decap_8; one decap_8 leaks more than a dfrbp_1, so the leakage ratio measures die area.
      - wrong result
      - Both blocks list only the kit's fill cells as fillers.
-     - ``FILL_CELLS`` in block/flow/common.mk lists sg13g2_fill_1, _2, _4 and _8 for both versions, and build/block/summary.txt lists every cell of each routed netlist, which holds no decap cell (``make block`` in every CI run). The leakage comparison itself waits for the energy bench (plan:bench:counter_energy)
+     - ``FILL_CELLS`` in block/flow/common.mk lists sg13g2_fill_1, _2, _4 and _8 for both versions. ``make block`` (``python -m udal.blocksummary``) reads the placed cells of each version's final DEF and fails on any physical-only cell that is not one of those four, in every CI run; tests/test_blocksummary.py, test_decap_cell_fails, gives it a decap_4. The leakage comparison itself waits for the energy bench (plan:bench:counter_energy)
    * - 13
      - With CLK edges at 0 and 10 ns and DISC pulses at 2 and 6 ns, the DISC toggle flop goes to 1 and back to 0 before the edge at 10 ns, so the synchroniser sees no change and both hits are lost, while HIT is set. Any even number of pulses between two edges is lost.
      - wrong result

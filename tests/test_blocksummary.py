@@ -8,6 +8,7 @@ from udal import blocksummary
 
 OWN_CELLS = {"sg13g2_lgcp_1": 1, "ud_tffr_1": 2, "sg13g2_buf_2": 1}
 KIT_CELLS = {"sg13g2_dfrbpq_1": 2, "sg13g2_xor2_1": 1, "sg13g2_ebufn_2": 1}
+FILLERS = {"sg13g2_fill_1": 3, "sg13g2_fill_8": 2}
 METRICS = {"cells": 4, "cell_area": 100.5, "core_area": 250.0, "die_area": 900.0, "utilisation": 0.402}
 
 
@@ -23,17 +24,29 @@ def netlist(cells, name="pixel_counter"):
     return "\n".join(lines + ["endmodule", ""])
 
 
-def write_version(work, name, cells, metrics=None, time_text="seconds = 120\ncores = 2\n"):
+def design_exchange(cells, fillers):
+    components = [(master, f"cell_{index}") for index, master in
+                  enumerate(master for master, count in cells.items() for _ in range(count))]
+    components += [(master, f"FILLER_{index}") for index, master in
+                   enumerate(master for master, count in fillers.items() for _ in range(count))]
+    lines = ["VERSION 5.8 ;", "DESIGN pixel_counter ;", f"COMPONENTS {len(components)} ;"]
+    lines += [f"    - {name} {master} + PLACED ( 0 0 ) N ;" for master, name in components]
+    return "\n".join(lines + ["END COMPONENTS", "END DESIGN", ""])
+
+
+def write_version(work, name, cells, metrics=None, time_text="seconds = 120\ncores = 2\n",
+                  fillers=FILLERS):
     metrics = dict(METRICS, cells=sum(cells.values())) if metrics is None else metrics
     data = {blocksummary.METRICS[field]: value for field, value in metrics.items()}
     data["finish__design__instance__count__class:fill_cell"] = 150
     paths = {"metrics": blocksummary.metrics_path(work, name), "netlist": blocksummary.netlist_path(work, name),
-             "time": blocksummary.time_path(work, name)}
+             "time": blocksummary.time_path(work, name), "def": blocksummary.def_path(work, name)}
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
     paths["metrics"].write_text(json.dumps(data))
     paths["netlist"].write_text(netlist(cells))
     paths["time"].write_text(time_text)
+    paths["def"].write_text(design_exchange(cells, fillers))
     return paths
 
 
@@ -57,6 +70,7 @@ def test_summary_of_both_versions(tmp_path, capsys):
     assert "| kit | 120 | 2 | 4 | 100.5 | 250.0 | 900.0 | 40.2% |" in text
     assert "own cells: 1 sg13g2_buf_2, 1 sg13g2_lgcp_1, 2 ud_tffr_1" in text
     assert "kit cells: 2 sg13g2_dfrbpq_1, 1 sg13g2_ebufn_2, 1 sg13g2_xor2_1" in text
+    assert "own fill cells, from the final DEF: 3 sg13g2_fill_1, 2 sg13g2_fill_8" in text
 
 
 def test_escaped_instance_counts(tmp_path):
@@ -114,7 +128,7 @@ def test_own_version_without_clock_gate_fails(tmp_path):
         blocksummary.load(tmp_path, "own")
 
 
-@pytest.mark.parametrize("missing", ["metrics", "netlist", "time"])
+@pytest.mark.parametrize("missing", ["metrics", "netlist", "time", "def"])
 def test_missing_input_fails(tmp_path, missing):
     paths, _ = write_both(tmp_path)
     paths[missing].unlink()
@@ -180,3 +194,41 @@ def test_failure_writes_no_summary(tmp_path, capsys):
     assert blocksummary.main(["--work", str(tmp_path), "--out", str(out)]) == 1
     assert "error: netlist unreadable" in capsys.readouterr().err
     assert not out.exists()
+
+
+# Physical-only cells of the final DEF
+
+@pytest.mark.parametrize("name", ["own", "kit"])
+def test_decap_cell_fails(tmp_path, name):
+    write_version(tmp_path, name, OWN_CELLS if name == "own" else KIT_CELLS,
+                  fillers=dict(FILLERS, sg13g2_decap_4=1))
+    with pytest.raises(blocksummary.SummaryError, match="sg13g2_decap_4"):
+        blocksummary.load(tmp_path, name)
+
+
+def test_version_without_fill_cells_passes(tmp_path):
+    write_version(tmp_path, "own", OWN_CELLS, fillers={})
+    assert not blocksummary.load(tmp_path, "own").fillers
+
+
+def test_component_count_that_disagrees_fails(tmp_path):
+    paths = write_version(tmp_path, "own", OWN_CELLS)
+    text = paths["def"].read_text()
+    paths["def"].write_text(text.replace("COMPONENTS 9 ;", "COMPONENTS 10 ;"))
+    with pytest.raises(blocksummary.SummaryError, match="states 10 components and lists 9"):
+        blocksummary.load(tmp_path, "own")
+
+
+def test_components_without_end_fail(tmp_path):
+    paths = write_version(tmp_path, "own", OWN_CELLS)
+    paths["def"].write_text(paths["def"].read_text().replace("END COMPONENTS", ""))
+    with pytest.raises(blocksummary.SummaryError, match="no END"):
+        blocksummary.load(tmp_path, "own")
+
+
+def test_def_missing_a_netlist_cell_fails(tmp_path):
+    paths = write_version(tmp_path, "own", OWN_CELLS)
+    lines = [line for line in paths["def"].read_text().splitlines() if "sg13g2_lgcp_1" not in line]
+    paths["def"].write_text("\n".join(lines).replace("COMPONENTS 9 ;", "COMPONENTS 8 ;"))
+    with pytest.raises(blocksummary.SummaryError, match="lacks cells of the netlist: sg13g2_lgcp_1"):
+        blocksummary.load(tmp_path, "own")

@@ -13,6 +13,8 @@ GENERATOR = "udal.blocksummary"
 PLATFORM = "ihp-sg13g2"
 VERSIONS = {"own": "pixel_counter_own", "kit": "pixel_counter_kit"}
 CLOCK_GATE = "sg13g2_lgcp_1"
+# The only physical-only cells a routed version may hold: decap cells leak and break rule M1.b
+FILL_CELLS = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8")
 UDAL_PREFIX = "ud_"
 
 METRICS = {
@@ -43,6 +45,7 @@ class Version:
     die_area: float
     utilisation: float
     masters: Counter
+    fillers: Counter
 
 
 def run_folder(work, name):
@@ -55,6 +58,10 @@ def metrics_path(work, name):
 
 def netlist_path(work, name):
     return run_folder(work, name) / "results" / PLATFORM / VERSIONS[name] / "base" / "6_final.v"
+
+
+def def_path(work, name):
+    return run_folder(work, name) / "results" / PLATFORM / VERSIONS[name] / "base" / "6_final.def"
 
 
 def time_path(work, name):
@@ -128,6 +135,45 @@ def read_masters(path):
     return masters
 
 
+# Placed cells of the final DEF that the netlist leaves out
+
+COMPONENTS = re.compile(r"^COMPONENTS\s+(\d+)\s*;\s*$")
+COMPONENT = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\b")
+
+
+def read_components(path):
+    """Master of every placed component of a DEF, counted."""
+    lines = read_text(path, "DEF").splitlines()
+    starts = [index for index, line in enumerate(lines) if COMPONENTS.match(line)]
+    if len(starts) != 1:
+        raise SummaryError(f"{path}: {len(starts)} COMPONENTS sections, where one is expected")
+    stated = int(COMPONENTS.match(lines[starts[0]]).group(1))
+    masters = Counter()
+    for line in lines[starts[0] + 1:]:
+        if line.strip() == "END COMPONENTS":
+            break
+        match = COMPONENT.match(line)
+        if match:
+            masters[match.group(2)] += 1
+    else:
+        raise SummaryError(f"{path}: COMPONENTS has no END")
+    if sum(masters.values()) != stated:
+        raise SummaryError(f"{path}: COMPONENTS states {stated} components and lists {sum(masters.values())}")
+    return masters
+
+
+def fillers_of(name, components, masters):
+    """Physical-only cells of a version, which must all be kit fill cells."""
+    fillers = components - masters
+    missing = masters - components
+    if missing:
+        raise SummaryError(f"{name}: the final DEF lacks cells of the netlist: {', '.join(sorted(missing))}")
+    foreign = sorted(master for master in fillers if master not in FILL_CELLS)
+    if foreign:
+        raise SummaryError(f"{name}: physical-only cells other than the kit's fill cells: {', '.join(foreign)}")
+    return fillers
+
+
 def check_cells(name, masters):
     if name == "own" and CLOCK_GATE not in masters:
         raise SummaryError(f"{name}: the hand-instantiated {CLOCK_GATE} is missing from the final netlist")
@@ -142,11 +188,12 @@ def load(work, name):
     metrics = read_metrics(metrics_path(work, name))
     masters = read_masters(netlist_path(work, name))
     check_cells(name, masters)
+    fillers = fillers_of(name, read_components(def_path(work, name)), masters)
     instances = sum(masters.values())
     if instances != metrics["cells"]:
         raise SummaryError(f"{name}: the metrics count {metrics['cells']} standard cells "
                            f"and the final netlist {instances}")
-    return Version(name, seconds, cores, masters=masters, **metrics)
+    return Version(name, seconds, cores, masters=masters, fillers=fillers, **metrics)
 
 
 def report(versions):
@@ -164,6 +211,9 @@ def report(versions):
     for version in versions:
         cells = ", ".join(f"{count} {master}" for master, count in sorted(version.masters.items()))
         lines.append(f"{version.name} cells: {cells}")
+    for version in versions:
+        fillers = ", ".join(f"{count} {master}" for master, count in sorted(version.fillers.items()))
+        lines.append(f"{version.name} fill cells, from the final DEF: {fillers or 'none'}")
     return "\n".join(lines) + "\n"
 
 

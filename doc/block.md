@@ -74,7 +74,7 @@ The request flag, the hit flag and the read-out drivers are kit cells in this bl
 | own netlist | `SYNTH_NETLIST_FILES`, the structural netlist and the kit read-out | the flow takes it as it is, with sg13g2_lgcp_1, which the platform only keeps the tools from choosing |
 | kit-only netlist | the flow's Yosys on the RTL, the wrapper block/netlist/pixel_counter_kit.v and the kit read-out | no udal view is given to this version, so no tool can choose a udal cell |
 | udal views | the built LEF and GDS, the committed typical and slow Liberty | the routed block uses every cell as it is now drawn |
-| `FILL_CELLS` | sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4 and sg13g2_fill_8 | decap cells leak more than a flop and break rule M1.b |
+| `FILL_CELLS` | sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4 and sg13g2_fill_8 | decap cells leak more than a flop and break rule M1.b; the summary fails on any other physical-only cell in the final DEF |
 | `DONT_BUFFER_PORTS` | 1 | a buffer after a tri-state driver would drive COL at all times |
 | power grid | block/flow/pdn.tcl, the platform's ring and Metal1 rails | the platform's TopMetal straps, 75.6 um apart, do not fit the core |
 | `CTS_ARGS` | adds `-no_insertion_delay -dont_use_dummy_load` | with the defaults, CTS balanced the clock gate's latency with delay buffers on the ungated CLK, which switch in every cycle |
@@ -105,6 +105,8 @@ These figures come from `.ci/run` on a clean clone of commit 64e452a on this mac
 | read-out | 8 sg13g2_ebufn_2, 1 sg13g2_inv_1 | 8 sg13g2_ebufn_2, 1 sg13g2_inv_1 |
 | clock tree buffers | 9 sg13g2_buf_2 (3 each on CLK, DISC and the gated clock) | 6 sg13g2_buf_2 |
 | other logic | 7 sg13g2_and2_1, 1 sg13g2_a21oi_1, 1 sg13g2_inv_1, 1 sg13g2_nand2_1, 2 sg13g2_nor2b_1, 3 sg13g2_tiehi | 40 cells, among them 6 sg13g2_xnor2_1 and 5 sg13g2_xor2_1 of the incrementer |
+
+The own version holds 152 fill cells and the kit-only version 177, all of them sg13g2_fill_1 to sg13g2_fill_8.
 
 Global and detailed routing take most of the flow time, and most of that is pin access. The die is mostly the margin of the TopMetal ring.
 
