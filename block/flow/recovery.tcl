@@ -18,10 +18,8 @@ if { $corner ni {typ_1p20V_25C slow_1p08V_125C} } {
 set sta_preset_clear_arcs_enabled 1
 
 # Read the kit's and the udal cells' Liberty of the corner
-read_liberty $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_$corner.lib
-foreach library [lsort [glob -nocomplain $project/lib/$corner/*.lib]] {
-  read_liberty $library
-}
+source [file join [file dirname [info script]] liberty.tcl]
+read_block_liberty $project $corner
 read_db $results/6_final.odb
 read_spef $results/6_final.spef
 

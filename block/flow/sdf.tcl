@@ -18,22 +18,11 @@ set corners [list \
 set sta_preset_clear_arcs_enabled 1
 
 # Read the kit's and the udal cells' Liberty of each corner
+source [file join [file dirname [info script]] liberty.tcl]
 define_corners {*}[lmap corner $corners {lindex $corner 0}]
 foreach corner $corners {
   lassign $corner name conditions
-  set libraries [list $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_$conditions.lib]
-  set udal_libraries [lsort [glob -nocomplain $project/lib/$conditions/*.lib]]
-  if { [llength $udal_libraries] == 0 } {
-    puts "sdf: no udal Liberty in $project/lib/$conditions"
-    exit 1
-  }
-  foreach library [concat $libraries $udal_libraries] {
-    if { ![file readable $library] } {
-      puts "sdf: $library is missing"
-      exit 1
-    }
-    read_liberty -corner $name $library
-  }
+  read_block_liberty $project $conditions $name
 }
 
 # Read the final database with its constraints and parasitics

@@ -9,15 +9,17 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .blocksummary import results_folder
+from .pinaccess import DEFAULT_FLOW_HOME
+
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "block" / "flow" / "recovery.tcl"
-DEFAULT_FLOW_HOME = "/opt/orfs/flow"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
 # The flag and the flop whose rise at the count edge releases its clear, in each routed netlist
 VERSIONS = {
-    "own": ("pixel_counter_own", "request_flag", "sync_3"),
-    "kit": ("pixel_counter_kit", "core.request$_DFF_PN0_", "core.sync[3]$_DFF_PN0_"),
+    "own": ("request_flag", "sync_3"),
+    "kit": ("core.request$_DFF_PN0_", "core.sync[3]$_DFF_PN0_"),
 }
 
 # DISC rises after the count edge: k = 4 of the 2.5-period table, and the closest pulse at the dead time
@@ -76,8 +78,8 @@ def measure(work, version, corner, disc_ns, flow_home, folder):
     """Run the recovery report of one version at one corner and DISC time; RecoveryError where it fails."""
     if shutil.which("openroad") is None:
         raise RecoveryError("openroad is not on PATH")
-    design, flag, source = VERSIONS[version]
-    results = Path(work) / version / "results" / "ihp-sg13g2" / design / "base"
+    flag, source = VERSIONS[version]
+    results = results_folder(work, version)
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
             raise RecoveryError(f"{results / name} is missing")

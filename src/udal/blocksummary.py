@@ -52,16 +52,20 @@ def run_folder(work, name):
     return Path(work) / name
 
 
+def results_folder(work, name):
+    return run_folder(work, name) / "results" / PLATFORM / VERSIONS[name] / "base"
+
+
 def metrics_path(work, name):
     return run_folder(work, name) / "logs" / PLATFORM / VERSIONS[name] / "base" / "6_report.json"
 
 
 def netlist_path(work, name):
-    return run_folder(work, name) / "results" / PLATFORM / VERSIONS[name] / "base" / "6_final.v"
+    return results_folder(work, name) / "6_final.v"
 
 
 def def_path(work, name):
-    return run_folder(work, name) / "results" / PLATFORM / VERSIONS[name] / "base" / "6_final.def"
+    return results_folder(work, name) / "6_final.def"
 
 
 def time_path(work, name):
