@@ -1,0 +1,33 @@
+# Capacitance extraction for the energy bench
+
+crashbackups stop
+drc off
+
+# Read the layout and flatten nothing, so that each cell is extracted once
+if {[catch {
+    gds read $::env(ENERGY_GDS)
+    if {[cellname list exists $::env(ENERGY_TOP)] eq 0} { error "no cell $::env(ENERGY_TOP) in $::env(ENERGY_GDS)" }
+    load $::env(ENERGY_TOP)
+    select top cell
+    expand
+
+    # Extract devices and capacitance, coupling included, and no resistance
+    extract do local
+    extract no resistance
+    extract do capacitance
+    extract do coupling
+    extract do aliases
+    extract all
+
+    # Write one flat subcircuit with every capacitor
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice -o $::env(ENERGY_OUT)
+} problem]} {
+    puts "Error: $problem"
+    quit -noprompt
+}
+puts "EXTRACTION FINISHED"
+quit -noprompt

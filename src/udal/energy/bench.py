@@ -1,0 +1,263 @@
+# Energy bench of the two pixel counters
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import truth
+from . import stimulus as stimulus_module
+from .extract import BUFFER, VERSIONS, subcircuits
+
+ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER")
+NETLISTS = "build/energy"
+RAMP_NS = 0.05
+STEP_NS = 0.02
+MAX_STEP_NS = 1.0
+OUTPUT_LOAD_FF = 10.0
+OPTIONS = "method=gear reltol=1e-5 klu"
+OUTPUTS = ("HIT", "CSIZE[0]", "CSIZE[1]", "CSIZE[2]") + tuple(f"COL[{bit}]" for bit in range(8))
+PARTS = ("block", "input")
+# A read-out bit must sit within this fraction of the supply from a rail
+RAIL_FRACTION = 0.1
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Version:
+    name: str
+    energy_per_increment_fj: float
+    idle_energy_per_cycle_fj: float
+    leakage_nw: float
+    input_energy_per_increment_fj: float
+    counts: dict
+
+
+def node(version, pin):
+    return f"{version}_{re.sub(r'[^a-z0-9]', '', pin.lower())}"
+
+
+def pwl(edges, vdd, ramp=RAMP_NS):
+    """A PWL source for a list of (time, level), each edge starting at its time."""
+    points = [(0.0, edges[0][1])]
+    for time, level in edges[1:]:
+        previous = points[-1][1]
+        if time <= points[-1][0]:
+            raise BenchError(f"edge at {time} ns does not follow the one before")
+        points += [(time, previous), (time + ramp, level)]
+    return "PWL(" + " ".join(f"{time:.4f}n {level * vdd:.4g}" for time, level in points) + ")"
+
+
+def instance(name, subckt, ports, connections):
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise BenchError(f"{subckt}: no connection for port {', '.join(missing)}")
+    return f"x{name} " + " ".join(connections[port] for port in ports) + f" {subckt}"
+
+
+def deck_text(stimulus, ports, header, netlists, vdd, title):
+    lines = [f"* {title}", f".include {header}"]
+    lines += [f".include {path}" for path in netlists]
+    lines += ["", f".options {OPTIONS}", f".param vdd={vdd:g}", ""]
+
+    # Ideal inputs, shared by both versions
+    for pin in stimulus_module.INPUTS:
+        lines.append(f"vin_{node('in', pin)} {node('in', pin)} 0 {pwl(stimulus.edges[pin], vdd)}")
+
+    # Each version with its own supplies, input buffers and loads
+    for version in VERSIONS:
+        block = f"pixel_counter_{version}"
+        lines += ["", f"vblock_{version} vdd_{version} 0 {vdd:g}", f"vinput_{version} vin_{version} 0 {vdd:g}"]
+        for pin in stimulus_module.INPUTS:
+            lines.append(instance(f"buffer_{node(version, pin)}", BUFFER, ports[BUFFER],
+                                  {"A": node("in", pin), "X": node(version, pin), "VDD": f"vin_{version}",
+                                   "VSS": "0"}))
+        connections = {pin: node(version, pin) for pin in stimulus_module.INPUTS + OUTPUTS}
+        connections.update(VDD=f"vdd_{version}", VSS="0")
+        lines.append(instance(version, block, ports[block], connections))
+        lines += [f"cload_{node(version, pin)} {node(version, pin)} 0 {OUTPUT_LOAD_FF:g}f" for pin in OUTPUTS]
+    lines += ["", control_text(stimulus, vdd), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def control_text(stimulus, vdd):
+    saved = [f"i(vblock_{version}) i(vinput_{version})" for version in VERSIONS]
+    saved += [f"v({node(version, f'COL[{bit}]')})" for version in VERSIONS for bit in range(8)]
+    lines = [".control", "save " + " ".join(saved), f"tran {STEP_NS}n {stimulus.stop:g}n 0 {MAX_STEP_NS}n"]
+    for version in VERSIONS:
+        for part in PARTS:
+            source = f"v{part}_{version}"
+            lines.append(f"let p_{version}_{part} = -i({source}) * {vdd:g}")
+            for window in stimulus.windows:
+                how = "avg" if window.name == "leakage" else "integ"
+                lines.append(f"meas tran {version}_{part}_{window.name} {how} p_{version}_{part} "
+                             f"from={window.start:g}n to={window.end:g}n")
+        for sample in stimulus.samples:
+            for bit in range(8):
+                lines.append(f"meas tran {version}_col{bit}_{sample.name} find v({node(version, f'COL[{bit}]')}) "
+                             f"at={sample.time:g}n")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def parse(text, names):
+    """Last value printed under each wanted name; a missing one or an ngspice error raises."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if truth.TROUBLE.search(line):
+            raise BenchError(f"ngspice error in log line {number}: {line.strip()}")
+        match = VALUE.match(line)
+        if match and match.group(1).lower() in names:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = sorted(set(names) - set(values))
+    if missing:
+        raise BenchError(f"the log gives no {', '.join(missing[:6])}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+    return values
+
+
+def wanted_names(stimulus):
+    names = [f"{version}_{part}_{window.name}" for version in VERSIONS for part in PARTS
+             for window in stimulus.windows]
+    names += [f"{version}_col{bit}_{sample.name}" for version in VERSIONS for sample in stimulus.samples
+              for bit in range(8)]
+    return names
+
+
+def read_count(values, version, sample, vdd):
+    """The count on COL, or an error when a bit sits between the rails."""
+    count = 0
+    for bit in range(8):
+        level = values[f"{version}_col{bit}_{sample}"]
+        if abs(level) <= RAIL_FRACTION * vdd:
+            continue
+        if abs(level - vdd) <= RAIL_FRACTION * vdd:
+            count |= 1 << bit
+            continue
+        raise BenchError(f"{version}: COL[{bit}] is at {level:.3f} V at the {sample} read-out, not at a rail")
+    return count
+
+
+def version_figures(values, stimulus, version, vdd):
+    window = stimulus.window("window")
+    total = {name: sum(values[f"{version}_{part}_{name}"] for part in PARTS) for name in ("window", "idle", "leakage")}
+    counts = {sample.name: read_count(values, version, sample.name, vdd) for sample in stimulus.samples}
+    return Version(
+        name=version,
+        energy_per_increment_fj=total["window"] / stimulus.pulses * 1e15,
+        idle_energy_per_cycle_fj=total["idle"] / stimulus_module.IDLE_PERIODS * 1e15,
+        leakage_nw=total["leakage"] * 1e9,
+        input_energy_per_increment_fj=values[f"{version}_input_window"] / stimulus.pulses * 1e15,
+        counts=counts,
+    ) if window else None
+
+
+def misses(versions, stimulus):
+    """Every read-out that differs from the stimulus's count."""
+    found = []
+    for version in versions:
+        for sample in stimulus.samples:
+            if version.counts[sample.name] != sample.count:
+                found.append(f"{version.name} reads {version.counts[sample.name]} {sample.name} the window, "
+                             f"not {sample.count}")
+    return found
+
+
+def ratios(own, kit):
+    for name, value in (("energy per increment", kit.energy_per_increment_fj),
+                        ("idle energy", kit.idle_energy_per_cycle_fj), ("leakage", kit.leakage_nw)):
+        if value <= 0:
+            raise BenchError(f"the kit-only {name} is {value:g}, not positive")
+    return {
+        "energy_ratio": own.energy_per_increment_fj / kit.energy_per_increment_fj,
+        "idle_ratio": own.idle_energy_per_cycle_fj / kit.idle_energy_per_cycle_fj,
+        "leakage_ratio": own.leakage_nw / kit.leakage_nw,
+    }
+
+
+def load_ports(folder):
+    ports = {}
+    paths = []
+    for name in [f"pixel_counter_{version}" for version in VERSIONS] + [BUFFER]:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing (run make block, which extracts it)")
+        found = subcircuits(path.read_text())
+        if name not in found:
+            raise BenchError(f"{path} has no .subckt {name}")
+        ports[name] = found[name]
+        paths.append(path.resolve())
+    return ports, paths
+
+
+def environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
+    found = {name: os.environ[name] for name in ENVIRONMENT}
+    try:
+        vdd = float(found["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD '{found['SIGNOFF_VDD']}' is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD {vdd} is not a supply")
+    if not Path(found["SIGNOFF_HEADER"]).is_file():
+        raise BenchError(f"SIGNOFF_HEADER {found['SIGNOFF_HEADER']} is missing")
+    return found, vdd
+
+
+def run(stimulus, header, folder, vdd, title, netlists=NETLISTS):
+    ports, paths = load_ports(netlists)
+    text = deck_text(stimulus, ports, header, paths, vdd, title)
+    try:
+        log = truth.run_ngspice(text, Path(folder) / "energy", timeout=None)
+    except truth.TruthError as error:
+        raise BenchError(str(error)) from error
+    values = parse(log, wanted_names(stimulus))
+    return [version_figures(values, stimulus, version, vdd) for version in VERSIONS]
+
+
+def report(versions, stimulus):
+    for version in versions:
+        print(f"{version.name}_energy_per_increment_fj = {version.energy_per_increment_fj:.4g}")
+        print(f"{version.name}_idle_energy_per_cycle_fj = {version.idle_energy_per_cycle_fj:.4g}")
+        print(f"{version.name}_leakage_nw = {version.leakage_nw:.4g}")
+        print(f"{version.name}_input_energy_per_increment_fj = {version.input_energy_per_increment_fj:.4g}")
+        for sample in stimulus.samples:
+            print(f"{version.name}_count_{sample.name} = {version.counts[sample.name]}")
+    found = misses(versions, stimulus)
+    if found:
+        for miss in found:
+            print(f"counter_energy: {miss}, so no ratio is given", file=sys.stderr)
+        return 1
+    own, kit = versions
+    for name, value in ratios(own, kit).items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+def main():
+    try:
+        found, vdd = environment()
+        stimulus = stimulus_module.build()
+        corner = found["SIGNOFF_CORNER"]
+        print(f"counter_energy: {stimulus.pulses} pulses, {stimulus.stop:g} ns at {corner}", flush=True)
+        versions = run(stimulus, found["SIGNOFF_HEADER"], found["SIGNOFF_DIR"], vdd,
+                       f"counter_energy, both pixel counters at {corner}")
+    except (BenchError, stimulus_module.StimulusError, OSError) as error:
+        print(f"counter_energy: {error}", file=sys.stderr)
+        return 1
+    return report(versions, stimulus)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
