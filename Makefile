@@ -73,12 +73,14 @@ test: library pinaccess models block blocktest
 NUM_CORES ?= $(shell nproc)
 BLOCK_CORES = $(NUM_CORES)
 
-# Place and route both versions of the pixel counter, then summarise them and time the request flag's recovery
+# Place and route both versions of the pixel counter, summarise them, time the request flag's recovery and
+# extract both for the energy bench
 block: library
 	@mkdir -p build/block
 	$(MAKE) --no-print-directory -j2 block-own block-kit
 	$(PYTHON) -m udal.blocksummary --work build/block
 	$(PYTHON) -m udal.blockrecovery --work build/block
+	$(PYTHON) -m udal.energy.extract --out build/energy
 
 # Run one version's flow in a single call, from synthesis to the final GDS, then write its typical and slow SDF.
 # The flow copies a netlist with its old time stamp, so each flow target of its own would start from synthesis again.

@@ -17,9 +17,13 @@ RAMP_NS = 0.05
 STEP_NS = 0.02
 MAX_STEP_NS = 1.0
 OUTPUT_LOAD_FF = 10.0
-OPTIONS = "method=gear reltol=1e-5 klu"
+# Gear integration, because the trapezoidal rule leaves ringing in the supply currents at rest. A reltol of
+# 1e-4 runs in about half the time of 1e-5 and moves no figure by more than 1% (doc/energy.md). The fill cells
+# hold metal that is connected to nothing, which has no DC path without a shunt; 1e15 ohm at every node draws
+# a few pW in all, against leakage of some nW.
+OPTIONS = "method=gear reltol=1e-4 klu rshunt=1e15"
 OUTPUTS = ("HIT", "CSIZE[0]", "CSIZE[1]", "CSIZE[2]") + tuple(f"COL[{bit}]" for bit in range(8))
-PARTS = ("block", "input")
+PARTS = ("block", "clock", "input")
 # A read-out bit must sit within this fraction of the supply from a rail
 RAIL_FRACTION = 0.1
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -36,12 +40,16 @@ class Version:
     energy_per_increment_fj: float
     idle_energy_per_cycle_fj: float
     leakage_nw: float
-    input_energy_per_increment_fj: float
+    parts: dict
     counts: dict
 
 
 def node(version, pin):
     return f"{version}_{re.sub(r'[^a-z0-9]', '', pin.lower())}"
+
+
+def supply(version, part):
+    return f"vdd_{version}_{part}"
 
 
 def pwl(edges, vdd, ramp=RAMP_NS):
@@ -74,13 +82,15 @@ def deck_text(stimulus, ports, header, netlists, vdd, title):
     # Each version with its own supplies, input buffers and loads
     for version in VERSIONS:
         block = f"pixel_counter_{version}"
-        lines += ["", f"vblock_{version} vdd_{version} 0 {vdd:g}", f"vinput_{version} vin_{version} 0 {vdd:g}"]
+        lines.append("")
+        lines += [f"v{part}_{version} {supply(version, part)} 0 {vdd:g}" for part in PARTS]
         for pin in stimulus_module.INPUTS:
+            part = "clock" if pin == "CLK" else "input"
             lines.append(instance(f"buffer_{node(version, pin)}", BUFFER, ports[BUFFER],
-                                  {"A": node("in", pin), "X": node(version, pin), "VDD": f"vin_{version}",
+                                  {"A": node("in", pin), "X": node(version, pin), "VDD": supply(version, part),
                                    "VSS": "0"}))
         connections = {pin: node(version, pin) for pin in stimulus_module.INPUTS + OUTPUTS}
-        connections.update(VDD=f"vdd_{version}", VSS="0")
+        connections.update(VDD=supply(version, "block"), VSS="0")
         lines.append(instance(version, block, ports[block], connections))
         lines += [f"cload_{node(version, pin)} {node(version, pin)} 0 {OUTPUT_LOAD_FF:g}f" for pin in OUTPUTS]
     lines += ["", control_text(stimulus, vdd), ".end"]
@@ -88,7 +98,7 @@ def deck_text(stimulus, ports, header, netlists, vdd, title):
 
 
 def control_text(stimulus, vdd):
-    saved = [f"i(vblock_{version}) i(vinput_{version})" for version in VERSIONS]
+    saved = [f"i(v{part}_{version})" for version in VERSIONS for part in PARTS]
     saved += [f"v({node(version, f'COL[{bit}]')})" for version in VERSIONS for bit in range(8)]
     lines = [".control", "save " + " ".join(saved), f"tran {STEP_NS}n {stimulus.stop:g}n 0 {MAX_STEP_NS}n"]
     for version in VERSIONS:
@@ -148,17 +158,13 @@ def read_count(values, version, sample, vdd):
 
 
 def version_figures(values, stimulus, version, vdd):
-    window = stimulus.window("window")
-    total = {name: sum(values[f"{version}_{part}_{name}"] for part in PARTS) for name in ("window", "idle", "leakage")}
+    """Energy per increment, per idle period and leakage of one version, over all its supplies."""
+    per = {"window": stimulus.pulses, "idle": stimulus_module.IDLE_PERIODS}
+    parts = {(part, name): values[f"{version}_{part}_{name}"] / per[name] * 1e15 for part in PARTS for name in per}
+    total = {name: sum(parts[(part, name)] for part in PARTS) for name in per}
+    leakage = sum(values[f"{version}_{part}_leakage"] for part in PARTS) * 1e9
     counts = {sample.name: read_count(values, version, sample.name, vdd) for sample in stimulus.samples}
-    return Version(
-        name=version,
-        energy_per_increment_fj=total["window"] / stimulus.pulses * 1e15,
-        idle_energy_per_cycle_fj=total["idle"] / stimulus_module.IDLE_PERIODS * 1e15,
-        leakage_nw=total["leakage"] * 1e9,
-        input_energy_per_increment_fj=values[f"{version}_input_window"] / stimulus.pulses * 1e15,
-        counts=counts,
-    ) if window else None
+    return Version(version, total["window"], total["idle"], leakage, parts, counts)
 
 
 def misses(versions, stimulus):
@@ -217,7 +223,7 @@ def environment():
 
 def run(stimulus, header, folder, vdd, title, netlists=NETLISTS):
     ports, paths = load_ports(netlists)
-    text = deck_text(stimulus, ports, header, paths, vdd, title)
+    text = deck_text(stimulus, ports, Path(header).resolve(), paths, vdd, title)
     try:
         log = truth.run_ngspice(text, Path(folder) / "energy", timeout=None)
     except truth.TruthError as error:
@@ -228,10 +234,12 @@ def run(stimulus, header, folder, vdd, title, netlists=NETLISTS):
 
 def report(versions, stimulus):
     for version in versions:
-        print(f"{version.name}_energy_per_increment_fj = {version.energy_per_increment_fj:.4g}")
-        print(f"{version.name}_idle_energy_per_cycle_fj = {version.idle_energy_per_cycle_fj:.4g}")
-        print(f"{version.name}_leakage_nw = {version.leakage_nw:.4g}")
-        print(f"{version.name}_input_energy_per_increment_fj = {version.input_energy_per_increment_fj:.4g}")
+        print(f"{version.name}_energy_per_increment_fj = {version.energy_per_increment_fj:.5g}")
+        print(f"{version.name}_idle_energy_per_cycle_fj = {version.idle_energy_per_cycle_fj:.5g}")
+        print(f"{version.name}_leakage_nw = {version.leakage_nw:.5g}")
+        for (part, name), value in version.parts.items():
+            what = "per_increment" if name == "window" else "per_idle_cycle"
+            print(f"{version.name}_{part}_energy_{what}_fj = {value:.5g}")
         for sample in stimulus.samples:
             print(f"{version.name}_count_{sample.name} = {version.counts[sample.name]}")
     found = misses(versions, stimulus)

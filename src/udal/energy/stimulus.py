@@ -10,14 +10,15 @@ PULSE_SPACING = 4
 IDLE_PERIODS = 4
 # Windows start and end 3 ns after a CLK fall, where no input moves
 BOUNDARY_NS = 3.0
-RESET_PERIODS = 2
-RELEASE_NS = 22.0
+# Reset and clear are released before the first CLK rise, and the inhibit flop opens at that rise
+RELEASE_NS = 2.0
+LEAD_PERIODS = 2
 DISC_RISE_NS = 1.0
 DISC_HIGH_NS = 3.0
-SELECT_HIGH_NS = 15.0
 SELECT_DELAY_NS = 2.0
+SELECT_HIGH_NS = 5.0
 # COL is sampled this long before SEL falls
-SAMPLE_LEAD_NS = 1.0
+SAMPLE_LEAD_NS = 0.5
 LEAKAGE_SETTLE_NS = 40.0
 LEAKAGE_NS = 40.0
 
@@ -77,38 +78,35 @@ def build(pulses=PULSES):
         raise StimulusError(f"{pulses} pulses: the window needs at least one")
     edges = {pin: [(0.0, 0)] for pin in INPUTS}
 
-    # Hold reset and clear for the first periods
+    # Hold reset and clear until just before the first CLK rise
     for pin in ("RESET_B", "CLR_B"):
         edges[pin].append((RELEASE_NS, 1))
 
-    # Read the counters once before the window
-    first_read = period_start(RESET_PERIODS + 1) + SELECT_DELAY_NS
+    # Read the counters once before the window, with the clock running
+    first_read = period_start(1) + SELECT_DELAY_NS
     edges["SEL"] += [(first_read, 1), (first_read + SELECT_HIGH_NS, 0)]
     before = Sample("before", first_read + SELECT_HIGH_NS - SAMPLE_LEAD_NS, 0)
 
     # One DISC pulse every few periods
-    window_start = period_start(RESET_PERIODS + 4) + BOUNDARY_NS
+    window_start = period_start(LEAD_PERIODS) + BOUNDARY_NS
     for index in range(pulses):
         rise = window_start + index * PULSE_SPACING * PERIOD_NS + DISC_RISE_NS
         edges["DISC"] += [(rise, 1), (rise + DISC_HIGH_NS, 0)]
     window_end = window_start + pulses * PULSE_SPACING * PERIOD_NS
     idle_end = window_end + IDLE_PERIODS * PERIOD_NS
 
-    # Read the counters again after the idle periods
-    second_read = idle_end - BOUNDARY_NS + PERIOD_NS + SELECT_DELAY_NS
+    # Clock until the idle window ends, then read the counters with the clock stopped low
+    clock_stop = idle_end - BOUNDARY_NS
+    time = 0.0
+    while time + RISE_OFFSET_NS < clock_stop:
+        edges["CLK"] += [(time + RISE_OFFSET_NS, 1), (time + PERIOD_NS, 0)]
+        time += PERIOD_NS
+    second_read = idle_end + SELECT_DELAY_NS
     edges["SEL"] += [(second_read, 1), (second_read + SELECT_HIGH_NS, 0)]
     after = Sample("after", second_read + SELECT_HIGH_NS - SAMPLE_LEAD_NS, pulses % (1 << COUNT_BITS))
 
-    # Stop the clock low, then let every node settle before the leakage window
-    clock_stop = period_start(int(second_read + SELECT_HIGH_NS) // int(PERIOD_NS) + 2)
-    time = 0.0
-    while True:
-        rise = time + RISE_OFFSET_NS
-        if rise >= clock_stop:
-            break
-        edges["CLK"] += [(rise, 1), (time + PERIOD_NS, 0)]
-        time += PERIOD_NS
-    leakage_start = clock_stop + LEAKAGE_SETTLE_NS
+    # Let every node settle before the leakage window
+    leakage_start = second_read + SELECT_HIGH_NS + LEAKAGE_SETTLE_NS
     windows = (
         Window("window", window_start, window_end),
         Window("idle", window_end, idle_end),
