@@ -54,16 +54,20 @@ if { [info exists ::env(ENERGY_SPEF)] && $::env(ENERGY_SPEF) != "" } {
   puts "power parasitics: none, pin capacitance only"
 }
 
-# Set the clock, the input ramps and the output loads of the transistor-level bench
+# Set the input ramps and the output loads of the transistor-level bench
 set_cmd_units -time ns -capacitance fF
-create_clock -name CLK -period $::env(ENERGY_PERIOD_NS) [get_ports CLK]
 set_input_transition $::env(ENERGY_SLEW_NS) [all_inputs]
 set_load $::env(ENERGY_LOAD_FF) [get_ports {HIT COL[*] CSIZE[*]}]
 
-# List every leaf instance with the instances its outputs drive
+# Give read_vcd the clock it requires, on no pin. A clock on CLK would give its pins the clock's own activity
+# and an ideal slew of zero instead of the gate-level run's activity and the computed slew.
+create_clock -name activity -period $::env(ENERGY_PERIOD_NS)
+
+# List every hierarchical instance, and every leaf instance with the instances its outputs drive
 set leaf_cells {}
 foreach instance [get_cells -hierarchical *] {
   if { [get_property $instance is_hierarchical] } {
+    puts "power hierarchical: [get_full_name $instance]"
     continue
   }
   lappend leaf_cells $instance

@@ -46,11 +46,11 @@ module pixel_counter_energy_tb;
         `include "energy_events.vh"
     end
 
-    // Dump both versions down to their cells' pins from the start of the energy window
+    // Dump both versions, their cells' pins included, from the start of the energy window
     initial begin
         $dumpfile(`VCD_FILE);
         #(WINDOW_START_NS);
-        $dumpvars(3, own, kit);
+        $dumpvars(0, own, kit);
         $display("energy dump: from %0.3f ns", $realtime);
     end
 

@@ -32,6 +32,9 @@ SLEW_NS = bench.RAMP_NS * (0.8 - 0.2)
 # Instance powers are printed to 7 digits, so their sum may miss the design's total by rounding
 SUM_TOLERANCE = 1e-4
 
+NO_PARASITICS = "none, pin capacitance only"
+SPEF_COPY = "block.spef"
+
 FIGURES = ("energy_per_increment_fj", "leakage_nw")
 FIGURE_TITLES = {"energy_per_increment_fj": "energy per increment (fJ)", "leakage_nw": "leakage (nW)"}
 WINDOWS = ("window", "leakage")
@@ -43,8 +46,8 @@ ROLE_TITLES = {"clock": "clock", "counter": "counter", "synchroniser": "synchron
                "flags": "request and hit flags", "readout": "read-out", "rest": "the rest"}
 
 # Roles of named instances, the first match counting. The CLK input buffer, every clock tree buffer and the
-# clock gate are clock; the own version's count enable is counter, as the kit-only version folds it into the
-# counter's logic.
+# clock gate are clock. The own version's count enable is counter, because the kit-only version folds it into
+# the counter's logic.
 NAMED_ROLES = {
     "own": (
         ("clock", r"buffer_clk|block/clkbuf_\w+|block/clock_gate"),
@@ -64,8 +67,6 @@ NAMED_ROLES = {
     ),
 }
 
-# The clock stands still in the leakage window, which OpenSTA reports
-EXPECTED_WARNINGS = {("leakage", "Warning 1453: clock CLK pin CLK has no vcd transitions.")}
 INSTANCE_LINE = re.compile(r"^power instance: (\S+) (\S+) drives ?(.*)$")
 UNANNOTATED = re.compile(r"^unannotated\s+(\d+)$")
 
@@ -167,13 +168,10 @@ def section(lines, name, window):
 
 
 def parse_report(text):
-    """The design and instance powers of both windows, the cells and their loads; a fault line raises."""
+    """The design and instance powers of both windows, the cells and their loads, or an error at any fault line."""
     lines = [line.rstrip() for line in text.splitlines()]
-    window = None
     for line in lines:
-        if line.startswith("power window: "):
-            window = line.split()[2]
-        if line.startswith(("Error", "Warning", "power error:")) and (window, line) not in EXPECTED_WARNINGS:
+        if line.startswith(("Error", "Warning", "power error:")):
             raise EstimateError(f"the power script printed: {line}")
     if "power finished" not in lines:
         raise EstimateError("the power report lacks its end marker")
@@ -197,9 +195,10 @@ def parse_report(text):
             loads[found.group(1)] = found.group(3).split()
     if not cells:
         raise EstimateError("the power report lists no instance")
+    hierarchical = {line.split(": ", 1)[1] for line in lines if line.startswith("power hierarchical: ")}
     for name, driven in loads.items():
         strange = [load for load in driven
-                   if load not in cells and load != gatelevel.BLOCK and not load.startswith("port:")]
+                   if load not in cells and load not in hierarchical and not load.startswith("port:")]
         if strange:
             raise EstimateError(f"{name} drives {', '.join(strange)}, which the report does not list")
 
@@ -261,11 +260,11 @@ def estimate(version, report, stimulus):
     per_increment = seconds / stimulus.pulses * 1e15
     roles = roles_of(version, report.cells, report.loads)
     powers = report.instances["window"]
+    if not any(name.startswith("buffer_") for name in powers):
+        raise EstimateError(f"{version}: the report holds no input buffer")
     breakdown = {role: sum(powers[name].total for name in powers if roles[name] == role) * per_increment
                  for role in ROLES}
     buffers = sum(powers[name].total for name in powers if name.startswith("buffer_")) * per_increment
-    if not any(name.startswith("buffer_") for name in powers):
-        raise EstimateError(f"{version}: the report holds no input buffer")
     return Estimate(version, report.design["window"].total * per_increment,
                     report.design["leakage"].leakage * 1e9, breakdown, buffers, report.parasitics)
 
@@ -286,9 +285,9 @@ def compare(estimates, figures):
             value = ratio(getattr(estimates[version], figure), figures[version][figure])
             ratios[(version, figure)] = value
             if value > LIMIT or value < 1 / LIMIT:
-                misses.append(f"{version} {FIGURE_TITLES[figure]}: estimate {getattr(estimates[version], figure):.4g}, "
-                              f"bench {figures[version][figure]:.4g}, ratio {value:.3f}, outside 1/{LIMIT:g} to "
-                              f"{LIMIT:g}")
+                misses.append(f"{version} {FIGURE_TITLES[figure]}: estimate "
+                              f"{getattr(estimates[version], figure):.4g}, bench {figures[version][figure]:.4g}, "
+                              f"ratio {value:.3f}, outside 1/{LIMIT:g} to {LIMIT:g}")
     return ratios, misses
 
 
@@ -357,7 +356,7 @@ def run_power(version, run, folder, liberty, spef):
                        ENERGY_SCOPE=f"{gatelevel.TOP}/{version}", ENERGY_PERIOD_NS=f"{stimulus_module.PERIOD_NS:g}",
                        ENERGY_SLEW_NS=f"{SLEW_NS:g}", ENERGY_LOAD_FF=f"{bench.OUTPUT_LOAD_FF:g}", ENERGY_SPEF="")
     if spef is not None:
-        path = folder / "block.spef"
+        path = folder / SPEF_COPY
         path.write_text(plain_spef(spef.read_text(), run.names[version], spef))
         environment["ENERGY_SPEF"] = str(path)
     log = folder / "power.log"
@@ -368,6 +367,17 @@ def run_power(version, run, folder, liberty, spef):
     if status != 0:
         raise EstimateError(f"{version}: {STA} exited with status {status}, see {log}")
     return text
+
+
+def version_estimate(version, run, folder, liberty, spef, stimulus):
+    """The estimate of one version, with the parasitics that the script says it read."""
+    report = parse_report(run_power(version, run, folder, liberty, spef))
+    expected = NO_PARASITICS if spef is None else str(folder.resolve() / SPEF_COPY)
+    if report.parasitics != expected:
+        raise EstimateError(f"{version}: the power script read parasitics {report.parasitics}, not {expected}")
+    found = estimate(version, report, stimulus)
+    found.parasitics = NO_PARASITICS if spef is None else f"{spef}, with the netlist's escaped names made plain"
+    return found
 
 
 # Report
@@ -428,14 +438,17 @@ def main(argv=None):
         for window in WINDOWS:
             gatelevel.window_vcd(run, stimulus, window)
 
+        # Refuse a cell of either version without Liberty before any power run
+        masters = {version: read_masters(run.netlists[version][0]) for version in VERSIONS}
+        liberty_files(masters["own"] + masters["kit"], arguments.kit_liberty)
+
         # Power of each version
         estimates = {}
         for version in VERSIONS:
-            masters = read_masters(run.netlists[version][0])
-            liberty = liberty_files(masters, arguments.kit_liberty)
+            liberty = liberty_files(masters[version], arguments.kit_liberty)
             spef = results_folder(arguments.work, version) / "6_final.spef"
-            text = run_power(version, run, arguments.out / version, liberty, spef if spef.is_file() else None)
-            estimates[version] = estimate(version, parse_report(text), stimulus)
+            estimates[version] = version_estimate(version, run, arguments.out / version, liberty,
+                                                  spef if spef.is_file() else None, stimulus)
             print(f"energy estimate: {version} {estimates[version].energy_per_increment_fj:.4g} fJ per increment, "
                   f"{estimates[version].leakage_nw:.4g} nW, parasitics {estimates[version].parasitics}", flush=True)
         ratios, misses = compare(estimates, figures)

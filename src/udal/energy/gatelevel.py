@@ -269,7 +269,10 @@ def cut_vcd(text, start_ns, end_ns):
 
 def run(folder, stimulus, work="build/block", netlists=None, sdfs=None):
     """Run both routed netlists behind their buffers through the stimulus; GateLevelError where anything fails."""
-    iverilog, vvp = (Path(blocktest.tool(name)) for name in (blocktest.IVERILOG, blocktest.VVP))
+    try:
+        iverilog, vvp = (Path(blocktest.tool(name)) for name in (blocktest.IVERILOG, blocktest.VVP))
+    except blocktest.BlockTestError as error:
+        raise GateLevelError(str(error)) from None
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlists = netlists or {version: netlist_path(work, version) for version in VERSIONS}
@@ -297,13 +300,15 @@ def run(folder, stimulus, work="build/block", netlists=None, sdfs=None):
         raise GateLevelError(str(error)) from None
     command = [str(iverilog), "-g2012", "-gspecify", "-s", TOP, "-I", str(folder), "-o", str(folder / "sim.vvp"),
                str(TESTBENCH)] + [str(wrappers[version]) for version in VERSIONS]
-    command += [str(source) for version in VERSIONS for source in plain[version]]
+    sources = [source for version in VERSIONS for source in plain[version]]
+    command += [str(source) for index, source in enumerate(sources) if source not in sources[:index]]
     for model in models:
         command += ["-l", str(model)]
     compiled = subprocess.run(command, capture_output=True, text=True)
     (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
-        lines = [line for line in (compiled.stdout + compiled.stderr).splitlines() if "warning" not in line]
+        lines = [line for line in (compiled.stdout + compiled.stderr).splitlines()
+                 if "warning" not in line and "sorry" not in line]
         raise GateLevelError(f"iverilog failed with status {compiled.returncode}: " + " | ".join(lines[:5]))
     annotated = [version for version in VERSIONS if converted[version] is not None]
     print(f"energy gate-level: compiled, typical SDF on {', '.join(annotated) or 'no version'}", flush=True)
