@@ -3,7 +3,6 @@
 import json
 import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -11,7 +10,7 @@ import pytest
 from udal.energy import estimate as estimate_module
 from udal.energy import gatelevel
 from udal.energy import stimulus as stimulus_module
-from udal.energy.estimate import EstimateError, Estimate, Power
+from udal.energy.estimate import EstimateError, Estimate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -332,6 +331,44 @@ def test_escaped_spef_name_outside_the_map_fails():
         estimate_module.plain_spef(SPEF.replace("*I *4:Q O", "*I core\\.x:Q O"), NAMES, "case")
 
 
+PORT_SPEF = """*SPEF "ieee 1481-1999"
+*C_UNIT 1 PF
+*NAME_MAP
+*1 CLK
+*2 HIT
+*3 _07_
+
+*PORTS
+CLK I
+HIT O
+
+*D_NET *1 0.0046023
+*END
+
+*D_NET *3 0.002
+*END
+
+*D_NET *2 0.00429314
+*END
+"""
+
+
+def test_port_wire_capacitance_in_femtofarad():
+    caps = estimate_module.port_wire_caps(PORT_SPEF, "case")
+    assert caps == pytest.approx({"CLK": 4.6023, "HIT": 4.29314})
+    assert [gatelevel.outer_net(port) for port in caps] == ["clk_buffered", "HIT"]
+
+
+def test_port_without_wire_fails():
+    with pytest.raises(EstimateError, match="no D_NET for port HIT"):
+        estimate_module.port_wire_caps(PORT_SPEF.replace("*D_NET *2 0.00429314", "*D_NET *4 0.00429314"), "case")
+
+
+def test_spef_without_capacitance_unit_fails():
+    with pytest.raises(EstimateError, match="capacitance unit"):
+        estimate_module.port_wire_caps(PORT_SPEF.replace("*C_UNIT 1 PF\n", ""), "case")
+
+
 # Liberty
 
 def test_missing_project_liberty_fails(tmp_path):
@@ -364,10 +401,6 @@ def test_missing_tools_fail(tmp_path, monkeypatch):
 
 # Whole runs of the power script on the committed own netlist
 
-tools = pytest.mark.skipif(shutil.which("sta") is None or shutil.which("iverilog") is None,
-                           reason="OpenSTA or Icarus Verilog is not on PATH")
-
-
 def committed_run(tmp_path):
     """A gate-level run of the committed own netlist in both places, without SDF."""
     kit = tmp_path / "pixel_counter_kit.v"
@@ -379,26 +412,26 @@ def committed_run(tmp_path):
     return run
 
 
-@tools
 def test_power_script_reports_both_windows(tmp_path):
     run = committed_run(tmp_path)
     masters = {"ud_tffr_1": 8}
     liberty = estimate_module.liberty_files(masters, kit_liberty=[KIT_LIBERTY])
     liberty += [path.resolve() for path in sorted(estimate_module.OWN_LIBERTY.glob("ud_*.lib"))
                 if path.name != "ud_tffr_1.lib"]
-    text = estimate_module.run_power("own", run, tmp_path / "own", liberty, None)
-    report = estimate_module.parse_report(text)
-    found = estimate_module.estimate("own", report, STIMULUS)
+    found = estimate_module.version_estimate("own", run, tmp_path / "own", liberty, None, STIMULUS)
+    report = estimate_module.parse_report((tmp_path / "own" / "power.log").read_text())
     print(found)
-    assert report.parasitics == "none, pin capacitance only"
+    assert found.parasitics == "none, pin capacitance only"
     assert len([name for name in report.cells if name.startswith("buffer_")]) == 9
     assert found.input_buffers_fj > 0
     assert found.roles["counter"] > 0 and found.roles["clock"] > 0
+    assert sum(found.roles.values()) == pytest.approx(found.energy_per_increment_fj, rel=1e-4)
+
+    # Nothing moves in the leakage window
     assert report.design["leakage"].internal == 0 and report.design["leakage"].switching == 0
     assert found.leakage_nw > 0
 
 
-@tools
 def test_power_script_refuses_a_cell_without_liberty(tmp_path):
     run = committed_run(tmp_path)
     liberty = [path.resolve() for path in sorted(estimate_module.OWN_LIBERTY.glob("ud_*.lib"))]

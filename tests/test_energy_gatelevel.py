@@ -1,7 +1,6 @@
 # Gate-level run of the energy stimulus
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -171,9 +170,6 @@ def test_each_input_has_one_buffer():
 
 # Whole runs on the committed own netlist, in both places and without SDF
 
-icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not on PATH")
-
-
 def netlists(tmp_path, own_text):
     own = tmp_path / "pixel_counter_own.v"
     own.write_text(own_text)
@@ -182,7 +178,6 @@ def netlists(tmp_path, own_text):
     return {"own": own, "kit": kit}
 
 
-@icarus
 def test_committed_netlist_counts_the_window(tmp_path):
     run = gatelevel.run(tmp_path / "run", STIMULUS, netlists=netlists(tmp_path, OWN_NETLIST.read_text()),
                         sdfs={"own": None, "kit": None})
@@ -192,7 +187,6 @@ def test_committed_netlist_counts_the_window(tmp_path):
     assert (stamps[0], stamps[-1]) == (63000, 703000)
 
 
-@icarus
 def test_counter_that_misses_counts_fails(tmp_path):
     # Deliberate test bug: count_4 never toggles
     text = OWN_NETLIST.read_text()

@@ -46,18 +46,23 @@ if { [llength $missing] > 0 } {
 }
 puts "power cells: $leaves leaf instances, each with Liberty"
 
-# Read the block's routed parasitics where they exist
-if { [info exists ::env(ENERGY_SPEF)] && $::env(ENERGY_SPEF) != "" } {
-  read_spef -path $::env(ENERGY_BLOCK) $::env(ENERGY_SPEF)
-  puts "power parasitics: $::env(ENERGY_SPEF)"
-} else {
-  puts "power parasitics: none, pin capacitance only"
-}
-
 # Set the input ramps and the output loads of the transistor-level bench
 set_cmd_units -time ns -capacitance fF
 set_input_transition $::env(ENERGY_SLEW_NS) [all_inputs]
 set_load $::env(ENERGY_LOAD_FF) [get_ports {HIT COL[*] CSIZE[*]}]
+
+# Read the block's routed parasitics where they exist. OpenSTA leaves the parasitics of the block's port nets
+# unused below the top, so the wire capacitance of each is set as a load on the wrapper's net at that port.
+if { [info exists ::env(ENERGY_SPEF)] && $::env(ENERGY_SPEF) != "" } {
+  read_spef -path $::env(ENERGY_BLOCK) $::env(ENERGY_SPEF)
+  puts "power parasitics: $::env(ENERGY_SPEF)"
+  foreach {net capacitance} $::env(ENERGY_NET_LOADS) {
+    set_load $capacitance [get_nets $net]
+    puts "power port wire: $net $capacitance fF"
+  }
+} else {
+  puts "power parasitics: none, pin capacitance only"
+}
 
 # Give read_vcd the clock it requires, on no pin. A clock on CLK would give its pins the clock's own activity
 # and an ideal slew of zero instead of the gate-level run's activity and the computed slew.

@@ -91,6 +91,7 @@ class Report:
     instances: dict
     cells: dict
     loads: dict
+    port_wires: dict
 
 
 @dataclass
@@ -225,7 +226,20 @@ def parse_report(text):
             raise EstimateError(f"the instances of the {window} add up to {total:.6e} W and the design to "
                                 f"{design[window].total:.6e} W")
         instances[window] = powers
-    return Report(parasitics[0], design, instances, cells, loads)
+    return Report(parasitics[0], design, instances, cells, loads, port_wires(lines))
+
+
+def port_wires(lines):
+    """The wire capacitance in fF that the script set on each net outside the block."""
+    found = {}
+    for line in lines:
+        if line.startswith("power port wire: "):
+            parts = line.split()
+            try:
+                found[parts[3]] = float(parts[4])
+            except (IndexError, ValueError):
+                raise EstimateError(f"port wire line not understood: {line}") from None
+    return found
 
 
 # Give each instance its role
@@ -340,6 +354,30 @@ def plain_spef(text, names, source):
     return "\n".join(out) + "\n"
 
 
+def port_wire_caps(text, source):
+    """Wire capacitance in fF of every port net of the routed block, from its SPEF."""
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(PF|FF)\s*$", text, re.MULTILINE)
+    if not unit:
+        raise EstimateError(f"{source}: no capacitance unit in PF or FF")
+    scale = float(unit.group(1)) * (1000.0 if unit.group(2) == "PF" else 1.0)
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.MULTILINE))
+    ports = re.search(r"^\*PORTS\s*\n((?:[^*\n].*\n|\s*\n)*)", text, re.MULTILINE)
+    if not ports:
+        raise EstimateError(f"{source}: no *PORTS section")
+    caps = {port.split()[0]: None for port in ports.group(1).splitlines() if port.strip()}
+    for net, cap in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE):
+        name = names.get(net, net)
+        if name in caps:
+            try:
+                caps[name] = float(cap) * scale
+            except ValueError:
+                raise EstimateError(f"{source}: D_NET {name} has capacitance {cap}") from None
+    missing = sorted(port for port, cap in caps.items() if cap is None)
+    if missing or not caps:
+        raise EstimateError(f"{source}: no D_NET for port {', '.join(missing) or 'any'}")
+    return caps
+
+
 def run_power(version, run, folder, liberty, spef):
     """Run OpenSTA's power report on one version and return its output."""
     program = shutil.which(STA)
@@ -354,11 +392,16 @@ def run_power(version, run, folder, liberty, spef):
                        ENERGY_VCD=str(run.folder / "energy_window.vcd"),
                        ENERGY_LEAKAGE_VCD=str(run.folder / "energy_leakage.vcd"),
                        ENERGY_SCOPE=f"{gatelevel.TOP}/{version}", ENERGY_PERIOD_NS=f"{stimulus_module.PERIOD_NS:g}",
-                       ENERGY_SLEW_NS=f"{SLEW_NS:g}", ENERGY_LOAD_FF=f"{bench.OUTPUT_LOAD_FF:g}", ENERGY_SPEF="")
+                       ENERGY_SLEW_NS=f"{SLEW_NS:g}", ENERGY_LOAD_FF=f"{bench.OUTPUT_LOAD_FF:g}", ENERGY_SPEF="",
+                       ENERGY_NET_LOADS="")
     if spef is not None:
+        text = spef.read_text()
         path = folder / SPEF_COPY
-        path.write_text(plain_spef(spef.read_text(), run.names[version], spef))
+        path.write_text(plain_spef(text, run.names[version], spef))
         environment["ENERGY_SPEF"] = str(path)
+        caps = port_wire_caps(text, spef)
+        environment["ENERGY_NET_LOADS"] = " ".join(f"{gatelevel.outer_net(port)} {cap:.6g}"
+                                                   for port, cap in caps.items())
     log = folder / "power.log"
     with log.open("w") as stream:
         status = subprocess.run([program, "-no_splash", "-exit", str(SCRIPT)], env=environment, cwd=folder,
@@ -375,6 +418,11 @@ def version_estimate(version, run, folder, liberty, spef, stimulus):
     expected = NO_PARASITICS if spef is None else str(folder.resolve() / SPEF_COPY)
     if report.parasitics != expected:
         raise EstimateError(f"{version}: the power script read parasitics {report.parasitics}, not {expected}")
+    wires = {} if spef is None else {gatelevel.outer_net(port): round(cap, 3)
+                                     for port, cap in port_wire_caps(spef.read_text(), spef).items()}
+    if {net: round(cap, 3) for net, cap in report.port_wires.items()} != wires:
+        raise EstimateError(f"{version}: the power script set wire loads on {len(report.port_wires)} nets, "
+                            f"where {len(wires)} port nets have them")
     found = estimate(version, report, stimulus)
     found.parasitics = NO_PARASITICS if spef is None else f"{spef}, with the netlist's escaped names made plain"
     return found

@@ -45,6 +45,15 @@ def signal(pin):
     return re.sub(r"[^a-z0-9_]", "", pin.lower())
 
 
+def outer_net(pin):
+    """The wrapper's net on one pin of the block: a buffer's output for an input, the port itself otherwise."""
+    if pin.startswith("NHIT["):
+        return f"nhit_buffered[{pin[5]}]"
+    if pin in stimulus_module.INPUTS:
+        return f"{signal(pin)}_buffered"
+    return pin
+
+
 def wrapper_name(version):
     return f"energy_{version}"
 
@@ -61,8 +70,7 @@ def wrapper_text(version):
     lines += [f"    wire {signal(pin)}_buffered;" for pin in scalars]
     lines += ["    wire [2:0] nhit_buffered;", ""]
     for pin in stimulus_module.INPUTS:
-        target = f"nhit_buffered[{pin[5]}]" if pin.startswith("NHIT[") else f"{signal(pin)}_buffered"
-        lines.append(f"    {BUFFER} buffer_{signal(pin)} (.A({pin}), .X({target}));")
+        lines.append(f"    {BUFFER} buffer_{signal(pin)} (.A({pin}), .X({outer_net(pin)}));")
     connections = [f".{pin}({signal(pin)}_buffered)" for pin in scalars] + [".NHIT(nhit_buffered)", ".HIT(HIT)",
                                                                               ".COL(COL)", ".CSIZE(CSIZE)"]
     lines += ["", f"    {block} {BLOCK} ({', '.join(connections)});", "", "endmodule"]
