@@ -85,7 +85,7 @@ def estimates(own=1000.0, kit=1500.0, own_leakage=20.0, kit_leakage=25.0):
 # Bench figures
 
 def test_bench_figures_read():
-    figures = estimate_module.read_bench(BENCH.read_text(), 16)
+    figures = estimate_module.read_bench(BENCH.read_text(), STIMULUS)
     assert figures == {"own": {"energy_per_increment_fj": 1000.0, "leakage_nw": 20.0},
                        "kit": {"energy_per_increment_fj": 1500.0, "leakage_nw": 25.0}}
 
@@ -94,47 +94,53 @@ def test_bench_figures_read():
                                   "kit_leakage_nw"])
 def test_missing_bench_figure_fails(name):
     with pytest.raises(EstimateError, match=f"gives no {name}"):
-        estimate_module.read_bench(bench_text(**{name: None}), 16)
+        estimate_module.read_bench(bench_text(**{name: None}), STIMULUS)
 
 
 @pytest.mark.parametrize("line", ["own_leakage_nw = twenty", "own_leakage_nw = 20 nW 3", "own_leakage_nw 20",
                                   "own_leakage_nw = nan", "own_leakage_nw = 0", "own_leakage_nw = -20"])
 def test_garbled_bench_figure_fails(line):
     with pytest.raises(EstimateError):
-        estimate_module.read_bench(bench_text(own_leakage_nw=line), 16)
+        estimate_module.read_bench(bench_text(own_leakage_nw=line), STIMULUS)
 
 
 def test_repeated_bench_figure_fails():
     with pytest.raises(EstimateError, match="twice"):
-        estimate_module.read_bench(BENCH.read_text() + "kit_leakage_nw = 25\n", 16)
+        estimate_module.read_bench(BENCH.read_text() + "kit_leakage_nw = 25\n", STIMULUS)
 
 
 def test_bench_at_another_corner_fails():
     text = BENCH.read_text().replace("typ_1p20V_25C", "slow_1p08V_125C")
     with pytest.raises(EstimateError, match="0 runs at typ_1p20V_25C"):
-        estimate_module.read_bench(text, 16)
+        estimate_module.read_bench(text, STIMULUS)
 
 
 def test_bench_with_two_typical_runs_fails():
     with pytest.raises(EstimateError, match="2 runs"):
-        estimate_module.read_bench(BENCH.read_text() * 2, 16)
+        estimate_module.read_bench(BENCH.read_text() * 2, STIMULUS)
 
 
 def test_bench_of_another_pulse_count_fails():
-    with pytest.raises(EstimateError, match="ran 16 pulses"):
-        estimate_module.read_bench(BENCH.read_text(), 64)
+    with pytest.raises(EstimateError, match="ran 16 pulses for 860 ns, and the stimulus has 64 pulses"):
+        estimate_module.read_bench(BENCH.read_text(), stimulus_module.build(64))
+
+
+def test_bench_of_another_stimulus_length_fails():
+    text = BENCH.read_text().replace("16 pulses, 860 ns", "16 pulses, 790 ns")
+    with pytest.raises(EstimateError, match="ran 16 pulses for 790 ns"):
+        estimate_module.read_bench(text, STIMULUS)
 
 
 def test_figures_of_another_corner_are_not_taken():
     slow = BENCH.read_text().replace("typ_1p20V_25C", "slow_1p08V_125C").replace("= 1000", "= 700")
-    figures = estimate_module.read_bench(slow + BENCH.read_text(), 16)
+    figures = estimate_module.read_bench(slow + BENCH.read_text(), STIMULUS)
     assert figures["own"]["energy_per_increment_fj"] == 1000.0
 
 
 # Comparison
 
 def test_equal_figures_pass():
-    figures = estimate_module.read_bench(BENCH.read_text(), 16)
+    figures = estimate_module.read_bench(BENCH.read_text(), STIMULUS)
     ratios, misses = estimate_module.compare(estimates(), figures)
     assert misses == []
     assert all(value == pytest.approx(1.0) for value in ratios.values())
@@ -144,7 +150,7 @@ def test_equal_figures_pass():
 @pytest.mark.parametrize("figure", estimate_module.FIGURES)
 @pytest.mark.parametrize("side", ["estimate", "bench"])
 def test_halved_side_fails(version, figure, side):
-    figures = estimate_module.read_bench(BENCH.read_text(), 16)
+    figures = estimate_module.read_bench(BENCH.read_text(), STIMULUS)
     found = estimates()
     if side == "estimate":
         setattr(found[version], figure, getattr(found[version], figure) / 2)
@@ -160,7 +166,7 @@ def test_halved_side_fails(version, figure, side):
 @pytest.mark.parametrize("figure", estimate_module.FIGURES)
 @pytest.mark.parametrize("factor, passes", [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)])
 def test_ratio_at_the_limit(version, figure, factor, passes):
-    figures = estimate_module.read_bench(BENCH.read_text(), 16)
+    figures = estimate_module.read_bench(BENCH.read_text(), STIMULUS)
     found = estimates()
     setattr(found[version], figure, figures[version][figure] * factor)
     _, misses = estimate_module.compare(found, figures)
@@ -168,7 +174,7 @@ def test_ratio_at_the_limit(version, figure, factor, passes):
 
 
 def test_zero_estimate_cannot_be_compared():
-    figures = estimate_module.read_bench(BENCH.read_text(), 16)
+    figures = estimate_module.read_bench(BENCH.read_text(), STIMULUS)
     with pytest.raises(EstimateError, match="cannot compare"):
         estimate_module.compare(estimates(kit_leakage=0.0), figures)
 

@@ -39,7 +39,7 @@ FIGURES = ("energy_per_increment_fj", "leakage_nw")
 FIGURE_TITLES = {"energy_per_increment_fj": "energy per increment (fJ)", "leakage_nw": "leakage (nW)"}
 WINDOWS = ("window", "leakage")
 COLUMNS = ("internal", "switching", "leakage", "total")
-BENCH_START = re.compile(r"^counter_energy: (\d+) pulses, \S+ ns at (\S+)$")
+BENCH_START = re.compile(r"^counter_energy: (\d+) pulses, (\S+) ns at (\S+)$")
 
 ROLES = ("clock", "counter", "synchroniser", "flags", "readout", "rest")
 ROLE_TITLES = {"clock": "clock", "counter": "counter", "synchroniser": "synchroniser",
@@ -106,21 +106,24 @@ class Estimate:
 
 # Read the bench's figures
 
-def read_bench(text, pulses, conditions=CONDITIONS):
+def read_bench(text, stimulus, conditions=CONDITIONS):
     """Energy per increment and leakage of both versions from the bench's log at one corner."""
     sections = []
     for line in text.splitlines():
         started = BENCH_START.match(line.strip())
         if started:
-            sections.append((int(started.group(1)), started.group(2), []))
+            sections.append((started.groups(), []))
         elif sections:
-            sections[-1][2].append(line)
-    chosen = [section for section in sections if section[1] == conditions]
+            sections[-1][1].append(line)
+    chosen = [section for section in sections if section[0][2] == conditions]
     if len(chosen) != 1:
         raise EstimateError(f"the bench log holds {len(chosen)} runs at {conditions}, where one is expected")
-    stated, _, lines = chosen[0]
-    if stated != pulses:
-        raise EstimateError(f"the bench ran {stated} pulses and the stimulus has {pulses}")
+    (pulses, stop, _), lines = chosen[0]
+
+    # The bench must have run the stimulus of the gate-level run
+    if int(pulses) != stimulus.pulses or stop != f"{stimulus.stop:g}":
+        raise EstimateError(f"the bench ran {pulses} pulses for {stop} ns, and the stimulus has "
+                            f"{stimulus.pulses} pulses for {stimulus.stop:g} ns")
     wanted = [f"{version}_{figure}" for version in VERSIONS for figure in FIGURES]
     figures = {}
     for line in lines:
@@ -478,7 +481,7 @@ def main(argv=None):
     try:
         if not arguments.bench.is_file():
             raise EstimateError(f"bench log {arguments.bench} is missing")
-        figures = read_bench(arguments.bench.read_text(errors="replace"), stimulus.pulses)
+        figures = read_bench(arguments.bench.read_text(errors="replace"), stimulus)
         print(f"energy estimate: bench figures from {arguments.bench}", flush=True)
 
         # Gate-level run and its windows
