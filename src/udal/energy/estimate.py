@@ -32,6 +32,8 @@ SLEW_NS = bench.RAMP_NS * (0.8 - 0.2)
 # Instance powers are printed to 7 digits, so their sum may miss the design's total by rounding
 SUM_TOLERANCE = 1e-4
 
+# Where signoff's run of signoff/udal.toml leaves the bench's output at the typical corner
+BENCH_LOG = Path("build/signoff/udal/spec/counter_energy") / CONDITIONS / "command.log"
 NO_PARASITICS = "none, pin capacitance only"
 SPEF_COPY = "block.spef"
 
@@ -433,17 +435,21 @@ def version_estimate(version, run, folder, liberty, spef, stimulus):
 
 # Report
 
-def report_text(estimates, figures, ratios, misses, stimulus, liberty_note):
-    window = stimulus.window("window")
+def report_text(estimates, figures, ratios, misses, stimulus, liberty_note, bench_log):
+    window, leakage = stimulus.window("window"), stimulus.window("leakage")
     lines = [
         f"Energy estimate at {CONDITIONS}",
         "",
-        f"OpenSTA's power report on each routed netlist behind its input buffers, with the activity of the gate-level "
-        f"run from {window.start:g} to {window.end:g} ns ({stimulus.pulses} increments) and the leakage state from "
-        f"{stimulus.window('leakage').start:g} to {stimulus.window('leakage').end:g} ns.",
-        f"Liberty: {liberty_note}.",
+        f"Each estimate is OpenSTA's power report on a routed netlist behind its nine input buffers, with the "
+        f"activity of a gate-level run of the bench's stimulus. OpenSTA averages every pin's activity over the span of its VCD, "
+        f"which is cut to the window from {window.start:g} to {window.end:g} ns, so the window's energy is the "
+        f"reported power times {window.end - window.start:g} ns, divided by {stimulus.pulses} increments. The "
+        f"leakage is the Liberty leakage of every instance in the state from {leakage.start:g} to {leakage.end:g} ns.",
+        "",
+        f"The bench figures come from {bench_log}. {liberty_note}.",
     ]
-    lines += [f"Parasitics of {version}: {estimates[version].parasitics}." for version in VERSIONS]
+    lines += [f"The {version} version's parasitics come from {estimates[version].parasitics}."
+              for version in VERSIONS]
     lines += ["", "| Version | Figure | Estimate | Bench | Ratio |", "|---|---|---|---|---|"]
     for version in VERSIONS:
         for figure in FIGURES:
@@ -468,13 +474,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m udal.energy.estimate",
                                      description="Compare the bench's energy per increment and leakage with "
                                                  "OpenSTA's estimate from a gate-level run of the same stimulus.")
-    parser.add_argument("--bench", type=Path, required=True, help="log of the counter_energy bench")
+    parser.add_argument("--bench", type=Path, default=BENCH_LOG,
+                        help=f"log of the counter_energy bench at {CONDITIONS} (default {BENCH_LOG})")
     parser.add_argument("--work", default="build/block", help="folder of the routed blocks")
-    parser.add_argument("--out", type=Path, default=Path("build/energy/estimate"))
-    parser.add_argument("--report", type=Path, default=Path("build/energy/estimate.txt"))
+    parser.add_argument("--out", type=Path, default=Path("build/energy/estimate"), help="run folder")
+    parser.add_argument("--report", type=Path, default=Path("build/energy/estimate.txt"), help="report file")
     parser.add_argument("--kit-liberty", nargs="+", metavar="LIB",
-                        help="for plumbing only: read the kit cells from these Liberty files instead of the "
-                             "project's characterisation; the report says so")
+                        help="read the kit cells from these Liberty files instead of the project's "
+                             "characterisation, for plumbing only (the report says so)")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     stimulus = stimulus_module.build()
@@ -508,12 +515,12 @@ def main(argv=None):
         return 1
 
     # Write the report
+    note = f"The udal cells are read from {OWN_LIBERTY.relative_to(ROOT)} and the kit cells from "
     if arguments.kit_liberty:
-        note = (f"own cells from {OWN_LIBERTY.relative_to(ROOT)}, kit cells from "
-                f"{', '.join(str(path) for path in arguments.kit_liberty)}, for plumbing only")
+        note += f"{', '.join(str(path) for path in arguments.kit_liberty)}, for plumbing only"
     else:
-        note = f"own cells from {OWN_LIBERTY.relative_to(ROOT)}, kit cells from {KIT_LIBERTY}"
-    text = report_text(estimates, figures, ratios, misses, stimulus, note)
+        note += f"the project's characterisation in {KIT_LIBERTY}"
+    text = report_text(estimates, figures, ratios, misses, stimulus, note, arguments.bench)
     arguments.report.parent.mkdir(parents=True, exist_ok=True)
     arguments.report.write_text(text)
     print(text, end="")
