@@ -12,13 +12,16 @@ from udal.energy.gatelevel import GateLevelError
 ROOT = Path(__file__).resolve().parents[1]
 OWN_NETLIST = ROOT / "block" / "netlist" / "pixel_counter_own.v"
 STIMULUS = stimulus_module.build()
+BEFORE, AFTER = STIMULUS.samples
+WINDOW = STIMULUS.window("window")
+SUMMARY = f"energy summary: 4 read-outs, 0 misses, stopped at {STIMULUS.stop:.3f} ns"
 PASS_LINES = [
-    "energy read-out own before: COL 00000000 at 46.000 ns, expected 0",
-    "energy read-out kit before: COL 00000000 at 46.000 ns, expected 0",
-    "energy dump: from 63.000 ns",
-    "energy read-out own after: COL 00010000 at 766.000 ns, expected 16",
-    "energy read-out kit after: COL 00010000 at 766.000 ns, expected 16",
-    "energy summary: 4 read-outs, 0 misses, stopped at 860.000 ns",
+    f"energy read-out own before: COL 00000000 at {BEFORE.time:.3f} ns, expected 0",
+    f"energy read-out kit before: COL 00000000 at {BEFORE.time:.3f} ns, expected 0",
+    f"energy dump: from {WINDOW.start:.3f} ns",
+    f"energy read-out own after: COL 00010000 at {AFTER.time:.3f} ns, expected 16",
+    f"energy read-out kit after: COL 00010000 at {AFTER.time:.3f} ns, expected 16",
+    SUMMARY,
 ]
 
 VCD = """$date today $end
@@ -63,38 +66,35 @@ def test_read_outs_at_both_samples_pass():
 
 @pytest.mark.parametrize("version", ["own", "kit"])
 def test_missed_count_fails(version):
-    lines = replaced(PASS_LINES, f"energy read-out {version} after: COL 00010000 at 766.000 ns, expected 16",
-                     f"energy read-out {version} after: COL 00001111 at 766.000 ns, expected 16")
-    lines = replaced(lines, "energy summary: 4 read-outs, 0 misses, stopped at 860.000 ns",
-                     "energy summary: 4 read-outs, 1 misses, stopped at 860.000 ns")
+    lines = replaced(PASS_LINES, f"energy read-out {version} after: COL 00010000 at {AFTER.time:.3f} ns, expected 16",
+                     f"energy read-out {version} after: COL 00001111 at {AFTER.time:.3f} ns, expected 16")
+    lines = replaced(lines, SUMMARY, SUMMARY.replace("0 misses", "1 misses"))
     lines.append(f"energy miss: {version} reads 00001111 after the window, not 16")
     with pytest.raises(GateLevelError, match=f"{version} reads 15 after the window, not 16"):
         gatelevel.judge(lines, STIMULUS)
 
 
 def test_count_before_the_window_must_be_zero():
-    lines = replaced(PASS_LINES, "energy read-out kit before: COL 00000000 at 46.000 ns, expected 0",
-                     "energy read-out kit before: COL 00000001 at 46.000 ns, expected 0")
-    lines = replaced(lines, "energy summary: 4 read-outs, 0 misses, stopped at 860.000 ns",
-                     "energy summary: 4 read-outs, 1 misses, stopped at 860.000 ns")
+    lines = replaced(PASS_LINES, f"energy read-out kit before: COL 00000000 at {BEFORE.time:.3f} ns, expected 0",
+                     f"energy read-out kit before: COL 00000001 at {BEFORE.time:.3f} ns, expected 0")
+    lines = replaced(lines, SUMMARY, SUMMARY.replace("0 misses", "1 misses"))
     lines.append("energy miss: kit reads 00000001 before the window, not 0")
     with pytest.raises(GateLevelError, match="kit reads 1 before the window, not 0"):
         gatelevel.judge(lines, STIMULUS)
 
 
 def test_floating_bus_fails():
-    lines = replaced(PASS_LINES, "energy read-out own after: COL 00010000 at 766.000 ns, expected 16",
-                     "energy read-out own after: COL zzzzzzzz at 766.000 ns, expected 16")
-    lines = replaced(lines, "energy summary: 4 read-outs, 0 misses, stopped at 860.000 ns",
-                     "energy summary: 4 read-outs, 1 misses, stopped at 860.000 ns")
+    lines = replaced(PASS_LINES, f"energy read-out own after: COL 00010000 at {AFTER.time:.3f} ns, expected 16",
+                     f"energy read-out own after: COL zzzzzzzz at {AFTER.time:.3f} ns, expected 16")
+    lines = replaced(lines, SUMMARY, SUMMARY.replace("0 misses", "1 misses"))
     lines.append("energy miss: own reads zzzzzzzz after the window, not 16")
     with pytest.raises(GateLevelError, match="own reads an unknown value after"):
         gatelevel.judge(lines, STIMULUS)
 
 
 def test_miss_that_the_summary_does_not_count_fails():
-    lines = replaced(PASS_LINES, "energy read-out own after: COL 00010000 at 766.000 ns, expected 16",
-                     "energy read-out own after: COL 00001111 at 766.000 ns, expected 16")
+    lines = replaced(PASS_LINES, f"energy read-out own after: COL 00010000 at {AFTER.time:.3f} ns, expected 16",
+                     f"energy read-out own after: COL 00001111 at {AFTER.time:.3f} ns, expected 16")
     with pytest.raises(GateLevelError, match="the summary gives 0 misses"):
         gatelevel.judge(lines, STIMULUS)
 
@@ -106,8 +106,8 @@ def test_missing_read_out_fails():
 
 
 def test_garbled_read_out_fails():
-    lines = replaced(PASS_LINES, "energy read-out own after: COL 00010000 at 766.000 ns, expected 16",
-                     "energy read-out own after: COL 10000 at 766.000 ns, expected 16")
+    lines = replaced(PASS_LINES, f"energy read-out own after: COL 00010000 at {AFTER.time:.3f} ns, expected 16",
+                     f"energy read-out own after: COL 10000 at {AFTER.time:.3f} ns, expected 16")
     with pytest.raises(GateLevelError, match="not understood"):
         gatelevel.judge(lines, STIMULUS)
 
@@ -118,7 +118,7 @@ def test_missing_summary_fails():
 
 
 def test_early_stop_fails():
-    lines = replaced(PASS_LINES, "energy summary: 4 read-outs, 0 misses, stopped at 860.000 ns",
+    lines = replaced(PASS_LINES, SUMMARY,
                      "energy summary: 4 read-outs, 0 misses, stopped at 780.000 ns")
     with pytest.raises(GateLevelError, match="stopped at 780.000 ns"):
         gatelevel.judge(lines, STIMULUS)
@@ -184,7 +184,7 @@ def test_committed_netlist_counts_the_window(tmp_path):
     assert run.counts[("own", "after")] == 16
     window = gatelevel.window_vcd(run, STIMULUS, "window").read_text()
     stamps = [int(line[1:]) for line in window.splitlines() if line.startswith("#")]
-    assert (stamps[0], stamps[-1]) == (63000, 703000)
+    assert (stamps[0], stamps[-1]) == (round(WINDOW.start * 1000), round(WINDOW.end * 1000))
 
 
 def test_counter_that_misses_counts_fails(tmp_path):
