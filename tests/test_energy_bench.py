@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from udal.energy import bench, extract, stimulus
+from udal.energy import bench, extract, sizing, stimulus
 from udal.energy.bench import BenchError
 from udal.energy.stimulus import StimulusError
 
@@ -224,3 +224,36 @@ def test_standin_blocks_match_the_hand_calculation(tmp_path):
     # The stand-ins hold COL low, so they read 0 after the window and give no ratio
     assert own.counts == {"before": 0, "after": 0}
     assert bench.misses([own, kit], run)
+
+
+# Sizing
+
+def test_sizing_fits_pulses_in_the_budget():
+    # 2 s per period and 8 minutes give 240 periods, 10 of them outside the window: 57 pulses
+    assert sizing.pulses_for(2.0, 480, 10) == (57, True)
+
+
+def test_sizing_keeps_the_minimum_when_it_does_not_fit():
+    assert sizing.pulses_for(20.0, 480, 10) == (16, False)
+    # Just past and just inside the minimum
+    assert sizing.pulses_for(480 / (10 + 64) * 1.001, 480, 10) == (16, False)
+    assert sizing.pulses_for(480 / (10 + 64) * 0.999, 480, 10) == (16, True)
+
+
+@pytest.mark.parametrize("seconds", [0.0, -1.0, float("nan")])
+def test_sizing_refuses_a_garbled_time(seconds):
+    with pytest.raises(sizing.SizingError):
+        sizing.pulses_for(seconds, 480, 10)
+
+
+def test_periods_outside_the_window_are_the_lead_and_idle_ones():
+    run = stimulus.build(16)
+    assert sizing.clocked_periods_outside(run) == stimulus.LEAD_PERIODS + stimulus.IDLE_PERIODS
+
+
+def test_sizing_deck_stops_early_and_measures_nothing():
+    run = stimulus.build(16)
+    ports, paths = bench.load_ports(STANDINS)
+    text = bench.deck_text(run, ports, STANDINS / "header.spice", paths, VDD, "sizing", stop=100.0)
+    assert "tran 0.02n 100n 0 1.0n" in text
+    assert "meas" not in text

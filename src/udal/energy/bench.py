@@ -70,7 +70,7 @@ def instance(name, subckt, ports, connections):
     return f"x{name} " + " ".join(connections[port] for port in ports) + f" {subckt}"
 
 
-def deck_text(stimulus, ports, header, netlists, vdd, title):
+def deck_text(stimulus, ports, header, netlists, vdd, title, stop=None):
     lines = [f"* {title}", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
     lines += ["", f".options {OPTIONS}", f".param vdd={vdd:g}", ""]
@@ -93,14 +93,17 @@ def deck_text(stimulus, ports, header, netlists, vdd, title):
         connections.update(VDD=supply(version, "block"), VSS="0")
         lines.append(instance(version, block, ports[block], connections))
         lines += [f"cload_{node(version, pin)} {node(version, pin)} 0 {OUTPUT_LOAD_FF:g}f" for pin in OUTPUTS]
-    lines += ["", control_text(stimulus, vdd), ".end"]
+    lines += ["", control_text(stimulus, vdd, stop), ".end"]
     return "\n".join(lines) + "\n"
 
 
-def control_text(stimulus, vdd):
+def control_text(stimulus, vdd, stop=None):
+    """The transient and its measures; a run cut short by stop only times the simulation."""
     saved = [f"i(v{part}_{version})" for version in VERSIONS for part in PARTS]
     saved += [f"v({node(version, f'COL[{bit}]')})" for version in VERSIONS for bit in range(8)]
-    lines = [".control", "save " + " ".join(saved), f"tran {STEP_NS}n {stimulus.stop:g}n 0 {MAX_STEP_NS}n"]
+    lines = [".control", "save " + " ".join(saved), f"tran {STEP_NS}n {stop or stimulus.stop:g}n 0 {MAX_STEP_NS}n"]
+    if stop is not None:
+        return "\n".join(lines + ["rusage time", ".endc"])
     for version in VERSIONS:
         for part in PARTS:
             source = f"v{part}_{version}"
