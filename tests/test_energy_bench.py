@@ -208,22 +208,80 @@ def test_environment_without_signoff_fails(monkeypatch):
 # Whole deck on stand-in blocks
 
 def test_standin_blocks_match_the_hand_calculation(tmp_path):
-    # Each CLK period charges the stand-in's capacitor from its supply once: C V^2 per period,
-    # 100 fF for the own stand-in and 200 fF for the kit one. The buffers draw nothing. The measure
-    # integrates the current's time points by the trapezoidal rule, which reads the stand-in's 0.1 ns
-    # switch edge about 3% low at the bench's reltol, so the bound is 5%.
+    # Each CLK period charges the stand-in's capacitor from its supply once: C V^2 per period, 100 fF for the
+    # own stand-in with 50 fF more in the ud_tffr_1 of cells.spice, and 200 fF for the kit one. The own block's
+    # own ud_tffr_1 would add 1 pF. The buffers draw nothing. The measure integrates the current's time points
+    # by the trapezoidal rule, which reads the stand-in's 0.1 ns switch edge about 3% low at the bench's reltol,
+    # so the bound is 5%.
     run = stimulus.build(2)
-    own, kit = bench.run(run, STANDINS / "header.spice", tmp_path, VDD, "stand-ins", netlists=STANDINS)
-    period = 100e-15 * VDD ** 2 * 1e15
-    assert own.idle_energy_per_cycle_fj == pytest.approx(period, rel=0.05)
-    assert own.energy_per_increment_fj == pytest.approx(4 * period, rel=0.05)
-    assert kit.energy_per_increment_fj == pytest.approx(8 * period, rel=0.05)
-    assert bench.ratios(own, kit)["energy_ratio"] == pytest.approx(0.5, rel=0.01)
-    # Leakage through the open switch's 1e12 ohm
-    assert own.leakage_nw == pytest.approx(VDD ** 2 / 1e12 * 1e9, rel=0.05)
+    own, kit = bench.run(run, STANDINS / "header.spice", tmp_path, VDD, "stand-ins", STANDINS / "cells.spice",
+                         netlists=STANDINS)
+    per_femtofarad = 1e-15 * VDD ** 2 * 1e15
+    assert own.idle_energy_per_cycle_fj == pytest.approx(150 * per_femtofarad, rel=0.05)
+    assert own.energy_per_increment_fj == pytest.approx(4 * 150 * per_femtofarad, rel=0.05)
+    assert kit.energy_per_increment_fj == pytest.approx(4 * 200 * per_femtofarad, rel=0.05)
+    assert bench.ratios(own, kit)["energy_ratio"] == pytest.approx(0.75, rel=0.01)
+    # Leakage through the open switches' 1e12 ohm, one in the own stand-in's ud_tffr_1
+    assert kit.leakage_nw == pytest.approx(VDD ** 2 / 1e12 * 1e9, rel=0.05)
+    assert own.leakage_nw == pytest.approx(2 * VDD ** 2 / 1e12 * 1e9, rel=0.05)
     # The stand-ins hold COL low, so they read 0 after the window and give no ratio
     assert own.counts == {"before": 0, "after": 0}
     assert bench.misses([own, kit], run)
+
+
+def test_run_without_the_cells_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        bench.run(stimulus.build(2), STANDINS / "header.spice", tmp_path, VDD, "stand-ins", tmp_path / "cells.spice",
+                  netlists=STANDINS)
+
+
+# Cells taken from signoff
+
+BLOCK = """.subckt inv A Y VDD VSS
+.ends
+.subckt ud_tffr_1 VDD CLK VSS Q T RESET_B a_1#
++ a_2#
+X0 a b c d sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt top CLK Q VDD VSS
+Xud_tffr_1_0 VDD CLK VSS Q net_t RESET_B
++ inner_1 inner_2 ud_tffr_1
+Xinv_0 CLK net_t VDD VSS inv
+C0 inner_1 CLK 1f
+.ends
+"""
+
+
+def test_substitute_wires_each_instance_by_pin_name():
+    text, instances = bench.substitute(BLOCK, "ud_tffr_1", ["Q", "CLK", "T", "RESET_B", "VDD", "VSS"])
+    assert instances == 1
+    assert "Xud_tffr_1_0 Q CLK net_t RESET_B VDD VSS ud_tffr_1" in text.splitlines()
+    assert ".subckt ud_tffr_1" not in text
+    assert "X0 a b c d" not in text
+    assert "Xinv_0 CLK net_t VDD VSS inv" in text
+    assert "C0 inner_1 CLK 1f" in text
+
+
+def test_substitute_of_a_pin_the_block_lacks_fails():
+    with pytest.raises(BenchError, match="no pin CI"):
+        bench.substitute(BLOCK, "ud_tffr_1", ["Q", "CLK", "CI", "VDD", "VSS"])
+
+
+def test_substitute_of_a_cell_the_block_does_not_define_fails():
+    with pytest.raises(BenchError, match="does not define ud_fa_1"):
+        bench.substitute(BLOCK, "ud_fa_1", ["A", "B"])
+
+
+def test_substitute_of_an_unused_cell_fails():
+    text = BLOCK.replace("Xud_tffr_1_0 VDD CLK VSS Q net_t RESET_B\n+ inner_1 inner_2 ud_tffr_1\n", "")
+    with pytest.raises(BenchError, match="no instance"):
+        bench.substitute(text, "ud_tffr_1", ["Q", "CLK", "T", "RESET_B", "VDD", "VSS"])
+
+
+def test_substitute_of_an_instance_with_a_node_missing_fails():
+    text = BLOCK.replace("+ inner_1 inner_2 ud_tffr_1", "+ inner_1 ud_tffr_1")
+    with pytest.raises(BenchError, match="7 nodes"):
+        bench.substitute(text, "ud_tffr_1", ["Q", "CLK", "T", "RESET_B", "VDD", "VSS"])
 
 
 # Sizing
@@ -257,3 +315,19 @@ def test_sizing_deck_stops_early_and_measures_nothing():
     text = bench.deck_text(run, ports, STANDINS / "header.spice", paths, VDD, "sizing", stop=100.0)
     assert "tran 0.02n 100n 0 1.0n" in text
     assert "meas" not in text
+
+
+def test_prefix_renames_every_cell_but_the_top_and_the_given_ones():
+    text = bench.prefix_cells(BLOCK, "own__", ["top", "ud_tffr_1"])
+    lines = text.splitlines()
+    assert ".subckt own__inv A Y VDD VSS" in lines
+    assert "Xinv_0 CLK net_t VDD VSS own__inv" in lines
+    assert any(line.startswith(".subckt ud_tffr_1 ") for line in lines)
+    assert any(line.startswith(".subckt top ") for line in lines)
+    assert "X0 a b c d sg13_lv_nmos w=1u l=0.13u" in lines
+
+
+def test_instance_gives_each_inner_port_a_node_of_its_own():
+    line = bench.instance("buffer_own_clk", "sg13g2_buf_2", ["VSS", "VDD", "X", "A", "a_41_304#"],
+                          {"A": "in_clk", "X": "own_clk", "VDD": "vdd", "VSS": "0"})
+    assert line == "xbuffer_own_clk 0 vdd own_clk in_clk buffer_own_clk_a_41_304# sg13g2_buf_2"

@@ -3,7 +3,7 @@
 crashbackups stop
 drc off
 
-# Read the layout and flatten nothing, so that each cell is extracted once
+# Read the routed layout
 if {[catch {
     gds read $::env(ENERGY_GDS)
     if {[cellname list exists $::env(ENERGY_TOP)] eq 0} { error "no cell $::env(ENERGY_TOP) in $::env(ENERGY_GDS)" }
@@ -19,10 +19,10 @@ if {[catch {
     extract do aliases
     extract all
 
-    # Write one flat subcircuit with every capacitor
+    # Write a subcircuit for each cell, so that the bench can take the cells signoff extracted
     ext2spice lvs
     ext2spice cthresh 0
-    ext2spice hierarchy off
+    ext2spice hierarchy on
     ext2spice subcircuit top on
     ext2spice -o $::env(ENERGY_OUT)
 } problem]} {

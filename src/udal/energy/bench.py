@@ -11,7 +11,7 @@ from .. import truth
 from . import stimulus as stimulus_module
 from .extract import BUFFER, VERSIONS, subcircuits
 
-ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER")
+ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 NETLISTS = "build/energy"
 RAMP_NS = 0.05
 STEP_NS = 0.02
@@ -28,6 +28,9 @@ PARTS = ("block", "clock", "input")
 RAIL_FRACTION = 0.1
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)", re.IGNORECASE)
+
+
+INNER = re.compile(r"^a_\d+_\d+#$")
 
 
 class BenchError(Exception):
@@ -64,6 +67,9 @@ def pwl(edges, vdd, ramp=RAMP_NS):
 
 
 def instance(name, subckt, ports, connections):
+    """An instance wired by port name. Magic brings some inner nets of a cell out as ports (a_X_Y#), and each of
+    those gets a node of its own."""
+    connections = {**{port: f"{name}_{port}" for port in ports if INNER.match(port)}, **connections}
     missing = [port for port in ports if port not in connections]
     if missing:
         raise BenchError(f"{subckt}: no connection for port {', '.join(missing)}")
@@ -193,6 +199,96 @@ def ratios(own, kit):
     }
 
 
+def logical_lines(text):
+    """The netlist's lines with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def substitute(text, cell, ports):
+    """The block netlist without its own definition of cell, and with each instance of cell wired by pin name
+    to a definition with the given ports. Nets that the block's definition brought out beyond those ports keep
+    only their wiring capacitance."""
+    kept = []
+    block_ports = None
+    inside = False
+    for line in logical_lines(text):
+        tokens = line.split()
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1] == cell:
+            if block_ports is not None:
+                raise BenchError(f"the block defines {cell} twice")
+            block_ports, inside = tokens[2:], True
+        elif inside:
+            inside = not (tokens and tokens[0].lower() == ".ends")
+        else:
+            kept.append(line)
+    if block_ports is None:
+        raise BenchError(f"the block does not define {cell}")
+    missing = [port for port in ports if port not in block_ports]
+    if missing:
+        raise BenchError(f"the block's {cell} has no pin {', '.join(missing)}")
+    lines = []
+    instances = 0
+    for line in kept:
+        tokens = line.split()
+        if tokens and tokens[0][:1] in "Xx" and tokens[-1] == cell:
+            nodes = tokens[1:-1]
+            if len(nodes) != len(block_ports):
+                raise BenchError(f"{tokens[0]} has {len(nodes)} nodes where {cell} has {len(block_ports)} ports")
+            by_port = dict(zip(block_ports, nodes))
+            line = " ".join([tokens[0]] + [by_port[port] for port in ports] + [cell])
+            instances += 1
+        lines.append(line)
+    if instances == 0:
+        raise BenchError(f"the block holds no instance of {cell}")
+    return "\n".join(lines) + "\n", instances
+
+
+def prefix_cells(text, prefix, keep):
+    """The netlist with every subcircuit but those in keep renamed with the prefix, so that two blocks'
+    extractions of one kit cell, whose inner ports can differ, never meet in one deck."""
+    lines = logical_lines(text)
+    defined = {line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    renamed = defined - set(keep)
+    result = []
+    for line in lines:
+        tokens = line.split()
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1] in renamed:
+            tokens[1] = prefix + tokens[1]
+            line = " ".join(tokens)
+        elif tokens and tokens[0][:1] in "Xx" and tokens[-1] in renamed:
+            tokens[-1] = prefix + tokens[-1]
+            line = " ".join(tokens)
+        result.append(line)
+    return "\n".join(result) + "\n"
+
+
+def prepare(paths, given, work):
+    """Write each block's netlist for the deck, with the given cells taken out, and return the paths and the
+    number of instances that now use a given cell."""
+    written = []
+    taken = 0
+    for path in paths:
+        text = path.read_text()
+        top = path.stem
+        for cell, cell_ports in given.items():
+            if cell in subcircuits(text):
+                text, instances = substitute(text, cell, cell_ports)
+                print(f"counter_energy: {top} takes {instances} {cell} from signoff's netlist", flush=True)
+                taken += instances
+        if top.startswith("pixel_counter_"):
+            text = prefix_cells(text, top.removeprefix("pixel_counter_") + "__", [top, *given])
+        out = Path(work) / path.name
+        out.write_text(text)
+        written.append(out.resolve())
+    return written, taken
+
+
 def load_ports(folder):
     ports = {}
     paths = []
@@ -219,16 +315,29 @@ def environment():
         raise BenchError(f"SIGNOFF_VDD '{found['SIGNOFF_VDD']}' is not a number") from None
     if not math.isfinite(vdd) or vdd <= 0:
         raise BenchError(f"SIGNOFF_VDD {vdd} is not a supply")
-    if not Path(found["SIGNOFF_HEADER"]).is_file():
-        raise BenchError(f"SIGNOFF_HEADER {found['SIGNOFF_HEADER']} is missing")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(found[name]).is_file():
+            raise BenchError(f"{name} {found[name]} is missing")
     return found, vdd
 
 
-def run(stimulus, header, folder, vdd, title, netlists=NETLISTS):
+def run(stimulus, header, folder, vdd, title, cells, netlists=NETLISTS):
+    """Simulate both blocks with every cell that the cells netlist defines taken from it."""
+    cells = Path(cells)
+    if not cells.is_file():
+        raise BenchError(f"{cells} is missing")
+    given = subcircuits(cells.read_text())
+    if not given:
+        raise BenchError(f"{cells} defines no cell")
     ports, paths = load_ports(netlists)
-    text = deck_text(stimulus, ports, Path(header).resolve(), paths, vdd, title)
+    work = Path(folder) / "energy"
+    work.mkdir(parents=True, exist_ok=True)
+    used, taken = prepare(paths, given, work)
+    if taken == 0:
+        raise BenchError(f"no block holds a cell of {cells}")
+    text = deck_text(stimulus, ports, Path(header).resolve(), [cells.resolve(), *used], vdd, title)
     try:
-        log = truth.run_ngspice(text, Path(folder) / "energy", timeout=None)
+        log = truth.run_ngspice(text, work, timeout=None)
     except truth.TruthError as error:
         raise BenchError(str(error)) from error
     values = parse(log, wanted_names(stimulus))
@@ -263,7 +372,7 @@ def main():
         corner = found["SIGNOFF_CORNER"]
         print(f"counter_energy: {stimulus.pulses} pulses, {stimulus.stop:g} ns at {corner}", flush=True)
         versions = run(stimulus, found["SIGNOFF_HEADER"], found["SIGNOFF_DIR"], vdd,
-                       f"counter_energy, both pixel counters at {corner}")
+                       f"counter_energy, both pixel counters at {corner}", found["SIGNOFF_NETLIST"])
     except (BenchError, stimulus_module.StimulusError, OSError) as error:
         print(f"counter_energy: {error}", file=sys.stderr)
         return 1

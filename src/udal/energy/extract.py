@@ -31,7 +31,8 @@ def subcircuits(text):
 
 
 def device_count(text):
-    return sum(1 for line in text.splitlines() if line[:1] in "XxMm" and not line.startswith("*"))
+    """Transistors in the netlist's subcircuit definitions."""
+    return sum(1 for line in text.splitlines() if line[:1] in "Xx" and re.search(r"\ssg13_(lv|hv)_[np]mos\s", line))
 
 
 def extract(gds, top, out, folder, pdk_root):
@@ -77,7 +78,8 @@ def main(argv=None):
             print(f"energy extract: {top} from {gds}", flush=True)
             netlist = extract(gds, top, out / f"{top}.spice", out / "extract" / top, pdk_root)
             capacitors = sum(1 for line in netlist.splitlines() if line[:1] in "Cc")
-            print(f"energy extract: {top}, {device_count(netlist)} devices and {capacitors} capacitors")
+            print(f"energy extract: {top}, {len(subcircuits(netlist))} subcircuits with {device_count(netlist)} "
+                  f"transistors and {capacitors} capacitors")
     except (ExtractError, OSError) as error:
         print(f"energy extract: {error}", file=sys.stderr)
         return 1

@@ -57,6 +57,7 @@ def main(argv=None):
     stop = SIZING_PERIODS * stimulus_module.PERIOD_NS
     try:
         ports, paths = bench.load_ports(arguments.netlists)
+        paths, _ = bench.prepare(paths, {}, folder)
         text = bench.deck_text(stimulus, ports, header.resolve(), paths, truth.VDD, "energy bench sizing run",
                                stop=stop)
         print(f"energy sizing: {SIZING_PERIODS} periods of both blocks at typ_1p20V_25C", flush=True)

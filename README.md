@@ -23,7 +23,7 @@ What the project cannot install for you must be on your PATH: Python 3.11 as `py
 | `make models` | extracts the cells with `signoff extract`, characterises them at both corners, and writes build/lib/, build/verilog/ and the datasheets |
 | `make pinaccess` | places each cell alone at every offset to the Metal2 tracks and asks OpenROAD's detailed router for the access points of its signal pins (see "Pin access" below); `make pinaccess CELLS="ud_ha_1"` judges only the cells named |
 | `make test` | builds the library, checks its pin access, builds the models, routes the block and runs its gate-level test, runs the pytest tests and then `signoff run signoff/udal.toml`, and prints signoff/pending |
-| `make block` | places and routes both versions of the pixel counter with OpenROAD through the flow in `FLOW_HOME`, side by side, each with `NUM_CORES` threads (by default what `nproc` gives), and writes their SDF and build/block/summary.txt (see doc/block.md) |
+| `make block` | places and routes both versions of the pixel counter with OpenROAD through the flow in `FLOW_HOME`, side by side, each with `NUM_CORES` threads (by default what `nproc` gives), writes their SDF and build/block/summary.txt (see doc/block.md), and extracts both with Magic for the energy bench (see doc/energy.md) |
 | `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
 | `make blocktest` | runs both routed netlists of the pixel counter against its RTL in Icarus Verilog, each with its typical and its slow SDF (see "Block test" below); `BLOCK_OWN_NETLIST`, `BLOCK_OWN_SDF`, `BLOCK_OWN_SLOW_SDF`, `BLOCK_KIT_NETLIST`, `BLOCK_KIT_SDF` and `BLOCK_KIT_SLOW_SDF` name other files |
@@ -215,6 +215,8 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 | tffr_pulse | ud_tffr_1 | `wrong_samples`, Q after each CLK rise with T high, at the Liberty minimum CLK high and low widths of every slew, with the largest and the smallest Liberty load | 0 | 0 of 48 at both corners; 4 of 48, all at 0.3 pF, before Q left the storage loop |
 
 Each is a [[bench]] of signoff/udal.toml with a [[spec]] row, and the figures above come from signoff's run of them on the extracted cell (documents in doc/benches/).
+
+The bench counter_energy (src/udal/energy/bench.py, documented in doc/energy.md) is the specification's energy proof. It simulates both extracted versions of the pixel counter block in one ngspice session per corner, counts 16 hits into each, reads both counters back over COL, and prints the energy per increment, the idle energy per clock cycle and the leakage of each version with their ratios. signoff judges energy_ratio, at most 0.85, at both corners. Each corner takes about 26 minutes.
 
 ## Row template
 
