@@ -1,0 +1,83 @@
+# Energy proof
+
+udal is judged by the energy that the pixel counter spends per counted hit. The proof takes both routed versions of the block (doc/block.md), extracts them from their GDS, and simulates them side by side in one ngspice session per corner with the same stimulus. The specification asks that the own version spend at most 0.85 times the energy per increment of the kit-only version, at every corner. signoff runs the bench as the [[bench]] counter_energy and judges the locked rows energy_ratio (at most 0.85) and the stretch rows energy_ratio_goal, idle_ratio_goal and leakage_ratio_goal.
+
+## Extraction
+
+`make block` ends with `python -m udal.energy.extract`, which runs Magic (block/energy/extract.tcl) on the final GDS of each version and writes build/energy/pixel_counter_own.spice and pixel_counter_kit.spice. The extraction has devices and capacitance, coupling capacitance included, and no resistance. It keeps the hierarchy, so that each cell is one subcircuit and the block's wiring is the top. The kit buffer sg13g2_buf_2 that drives the inputs is extracted from the kit's GDS in the same way. Nothing extracted is committed.
+
+Magic has one capacitance model for this kit, so both corners simulate the same capacitors. The slow corner's `cap = "wcs"` changes nothing in the extracted netlist.
+
+## Bench
+
+The bench is `python -m udal.energy.bench`, run by signoff at each corner with the cell ud_tffr_1. signoff hands it the models of the corner and its own extraction of ud_tffr_1, and the bench puts that netlist in place of the block's copy of ud_tffr_1 in each of the 8 counter bits. A few nets inside ud_tffr_1 that Magic brought out of the cell to hold their coupling to the block's wiring then keep only that wiring capacitance. Every other cell, kit cells and the other udal cells included, is the block's own extraction from the routed GDS. Each block's cells are renamed with the prefix `own__` or `kit__`, because two extractions of one kit cell can bring out different inner nets.
+
+Each version has three supplies, each at the corner's VDD, and its own copies of the input buffers and output loads.
+
+| Supply | Feeds |
+|---|---|
+| `vblock_own`, `vblock_kit` | the block's VDD |
+| `vclock_own`, `vclock_kit` | the sg13g2_buf_2 that drives the block's CLK |
+| `vinput_own`, `vinput_kit` | the sg13g2_buf_2 that drive RESET_B, CLR_B, DISC, SEL, MASK and NHIT[2:0] |
+
+One set of ideal sources with 50 ps edges drives the inputs of both versions' buffers, so load moved onto an input pin is paid from that version's supply. HIT, CSIZE[2:0] and COL[7:0] are each loaded with 10 fF. The simulator runs with Gear integration, reltol 1e-4 and KLU. The trapezoidal rule leaves ringing in the supply currents at rest, which spoils the leakage and idle figures. The fill cells hold metal that is connected to nothing, which has no DC path, so `rshunt` puts 1e15 ohm on every node, a few pW in all.
+
+## Stimulus
+
+CLK runs at 100 MHz, rising at 5 ns and every 10 ns after. Every window starts and ends 3 ns after a CLK fall, where no input moves.
+
+| Time (ns) | Inputs | Purpose |
+|---|---|---|
+| 0 to 2 | RESET_B and CLR_B low, every other input low | clear both blocks |
+| 12 to 17 | SEL high, COL sampled at 16.5 ns | read-out before the window, must be 0 |
+| 23 to 663 | DISC high for 3 ns at 24 ns and every 40 ns after, 16 pulses, SEL low | energy window |
+| 663 to 703 | no pulse, CLK running | idle window, 4 periods |
+| 700 | CLK stops low | |
+| 705 to 710 | SEL high, COL sampled at 709.5 ns | read-out after the window, must be 16 |
+| 750 to 790 | every input static | leakage window |
+
+MASK and NHIT[2:0] stay low, so every pulse may be counted. A pulse every 4 periods lies above the dead time of 3 periods plus 1.5 ns, and each count, with the request clear that follows it, ends inside the pulse's own 4 periods.
+
+## Figures
+
+The energy of a version is the sum over its three supplies of VDD times the current drawn, integrated over the window.
+
+| Figure | Definition |
+|---|---|
+| `own_energy_per_increment_fj`, `kit_energy_per_increment_fj` | energy over the window of 16 pulses, divided by 16 |
+| `own_idle_energy_per_cycle_fj`, `kit_idle_energy_per_cycle_fj` | energy over the idle window, divided by 4 |
+| `own_leakage_nw`, `kit_leakage_nw` | mean power over the leakage window |
+| `*_block_*`, `*_clock_*`, `*_input_*` | the same per increment and per idle cycle, for each supply alone |
+| `own_count_before`, `own_count_after` and the same for kit | the count read on COL |
+| `energy_ratio`, `idle_ratio`, `leakage_ratio` | own version over kit-only version |
+
+A COL bit must be within 10% of the supply from a rail at each read-out. When either counter does not read 0 before the window and 16 after it, the bench prints no ratio and exits with an error, so a counter that misses a count can never pass by spending less.
+
+Over 16 increments from zero the counter toggles 31 bits, about 1.9 per increment, close to the average of 2 per increment over the full range of 256.
+
+## Pulse count
+
+The pulse count was sized by `python -m udal.energy.sizing`, which times both blocks over the first 10 periods of the stimulus at typ_1p20V_25C. It ran at 22.4 s per period, with two other ngspice runs on the machine. At that rate the 8 minutes per corner that the design allows hold only 17 periods, 4 pulses after the 6 periods outside the window, so the bench keeps the minimum of 16 pulses and each corner takes about 26 minutes. signoff runs the two corners side by side.
+
+Gear with reltol 1e-4 runs in about half the time of 1e-5. The figures of a one-pulse run of both blocks (window, idle and leakage, typ_1p20V_25C) moved as follows against reltol 1e-6.
+
+| reltol | Run time (s) | Window energy, own | Idle energy, own | Leakage, own |
+|---|---:|---:|---:|---:|
+| 1e-6 | 771 | reference | reference | reference |
+| 1e-5 | 409 | +0.02% | +0.08% | -0.2% |
+| 1e-4 | 229 | +0.2% | +0.5% | -0.9% |
+| 1e-3 | 100 | +3.0% | +3.1% | -14% |
+
+These runs used a flat extraction of both blocks, with the copy of ud_tffr_1 in the routed GDS, and up to four of them ran on the machine at once, so their times compare only roughly.
+
+## Results
+
+RESULTS
+
+## Where the energy goes
+
+BREAKDOWN
+
+## Second estimate
+
+ESTIMATE
