@@ -72,11 +72,36 @@ These runs used a flat extraction of both blocks, with the copy of ud_tffr_1 in 
 
 ## Results
 
-RESULTS
+These figures come from `signoff sim signoff/udal.toml counter_energy` on the blocks routed at commit 6093904 and the bench of this release, at both corners side by side. Each corner took about 25 minutes, with one other ngspice run on the machine. Both counters read 0 before the window and 16 after it at both corners.
+
+| Figure | Own, typ_1p20V_25C | Kit-only, typ_1p20V_25C | Own, slow_1p08V_125C | Kit-only, slow_1p08V_125C |
+|---|---:|---:|---:|---:|
+| Energy per increment (fJ) | 2236.7 | 3026.6 | 1782.0 | 2405.3 |
+| Idle energy per clock cycle (fJ) | 308.6 | 554.8 | 245.6 | 440.7 |
+| Leakage (nW) | 29.89 | 28.46 | 91.61 | 86.51 |
+
+| Ratio, own over kit-only | typ_1p20V_25C | slow_1p08V_125C | Row | Limit |
+|---|---:|---:|---|---|
+| `energy_ratio` | 0.739 | 0.741 | energy_ratio | at most 0.85, met |
+| `energy_ratio` | 0.739 | 0.741 | energy_ratio_goal (stretch) | at most 0.6, missed |
+| `idle_ratio` | 0.556 | 0.557 | idle_ratio_goal (stretch) | at most 0.6, met |
+| `leakage_ratio` | 1.050 | 1.059 | leakage_ratio_goal (stretch) | at most 1.0, missed |
+
+The own version leaks about 5% more than the kit-only one, so the leakage goal is missed at both corners.
+
+The same bench on a flat extraction of both blocks, each with its own copy of ud_tffr_1 from the routed GDS, read 2359.2 and 3165.7 fJ per increment at typ_1p20V_25C (ratio 0.745) and 1887.9 and 2528.7 fJ at slow_1p08V_125C (ratio 0.747). The hierarchical extraction that the bench now uses, with signoff's ud_tffr_1 in the own version, reads 5.2% less for the own version and 4.4% less for the kit-only one at typ_1p20V_25C. Both extractions hold the same 856 transistors in the own version, and their total capacitance differs by 2%. The cause of the difference was not traced.
 
 ## Where the energy goes
 
-BREAKDOWN
+The bench's supplies split each version's energy between the block and its input buffers.
+
+| Part, typ_1p20V_25C | Own, per increment (fJ) | Kit-only, per increment (fJ) | Own, per idle cycle (fJ) | Kit-only, per idle cycle (fJ) |
+|---|---:|---:|---:|---:|
+| Block | 2063.4 | 2846.4 | 274.4 | 517.4 |
+| CLK buffer | 137.8 | 149.6 | 34.3 | 37.4 |
+| Other input buffers | 35.5 | 30.6 | 0.0 | 0.0 |
+
+The CLK buffer takes about 34 fJ per cycle in the own version and 37 fJ in the kit-only one, so the CLK pins and the clock tree of the two blocks load it about equally. DISC is the only other input that moves in the window.
 
 ## Second estimate
 
