@@ -13,7 +13,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # Run the sources of this tree, also in signoff's fault copies
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all library pinaccess models liberty views check pytest signoff test block block-own block-kit blocktest clean
+.PHONY: all library pinaccess models liberty views check pytest signoff test block block-own block-kit blocktest kitcells estimate clean
 
 all: library models
 
@@ -122,6 +122,15 @@ blocktest: | $(ENVIRONMENT)
 	$(PYTHON) -m udal.blocktest --netlist $(BLOCK_KIT_NETLIST) --sdf $(BLOCK_KIT_SLOW_SDF) --corner slow \
 		--top pixel_counter_kit --out build/blocktest/kit/slow || status=1; \
 	exit $$status
+
+# Characterise the kit cells that the routed blocks use at typ_1p20V_25C, for the energy bench's second estimate
+kitcells: | $(ENVIRONMENT)
+	$(PYTHON) -m udal.energy.kitcells
+
+# Compare the energy bench's typical figures from the last signoff run with OpenSTA's power of a gate-level run
+# of the same stimulus, on the project's own Liberty of every cell
+estimate: kitcells
+	$(PYTHON) -m udal.energy.estimate
 
 clean:
 	rm -rf build

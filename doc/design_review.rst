@@ -60,7 +60,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - The kit-only counter spends 19 fJ per flop per idle cycle at tt, so merging toggle and carry logic alone gives an energy ratio of 0.82 at best and about 0.91 in practice, against 0.85 required.
      - blocks sign-off
      - The counter cells gate their internal clock with their own enable, with a budget of 8 fJ per idle cycle per slice at tt. The bench states its stimulus and reports idle energy per cycle too.
-     - On the extracted ud_tffr_1 the idle bench (benches/tffr_idle.sp, cell supply plus the CLK pin's charge) gives at most 6.17 fJ per cycle at typ_1p20V_25C and 4.93 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 in the same deck, as signoff's [[spec]] row tffr_idle_energy (at most 8 fJ) in every CI run; the bench gives 0.81 to 0.83 times a hand estimate of the capacitance on CLK (tests/test_benches.py). Not covered yet: udal:spec:energy_ratio, plan:bench:counter_energy
+     - On the extracted ud_tffr_1 the idle bench (benches/tffr_idle.sp, cell supply plus the CLK pin's charge) gives at most 6.17 fJ per cycle at typ_1p20V_25C and 4.93 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 in the same deck, as signoff's [[spec]] row tffr_idle_energy (at most 8 fJ) in every CI run; the bench gives 0.81 to 0.83 times a hand estimate of the capacitance on CLK (tests/test_benches.py). The bench counter_energy (doc/energy.md) states its stimulus, 16 DISC pulses one every 4 periods at 100 MHz, reports the idle energy per cycle of both versions, and drives every input of each version through an sg13g2_buf_2 on that version's own supply. signoff's row energy_ratio reads 0.739 at typ_1p20V_25C and 0.741 at slow_1p08V_125C against at most 0.85, with idle ratios of 0.556 and 0.557, in every CI run
    * - 10
      - With internal energy on output arcs only, a flop's CLK pin carries none, and the kit's dfrbp_1 tables include load energy, so a Liberty sum reads 1.57 times the simulated counter.
      - blocks sign-off
@@ -90,7 +90,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - An extracted counter that misses increments at the slow corner spends less energy, and the bench still divides by 64 pulses, so energy_ratio improves and passes.
      - wrong result
      - Holds for the plan. The bench reads both extracted counters in the same ngspice run and requires 0 before the window and 64 after it at every corner, and reports no ratio otherwise.
-     - not covered yet: plan:bench:counter_energy
+     - The bench counter_energy reads COL of both versions in the same ngspice run before and after its window of 16 pulses, at both corners in every CI run, and prints no ratio and exits with an error unless each reads 0 and then 16, with every bit within 10% of a rail (tests/test_energy_bench.py, test_missed_count_gives_no_ratio and test_count_bit_between_rails_fails). The gate-level run of the second estimate checks the same read-outs on both routed netlists, and fails for an own netlist whose fifth counter bit has T tied low (tests/test_energy_gatelevel.py, test_counter_that_misses_counts_fails)
    * - 16
      - With two synchroniser flops the edge detector must XOR the first and the second, so a late-settling first flop passes to the carry chain, and at count 127 some slices see the enable before the next edge and others do not.
      - wrong result
@@ -100,7 +100,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - Two extracted blocks of at least 700 devices each cost about 6 s per clock period in ngspice, so 64 pulses at one every 4 periods take about 28 minutes per corner and CI about 75 minutes.
      - blocks sign-off
      - The bench takes N pulses, sized from a measured run of 10 periods so that one corner takes at most 8 minutes, and at least 16. Idle energy comes from 4 periods after the window.
-     - not covered yet: plan:bench:counter_energy
+     - ``python -m udal.energy.sizing`` timed the first 10 periods of the bench on both extracted blocks at 22.4 s per period, so 8 minutes hold 4 pulses, and the bench keeps the minimum of 16 with idle energy from 4 periods after the window. Each corner then took about 25 minutes, against 8, and the bench's time limit in signoff/udal.toml is 45 minutes. The two corners run side by side, and the CI time with the bench is given in doc/energy.md
    * - 18
      - At count 1 the gated clock rises at 30.1 ns and a neighbour fires at 29.9 ns, so T0 falls at 30.15 ns. Bit 0's latch holds 0, bit 1's, one and2 delay later, holds 1, and the count goes from 1 to 3.
      - wrong result
