@@ -445,3 +445,25 @@ def test_power_script_refuses_a_cell_without_liberty(tmp_path):
         estimate_module.run_power("own", run, tmp_path / "own", liberty, None)
     log = (tmp_path / "own" / "power.log").read_text()
     assert re.search(r"^power error: no Liberty for \d+ instances: .*buffer_clk \(sg13g2_buf_2\)", log, re.MULTILINE)
+
+
+# One instance's powers
+
+def test_negative_internal_power_of_an_instance_is_taken():
+    power = estimate_module.power_of({"internal": -5.406062e-09, "switching": 0.0, "leakage": 8.632072e-12,
+                                      "total": -5.39743e-09}, "window")
+    assert power.internal == pytest.approx(-5.406062e-09)
+
+
+@pytest.mark.parametrize("column", ["switching", "leakage"])
+def test_negative_switching_or_leakage_power_fails(column):
+    item = {"internal": 1e-9, "switching": 1e-9, "leakage": 1e-12, "total": 2.001e-9}
+    item[column] = -item[column]
+    item["total"] = item["internal"] + item["switching"] + item["leakage"]
+    with pytest.raises(EstimateError, match="not a set of powers"):
+        estimate_module.power_of(item, "window")
+
+
+def test_powers_that_miss_their_total_fail():
+    with pytest.raises(EstimateError, match="does not add up"):
+        estimate_module.power_of({"internal": 1e-9, "switching": 1e-9, "leakage": 0.0, "total": 3e-9}, "window")

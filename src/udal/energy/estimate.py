@@ -154,8 +154,13 @@ def power_of(item, where):
         values = [float(item[column]) for column in COLUMNS]
     except (KeyError, TypeError, ValueError):
         raise EstimateError(f"{where}: power entry {item} lacks a column") from None
-    if not all(math.isfinite(value) and value >= 0 for value in values):
+    # An instance's internal power may be below zero: an input edge that moves no output can give charge back
+    # to the supply, and the Liberty's hidden energy then reads negative for that edge
+    internal, switching, leakage, total = values
+    if not all(math.isfinite(value) for value in values) or switching < 0 or leakage < 0:
         raise EstimateError(f"{where}: power entry {item} is not a set of powers")
+    if abs(internal + switching + leakage - total) > 1e-5 * max(abs(value) for value in values) + 1e-18:
+        raise EstimateError(f"{where}: power entry {item} does not add up to its total")
     return Power(*values)
 
 
