@@ -121,12 +121,12 @@ def test_bench_with_two_typical_runs_fails():
 
 
 def test_bench_of_another_pulse_count_fails():
-    with pytest.raises(EstimateError, match="ran 16 pulses for 790 ns, and the stimulus has 64 pulses"):
+    with pytest.raises(EstimateError, match="ran 16 pulses for 2750 ns, and the stimulus has 64 pulses"):
         estimate_module.read_bench(BENCH.read_text(), stimulus_module.build(64))
 
 
 def test_bench_of_another_stimulus_length_fails():
-    text = BENCH.read_text().replace("16 pulses, 790 ns", "16 pulses, 860 ns")
+    text = BENCH.read_text().replace("16 pulses, 2750 ns", "16 pulses, 860 ns")
     with pytest.raises(EstimateError, match="ran 16 pulses for 860 ns"):
         estimate_module.read_bench(text, STIMULUS)
 
