@@ -105,4 +105,12 @@ The CLK buffer takes about 34 fJ per cycle in the own version and 37 fJ in the k
 
 ## Second estimate
 
-ESTIMATE
+The energy per increment and the leakage of each version are compared once with a second estimate, made by `make estimate` at typ_1p20V_25C.
+
+1. `python -m udal.energy.kitcells` extracts every kit cell that the two routed netlists use with `signoff extract` and characterises it with the project's characteriser, on the same terms as the udal cells, into build/energy/lib/typ_1p20V_25C/. It takes each cell's pins, function, stored bit and three-state condition from the kit's Liberty, and no number. The kit's own tables are not used, because its sg13g2_dfrbp_1 tables include load energy.
+2. `python -m udal.energy.estimate` applies the bench's stimulus to both routed netlists in Icarus Verilog, with their typical SDF and behind the same nine sg13g2_buf_2 as in the bench (block/tb/pixel_counter_energy_tb.v), and fails unless both read 0 before the window and 16 after it. It cuts the waveform to the energy window and to the leakage window.
+3. OpenSTA (block/energy/power.tcl) reads the project's Liberty of every cell, lib/typ_1p20V_25C/ for the udal cells and the files above for the kit cells, the routed netlist and its SPEF, and the activity of each window, and reports the power of every instance. The energy per increment is the window's power times 640 ns, divided by 16, and the leakage is the power of the leakage window.
+
+The comparison fails when the estimate and the bench differ by more than a factor of 1.5 either way. tests/test_energy_estimate.py shows that it fails when either side is halved.
+
+ESTIMATE_RESULTS
