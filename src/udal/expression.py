@@ -190,7 +190,18 @@ class Inverted:
         return f"!({self.part})"
 
 
+@dataclass(frozen=True)
+class Constant:
+    """A function that is always 0 or always 1, as a tie cell's."""
+    value: int
+
+    def __str__(self):
+        return str(self.value)
+
+
 def evaluate_function(node, values):
+    if isinstance(node, Constant):
+        return bool(node.value)
     if isinstance(node, Inverted):
         return not evaluate_function(node.part, values)
     if isinstance(node, Literal):
@@ -201,6 +212,8 @@ def evaluate_function(node, values):
 
 
 def function_names(node):
+    if isinstance(node, Constant):
+        return set()
     if isinstance(node, Inverted):
         return function_names(node.part)
     if isinstance(node, Literal):
@@ -214,6 +227,8 @@ def function_names(node):
 def render(node, symbols, top=True):
     """A stated function as text, with symbols giving the NOT, AND and OR operators; inner groups in parentheses."""
     negate, conjoin, disjoin = symbols
+    if isinstance(node, Constant):
+        return str(node.value)
     if isinstance(node, Literal):
         return (negate if node.inverted else "") + node.name
     if isinstance(node, Inverted):
