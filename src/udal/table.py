@@ -1,7 +1,7 @@
 # Cell table
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import conduction, euler, expression, network, sequence
@@ -62,6 +62,12 @@ class Cell:
     p_width_um: float
     source: str = ""
     state: State = None
+    three_state: dict = field(default_factory=dict)
+
+    @property
+    def nets(self):
+        """The nets the stages drive, each once, in table order."""
+        return list(dict.fromkeys(stage.output for stage in self.stages))
 
     @property
     def ports(self):

@@ -22,9 +22,12 @@ class Group:
     states: list
     when: str = None
     chosen: dict = field(default_factory=dict)
+    timing_type: str = "combinational"
 
     @property
     def name(self):
+        if self.timing_type != "combinational":
+            return f"{self.input}_{self.output}_{self.timing_type.split('_')[-1]}"
         sense = "pos" if self.sense == POSITIVE else "neg"
         return f"{self.input}_{self.output}_{sense}"
 
@@ -42,8 +45,30 @@ def value(cell, output, state):
     return int(expression.evaluate_function(cell.functions[output], state))
 
 
+def driven(cell, output, state):
+    """Whether a three-state output is enabled in a state; any other output always is."""
+    condition = cell.three_state.get(output)
+    return condition is None or not expression.evaluate_function(condition, state)
+
+
+def start_level(cell, output, state, held=None):
+    """The level of an output before an edge. A disabled output keeps what was last driven, taken as held
+    where given and otherwise as what its function gives in this state."""
+    if driven(cell, output, state) or held is None:
+        return value(cell, output, state)
+    return held
+
+
+def end_level(cell, output, start, end, held=None):
+    if driven(cell, output, end):
+        return value(cell, output, end)
+    return start_level(cell, output, start, held)
+
+
 def sense_in(cell, output, pin, state):
     """The sense of pin to output in one side state, or None where the output does not follow."""
+    if not (driven(cell, output, {**state, pin: 0}) and driven(cell, output, {**state, pin: 1})):
+        return None
     low = value(cell, output, {**state, pin: 0})
     high = value(cell, output, {**state, pin: 1})
     if low == high:
@@ -94,18 +119,52 @@ def groups(cell):
 def quiet_states(cell, pin):
     """Side states in which pin switches no output."""
     return [state for state in side_states(cell.inputs, pin)
-            if all(sense_in(cell, output, pin, state) is None for output in cell.outputs)]
+            if not outputs_moving(cell, pin, state, 1) and not outputs_moving(cell, pin, state, 0)]
 
 
-def outputs_moving(cell, pin, state, pin_level):
-    """Outputs that move when pin goes to pin_level from the other level, with their new values."""
+def outputs_moving(cell, pin, state, pin_level, held=None):
+    """Outputs that move when pin goes to pin_level from the other level, with their new values; held maps
+    a three-state output to the level it is held at while disabled."""
+    held = held or {}
     moved = {}
     for output in cell.outputs:
-        before = value(cell, output, {**state, pin: 1 - pin_level})
-        after = value(cell, output, {**state, pin: pin_level})
+        start, end = {**state, pin: 1 - pin_level}, {**state, pin: pin_level}
+        before = start_level(cell, output, start, held.get(output))
+        after = end_level(cell, output, start, end, held.get(output))
         if before != after:
             moved[output] = after
     return moved
+
+
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+
+
+def three_state_groups(cell):
+    """The enable and disable groups of every three-state output, one per pin of its condition.
+
+    An enable group's states are the side states in which the pin enables the output; its runs hold the
+    output at the other level before, so that it moves. A disable group's are timed with a pull."""
+    found = []
+    for output in cell.outputs:
+        condition = cell.three_state.get(output)
+        if condition is None:
+            continue
+        for pin in cell.inputs:
+            if pin not in expression.function_names(condition):
+                continue
+            for kind in (ENABLE, DISABLE):
+                by_level = {}
+                for state in side_states(cell.inputs, pin):
+                    for level in (0, 1):
+                        wanted = kind == ENABLE
+                        if driven(cell, output, {**state, pin: level}) == wanted and \
+                                driven(cell, output, {**state, pin: 1 - level}) != wanted:
+                            by_level.setdefault(level, []).append(state)
+                for level, states in sorted(by_level.items()):
+                    sense = POSITIVE if level else NEGATIVE
+                    found.append(Group(output, pin, sense, states, timing_type=kind))
+    return found
 
 
 # Side states this close to the slowest count as equally slow

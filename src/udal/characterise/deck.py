@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass
 
 from .. import truth
+from . import arcs
 
 # Output time constant guess for the run length, in ns and ns per pF; settling is checked after each run
 TAU_BASE_NS = 0.03
@@ -49,10 +50,16 @@ class Run:
     slew: float
     loads: tuple
     quiet: bool = False
+    held: tuple = ()
 
     @property
     def side(self):
         return dict(self.state)
+
+    @property
+    def holds(self):
+        """The level each three-state output is held at while disabled, where the run sets one."""
+        return dict(self.held)
 
 
 def source(pin):
@@ -101,6 +108,46 @@ def header(cell, ports, corner, netlist, library, swept=None):
     lines.extend(f"{source(pin)} {pin} 0 PWL(0 0 1n 0)" if pin == swept else f"{source(pin)} {pin} 0 DC 0"
                  for pin in cell.inputs)
     lines.extend(f"{load_name(output)} {output} 0 1f" for output in cell.outputs)
+    lines.extend(holder_lines(cell))
+    return lines
+
+
+# A disabled three-state output floats, so a switch holds it at a set level, as a bus would, through the
+# operating point and any edge that leaves it disabled. Before an edge that enables it the switch opens this
+# long before the edge begins, in ns.
+HOLD_OPENS_NS = START_NS / 2
+HOLD_MODEL = ".model holder sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+
+
+def holder_lines(cell):
+    """A switch from each three-state output to a source of its held level, closed by a PWL grip."""
+    lines = []
+    for output in cell.outputs:
+        if output in cell.three_state:
+            name = output.lower()
+            lines += [f"s_hold_{name} {name} h_{name} g_{name} 0 holder", f"v_hold_{name} h_{name} 0 DC 0",
+                      f"v_grip_{name} g_{name} 0 PWL(0 0 1n 0)"]
+    if lines:
+        lines.append(HOLD_MODEL)
+    return lines
+
+
+def hold_lines(cell, state, vdd, held, end=None):
+    """Alter lines that hold each three-state output disabled in state, up to the edge where the end state
+    enables it, or leave it free where it is driven."""
+    lines = []
+    for output in cell.outputs:
+        if output not in cell.three_state:
+            continue
+        name = output.lower()
+        if arcs.driven(cell, output, state):
+            grip = "0 0 1n 0"
+        elif end is None or not arcs.driven(cell, output, end):
+            grip = "0 1 1n 1"
+        else:
+            grip = f"0 1 {HOLD_OPENS_NS:.6g}n 1 {HOLD_OPENS_NS * 1.1:.6g}n 0"
+        lines.append(f"alter v_hold_{name} dc = {vdd * arcs.start_level(cell, output, state, held.get(output)):g}")
+        lines.append(f"alter @v_grip_{name}[pwl] = [ {grip} ]")
     return lines
 
 
@@ -146,6 +193,8 @@ def transient_deck(cell, ports, corner, grid, netlist, library, runs, moves_of):
             points = [(0, first), (times["start"], first), (times["start"] + times["ramp"], second)]
             pwl = " ".join(f"{time:.6g}n {volts:g}" for time, volts in points)
             lines.append(f"alter @{source(run.pin)}[pwl] = [ {pwl} ]")
+            lines.extend(hold_lines(cell, {**run.side, run.pin: int(first > 0)}, corner.vdd, run.holds,
+                                    {**run.side, run.pin: int(second > 0)}))
             lines.append(f"tran {times['step']:.4g}n {times['end']:.6g}n 0 {times['step']:.4g}n")
             lines.extend(measures(cell, run, half, moves[half], times, corner.vdd, grid))
             lines.append("destroy all")
@@ -159,6 +208,7 @@ def leakage_deck(cell, ports, corner, netlist, library, states):
     for index, state in enumerate(states):
         for name, level in state.items():
             lines.append(f"alter {source(name)} dc = {corner.vdd * level:g}")
+        lines.extend(hold_lines(cell, state, corner.vdd, {}))
         lines.append("op")
         lines.append(f"echo run {index}")
         lines.append(f"print i({SUPPLY})")

@@ -16,6 +16,8 @@ TABLES_OF_TYPE = {
     "rising_edge": (TIMING_TABLES, ()),
     "clear": (("cell_fall", "fall_transition"), ()),
     "preset": (("cell_rise", "rise_transition"), ()),
+    "three_state_enable": (TIMING_TABLES, ()),
+    "three_state_disable": (TIMING_TABLES, ()),
     **{kind: ((), CONSTRAINT_TABLES) for kind in CONSTRAINT_TYPES},
 }
 

@@ -38,7 +38,9 @@ def half_figures(values, run, half, moves, vdd, duration_ns, switch_ns):
             key = f"{kind}_{half}_{name}"
             if key not in values:
                 raise DeckError(f"run of {run.pin} {dict(run.state)}: {key} not measured")
-            if values[key] <= 0:
+            # A held output that an edge enables can cross before a slow edge reaches its midpoint
+            signed = kind == "d" and output in run.holds
+            if values[key] <= 0 and not signed:
                 raise DeckError(f"run of {run.pin} {dict(run.state)}: {key} is {values[key]:g}, not positive")
             store[output] = values[key] * SECONDS_TO_NS
     for key in (f"e_{half}", f"q_{half}"):
@@ -53,6 +55,8 @@ def half_figures(values, run, half, moves, vdd, duration_ns, switch_ns):
 
 def settled(values, run, cell, expected, half, vdd):
     for output in cell.outputs:
+        if expected[output] is None:
+            continue
         key = f"v_{half}_{output.lower()}"
         if key not in values:
             raise DeckError(f"run of {run.pin} {dict(run.state)}: {key} not measured")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .. import expression, table, truth
 from ..comparison import lef_size
-from . import arcs, corners as corners_module
+from . import arcs, corners as corners_module, tristate
 from .deck import DeckError, Run, leakage_deck, parse, transient_deck
 from .measure import run_figures
 
@@ -31,6 +31,7 @@ class Job:
     key: str
     runs: tuple
     leakage: bool = False
+    pull: bool = False
 
 
 def workers():
@@ -52,18 +53,36 @@ def netlist_ports(path, cell):
 _cells = {}
 
 
-def cell_of(table_path, name):
+def cell_of(table_path, name, described=None):
+    """A cell of the table, or of the described cells that the setting carries."""
+    if described and name in described:
+        return described[name]
     if (table_path, name) not in _cells:
         _cells[(table_path, name)] = table.load(table_path)[name]
     return _cells[(table_path, name)]
 
 
+def setting_cell(setting, name):
+    return cell_of(setting["table"], name, setting.get("described"))
+
+
 def moves_and_levels(cell, run):
     side = run.side
-    moves = {"rise": arcs.outputs_moving(cell, run.pin, side, 1), "fall": arcs.outputs_moving(cell, run.pin, side, 0)}
-    levels = {half: {output: arcs.value(cell, output, {**side, run.pin: level}) for output in cell.outputs}
+    holds = run.holds
+    moves = {"rise": arcs.outputs_moving(cell, run.pin, side, 1, holds),
+             "fall": arcs.outputs_moving(cell, run.pin, side, 0, holds)}
+    levels = {half: {output: ending(cell, output, {**side, run.pin: 1 - level}, {**side, run.pin: level},
+                                    holds.get(output))
+                     for output in cell.outputs}
               for half, level in (("rise", 1), ("fall", 0))}
     return moves, levels
+
+
+def ending(cell, output, start, end, held):
+    """The level an output must end a half at, or None where the edge disables it and leaves it floating."""
+    if arcs.driven(cell, output, start) and not arcs.driven(cell, output, end):
+        return None
+    return arcs.end_level(cell, output, start, end, held)
 
 
 def job_folder(setting, job):
@@ -76,13 +95,18 @@ def job_folder(setting, job):
 
 def execute(job, setting):
     """Run one job's deck in its own folder and return its figures."""
-    cell = cell_of(setting["table"], job.cell)
+    cell = setting_cell(setting, job.cell)
     corner = corners_module.Corner(**setting["corners"][job.corner])
     grid = setting["grids"][job.corner]
     netlist = setting["netlists"][job.cell]
     ports = netlist_ports(netlist, job.cell)
     library = truth.kit_file(None, MODEL_LIBRARY)
     folder = job_folder(setting, job)
+    if job.pull:
+        try:
+            return tristate.disable_delays(cell, ports, corner, grid, Path(netlist).resolve(), library, job, folder)
+        except tristate.TristateError as error:
+            raise CharacteriseError(str(error)) from error
     if job.leakage:
         text = leakage_deck(cell, ports, corner, Path(netlist).resolve(), library, [dict(state) for state in job.runs])
     else:
@@ -125,12 +149,12 @@ def probe_points(grid):
     return list(grid.corner_points) + [grid.centre]
 
 
-def group_runs(group, state, grid, points, cell):
+def group_runs(group, state, grid, points, cell, held=()):
     runs = []
     for row, column in points:
         loads = tuple((output, grid.loads[column] if output == group.output else grid.loads[0])
                       for output in cell.outputs)
-        runs.append(Run(group.input, tuple(state.items()), grid.slews[row], loads))
+        runs.append(Run(group.input, tuple(state.items()), grid.slews[row], loads, held=held))
     return runs
 
 
@@ -269,7 +293,8 @@ def characterise(cells, corners, setting, out, count=None):
     count = count or workers()
     grids = {corner.name: corners_module.read_grid(corner) for corner in corners}
     setting = dict(setting, grids=grids, corners={corner.name: corner.as_dict() for corner in corners})
-    plans = {(cell.name, corner.name): arcs.groups(cell) for cell in cells for corner in corners}
+    plans = {(cell.name, corner.name): arcs.groups(cell) + arcs.three_state_groups(cell)
+             for cell in cells for corner in corners}
 
     # Probe the side states and run leakage and hidden power alongside
     first = []
@@ -292,6 +317,12 @@ def characterise(cells, corners, setting, out, count=None):
     for cell in cells:
         for corner in corners:
             for group in plans[(cell.name, corner.name)]:
+                if group.timing_type != "combinational":
+                    choices[(cell.name, corner.name, group.name)] = {}
+                    probed[(cell.name, corner.name, group.name)] = {}
+                    second += [Job(cell.name, corner.name, f"grid {group.name} {index}", runs, pull=pulled)
+                               for index, runs, pulled in tristate.grid_runs(cell, grids[corner.name], group)]
+                    continue
                 found = searched.get((cell.name, corner.name, f"search {group.name}"))
                 chosen, probes = ({"rise": 0, "fall": 0}, {}) if found is None else \
                     choose(group, found, grids[corner.name])
@@ -303,7 +334,8 @@ def characterise(cells, corners, setting, out, count=None):
     progress.expect_grids(second)
     grid_results = run_jobs(second, setting, progress, count)
 
-    transients = 2 * sum(len(job.runs) for job in list(results) + list(grid_results) if not job.leakage)
+    transients = sum((1 if job.pull else 2) * len(job.runs) for job in list(results) + list(grid_results)
+                     if not job.leakage)
     points = sum(len(job.runs) for job in results if job.leakage)
     print(f"characterise: {transients} transients and {points} operating points in "
           f"{len(results) + len(grid_results)} ngspice runs", flush=True)
@@ -326,7 +358,8 @@ def results_of(cell, corner, grid, groups, choices, probed, results, grid_result
             if (job.cell, job.corner) == (cell.name, corner.name)}
     job_runs = {job.key: job.runs for job in list(results) + list(grid_results)
                 if (job.cell, job.corner) == (cell.name, corner.name)}
-    width, height = lef_size(Path(setting["lef"].format(cell=cell.name)))
+    width, height = setting["sizes"][cell.name] if cell.name in setting.get("sizes", {}) else \
+        lef_size(Path(setting["lef"].format(cell=cell.name)))
     data = {
         "cell": cell.name,
         "corner": corner.as_dict(),
@@ -338,6 +371,8 @@ def results_of(cell, corner, grid, groups, choices, probed, results, grid_result
         "inputs": list(cell.inputs),
         "outputs": list(cell.outputs),
         "functions": {output: liberty_function(cell.functions[output]) for output in cell.outputs},
+        **({"three_state": {output: liberty_function(condition) for output, condition in cell.three_state.items()}}
+           if cell.three_state else {}),
         "index_1": list(grid.slews),
         "index_2": list(grid.loads),
         "thresholds": grid.thresholds,
@@ -357,8 +392,10 @@ def results_of(cell, corner, grid, groups, choices, probed, results, grid_result
     def leakage_in(run, level):
         return leakages[frozenset(run.state + ((run.pin, level),))]
 
+    pulled = {job.key for job in list(results) + list(grid_results)
+              if (job.cell, job.corner) == (cell.name, corner.name) and job.pull}
     for key, figures in jobs.items():
-        if key != "leakage":
+        if key != "leakage" and key not in pulled:
             for run, figure in zip(job_runs[key], figures):
                 note_charge(run, figure)
                 figure["rise"].internal_pj = figure["rise"].internal(leakage_in(run, 0), leakage_in(run, 1))
@@ -368,6 +405,11 @@ def results_of(cell, corner, grid, groups, choices, probed, results, grid_result
         chosen = choices[(cell.name, corner.name, group.name)]
         indices = [int(key.split()[2]) for key in jobs if key.startswith(f"grid {group.name} ")]
         grid_figures = {index: jobs[f"grid {group.name} {index}"] for index in indices}
+        if group.timing_type != "combinational":
+            data["arcs"].append({"output": group.output, "input": group.input, "sense": group.sense,
+                                 "when": group.when, "timing_type": group.timing_type, "states": group.states,
+                                 **tristate.assemble(cell, group, grid_figures, grid)})
+            continue
         tables = assemble_group(group, chosen, grid_figures, grid)
         data["arcs"].append({
             "output": group.output, "input": group.input, "sense": group.sense, "when": group.when,
