@@ -96,6 +96,11 @@ class Run:
     timed_from: float = None
     slew: str = None
     label: str = ""
+    loaded: str = None
+
+    def watched(self, cell):
+        """The output that carries the load and is measured: the first, unless the run names another."""
+        return self.loaded or cell.outputs[0]
 
 
 @dataclass(frozen=True)
@@ -160,7 +165,8 @@ def header(cell, ports, corner, netlist, library, start, options=DELAY_OPTIONS):
     lines.extend(f"{source(pin)} {pin} 0 PWL(0 {corner.vdd * levels[pin]:g})" for pin in cell.inputs)
     lines.extend(f"{load_name(output)} {output} 0 1f" for output in cell.outputs)
     nets = [f"v({node(cell, net)})={corner.vdd * level:g}" for net, level in start.nets]
-    lines.append(".nodeset " + " ".join(nets))
+    if nets:
+        lines.append(".nodeset " + " ".join(nets))
     lines.append(options)
     return lines
 
@@ -199,7 +205,6 @@ def measures(cell, run, output, vdd, grid):
 
 def deck(cell, ports, corner, grid, netlist, library, start, runs, options=DELAY_OPTIONS):
     """One deck: every run starts from the stored state by a DC operating point with nodesets."""
-    output = cell.outputs[0]
     lines = header(cell, ports, corner, netlist, library, start, options)
     lines += ["", ".control", "set noaskquit"]
     levels = start.levels
@@ -207,7 +212,10 @@ def deck(cell, ports, corner, grid, netlist, library, start, runs, options=DELAY
         lines.append(f"echo run {index}")
         for pin in cell.inputs:
             lines.append(f"alter @{source(pin)}[pwl] = [ {pwl(pin, levels[pin], run.edges, corner.vdd)} ]")
+        output = run.watched(cell)
         lines.append(f"alter {load_name(output)} = {run.load:g}p")
+        if len(cell.outputs) > 1:
+            lines.extend(f"alter {load_name(other)} = {grid.loads[0]:g}p" for other in cell.outputs if other != output)
         lines.append(f"tran {run.step:.4g}n {run.end:.7g}n 0 {run.step:.4g}n")
         lines.extend(measures(cell, run, output, corner.vdd, grid))
         lines.append("destroy all")
@@ -272,7 +280,7 @@ def outcome(cell, start, run, values, vdd, where):
         found.energies[window.name] = -vdd * need(values, f"e_{window.name}", where)
         found.charges[window.name] = need(values, f"c_{window.name}", where)
         found.window_ends[window.name] = need(values, f"v_{window.name}", where)
-    for net, _ in start.nets:
+    for net in stage_nets(cell):
         found.ends[net] = need(values, f"z_{net.lower()}", where)
     return found
 

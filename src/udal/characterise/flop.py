@@ -16,7 +16,8 @@ class FlopError(Exception):
 
 @dataclass(frozen=True)
 class Flop:
-    """A flop of the cell table: one clock, one clear pin, data pins and one output that shows the state."""
+    """A flop: one clock, one clear pin, data pins and outputs that show the state. The first output is the
+    one the constraints watch; shows gives each output with whether it shows the state inverted."""
     clock: str
     clear: str
     clear_level: int
@@ -24,9 +25,14 @@ class Flop:
     output: str
     inverted: bool
     state: str
+    shows: tuple = ()
 
     def next_state(self, cell, stored, data):
         return int(expression.evaluate_function(cell.state.next_state, {**data, self.state: stored}))
+
+    def levels(self, stored):
+        """Every output's level with this stored bit."""
+        return {output: stored ^ int(inverted) for output, inverted in self.shows}
 
 
 def flop_of(cell):
@@ -43,19 +49,23 @@ def flop_of(cell):
     active = [level for level in (0, 1) if expression.evaluate_function(state.clear, {clear: level})]
     if len(active) != 1:
         raise FlopError(f"{cell.name}: the clear '{state.clear}' is not active at exactly one level of {clear}")
-    if len(cell.outputs) != 1:
-        raise FlopError(f"{cell.name}: a flop with {len(cell.outputs)} outputs is not handled")
-    output = cell.outputs[0]
-    shown = {stored: int(expression.evaluate_function(cell.functions[output], {state.name: stored}))
-             for stored in (0, 1)}
-    if shown[0] == shown[1]:
-        raise FlopError(f"{cell.name}: {output} does not show the state {state.name}")
+    shows = []
+    for output in cell.outputs:
+        names = expression.function_names(cell.functions[output])
+        if names != {state.name}:
+            raise FlopError(f"{cell.name}: {output} reads {sorted(names)}, not the state {state.name} alone")
+        shown = {stored: int(expression.evaluate_function(cell.functions[output], {state.name: stored}))
+                 for stored in (0, 1)}
+        if shown[0] == shown[1]:
+            raise FlopError(f"{cell.name}: {output} does not show the state {state.name}")
+        shows.append((output, bool(shown[0])))
+    output, inverted = shows[0]
     data = tuple(pin for pin in cell.inputs if pin not in (state.clocked_on, clear))
-    return Flop(state.clocked_on, clear, active[0], data, output, bool(shown[0]), state.name)
+    return Flop(state.clocked_on, clear, active[0], data, output, inverted, state.name, tuple(shows))
 
 
 def stage_nets(cell):
-    return list(dict.fromkeys(stage.output for stage in cell.stages))
+    return list(cell.nets)
 
 
 def step(cell, values, inputs):

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import truth
-from . import arcs, clocked, corners as corners_module, flop as flop_module, run as run_module, search
+from . import arcs, clocked, corners as corners_module, flop as flop_module, run as run_module, search, walk
 from .clocked import Edge, Run, Window
 from .deck import DeckError, ramp_of
 
@@ -144,7 +144,7 @@ def constraint_run(check, offset, slew_pin, slew_related, grid, load, wait):
     return Run(edges, load, end, clocked.CONSTRAINT_STEP_NS, timed_from=clock_time)
 
 
-def toggle_run(pin, start_level, slew, load, grid, slew_edge=None):
+def toggle_run(pin, start_level, slew, load, grid, slew_edge=None, loaded=None):
     """pin moves away from its start level and back, each edge given time to settle; windows a and b."""
     ramp = ramp_of(slew, grid)
     settle = clocked.settle_ns(load)
@@ -154,7 +154,8 @@ def toggle_run(pin, start_level, slew, load, grid, slew_edge=None):
     edges = (Edge(pin, first, 1 - start_level, ramp), Edge(pin, second, start_level, ramp))
     windows = (Window("a", first - ramp / 2, second - ramp / 2, pin, first),
                Window("b", second - ramp / 2, end, pin, second))
-    return Run(edges, load, end, clocked.delay_step(load, ramp), windows, timed_from=first, slew=slew_edge)
+    return Run(edges, load, end, clocked.delay_step(load, ramp), windows, timed_from=first, slew=slew_edge,
+               loaded=loaded)
 
 
 def inputs_after(start_inputs, edges, time):
@@ -179,7 +180,7 @@ class Job:
 
 
 def context(job, setting):
-    cell = run_module.cell_of(setting["table"], job.cell)
+    cell = run_module.setting_cell(setting, job.cell)
     corner = corners_module.Corner(**setting["corners"][job.corner])
     netlist = Path(setting["netlists"][job.cell]).resolve()
     return cell, corner, setting["grids"][job.corner], run_module.netlist_ports(netlist, job.cell), netlist, \
@@ -479,7 +480,7 @@ def hidden_plan(cell, flop, found):
     for stored in (0, 1):
         for data in standing_data(cell, flop, stored):
             key = first({flop.clear: live, flop.clock: 0, **data, flop.output: shown(flop, stored)})
-            plan.append((flop.clock, key, {**data, flop.clear: live, flop.output: shown(flop, stored)}))
+            plan.append((flop.clock, key, {**data, flop.clear: live, **flop.levels(stored)}))
     for data in arcs.input_states(list(flop.data)):
         key = first({flop.clear: active, flop.clock: 0, **data})
         plan.append((flop.clock, key, {**data, flop.clear: active}))
@@ -490,12 +491,12 @@ def hidden_plan(cell, flop, found):
                 want = {flop.clock: clock, pin: 0, **others, flop.clear: clear, flop.output: shown(flop, stored)}
                 when = {flop.clock: clock, **others, flop.clear: clear}
                 if clear == live:
-                    when[flop.output] = shown(flop, stored)
+                    when.update(flop.levels(stored))
                 plan.append((pin, first(want), when))
     for clock in (0, 1):
         for data in arcs.input_states(list(flop.data)):
             want = {flop.clock: clock, **data, flop.clear: live, flop.output: shown(flop, 0)}
-            plan.append((flop.clear, first(want), {flop.clock: clock, **data, flop.output: shown(flop, 0)}))
+            plan.append((flop.clear, first(want), {flop.clock: clock, **data, **flop.levels(0)}))
     return plan
 
 
@@ -514,29 +515,43 @@ def clock_start(cell, flop, found, stored):
     return flop_module.matching(cell, flop, want, found)[0][0]
 
 
-def plan_jobs(cell, flop, corner, grid, found):
+def output_key(key, output, flop):
+    """A job key of the first output as it is, and of another output with the output's name added."""
+    return key if output == flop.output else f"{key} {output}"
+
+
+def edge_of(flop, output, stored):
+    """The edge an output makes when the stored bit leaves this level."""
+    return "rise" if flop.levels(stored)[output] == 0 else "fall"
+
+
+def plan_jobs(cell, flop, corner, grid, found, constraints=True):
     """Every job of one flop at one corner but the clear arc's grids, which follow its probes."""
     live = 1 - flop.clear_level
     jobs = []
     by_start = {}
-    for check, states in checks(cell, flop, found):
+    for check, states in (checks(cell, flop, found) if constraints else []):
         for index, key in enumerate(states):
             by_start.setdefault(key, []).append((check, index))
     for number, (key, entries) in enumerate(by_start.items()):
         jobs.append(Job(cell.name, corner.name, f"checks {number}", "constraint", (freeze_start(cell, key),),
                         checks=tuple(entries)))
-    # Clock to output from each stored bit, with data that moves it
-    for stored in (0, 1):
-        edge = "rise" if shown(flop, stored) == 0 else "fall"
-        start = freeze_start(cell, clock_start(cell, flop, found, stored))
-        for row, slew in enumerate(grid.slews):
-            runs = tuple(labelled(toggle_run(flop.clock, 0, slew, load, grid, edge), f"slew {slew} load {load}")
-                         for load in grid.loads)
-            jobs.append(Job(cell.name, corner.name, f"clock {edge} {row}", "runs", (start,), runs))
+    # Clock to each output from each stored bit, with data that moves it
+    for output, _ in flop.shows:
+        loaded = None if output == flop.output else output
+        for stored in (0, 1):
+            edge = edge_of(flop, output, stored)
+            start = freeze_start(cell, clock_start(cell, flop, found, stored))
+            for row, slew in enumerate(grid.slews):
+                runs = tuple(labelled(toggle_run(flop.clock, 0, slew, load, grid, edge, loaded),
+                                      f"slew {slew} load {load}") for load in grid.loads)
+                jobs.append(Job(cell.name, corner.name, output_key(f"clock {edge} {row}", output, flop), "runs",
+                                (start,), runs))
     # Clear: every stored-1 state, probed at the corners and the centre of the grid
     for index, key in enumerate(clear_states(cell, flop, found)):
-        runs = tuple(labelled(toggle_run(flop.clear, live, grid.slews[row], grid.loads[column], grid, "fall"),
-                              f"probe {row},{column}") for row, column in run_module.probe_points(grid))
+        runs = tuple(labelled(toggle_run(flop.clear, live, grid.slews[row], grid.loads[column], grid,
+                                         edge_of(flop, flop.output, 1)), f"probe {row},{column}")
+                     for row, column in run_module.probe_points(grid))
         jobs.append(Job(cell.name, corner.name, f"probe {index}", "runs", (freeze_start(cell, key),), runs))
     for index, (pin, key, _) in enumerate(hidden_plan(cell, flop, found)):
         level = dict(key)[pin]
@@ -554,17 +569,20 @@ def clear_grid_jobs(cell, flop, corner, grid, indices, found):
     states = clear_states(cell, flop, found)
     live = 1 - flop.clear_level
     jobs = []
-    for index in indices:
-        for row, slew in enumerate(grid.slews):
-            runs = tuple(labelled(toggle_run(flop.clear, live, slew, load, grid, "fall"), f"slew {slew} load {load}")
-                         for load in grid.loads)
-            jobs.append(Job(cell.name, corner.name, f"clear {index} {row}", "runs",
-                            (freeze_start(cell, states[index]),), runs))
+    for output, _ in flop.shows:
+        loaded = None if output == flop.output else output
+        edge = edge_of(flop, output, 1)
+        for index in indices:
+            for row, slew in enumerate(grid.slews):
+                runs = tuple(labelled(toggle_run(flop.clear, live, slew, load, grid, edge, loaded),
+                                      f"slew {slew} load {load}") for load in grid.loads)
+                jobs.append(Job(cell.name, corner.name, output_key(f"clear {index} {row}", output, flop), "runs",
+                                (freeze_start(cell, states[index]),), runs))
     return jobs
 
 
 def move_delay(job, run, result, vdd, output):
-    """Delay of the output's one clean move in a run that must move it; SequentialError otherwise."""
+    """Delay of the watched output's one clean move in a run that must move it; SequentialError otherwise."""
     stored_output = job.starts[0].net_levels[output]
     delay = clocked.moved(result, run.timed_from, stored_output, vdd)
     if delay is None or result.slew is None:
@@ -638,8 +656,10 @@ class Tracker:
               flush=True)
 
 
-def characterise_flops(cells, corners, setting, out, count):
-    """Characterise each flop at each corner and write its results file; returns the paths written."""
+def characterise_flops(cells, corners, setting, out, count, constraints=True):
+    """Characterise each flop at each corner and write its results file; returns the paths written.
+
+    Without constraints the setup, hold, recovery, removal and pulse-width tables are left out."""
     grids = {corner.name: corners_module.read_grid(corner) for corner in corners}
     cgrids = {name: corners_module.read_constraint_grid(grid) for name, grid in grids.items()}
     setting = dict(setting, grids=grids, constraint_grids=cgrids,
@@ -649,12 +669,12 @@ def characterise_flops(cells, corners, setting, out, count):
     for cell in cells:
         try:
             flop = flop_module.flop_of(cell)
-            found = flop_module.reachable(cell, flop)
-        except flop_module.FlopError as error:
+            found = states_of(cell, flop, corners[0], grids[corners[0].name], setting, count)
+        except (flop_module.FlopError, walk.WalkError) as error:
             raise SequentialError(str(error)) from error
         flops[cell.name] = (cell, flop, found)
         for corner in corners:
-            first += plan_jobs(cell, flop, corner, grids[corner.name], found)
+            first += plan_jobs(cell, flop, corner, grids[corner.name], found, constraints)
     # The constraint searches are the longest: start them first
     first.sort(key=lambda job: job.kind != "constraint")
     tracker = Tracker(first)
@@ -697,12 +717,25 @@ def characterise_flops(cells, corners, setting, out, count):
         for corner in corners:
             mine = {job: result for job, result in results.items() if (job.cell, job.corner) == (name, corner.name)}
             data = results_of(cell, flop, found, corner, grids[corner.name], cgrids[corner.name], mine,
-                              choices[(name, corner.name)], setting)
+                              choices[(name, corner.name)], setting, constraints)
             path = Path(out) / corner.name / f"{name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(data, indent=1) + "\n")
             written.append(path)
     return written
+
+
+def states_of(cell, flop, corner, grid, setting, count):
+    """The reachable states of a flop: walked at switch level through the stages of a table cell, and on
+    the extracted netlist for a described cell, whose states do not depend on the corner."""
+    if cell.stages:
+        return flop_module.reachable(cell, flop)
+    inputs = {pin: 0 for pin in cell.inputs}
+    inputs[flop.clear] = flop.clear_level
+    library = truth.kit_file(None, run_module.MODEL_LIBRARY)
+    walker = walk.Walker(cell, corner, grid, setting["netlists"][cell.name], library,
+                         Path(setting["work"]) / corner.name / cell.name / "walk")
+    return walk.walk(cell, inputs, walker, count)
 
 
 # Results
@@ -713,10 +746,11 @@ def state_key(levels, names):
 
 class Energies:
     """Internal energy of a window: the supply's energy less each state's DC leakage and less the CV² of
-    the output load where the output rises in the window."""
+    the load of each output that rises in the window. The levels given are the first output's; an output
+    other than the run's loaded one sits on the smallest load."""
 
-    def __init__(self, cell, flop, leakages, vdd):
-        self.cell, self.flop, self.leakages, self.vdd = cell, flop, leakages, vdd
+    def __init__(self, cell, shows, leakages, vdd, smallest=None):
+        self.cell, self.shows, self.leakages, self.vdd, self.smallest = cell, shows, leakages, vdd, smallest
 
     def leakage(self, inputs, output_level):
         key = (state_key(inputs, self.cell.inputs), output_level)
@@ -729,14 +763,20 @@ class Energies:
         after = inputs_after(start.inputs, run.edges, window.switch)
         leaked = (self.leakage(before, output_before) * (window.switch - window.start)
                   + self.leakage(after, output_after) * (window.end - window.switch))
-        charged = run.load * PF_TO_FARADS * self.vdd ** 2 if output_after > output_before else 0.0
+        charged = 0.0
+        for output, inverted in self.shows:
+            flipped = int(inverted != self.shows[0][1])
+            if output_after ^ flipped > output_before ^ flipped:
+                load = run.load if output == run.watched(self.cell) else self.smallest
+                charged += load * PF_TO_FARADS * self.vdd ** 2
         return (result.energies[window.name] - charged) * JOULES_TO_PJ - leaked * PW_NS_TO_PJ
 
 
-def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting):
+def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting, constraints=True):
     output = cell.outputs[0]
     vdd = corner.vdd
-    width, height = run_module.lef_size(Path(setting["lef"].format(cell=cell.name)))
+    width, height = setting["sizes"][cell.name] if cell.name in setting.get("sizes", {}) else \
+        run_module.lef_size(Path(setting["lef"].format(cell=cell.name)))
     leak_job = next(job for job in results if job.kind == "leakage")
     leakages = {}
     leakage_items = []
@@ -744,23 +784,26 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting)
         inputs = start.levels
         level = start.net_levels[output]
         leakages[(state_key(inputs, cell.inputs), level)] = value
-        leakage_items.append({"when": arcs.state_text({**inputs, output: level}), "value": round(value, 4)})
-    energies = Energies(cell, flop, leakages, vdd)
+        shown_levels = {name: start.net_levels[name] for name in cell.outputs}
+        leakage_items.append({"when": arcs.state_text({**inputs, **shown_levels}), "value": round(value, 4)})
+    energies = Energies(cell, flop.shows, leakages, vdd, grid.loads[0])
     by_key = {job.key: job for job in results}
+    # Every output shows the stored bit, so an edge that moves it moves them all and they share its energy
+    moving = len(flop.shows)
 
-    def grid_tables(prefix):
+    def grid_tables(prefix, watched=output):
         delay, slew, energy = [], [], []
         for row in range(len(grid.slews)):
-            job = by_key[f"{prefix} {row}"]
+            job = by_key[output_key(f"{prefix} {row}", watched, flop)]
             delay.append([]), slew.append([]), energy.append([])
             start = job.starts[0]
             stored_output = start.net_levels[output]
             for run, result in zip(job.runs, results[job]):
-                delay[-1].append(round(move_delay(job, run, result, vdd, output), 6))
+                delay[-1].append(round(move_delay(job, run, result, vdd, watched), 6))
                 slew[-1].append(round(result.slew, 6))
-                clocked.settled_at(result, "a", 1 - stored_output, vdd, f"{job.key} {run.label}")
+                clocked.settled_at(result, "a", 1 - start.net_levels[watched], vdd, f"{job.key} {run.label}")
                 energy[-1].append(round(energies.internal(run, result, run.windows[0], start, stored_output,
-                                                          1 - stored_output), 8))
+                                                          1 - stored_output) / moving, 8))
         return delay, slew, energy
 
     data = {
@@ -768,39 +811,46 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting)
         "simulator": run_module.SIMULATOR, "area_um2": round(width * height, 4), "width_um": width,
         "height_um": height,
         "inputs": list(cell.inputs), "outputs": list(cell.outputs),
-        "functions": {output: run_module.liberty_function(cell.functions[output])},
+        "functions": {name: run_module.liberty_function(cell.functions[name]) for name in cell.outputs},
         "ff": {"name": flop.state, "clocked_on": flop.clock,
                "next_state": run_module.liberty_function(cell.state.next_state),
                "clear": run_module.liberty_function(cell.state.clear)},
         "index_1": list(grid.slews), "index_2": list(grid.loads), "thresholds": grid.thresholds,
         "constraint_index_1": list(cgrid.pin_slews), "constraint_index_2": list(cgrid.related_slews),
-        "width_index_1": list(cgrid.width_slews), "criterion": CRITERION, "arcs": [], "hidden": [],
-        "constraints": [],
+        "width_index_1": list(cgrid.width_slews), "criterion": CRITERION if constraints else None, "arcs": [],
+        "hidden": [], "constraints": [],
     }
-    rise = grid_tables("clock rise")
-    fall = grid_tables("clock fall")
-    data["arcs"].append({"output": output, "input": flop.clock, "timing_type": "rising_edge", "sense": "non_unate",
-                         "when": None, "cell_rise": rise[0], "rise_transition": rise[1], "rise_power": rise[2],
-                         "cell_fall": fall[0], "fall_transition": fall[1], "fall_power": fall[2]})
     chosen, by_point = choice
     states = clear_states(cell, flop, found)
     indices = [chosen] if chosen is not None else list(range(len(states)))
-    tables = {index: grid_tables(f"clear {index}") for index in indices}
-    delay, slew, energy = [], [], []
-    for row in range(len(grid.slews)):
-        delay.append([]), slew.append([]), energy.append([])
-        for column in range(len(grid.loads)):
-            index = arcs.slowest([(index, tables[index][0][row][column]) for index in indices])
-            delay[-1].append(tables[index][0][row][column])
-            slew[-1].append(tables[index][1][row][column])
-            energy[-1].append(tables[index][2][row][column])
-    data["arcs"].append({
-        "output": output, "input": flop.clear, "timing_type": "clear",
-        "sense": "positive_unate" if flop.clear_level == 0 else "negative_unate", "when": None,
-        "states": [dict(states[index]) for index in range(len(states))],
-        "chosen": None if chosen is None else dict(states[chosen]),
-        "probes": {f"{row},{column}": [round(delay, 6) for _, delay in delays] for (row, column), delays in by_point.items()},
-        "cell_fall": delay, "fall_transition": slew, "fall_power": energy})
+    for watched, _ in flop.shows:
+        rise = grid_tables("clock rise", watched)
+        fall = grid_tables("clock fall", watched)
+        data["arcs"].append({"output": watched, "input": flop.clock, "timing_type": "rising_edge",
+                             "sense": "non_unate", "when": None, "cell_rise": rise[0], "rise_transition": rise[1],
+                             "rise_power": rise[2], "cell_fall": fall[0], "fall_transition": fall[1],
+                             "fall_power": fall[2]})
+
+        # Clear: an output that falls has a clear arc, one that rises a preset arc
+        edge = edge_of(flop, watched, 1)
+        tables = {index: grid_tables(f"clear {index}", watched) for index in indices}
+        delay, slew, energy = [], [], []
+        for row in range(len(grid.slews)):
+            delay.append([]), slew.append([]), energy.append([])
+            for column in range(len(grid.loads)):
+                index = arcs.slowest([(index, tables[index][0][row][column]) for index in indices])
+                delay[-1].append(tables[index][0][row][column])
+                slew[-1].append(tables[index][1][row][column])
+                energy[-1].append(tables[index][2][row][column])
+        data["arcs"].append({
+            "output": watched, "input": flop.clear, "timing_type": "clear" if edge == "fall" else "preset",
+            "sense": "positive_unate" if (flop.clear_level == 0) == (edge == "fall") else "negative_unate",
+            "when": None,
+            "states": [dict(states[index]) for index in range(len(states))],
+            "chosen": None if chosen is None else dict(states[chosen]),
+            "probes": {f"{row},{column}": [round(delay, 6) for _, delay in delays]
+                       for (row, column), delays in by_point.items()},
+            f"cell_{edge}": delay, f"{edge}_transition": slew, f"{edge}_power": energy})
 
     # Hidden energy, and the charge of each input at the smallest slew
     charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
@@ -838,9 +888,11 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting)
                 charges[flop.clock]["fall"].append(abs(result.charges["b"]) / vdd * FARADS_TO_PF)
         data_levels = moving_data(cell, flop, stored)
         after_stored = flop.next_state(cell, stored, data_levels)
-        data["hidden"].append({"pin": flop.clock, "when": arcs.state_text(
-            {**data_levels, flop.clear: 1 - flop.clear_level, output: shown(flop, after_stored)}),
-            "rise_power": None, "fall_power": fall_power})
+        when = arcs.state_text({**data_levels, flop.clear: 1 - flop.clear_level, **flop.levels(after_stored)})
+        # Where the state after the move is one of the idle cycle's, as in a D flop, its fall is given there
+        if any(item["pin"] == flop.clock and item["when"] == when for item in data["hidden"]):
+            continue
+        data["hidden"].append({"pin": flop.clock, "when": when, "rise_power": None, "fall_power": fall_power})
     data["pins"] = {}
     for pin in cell.inputs:
         if not charges[pin]["rise"] or not charges[pin]["fall"]:
