@@ -39,7 +39,7 @@ def header(data, library):
     slews, loads = data["index_1"], data["index_2"]
     lines = [
         f"library ({library}) {{",
-        f'  comment : "udal cell {data["cell"]} at {corner["name"]}, from {data["netlist"]} with {data["simulator"]}";',
+        f'  comment : "{origin(data)} at {corner["name"]}, from {data["netlist"]} with {data["simulator"]}";',
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1,pf);",
         '  current_unit : "1uA";',
@@ -100,6 +100,13 @@ def header(data, library):
     return lines
 
 
+def origin(data):
+    """The cell's name, with the Liberty file that described it where the cell table did not."""
+    if data.get("described_by"):
+        return f"cell {data['cell']} described by {data['described_by']}"
+    return f"udal cell {data['cell']}"
+
+
 def library_name(data):
     return f"udal_{data['cell']}_{data['corner']['name']}"
 
@@ -111,14 +118,21 @@ def write(data, generator="udal.characterise"):
              f"{data['netlist']}, do not edit */"]
     if data.get("criterion"):
         lines.append(f"/* Constraints: {data['criterion']} */")
+    if data.get("note"):
+        lines.append(f"/* {data['note']} */")
     lines.append("")
     lines += header(data, library_name(data))
+    gate = data.get("clock_gate")
     lines += [f"  cell ({data['cell']}) {{",
               f"    area : {number(data['area_um2'])};",
               f"    cell_leakage_power : {number(data['cell_leakage_power'])};"]
+    if gate:
+        lines.append(f'    clock_gating_integrated_cell : "{gate["kind"]}";')
     for item in data["leakage"]:
-        lines += ["    leakage_power () {", f"      value : {number(item['value'])};",
-                  f'      when : "{item["when"]}";', "    }"]
+        lines += ["    leakage_power () {", f"      value : {number(item['value'])};"]
+        if item["when"]:
+            lines.append(f'      when : "{item["when"]}";')
+        lines.append("    }")
     if data.get("ff"):
         ff = data["ff"]
         lines += [f"    ff ({ff['name']},{ff['name']}N) {{", f'      clocked_on : "{ff["clocked_on"]}";',
@@ -126,11 +140,18 @@ def write(data, generator="udal.characterise"):
         if ff.get("clear"):
             lines.append(f'      clear : "{ff["clear"]}";')
         lines.append("    }")
+    if gate:
+        lines += statetable_lines(gate)
 
     for output in data["outputs"]:
-        lines += [f"    pin ({output}) {{", "      direction : output;",
-                  f'      function : "{data["functions"][output]}";',
-                  f"      max_capacitance : {number(loads[-1])};"]
+        lines += [f"    pin ({output}) {{", "      direction : output;"]
+        if gate and output == gate["output"]:
+            lines += ["      clock_gate_out_pin : true;", f'      state_function : "{data["functions"][output]}";']
+        else:
+            lines.append(f'      function : "{data["functions"][output]}";')
+        if output in data.get("three_state", {}):
+            lines.append(f'      three_state : "{data["three_state"][output]}";')
+        lines.append(f"      max_capacitance : {number(loads[-1])};")
         arcs = [arc for arc in data["arcs"] if arc["output"] == output]
         for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc["input"]}";',
@@ -144,6 +165,8 @@ def write(data, generator="udal.characterise"):
                     lines += table(name, template, arc[name], slews, loads, 8)
             lines.append("      }")
         for arc in arcs:
+            if not any(name in arc for name, _ in POWERS):
+                continue
             lines += ["      internal_power () {", f'        related_pin : "{arc["input"]}";']
             if arc["when"]:
                 lines.append(f'        when : "{arc["when"]}";')
@@ -153,12 +176,16 @@ def write(data, generator="udal.characterise"):
             lines.append("      }")
         lines.append("    }")
 
-    clock = data.get("ff", {}).get("clocked_on")
+    clock = gate["clock"] if gate else data.get("ff", {}).get("clocked_on")
     for pin in data["inputs"]:
         figures = data["pins"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
         if pin == clock:
             lines.append("      clock : true;")
+        if gate and pin == gate["clock"]:
+            lines.append("      clock_gate_clock_pin : true;")
+        if gate and pin == gate["enable"]:
+            lines.append("      clock_gate_enable_pin : true;")
         lines += [f"      capacitance : {number(figures['capacitance'])};",
                   f"      rise_capacitance : {number(figures['rise_capacitance'])};",
                   f"      fall_capacitance : {number(figures['fall_capacitance'])};",
@@ -177,6 +204,19 @@ def write(data, generator="udal.characterise"):
         lines.append("    }")
     lines += ["  }", "}"]
     return "\n".join(lines) + "\n"
+
+
+def statetable_lines(gate):
+    """The latch of a clock gate as a statetable with an internal pin, every input vector on a row."""
+    table = gate["statetable"]
+    rows = []
+    for vector, level in table["rows"]:
+        inputs = " ".join("H" if bit else "L" for bit in vector)
+        rows.append(f"{inputs} : - : {'N' if level is None else 'LH'[level]}")
+    return [f'    statetable ("{" ".join(table["inputs"])}", "{table["node"]}") {{',
+            f'      table : "{", ".join(rows)}";', "    }",
+            f"    pin ({table['node']}) {{", "      direction : internal;",
+            f'      internal_node : "{table["node"]}";', "    }"]
 
 
 def constraint_groups(data, pin):
