@@ -280,7 +280,7 @@ def outcome(cell, start, run, values, vdd, where):
         found.energies[window.name] = -vdd * need(values, f"e_{window.name}", where)
         found.charges[window.name] = need(values, f"c_{window.name}", where)
         found.window_ends[window.name] = need(values, f"v_{window.name}", where)
-    for net in stage_nets(cell):
+    for net, _ in start.nets:
         found.ends[net] = need(values, f"z_{net.lower()}", where)
     return found
 

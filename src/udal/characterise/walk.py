@@ -83,12 +83,16 @@ class Walker:
         try:
             log = truth.run_ngspice(text, folder)
             values = clocked.parse(log, len(runs))
-            outcomes = [clocked.outcome(self.cell, start, run, values[index], self.corner.vdd,
-                                        f"{where} run {index}") for index, run in enumerate(runs)]
+            for index, run in enumerate(runs):
+                clocked.outcome(self.cell, start, run, values[index], self.corner.vdd, f"{where} run {index}")
+                missing = [net for net in stage_nets(self.cell) if f"z_{net.lower()}" not in values[index]]
+                if missing:
+                    raise DeckError(f"run {index}: the end level of {', '.join(missing)} was not measured")
         except (truth.TruthError, DeckError) as error:
             raise WalkError(f"{where}: {error}") from error
-        return {pin: digits(self.cell, outcome.ends, self.corner.vdd, f"{where}, {run.label}")
-                for pin, run, outcome in zip(pins, runs, outcomes)}
+        return {pin: digits(self.cell, {net: values[index][f"z_{net.lower()}"] for net in stage_nets(self.cell)},
+                            self.corner.vdd, f"{where}, {run.label}")
+                for index, (pin, run) in enumerate(zip(pins, runs))}
 
 
 def flips_of(walker, item):
