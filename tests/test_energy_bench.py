@@ -313,7 +313,7 @@ def test_sizing_deck_stops_early_and_measures_nothing():
     run = stimulus.build(16)
     ports, paths = bench.load_ports(STANDINS)
     text = bench.deck_text(run, ports, STANDINS / "header.spice", paths, VDD, "sizing", stop=100.0)
-    assert "tran 0.02n 100n 0 1.0n" in text
+    assert "tran 0.02n 100n 0 5.0n" in text
     assert "meas" not in text
 
 

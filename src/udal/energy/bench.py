@@ -15,7 +15,9 @@ ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER",
 NETLISTS = "build/energy"
 RAMP_NS = 0.05
 STEP_NS = 0.02
-MAX_STEP_NS = 1.0
+# The step grows to 5 ns only where nothing switches, and a one-pulse run gave the same energies to 5 digits as
+# with 1 ns, in 60% of the time
+MAX_STEP_NS = 5.0
 OUTPUT_LOAD_FF = 10.0
 # Gear integration, because the trapezoidal rule leaves ringing in the supply currents at rest. A reltol of
 # 1e-4 runs in about half the time of 1e-5 and moves no figure by more than 1% (doc/energy.md). The fill cells

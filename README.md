@@ -27,6 +27,8 @@ What the project cannot install for you must be on your PATH: Python 3.11 as `py
 | `make views` | copies the views just built over the committed ones in cdl/, mag/, lef/, lib/, verilog/ and doc/datasheets/, and the area report over doc/kit_comparison.md |
 | `make check` | runs the conduction check of every stage |
 | `make blocktest` | runs both routed netlists of the pixel counter against its RTL in Icarus Verilog, each with its typical and its slow SDF (see "Block test" below); `BLOCK_OWN_NETLIST`, `BLOCK_OWN_SDF`, `BLOCK_OWN_SLOW_SDF`, `BLOCK_KIT_NETLIST`, `BLOCK_KIT_SDF` and `BLOCK_KIT_SLOW_SDF` name other files |
+| `make kitcells` | extracts the kit cells of both routed netlists with `signoff extract`, characterises them at typ_1p20V_25C with the project's characteriser, without constraint tables, and writes build/energy/lib/typ_1p20V_25C/CELL.lib |
+| `make estimate` | compares the energy bench's typical figures from the last signoff run with OpenSTA's power report on both routed netlists, with the activity of a gate-level run of the same stimulus and the project's Liberty of every cell (see doc/energy.md, section "Second estimate"); it needs OpenSTA's `sta` on your PATH, and `make test` does not run it |
 | `.ci/run` | what CI runs on a clean clone: checks for the tools above on a plain PATH, then runs `make test` with that PATH and an empty HOME |
 
 `signoff` is a tool this project needs and does not contain. It judges DRC, LVS, extraction, LEF, abutment, originality, the Liberty and Verilog models against fresh ngspice runs, and the rebuilt views. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the library is not released while that list holds a row.
