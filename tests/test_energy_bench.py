@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from udal import pulsebench
 from udal.energy import bench, extract, sizing, stimulus
 from udal.energy.bench import BenchError
 from udal.energy.stimulus import StimulusError
@@ -199,7 +200,7 @@ def test_kit_figure_of_zero_fails():
 
 
 def test_environment_without_signoff_fails(monkeypatch):
-    for name in bench.ENVIRONMENT:
+    for name in pulsebench.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(BenchError, match="signoff runs this bench"):
         bench.environment()

@@ -464,6 +464,20 @@ def run_corner(sdf, corner):
     return corner
 
 
+def echoed_run(command, folder, log_name="sim.log"):
+    """Run a simulation in its folder, echoing and logging each line, and return its status and lines."""
+    lines = []
+    with open(Path(folder) / log_name, "w") as log:
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
+        for line in process.stdout:
+            log.write(line)
+            line = line.rstrip("\n")
+            lines.append(line)
+            print(line, flush=True)
+        status = process.wait()
+    return status, lines
+
+
 def simulate(netlist, top, sdf, folder, corner=None):
     corner = run_corner(sdf, corner)
     iverilog, vvp = tool(IVERILOG), tool(VVP)
@@ -491,15 +505,7 @@ def simulate(netlist, top, sdf, folder, corner=None):
     command = [vvp, "-n", str(folder / "sim.vvp"), "-sdf-warn"]
     if converted is not None:
         command.append(f"+corner={corner}")
-    lines = []
-    with open(folder / "sim.log", "w") as log:
-        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
-        for line in process.stdout:
-            log.write(line)
-            line = line.rstrip("\n")
-            lines.append(line)
-            print(line, flush=True)
-        status = process.wait()
+    status, lines = echoed_run(command, folder)
     if status != 0:
         raise BlockTestError(f"vvp ended with status {status}")
     return judge(lines, converted is not None, DELAY_NAMES, corner)

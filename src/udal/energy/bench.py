@@ -1,17 +1,15 @@
 # Energy bench of the two pixel counters
 
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import truth
+from .. import pulsebench, truth
 from . import stimulus as stimulus_module
 from .extract import BUFFER, VERSIONS, subcircuits
 
-ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 NETLISTS = "build/energy"
 RAMP_NS = 0.05
 STEP_NS = 0.02
@@ -307,20 +305,11 @@ def load_ports(folder):
 
 
 def environment():
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
-    found = {name: os.environ[name] for name in ENVIRONMENT}
+    """The corner that signoff gives the bench, as the pulse bench reads it."""
     try:
-        vdd = float(found["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD '{found['SIGNOFF_VDD']}' is not a number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD {vdd} is not a supply")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(found[name]).is_file():
-            raise BenchError(f"{name} {found[name]} is missing")
-    return found, vdd
+        return pulsebench.environment()
+    except pulsebench.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
 def run(stimulus, header, folder, vdd, title, cells, netlists=NETLISTS):

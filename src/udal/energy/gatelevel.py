@@ -322,16 +322,7 @@ def run(folder, stimulus, work="build/block", netlists=None, sdfs=None):
     print(f"energy gate-level: compiled, typical SDF on {', '.join(annotated) or 'no version'}", flush=True)
 
     # Run and echo the testbench's lines
-    lines = []
-    with open(folder / "sim.log", "w") as log:
-        process = subprocess.Popen([str(vvp), "-n", str(folder / "sim.vvp"), "-sdf-warn"], stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, cwd=folder)
-        for line in process.stdout:
-            log.write(line)
-            line = line.rstrip("\n")
-            lines.append(line)
-            print(line, flush=True)
-        status = process.wait()
+    status, lines = blocktest.echoed_run([str(vvp), "-n", str(folder / "sim.vvp"), "-sdf-warn"], folder)
     if status != 0:
         raise GateLevelError(f"vvp ended with status {status}")
     faults = [line for line in lines if line.startswith(blocktest.SDF_FAULTS)]
