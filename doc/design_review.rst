@@ -25,7 +25,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - Counted simulations times measured seconds put characterisation at about 30 minutes on 8 cores against 10 budgeted, and 256 increments of two counters at over 15 minutes per corner.
      - blocks sign-off
      - Budgets are counted simulations times measured time, at 8 cores with an estimate for 2. One ngspice process per arc with a ``.control`` loop, bisection started from the neighbouring point, side states found at the table's corners, capacitance-only extraction and a 64-pulse window.
-     - Characterisation of the three combinational central cells at both corners runs 8476 transients and 88 operating points in 106 ngspice processes, in 182 s on 8 cores (``make views``, 24 minutes of processor time, so about 12 minutes on 2 cores). Each process loads the models once and runs its transients from a ``.control`` list, and a side state is swept over the whole table only where the probes at the table's corners and centre disagree. The cell build and ``signoff run`` are timed in the closing note of each issue. The constraint searches of ud_tffr_1, with every value tried again at the largest load, took 5092 transients in 327 s on 8 workers for both corners (38 minutes of processor time). Not covered yet: the energy bench (plan:bench:counter_energy).
+     - Characterisation of the three combinational central cells at both corners runs 8476 transients and 88 operating points in 106 ngspice processes, in 182 s on 8 cores (``make views``, 24 minutes of processor time, so about 12 minutes on 2 cores). Each process loads the models once and runs its transients from a ``.control`` list, and a side state is swept over the whole table only where the probes at the table's corners and centre disagree. The cell build and ``signoff run`` are timed in the closing note of each issue. The constraint searches of ud_tffr_1, with every value tried again at the largest load, took 5092 transients in 327 s on 8 workers for both corners (38 minutes of processor time). The energy bench of both extracted blocks takes 16 pulses, one every 4 periods, and about 23 minutes per corner in CI, the two corners side by side. Not covered yet: the bench's budget of 8 minutes per corner and CI within 60 minutes on 2 cores (plan:budget:counter_energy).
    * - 3
      - At count 0x7F a DISC pulse 0.5 ns before a CLK rise at the slow corner reaches bit 0 at once and bit 7 up to 1.4 ns later, so the count becomes 0x00; a latch cleared only by read-out counts one pulse on every clock.
      - wrong result
@@ -65,7 +65,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - With internal energy on output arcs only, a flop's CLK pin carries none, and the kit's dfrbp_1 tables include load energy, so a Liberty sum reads 1.57 times the simulated counter.
      - blocks sign-off
      - Hidden energy on every input pin under ``when`` conditions. The second estimate of the bench sums the project's own characterisation of every cell used, kit cells included.
-     - For the combinational central cells, every input carries hidden energy under a ``when`` for each side state in which no output switches, and signoff's arcs check compares each pin's rise plus fall energy with ngspice within a factor of 1.35 at both corners. Each half of a characterisation run starts from a DC operating point, so a node left floating by the previous edge starts from where leakage leaves it. Not covered yet: the CLK pin of a flop (plan:cell:ud_tffr_1) and the bench's second estimate (plan:bench:counter_energy).
+     - For the combinational central cells, every input carries hidden energy under a ``when`` for each side state in which no output switches, and signoff's arcs check compares each pin's rise plus fall energy with ngspice within a factor of 1.35 at both corners. Each half of a characterisation run starts from a DC operating point, so a node left floating by the previous edge starts from where leakage leaves it. ud_tffr_1 carries hidden energy on CLK for the idle cycle, with the item at slow_1p08V_125C on signoff/pending. The energy bench's second estimate (``make estimate``, doc/energy.md) characterises the 22 kit cells of both routed netlists with the project's characteriser on ``signoff extract`` netlists and has OpenSTA report power from a gate-level run of the bench's stimulus, using no number of the kit's Liberty. Run once on the build of ``.ci/run`` of commit 065f18d, it gave 1601 and 2170 fJ per increment against the bench's 2237 and 3027 fJ, 0.716 and 0.717 of them, within the factor of 1.5, and tests/test_energy_estimate.py shows that the comparison fails when either side is halved. It is not run in CI.
    * - 11
      - signoff compares the capacitance of input pins only, so a three-state output capacitance taken with the driver on passes every check.
      - blocks sign-off
@@ -75,7 +75,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - The flow's fill list includes decap_4 and decap_8; one decap_8 leaks more than a dfrbp_1, so the leakage ratio measures die area.
      - wrong result
      - Both blocks list only the kit's fill cells as fillers.
-     - ``FILL_CELLS`` in block/flow/common.mk lists sg13g2_fill_1, _2, _4 and _8 for both versions. ``make block`` (``python -m udal.blocksummary``) reads the placed cells of each version's final DEF and fails on any physical-only cell that is not one of those four, in every CI run; tests/test_blocksummary.py, test_decap_cell_fails, gives it a decap_4. The leakage comparison itself waits for the energy bench (plan:bench:counter_energy)
+     - ``FILL_CELLS`` in block/flow/common.mk lists sg13g2_fill_1, _2, _4 and _8 for both versions. ``make block`` (``python -m udal.blocksummary``) reads the placed cells of each version's final DEF and fails on any physical-only cell that is not one of those four, in every CI run; tests/test_blocksummary.py, test_decap_cell_fails, gives it a decap_4. The extracted blocks hold no physical-only device. The second estimate's sum of the characterised leakage of every instance gave 14.46 and 13.06 nW against the bench's 16.15 and 15.71 nW at typ_1p20V_25C, 0.895 and 0.831 of them, within the factor of 1.5, run once on the build of ``.ci/run`` of commit 065f18d
    * - 13
      - With CLK edges at 0 and 10 ns and DISC pulses at 2 and 6 ns, the DISC toggle flop goes to 1 and back to 0 before the edge at 10 ns, so the synchroniser sees no change and both hits are lost, while HIT is set. Any even number of pulses between two edges is lost.
      - wrong result

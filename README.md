@@ -55,7 +55,7 @@ width_um = 3.36
 | ud_fa_1 | CO = maj(A, B, CI), S = A⊕B⊕CI | 28 | 10.08 x 3.78 | as ud_a2oa21oi_1; CO_N and S_N are wired partly on Metal2 |
 | ud_tffr_1 | Q toggles on a rising CLK edge when T = 1; RESET_B low clears Q | 42 | 18.72 x 3.78 | drawn and characterised; signed off in drc, lvs, pex, lef, abutment, original, rebuilt, routed, logic, liberty and its toggle, idle-energy and minimum-pulse benches, and in arcs but for the CLK energy item at slow_1p08V_125C under signoff/pending; every pin reachable at all 28 placements; six inner nets are wired partly on Metal2, and no pin is |
 
-Every cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v; ud_tffr_1's model adds timing checks. The four cells are placed and routed beside the kit's cells in the pixel counter block (doc/block.md), whose routed GDS signoff's routed check judges in DRC and LVS. The remaining cells of the specification (ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1) and the energy bench are not built yet. Each has a row in signoff/pending.
+Every cell has Liberty at typ_1p20V_25C and slow_1p08V_125C in lib/CORNER/CELL.lib and a Verilog model with path delays in verilog/CELL.v; ud_tffr_1's model adds timing checks. The four cells are placed and routed beside the kit's cells in the pixel counter block (doc/block.md), whose routed GDS signoff's routed check judges in DRC and LVS. Both versions of the block are extracted and compared in the energy bench (doc/energy.md). The remaining cells of the specification (ud_ha_2, ud_hitlatch_1, ud_cntbit_2, ud_lfsrbit_1 and ud_cntro_1) are not built yet. Each has a row in signoff/pending.
 
 Each cell has a datasheet in doc/datasheets/ that gives its pins, its stages with their gate orders, its size, its wiring, and its delay, slew, input capacitance, energy per transition and leakage at both corners, read from its Liberty files. doc/kit_comparison.md compares each cell's area with the kit cells that Yosys maps its function onto, and names the Yosys command.
 
@@ -218,7 +218,7 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 
 Each is a [[bench]] of signoff/udal.toml with a [[spec]] row, and the figures above come from signoff's run of them on the extracted cell (documents in doc/benches/).
 
-The bench counter_energy (src/udal/energy/bench.py, documented in doc/energy.md) is the specification's energy proof. It simulates both extracted versions of the pixel counter block in one ngspice session per corner, counts 16 hits into each, reads both counters back over COL, and prints the energy per increment, the idle energy per clock cycle and the leakage of each version with their ratios. signoff judges energy_ratio, at most 0.85, at both corners. Each corner takes about 26 minutes.
+The bench counter_energy (src/udal/energy/bench.py, documented in doc/energy.md) is the specification's energy proof. It simulates both extracted versions of the pixel counter block in one ngspice session per corner, counts 16 hits into each, reads both counters back over COL, and prints the energy per increment, the idle energy per clock cycle and the leakage of each version with their ratios. signoff judges energy_ratio, at most 0.85, at both corners: 0.739 at typ_1p20V_25C and 0.741 at slow_1p08V_125C in `.ci/run` of commit 065f18d. Each corner takes about 23 minutes.
 
 ## Row template
 
@@ -271,7 +271,8 @@ The pixel counter block (block/, documented in doc/block.md) places and routes t
 | signoff/udal.toml | the sign-off configuration; signoff/udal.limits.toml is the locked copy of the specification's limits |
 | signoff/pending | what is not met or not built yet, with the reason |
 | benches/ | ngspice benches, with their documents in doc/benches/ |
-| block/ | the pixel counter's RTL (rtl/), netlists (netlist/), flow set-up (flow/) and gate-level testbench (tb/); its document is doc/block.md |
+| block/ | the pixel counter's RTL (rtl/), netlists (netlist/), flow set-up (flow/), gate-level testbenches (tb/) and the energy bench's extraction and power scripts (energy/); its documents are doc/block.md and doc/energy.md |
+| src/udal/energy/ | the energy bench, its stimulus, extraction and sizing run, the kit cells' characterisation and the second estimate |
 | tests/ | pytest tests, tests/cases/ (inputs written for the tests), tests/faults/ (deliberate test bugs) |
 | doc/design_review.rst | the failing cases found in review of the plan and what covers each |
 | build/ | everything built; never committed |

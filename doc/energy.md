@@ -20,7 +20,7 @@ Each version has three supplies, each at the corner's VDD, and its own copies of
 | `vclock_own`, `vclock_kit` | the sg13g2_buf_2 that drives the block's CLK |
 | `vinput_own`, `vinput_kit` | the sg13g2_buf_2 that drive RESET_B, CLR_B, DISC, SEL, MASK and NHIT[2:0] |
 
-One set of ideal sources with 50 ps edges drives the inputs of both versions' buffers, so load moved onto an input pin is paid from that version's supply. HIT, CSIZE[2:0] and COL[7:0] are each loaded with 10 fF. The simulator runs with Gear integration, reltol 1e-4 and KLU. The trapezoidal rule leaves ringing in the supply currents at rest, which spoils the leakage and idle figures. The fill cells hold metal that is connected to nothing, which has no DC path, so `rshunt` puts 1e15 ohm on every node, a few pW in all.
+One set of ideal sources with 50 ps edges drives the inputs of both versions' buffers, so load moved onto an input pin is paid from that version's supply. HIT, CSIZE[2:0] and COL[7:0] are each loaded with 10 fF. The simulator runs with Gear integration, reltol 1e-4 and KLU, and a largest step of 5 ns. The trapezoidal rule leaves ringing in the supply currents at rest, which spoils the leakage and idle figures. The fill cells hold metal that is connected to nothing, which has no DC path, so `rshunt` puts 1e15 ohm on every node, a few pW in all.
 
 ## Stimulus
 
@@ -34,9 +34,9 @@ CLK runs at 100 MHz, rising at 5 ns and every 10 ns after. Every window starts a
 | 663 to 703 | no pulse, CLK running | idle window, 4 periods |
 | 700 | CLK stops low | |
 | 705 to 710 | SEL high, COL sampled at 709.5 ns | read-out after the window, must be 16 |
-| 750 to 790 | every input static | leakage window |
+| 2710 to 2750 | every input static | leakage window, after 2 us to settle |
 
-MASK and NHIT[2:0] stay low, so every pulse may be counted. A pulse every 4 periods lies above the dead time of 3 periods plus 1.5 ns, and each count, with the request clear that follows it, ends inside the pulse's own 4 periods.
+MASK and NHIT[2:0] stay low, so every pulse may be counted. After the last read-out the column bus floats, and it and the stack nodes that the last edges left floating take microseconds to reach their leakage levels. In a one-pulse run of both blocks at typ_1p20V_25C the supply power of the own version read 27.6 nW 40 ns after SEL fell, 17.5 nW after 500 ns, 16.0 nW after 2 us and 15.9 nW after 3 us, so the leakage window starts 2 us after SEL falls. A lone sg13g2_ebufn_2 switched off with its output floating on 10 fF showed the same, at 946 pW after 40 ns against 153 pW after 3 us. A pulse every 4 periods lies above the dead time of 3 periods plus 1.5 ns, and each count, with the request clear that follows it, ends inside the pulse's own 4 periods.
 
 ## Figures
 
@@ -57,9 +57,9 @@ Over 16 increments from zero the counter toggles 31 bits, about 1.9 per incremen
 
 ## Pulse count
 
-The pulse count was sized by `python -m udal.energy.sizing`, which times both blocks over the first 10 periods of the stimulus at typ_1p20V_25C. It ran at 22.4 s per period, with two other ngspice runs on the machine. At that rate the 8 minutes per corner that the design allows hold only 17 periods, 4 pulses after the 6 periods outside the window, so the bench keeps the minimum of 16 pulses and each corner takes about 26 minutes. signoff runs the two corners side by side.
+The pulse count was sized by `python -m udal.energy.sizing`, which times both blocks over the first 10 periods of the stimulus at typ_1p20V_25C. It ran at 22.4 s per period, with two other ngspice runs on the machine. At that rate the 8 minutes per corner that the design allows hold only 21 periods, 3 pulses after the 6 periods outside the window and the read-outs, so the bench keeps the minimum of 16 pulses, and each corner took about 23 minutes in CI. signoff runs the two corners side by side, and its time limit for the bench is 45 minutes (signoff/udal.toml). With the bench, `.ci/run` took 2642 s on 8 cores. The same run without it took 2870 s when pinned to 2 cores, so with the bench about 70 minutes are expected on 2 cores, against 60. This stands in signoff/pending as plan:budget:counter_energy.
 
-Gear with reltol 1e-4 runs in about half the time of 1e-5. The figures of a one-pulse run of both blocks (window, idle and leakage, typ_1p20V_25C) moved as follows against reltol 1e-6.
+Gear with reltol 1e-4 runs in about half the time of 1e-5. A largest step of 5 ns instead of 1 ns left every energy of a one-pulse run the same to 5 digits and the leakage after 2 us within 0.01%, in 300 s instead of 503 s. The figures of a one-pulse run of both blocks (window, idle and leakage, typ_1p20V_25C) moved as follows against reltol 1e-6.
 
 | reltol | Run time (s) | Window energy, own | Idle energy, own | Leakage, own |
 |---|---:|---:|---:|---:|
@@ -72,24 +72,24 @@ These runs used a flat extraction of both blocks, with the copy of ud_tffr_1 in 
 
 ## Results
 
-These figures come from `signoff sim signoff/udal.toml counter_energy` on the blocks routed at commit 6093904 and the bench of this release, at both corners side by side. Each corner took about 25 minutes, with one other ngspice run on the machine. Both counters read 0 before the window and 16 after it at both corners.
+These figures come from signoff's run of the bench in `.ci/run` on a clean clone of commit 065f18d, at both corners side by side. Each corner took about 23 minutes (signoff's spec check took 1388 s). Both counters read 0 before the window and 16 after it at both corners.
 
 | Figure | Own, typ_1p20V_25C | Kit-only, typ_1p20V_25C | Own, slow_1p08V_125C | Kit-only, slow_1p08V_125C |
 |---|---:|---:|---:|---:|
 | Energy per increment (fJ) | 2236.7 | 3026.6 | 1782.0 | 2405.3 |
 | Idle energy per clock cycle (fJ) | 308.6 | 554.8 | 245.6 | 440.7 |
-| Leakage (nW) | 29.89 | 28.46 | 91.61 | 86.51 |
+| Leakage (nW) | 16.15 | 15.71 | 77.63 | 73.17 |
 
 | Ratio, own over kit-only | typ_1p20V_25C | slow_1p08V_125C | Row | Limit |
 |---|---:|---:|---|---|
 | `energy_ratio` | 0.739 | 0.741 | energy_ratio | at most 0.85, met |
 | `energy_ratio` | 0.739 | 0.741 | energy_ratio_goal (stretch) | at most 0.6, missed |
 | `idle_ratio` | 0.556 | 0.557 | idle_ratio_goal (stretch) | at most 0.6, met |
-| `leakage_ratio` | 1.050 | 1.059 | leakage_ratio_goal (stretch) | at most 1.0, missed |
+| `leakage_ratio` | 1.028 | 1.061 | leakage_ratio_goal (stretch) | at most 1.0, missed |
 
-The own version leaks about 5% more than the kit-only one, so the leakage goal is missed at both corners.
+The own version leaks 3% more than the kit-only one at typ_1p20V_25C and 6% more at slow_1p08V_125C, so the leakage goal is missed at both corners.
 
-The same bench on a flat extraction of both blocks, each with its own copy of ud_tffr_1 from the routed GDS, read 2359.2 and 3165.7 fJ per increment at typ_1p20V_25C (ratio 0.745) and 1887.9 and 2528.7 fJ at slow_1p08V_125C (ratio 0.747). The hierarchical extraction that the bench now uses, with signoff's ud_tffr_1 in the own version, reads 5.2% less for the own version and 4.4% less for the kit-only one at typ_1p20V_25C. Both extractions hold the same 856 transistors in the own version, and their total capacitance differs by 2%. The cause of the difference was not traced.
+An earlier version of the bench, on a flat extraction of both blocks, each with its own copy of ud_tffr_1 from the routed GDS, read 2359.2 and 3165.7 fJ per increment at typ_1p20V_25C (ratio 0.745) and 1887.9 and 2528.7 fJ at slow_1p08V_125C (ratio 0.747). The hierarchical extraction that the bench now uses, with signoff's ud_tffr_1 in the own version, reads 5.2% less for the own version and 4.4% less for the kit-only one at typ_1p20V_25C. Both extractions hold the same 856 transistors in the own version, and their total capacitance differs by 2%. The cause of the difference was not traced.
 
 ## Where the energy goes
 
@@ -103,6 +103,19 @@ The bench's supplies split each version's energy between the block and its input
 
 The CLK buffer takes about 34 fJ per cycle in the own version and 37 fJ in the kit-only one, so the CLK pins and the clock tree of the two blocks load it about equally. DISC is the only other input that moves in the window.
 
+Inside the block, the power report of the second estimate (below) gives the energy of each instance, grouped by its role. These are OpenSTA's figures on the project's Liberty, which read about 0.72 of the bench's totals, not the bench's own.
+
+| Role, typ_1p20V_25C | Own (fJ per increment) | Kit-only (fJ per increment) |
+|---|---:|---:|
+| Clock: the CLK buffer, the flow's clock buffers on CLK, DISC and the gated clock, and the clock gate | 877.3 | 814.7 |
+| Counter: counter flops and carry logic | 205.2 | 749.5 |
+| Synchroniser | 276.3 | 345.6 |
+| Request and hit flags | 112.7 | 134.6 |
+| Read-out | 9.6 | 9.7 |
+| The rest | 120.0 | 116.5 |
+
+The counter is where the two versions differ, 205 fJ against 750 fJ per increment, because the 8 ud_tffr_1 see no clock edge in the 3 periods of each 4 without a count. The flow's clock tree is the largest part in both. It puts three sg13g2_buf_2 on each of CLK, DISC and, in the own version, the gated clock, although each clock has a handful of loads.
+
 ## Second estimate
 
 The energy per increment and the leakage of each version are compared once with a second estimate, made by `make estimate` at typ_1p20V_25C.
@@ -113,4 +126,13 @@ The energy per increment and the leakage of each version are compared once with 
 
 The comparison fails when the estimate and the bench differ by more than a factor of 1.5 either way. tests/test_energy_estimate.py shows that it fails when either side is halved.
 
-ESTIMATE_RESULTS
+The figures below come from `python -m udal.energy.estimate` on the build and bench log of the same `.ci/run` (commit 065f18d), after `make kitcells` there, which characterised the 22 kit cells in 141 s on 8 workers (677 flop transients and 126 clock-gate transients among them).
+
+| Version | Figure | Estimate | Bench | Estimate over bench |
+|---|---|---:|---:|---:|
+| Own | Energy per increment (fJ) | 1601 | 2237 | 0.716 |
+| Own | Leakage (nW) | 14.46 | 16.15 | 0.895 |
+| Kit-only | Energy per increment (fJ) | 2170 | 3027 | 0.717 |
+| Kit-only | Leakage (nW) | 13.06 | 15.71 | 0.831 |
+
+Every figure lies within the factor of 1.5. The estimate reads about 0.72 of the bench for both versions, so its energy ratio, 0.738, is within 0.2% of the bench's. The cause of the common 28% was not traced. The leakage estimate misses the current that each cell's inputs draw through their gates from the cell that drives them, which a cell's own leakage does not hold. An extracted sg13g2_inv_1 with its input high draws 24 pW through its input beside 54 pW from its supply.
