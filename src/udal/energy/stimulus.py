@@ -19,8 +19,8 @@ SELECT_DELAY_NS = 2.0
 SELECT_HIGH_NS = 5.0
 # COL is sampled this long before SEL falls
 SAMPLE_LEAD_NS = 0.5
-# The column bus and the stack nodes left floating by the last edges take microseconds to reach their leakage
-# levels, and the supply current still read 1.7 times its settled value 40 ns after SEL fell
+# The supply current takes microseconds to settle once the column bus floats, and 40 ns after SEL fell it still
+# read 1.7 times its settled value
 LEAKAGE_SETTLE_NS = 2000.0
 LEAKAGE_NS = 40.0
 

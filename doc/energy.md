@@ -36,7 +36,7 @@ CLK runs at 100 MHz, rising at 5 ns and every 10 ns after. Every window starts a
 | 705 to 710 | SEL high, COL sampled at 709.5 ns | read-out after the window, must be 16 |
 | 2710 to 2750 | every input static | leakage window, after 2 us to settle |
 
-MASK and NHIT[2:0] stay low, so every pulse may be counted. After the last read-out the column bus floats, and it and the stack nodes that the last edges left floating take microseconds to reach their leakage levels. In a one-pulse run of both blocks at typ_1p20V_25C the supply power of the own version read 27.6 nW 40 ns after SEL fell, 17.5 nW after 500 ns, 16.0 nW after 2 us and 15.9 nW after 3 us, so the leakage window starts 2 us after SEL falls. A lone sg13g2_ebufn_2 switched off with its output floating on 10 fF showed the same, at 946 pW after 40 ns against 153 pW after 3 us. A pulse every 4 periods lies above the dead time of 3 periods plus 1.5 ns, and each count, with the request clear that follows it, ends inside the pulse's own 4 periods.
+MASK and NHIT[2:0] stay low, so every pulse may be counted. After the last read-out the column bus floats, and the supply current takes microseconds to settle. In a one-pulse run of both blocks at typ_1p20V_25C the supply power of the own version read 27.6 nW 40 ns after SEL fell, 17.5 nW after 500 ns, 16.0 nW after 2 us and 15.9 nW after 3 us, so the leakage window starts 2 us after SEL falls. A lone sg13g2_ebufn_2 switched off with its output floating on 10 fF showed the same, at 946 pW after 40 ns against 153 pW after 3 us. A pulse every 4 periods lies above the dead time of 3 periods plus 1.5 ns, and each count, with the request clear that follows it, ends inside the pulse's own 4 periods.
 
 ## Figures
 
