@@ -158,22 +158,8 @@ def results_of(cell, corner, grid, results, setting):
     hidden = []
     for index, (pin, _, _, _, when) in enumerate(hidden_plan(cell)):
         job = by_key[f"hidden {index}"]
-        start = job.starts[0]
-        level = start.levels[pin]
-        standing = start.net_levels[output]
-        away, back = [], []
-        for run, result in zip(job.runs, results[job]):
-            if not clocked.stood(result, standing, vdd):
-                raise ClockGateError(f"{cell.name} {corner.name} {job.key} {run.label}: {pin} moves {output}")
-            away.append(round(energies.internal(run, result, run.windows[0], start, standing, standing), 8))
-            back.append(round(energies.internal(run, result, run.windows[1], start, standing, standing), 8))
-        first_run = results[job][0]
-        swing = {"a": "fall" if level else "rise", "b": "rise" if level else "fall"}
-        for window, half in swing.items():
-            charges[pin][half].append(abs(first_run.charges[window]) / vdd * FARADS_TO_PF)
-        rise_power, fall_power = (back, away) if level else (away, back)
-        hidden.append({"pin": pin, "when": arcs.state_text(when), "rise_power": rise_power,
-                       "fall_power": fall_power})
+        hidden.append(sequential.hidden_entry(job, results[job], pin, when, output, energies, charges, vdd,
+                                              ClockGateError, f"{cell.name} {corner.name}", output))
 
     pins = {}
     for pin in cell.inputs:

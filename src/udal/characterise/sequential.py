@@ -772,6 +772,26 @@ class Energies:
         return (result.energies[window.name] - charged) * JOULES_TO_PJ - leaked * PW_NS_TO_PJ
 
 
+def hidden_entry(job, job_results, pin, when, output, energies, charges, vdd, error, where, moved):
+    """The hidden energy of one input's edge and its return, which must leave the output standing, with the
+    input's charge of the first run added to charges."""
+    start = job.starts[0]
+    level = start.levels[pin]
+    standing = start.net_levels[output]
+    away, back = [], []
+    for run, result in zip(job.runs, job_results):
+        if not clocked.stood(result, standing, vdd):
+            raise error(f"{where} {job.key} {run.label}: {pin} moves {moved}")
+        away.append(round(energies.internal(run, result, run.windows[0], start, standing, standing), 8))
+        back.append(round(energies.internal(run, result, run.windows[1], start, standing, standing), 8))
+    first_run = job_results[0]
+    swing = {"a": "fall" if level else "rise", "b": "rise" if level else "fall"}
+    for window, half in swing.items():
+        charges[pin][half].append(abs(first_run.charges[window]) / vdd * FARADS_TO_PF)
+    rise_power, fall_power = (back, away) if level else (away, back)
+    return {"pin": pin, "when": arcs.state_text(when), "rise_power": rise_power, "fall_power": fall_power}
+
+
 def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting, constraints=True):
     output = cell.outputs[0]
     vdd = corner.vdd
@@ -857,22 +877,8 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting,
     plan = hidden_plan(cell, flop, found)
     for index, (pin, key, when) in enumerate(plan):
         job = by_key[f"hidden {index}"]
-        start = job.starts[0]
-        level = start.levels[pin]
-        stored_output = start.net_levels[output]
-        away, back = [], []
-        for run, result in zip(job.runs, results[job]):
-            if not clocked.stood(result, stored_output, vdd):
-                raise SequentialError(f"{cell.name} {corner.name} {job.key} {run.label}: {pin} moves the output")
-            away.append(round(energies.internal(run, result, run.windows[0], start, stored_output, stored_output), 8))
-            back.append(round(energies.internal(run, result, run.windows[1], start, stored_output, stored_output), 8))
-        first_run = results[job][0]
-        swing = {"a": "fall" if level else "rise", "b": "rise" if level else "fall"}
-        for window, half in swing.items():
-            charges[pin][half].append(abs(first_run.charges[window]) / vdd * FARADS_TO_PF)
-        rise_power, fall_power = (back, away) if level else (away, back)
-        data["hidden"].append({"pin": pin, "when": arcs.state_text(when), "rise_power": rise_power,
-                               "fall_power": fall_power})
+        data["hidden"].append(hidden_entry(job, results[job], pin, when, output, energies, charges, vdd,
+                                           SequentialError, f"{cell.name} {corner.name}", "the output"))
     # The clock's fall after it moved the state, with the rise's energy in the output's arc
     for stored in (0, 1):
         edge = "rise" if shown(flop, stored) == 0 else "fall"
