@@ -111,6 +111,28 @@ def test_a_pulse_crosses_half_supply_at_both_edges(width):
     assert found == pytest.approx([1.0, 1.0 + width])
 
 
+@pytest.mark.parametrize("high, low", [(0.05, 0.08), (0.08, 0.05), (0.3, 0.02)])
+def test_a_train_of_narrow_pulses_crosses_half_supply_at_every_edge(high, low):
+    ramp = 0.1
+    times = [1.0, 1.0 + high, 1.0 + high + low, 1.0 + 2 * high + low, 1.0 + 2 * high + 2 * low]
+    edges = tuple(clocked.Edge("CLK", time, 1 - index % 2, ramp) for index, time in enumerate(times))
+    text = clocked.pwl("CLK", 0, edges, VDD)
+    print(text)
+    assert crossings(text, VDD / 2) == pytest.approx(times)
+
+    # Check that every ramp keeps the slope of the full swing in the ramp time
+    values = text.split()
+    pairs = [(float(values[index][:-1]), float(values[index + 1])) for index in range(0, len(values), 2)]
+    slopes = [abs(v1 - v0) / (t1 - t0) for (t0, v0), (t1, v1) in zip(pairs[1:], pairs[2:]) if v1 != v0]
+    assert slopes == pytest.approx([VDD / ramp] * len(slopes))
+
+
+def test_edges_of_unequal_ramps_closer_than_their_ramps_fail():
+    edges = (clocked.Edge("CLK", 1.0, 1, 0.1), clocked.Edge("CLK", 1.05, 0, 0.2))
+    with pytest.raises(clocked.DeckError, match="unequal ramps"):
+        clocked.pwl("CLK", 0, edges, VDD)
+
+
 def test_an_edge_to_the_level_already_held_fails():
     with pytest.raises(clocked.DeckError):
         clocked.pwl("CLK", 1, (clocked.Edge("CLK", 1.0, 1, 0.1),), VDD)

@@ -262,6 +262,72 @@ def test_deck_samples_each_rise_after_it_settles_and_before_the_next_edge(tmp_pa
             assert not following or following[0] >= sample + pulsebench.GUARD_NS - TIME_TOLERANCE_NS
 
 
+def train_deck(limits, ratios, count):
+    runs = [pulsebench.plan_train(pulse, *ratios, count, limits) for pulse in limits.pulses]
+    ports = ["Q", "CLK", "T", "RESET_B", "VDD", "VSS"]
+    return runs, pulsebench.deck_text(limits, runs, ports, "header.spice", "cells.spice", VDD, "test")
+
+
+@pytest.mark.parametrize("ratios", [(1, 1.3), (1.3, 1), (2, 1)])
+@pytest.mark.parametrize("count", pulsebench.TRAIN_LENGTHS)
+@pytest.mark.parametrize("lib", ["case", "typ_1p20V_25C", "slow_1p08V_125C"])
+def test_train_puts_each_phase_at_its_ratio_of_its_own_width(lib, ratios, count):
+    path = CASE if lib == "case" else ROOT / "lib" / lib / f"{pulsebench.CELL}.lib"
+    limits = pulsebench.read_limits(path)
+    runs, text = train_deck(limits, ratios, count)
+    for pulse, run, wave in zip(limits.pulses, runs, clock_waves(text)):
+        middle = crossings(wave, VDD / 2)
+        rises = [time for time, rising in middle if rising]
+        falls = [time for time, rising in middle if not rising]
+        high = [fall - rise for rise, fall in zip(rises, falls)]
+        low = [rise - fall for fall, rise in zip(falls, rises[1:])]
+        print(f"slew {pulse.slew} ns, train of {count} at {ratios}: high {high}, low {low}")
+        assert len(rises) == len(falls) == count
+        assert high == pytest.approx([ratios[0] * pulse.high] * count, abs=TIME_TOLERANCE_NS)
+        assert low == pytest.approx([ratios[1] * pulse.low] * (count - 1), abs=TIME_TOLERANCE_NS)
+
+        # Check the one sample, a sample delay after the last rise, and the level it expects
+        assert [sample.time for sample in run.samples] == pytest.approx([rises[-1] + limits.settle],
+                                                                        abs=TIME_TOLERANCE_NS)
+        assert [sample.level for sample in run.samples] == [limits.levels[count]]
+
+
+def test_train_releases_the_clear_a_guard_time_before_its_first_edge(tmp_path):
+    limits = limits_of(tmp_path)
+    for pulse in limits.pulses:
+        run = pulsebench.plan_train(pulse, 1, 1, 3, limits)
+        release = [edge for edge in run.edges if edge.pin == pulsebench.CLEAR]
+        first = min(edge.time - edge.ramp / 2 for edge in run.edges if edge.pin == pulsebench.CLOCK)
+        print(f"slew {pulse.slew}: release at {release[0].time} ns, first CLK edge starts at {first:.4f} ns")
+        assert [edge.level for edge in release] == [1]
+        assert first == pytest.approx(release[0].time + pulsebench.RELEASE_RAMP_NS / 2 + pulsebench.GUARD_NS)
+        assert run.end >= run.samples[-1].time + pulsebench.GUARD_NS
+
+
+def test_every_slew_has_its_single_pulses_and_every_train(tmp_path):
+    limits = limits_of(tmp_path)
+    runs = pulsebench.plan_runs(limits)
+    trains = len(pulsebench.TRAIN_RATIOS) * len(pulsebench.TRAIN_LENGTHS)
+    print(len(runs), "runs")
+    assert len(runs) == len(limits.pulses) * (1 + trains)
+    assert [run.train for run in runs[:trains + 1]] == [False] + [True] * trains
+    assert {run.pulse.slew for run in runs} == {pulse.slew for pulse in limits.pulses}
+
+
+def test_judge_counts_wrong_train_samples_apart(tmp_path):
+    limits = limits_of(tmp_path)
+    runs = pulsebench.plan_runs(limits)
+    values = toggling_values(limits, runs, VDD)
+    train = next(index for index, run in enumerate(runs) if run.train)
+    single = next(index for index, run in enumerate(runs) if not run.train)
+    values[pulsebench.probe(1, train, 0)] = VDD * (1 - runs[train].samples[0].level)
+    values[pulsebench.probe(0, single, 2)] = VDD * (1 - runs[single].samples[2].level)
+    outcome = pulsebench.judge(values, limits, runs, VDD)
+    print(outcome.misses)
+    assert outcome.wrong == (1, 1) and outcome.wrong_trains == 1
+    assert "train of" in outcome.misses[1]
+
+
 def test_deck_refuses_a_cell_with_other_ports(tmp_path):
     limits = limits_of(tmp_path)
     runs = [pulsebench.plan_run(pulse, limits) for pulse in limits.pulses]
@@ -287,7 +353,8 @@ def header(folder):
 
 
 def run_case(tmp_path, netlist, widths):
-    """The bench at the typical corner on the case Liberty, every CLK width replaced by widths."""
+    """The bench at the typical corner on the case Liberty, every CLK width replaced by widths, with trains
+    at the widths themselves only, to keep the test short."""
     liberty = tmp_path / "case.lib"
     liberty.write_text(case_text(('values ("0.21, 0.52")', f'values ("{widths[0]}, {widths[0]}")'),
                                  ('values ("0.19, 0.44")', f'values ("{widths[1]}, {widths[1]}")')))
@@ -299,12 +366,20 @@ def run_case(tmp_path, netlist, widths):
     return outcome
 
 
-def test_pulses_far_too_narrow_count_wrong_samples(tmp_path, netlist):
+SAMPLES_OF_CASE = 2 * 2 * (6 + len(pulsebench.TRAIN_LENGTHS))
+
+
+@pytest.fixture
+def short_trains(monkeypatch):
+    monkeypatch.setattr(pulsebench, "TRAIN_RATIOS", ((1, 1),))
+
+
+def test_pulses_far_too_narrow_count_wrong_samples(tmp_path, netlist, short_trains):
     outcome = run_case(tmp_path, netlist, (0.005, 0.005))
-    assert outcome.samples == 24
-    assert outcome.wrong[0] > 0 and outcome.wrong[1] > 0
+    assert outcome.samples == SAMPLES_OF_CASE
+    assert outcome.wrong[0] > 0 and outcome.wrong[1] > 0 and outcome.wrong_trains > 0
 
 
-def test_wide_pulses_at_small_loads_count_none(tmp_path, netlist):
+def test_wide_pulses_at_small_loads_count_none(tmp_path, netlist, short_trains):
     outcome = run_case(tmp_path, netlist, (1.0, 1.0))
-    assert outcome.samples == 24 and outcome.wrong == (0, 0)
+    assert outcome.samples == SAMPLES_OF_CASE and outcome.wrong == (0, 0)

@@ -31,6 +31,10 @@ RELEASE_RAMP_NS = 0.1
 STEP_NS = 0.01
 # Two CLK high pulses, a plain rise and two CLK low pulses in each run
 TOGGLES_PER_RUN = 5
+# Back-to-back trains of CLK high pulses from a cleared flop, with the high and low widths at these multiples
+# of the Liberty widths
+TRAIN_RATIOS = ((1, 1), (1, 1.3), (1, 1.6), (1, 2), (1.3, 1), (1.6, 1), (2, 1))
+TRAIN_LENGTHS = (2, 3)
 # Liberty Boolean operators in the project's expression grammar
 OPERATORS = {"*": "&", "+": "|"}
 
@@ -70,6 +74,7 @@ class Run:
     edges: tuple
     samples: tuple
     end: float
+    train: bool = False
 
 
 # Read the Liberty
@@ -250,6 +255,35 @@ def plan_run(pulse, limits):
     return Run(pulse, ramp, (release,) + tuple(edges), tuple(samples), quiet + GUARD_NS)
 
 
+def plan_train(pulse, high_ratio, low_ratio, count, limits):
+    """Release the clear, then count CLK high pulses back to back, each high for high_ratio times the
+    Liberty high width and low between them for low_ratio times the low width; Q is sampled once, one
+    sample delay after the last rise."""
+    ramp = ramp_of(pulse.slew, Grid(limits.thresholds))
+    high, low = high_ratio * pulse.high, low_ratio * pulse.low
+    release = Edge(CLEAR, RELEASE_NS, 1, RELEASE_RAMP_NS)
+    start = RELEASE_NS + RELEASE_RAMP_NS / 2 + GUARD_NS + ramp / 2
+    edges = []
+    for number in range(count):
+        rise = start + number * (high + low)
+        edges += [Edge(CLOCK, rise, 1, ramp), Edge(CLOCK, rise + high, 0, ramp)]
+    last = edges[-2].time
+    sample = Sample(last + limits.settle, limits.levels[count],
+                    f"train of {count} at {high_ratio:g} x high and {low_ratio:g} x low")
+    end = max(sample.time, edges[-1].time + ramp / 2) + GUARD_NS
+    return Run(Pulse(pulse.slew, high, low), ramp, (release,) + tuple(edges), (sample,), end, train=True)
+
+
+def plan_runs(limits):
+    """At each slew, the run of single pulses and then every train."""
+    runs = []
+    for pulse in limits.pulses:
+        runs.append(plan_run(pulse, limits))
+        runs += [plan_train(pulse, high_ratio, low_ratio, count, limits)
+                 for high_ratio, low_ratio in TRAIN_RATIOS for count in TRAIN_LENGTHS]
+    return runs
+
+
 # Write the deck and read its log
 
 def instance(name, ports, output):
@@ -273,7 +307,8 @@ def deck_text(limits, runs, ports, header, netlist, vdd, title):
               f"vclk clk 0 PWL({pwl(CLOCK, 0, runs[0].edges, vdd)})",
               "", ".control", "set noaskquit"]
     for run_index, run in enumerate(runs):
-        lines.append(f"echo run {run_index}: CLK high {run.pulse.high:g} ns and low {run.pulse.low:g} ns "
+        kind = "train" if run.train else "single pulses"
+        lines.append(f"echo run {run_index}, {kind}: CLK high {run.pulse.high:.6g} ns and low {run.pulse.low:.6g} ns "
                      f"at slew {run.pulse.slew:g} ns")
         lines.append(f"alter @vreset_b[pwl] = [ {pwl(CLEAR, 0, run.edges, vdd)} ]")
         lines.append(f"alter @vclk[pwl] = [ {pwl(CLOCK, 0, run.edges, vdd)} ]")
@@ -310,10 +345,12 @@ def wrong(volts, level, vdd):
 
 @dataclass(frozen=True)
 class Outcome:
-    """Samples compared, and the wrong ones at the largest and at the smallest load."""
+    """Samples compared, the wrong ones at the largest and at the smallest load, and the wrong ones after
+    trains."""
     samples: int
     wrong: tuple
     misses: tuple
+    wrong_trains: int = 0
 
     @property
     def wrong_samples(self):
@@ -324,6 +361,7 @@ def judge(values, limits, runs, vdd):
     counts = [0] * len(limits.loads)
     misses = []
     total = 0
+    trains = 0
     for position, load in enumerate(limits.loads):
         for run_index, run in enumerate(runs):
             for sample_index, sample in enumerate(run.samples):
@@ -331,9 +369,10 @@ def judge(values, limits, runs, vdd):
                 total += 1
                 if wrong(volts, sample.level, vdd):
                     counts[position] += 1
+                    trains += run.train
                     misses.append(f"Q at {load:g} pF, slew {run.pulse.slew:g} ns, {sample.label}: {volts:.3f} V at "
                                   f"{sample.time:.3f} ns, expected {sample.level}")
-    return Outcome(total, tuple(counts), tuple(misses))
+    return Outcome(total, tuple(counts), tuple(misses), trains)
 
 
 # Run
@@ -345,7 +384,7 @@ def bench(liberty, header, netlist, folder, vdd, title):
               flush=True)
     print(f"pulsebench: loads {limits.loads[0]:g} and {limits.loads[1]:g} pF, Q sampled {limits.settle:.3f} ns "
           f"after each CLK rise", flush=True)
-    runs = [plan_run(pulse, limits) for pulse in limits.pulses]
+    runs = plan_runs(limits)
     ports = netlist_ports(netlist, CELL)
     text = deck_text(limits, runs, ports, header, netlist, vdd, title)
     print(f"pulsebench: {len(runs)} runs in {Path(folder) / truth.DECK}", flush=True)
@@ -388,6 +427,7 @@ def main():
     print(f"wrong_samples = {outcome.wrong_samples}")
     print(f"wrong_samples_largest_load = {largest}")
     print(f"wrong_samples_smallest_load = {smallest}")
+    print(f"wrong_train_samples = {outcome.wrong_trains}")
     return 0
 
 

@@ -124,37 +124,33 @@ def start_of(cell, values):
 
 
 def pwl(pin, start_level, edges, vdd):
-    """PWL points of one pin: its start level, then each edge in time order."""
+    """PWL points of one pin: its start level, then each edge in time order. Where the next edge comes
+    sooner than the two ramps allow, they meet short of the rail, so a train of narrow pulses is a
+    sawtooth through every 50% point."""
     points = [(0.0, start_level)]
     level = start_level
+    at_rail = True
     mine = sorted((edge for edge in edges if edge.pin == pin), key=lambda edge: edge.time)
     for position, edge in enumerate(mine):
         if edge.level == level:
             raise DeckError(f"{pin} is already at {level} before its edge at {edge.time:.4f} ns")
-        begin = edge.time - edge.ramp / 2
+        if at_rail:
+            begin = edge.time - edge.ramp / 2
+            if begin <= points[-1][0]:
+                raise DeckError(f"{pin}'s edge at {edge.time:.4f} ns starts before the previous one ends")
+            points.append((begin, level))
         following = mine[position + 1] if position + 1 < len(mine) else None
         if following is not None and following.time - edge.time < edge.ramp / 2 + following.ramp / 2:
-            # A pulse narrower than its ramps: a triangle through both 50% points
+            # Turn where this ramp meets the next one
             width = following.time - edge.time
             if width <= 0 or following.ramp != edge.ramp:
                 raise DeckError(f"{pin} has edges {width * 1000:.2f} ps apart with unequal ramps")
             peak = 0.5 + width / (2 * edge.ramp)
-            top = level + (edge.level - level) * peak
-            if begin <= points[-1][0]:
-                raise DeckError(f"{pin}'s edge at {edge.time:.4f} ns starts before the previous one ends")
-            points.append((begin, level))
-            points.append((edge.time + width / 2, top))
-            level = edge.level
-            continue
-        if points[-1][1] != level:
-            # the end of a triangle: fall back to the level along the second ramp
+            points.append((edge.time + width / 2, level + (edge.level - level) * peak))
+            at_rail = False
+        else:
             points.append((edge.time + edge.ramp / 2, edge.level))
-            level = edge.level
-            continue
-        if begin <= points[-1][0]:
-            raise DeckError(f"{pin}'s edge at {edge.time:.4f} ns starts before the previous one ends")
-        points.append((begin, level))
-        points.append((edge.time + edge.ramp / 2, edge.level))
+            at_rail = True
         level = edge.level
     return " ".join(f"{time:.7g}n {vdd * value:.6g}" for time, value in points)
 
