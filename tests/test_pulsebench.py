@@ -132,15 +132,15 @@ def test_committed_liberty_reads_at_both_corners():
 def test_expected_levels_toggle_from_the_clear(tmp_path):
     limits = limits_of(tmp_path)
     print("levels", limits.levels)
-    assert limits.levels == (0, 1, 0, 1, 0, 1)
+    assert limits.levels == (0, 1) * 9
 
 
 def test_expected_levels_follow_the_liberty_function(tmp_path):
     holding = limits_of(tmp_path, ('next_state : "(T*!IQ)+(!T*IQ)"', 'next_state : "(T*IQ)+(!T*!IQ)"'))
     inverted = limits_of(tmp_path, ('function : "IQ"', 'function : "!IQ"'))
     print("hold", holding.levels, "inverted", inverted.levels)
-    assert holding.levels == (0,) * 6
-    assert inverted.levels == (1, 0, 1, 0, 1, 0)
+    assert holding.levels == (0,) * 18
+    assert inverted.levels == (1, 0) * 9
 
 
 def toggling_values(limits, runs, vdd, level_of=lambda sample: sample.level):
@@ -269,7 +269,7 @@ def train_deck(limits, ratios, count):
 
 
 @pytest.mark.parametrize("ratios", [(1, 1.3), (1.3, 1), (2, 1)])
-@pytest.mark.parametrize("count", pulsebench.TRAIN_LENGTHS)
+@pytest.mark.parametrize("count", pulsebench.TRAIN_LENGTHS + pulsebench.LONG_TRAIN_LENGTHS)
 @pytest.mark.parametrize("lib", ["case", "typ_1p20V_25C", "slow_1p08V_125C"])
 def test_train_puts_each_phase_at_its_ratio_of_its_own_width(lib, ratios, count):
     path = CASE if lib == "case" else ROOT / "lib" / lib / f"{pulsebench.CELL}.lib"
@@ -307,11 +307,17 @@ def test_train_releases_the_clear_a_guard_time_before_its_first_edge(tmp_path):
 def test_every_slew_has_its_single_pulses_and_every_train(tmp_path):
     limits = limits_of(tmp_path)
     runs = pulsebench.plan_runs(limits)
-    trains = len(pulsebench.TRAIN_RATIOS) * len(pulsebench.TRAIN_LENGTHS)
+    trains = len(pulsebench.TRAIN_RATIOS) * len(pulsebench.TRAIN_LENGTHS) + len(pulsebench.LONG_TRAIN_LENGTHS)
     print(len(runs), "runs")
     assert len(runs) == len(limits.pulses) * (1 + trains)
     assert [run.train for run in runs[:trains + 1]] == [False] + [True] * trains
     assert {run.pulse.slew for run in runs} == {pulse.slew for pulse in limits.pulses}
+
+    # Check that the long trains hold both phases at their Liberty widths
+    for run, pulse in zip(runs[trains::trains + 1], limits.pulses):
+        rises = [edge for edge in run.edges if edge.pin == pulsebench.CLOCK and edge.level == 1]
+        assert len(rises) == pulsebench.LONG_TRAIN_LENGTHS[-1]
+        assert (run.pulse.high, run.pulse.low) == (pulse.high, pulse.low)
 
 
 def test_judge_counts_wrong_train_samples_apart(tmp_path):
@@ -353,8 +359,8 @@ def header(folder):
 
 
 def run_case(tmp_path, netlist, widths):
-    """The bench at the typical corner on the case Liberty, every CLK width replaced by widths, with trains
-    at the widths themselves only, to keep the test short."""
+    """The bench at the typical corner on the case Liberty, every CLK width replaced by widths, with short
+    trains at the widths themselves only, to keep the test short."""
     liberty = tmp_path / "case.lib"
     liberty.write_text(case_text(('values ("0.21, 0.52")', f'values ("{widths[0]}, {widths[0]}")'),
                                  ('values ("0.19, 0.44")', f'values ("{widths[1]}, {widths[1]}")')))
@@ -372,6 +378,7 @@ SAMPLES_OF_CASE = 2 * 2 * (6 + len(pulsebench.TRAIN_LENGTHS))
 @pytest.fixture
 def short_trains(monkeypatch):
     monkeypatch.setattr(pulsebench, "TRAIN_RATIOS", ((1, 1),))
+    monkeypatch.setattr(pulsebench, "LONG_TRAIN_LENGTHS", ())
 
 
 def test_pulses_far_too_narrow_count_wrong_samples(tmp_path, netlist, short_trains):

@@ -32,9 +32,10 @@ STEP_NS = 0.01
 # Two CLK high pulses, a plain rise and two CLK low pulses in each run
 TOGGLES_PER_RUN = 5
 # Back-to-back trains of CLK high pulses from a cleared flop, with the high and low widths at these multiples
-# of the Liberty widths
+# of the Liberty widths, and long trains at the Liberty widths themselves, for the steady state
 TRAIN_RATIOS = ((1, 1), (1, 1.3), (1, 1.6), (1, 2), (1.3, 1), (1.6, 1), (2, 1))
 TRAIN_LENGTHS = (2, 3)
+LONG_TRAIN_LENGTHS = (16, 17)
 # Liberty Boolean operators in the project's expression grammar
 OPERATORS = {"*": "&", "+": "|"}
 
@@ -202,8 +203,9 @@ def read_limits(path):
     timing = delay_timing(cell, source)
     index = load_index(timing, source)
     loads = (max(index), min(index))
+    rises = max(TOGGLES_PER_RUN, *TRAIN_LENGTHS, *LONG_TRAIN_LENGTHS)
     return Limits(pulses=pulse_tables(cell, source), loads=loads, settle=settle_time(timing, loads[0], source),
-                  thresholds=thresholds, levels=expected_levels(cell, TOGGLES_PER_RUN, source))
+                  thresholds=thresholds, levels=expected_levels(cell, rises, source))
 
 
 # Plan the runs
@@ -281,6 +283,7 @@ def plan_runs(limits):
         runs.append(plan_run(pulse, limits))
         runs += [plan_train(pulse, high_ratio, low_ratio, count, limits)
                  for high_ratio, low_ratio in TRAIN_RATIOS for count in TRAIN_LENGTHS]
+        runs += [plan_train(pulse, 1, 1, count, limits) for count in LONG_TRAIN_LENGTHS]
     return runs
 
 
