@@ -25,7 +25,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - Counted simulations times measured seconds put characterisation at about 30 minutes on 8 cores against 10 budgeted, and 256 increments of two counters at over 15 minutes per corner.
      - blocks sign-off
      - Budgets are counted simulations times measured time, at 8 cores with an estimate for 2. One ngspice process per arc with a ``.control`` loop, bisection started from the neighbouring point, side states found at the table's corners, capacitance-only extraction and a 64-pulse window.
-     - Characterisation of the three combinational central cells at both corners runs 8476 transients and 88 operating points in 106 ngspice processes, in 182 s on 8 cores (``make views``, 24 minutes of processor time, so about 12 minutes on 2 cores). Each process loads the models once and runs its transients from a ``.control`` list, and a side state is swept over the whole table only where the probes at the table's corners and centre disagree. The cell build and ``signoff run`` are timed in the closing note of each issue. The constraint searches of ud_tffr_1, with every value tried again at the largest load, took 5092 transients in 327 s on 8 workers for both corners (38 minutes of processor time). The energy bench of both extracted blocks takes 16 pulses, one every 4 periods, and about 23 minutes per corner in CI, the two corners side by side. Not covered yet: the bench's budget of 8 minutes per corner and CI within 60 minutes on 2 cores (plan:budget:counter_energy).
+     - Characterisation of the three combinational central cells at both corners runs 8476 transients and 88 operating points in 106 ngspice processes, in 182 s on 8 cores (``make views``, 24 minutes of processor time, so about 12 minutes on 2 cores). Each process loads the models once and runs its transients from a ``.control`` list, and a side state is swept over the whole table only where the probes at the table's corners and centre disagree. The cell build and ``signoff run`` are timed in the closing note of each issue. The constraint searches and clock trains of ud_tffr_1, with every value tried again at the largest load, took 5176 transients in 512 s on 8 workers for both corners (52 minutes of processor time). The energy bench of both extracted blocks takes 16 pulses, one every 4 periods, and about 23 minutes per corner in CI, the two corners side by side. Not covered yet: the bench's budget of 8 minutes per corner and CI within 60 minutes on 2 cores (plan:budget:counter_energy).
    * - 3
      - At count 0x7F a DISC pulse 0.5 ns before a CLK rise at the slow corner reaches bit 0 at once and bit 7 up to 1.4 ns later, so the count becomes 0x00; a latch cleared only by read-out counts one pulse on every clock.
      - wrong result
@@ -120,7 +120,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - The master stage and the slave keeper of ud_tffr_1 read Q itself. At typ_1p20V_25C with T high, the extracted cell never toggles with 100 fF on Q and a 300 ps CLK high pulse, nor with 300 fF and any pulse up to 500 ps, while its Liberty allows 0.3 pF and a 219 ps pulse.
      - wrong result
      - The master and the slave keeper read the inner node QI, which a small inverter makes from SB, and an output inverter of its own drives Q, as in the kit's flops.
-     - The bench tffr_pulse (src/udal/pulsebench.py), as signoff's [[spec]] row tffr_pulse in every CI run, toggles the extracted cell with T high at the Liberty minimum CLK high and low widths of every slew, at 0.3 pF and 0.001 pF: 0 wrong samples of 48 at both corners, against 4 of 48, all at 0.3 pF, on the cell before the repair. The fault q_in_loop puts Q back in the loop and must fail that row. The characteriser tries every constraint and pulse-width value at the largest load of the delay index and searches it again there where it fails (tests/test_flop_confirmation.py). On the cell before the repair the minimum RESET_B low pulse found at 1 fF did not clear Q at 0.3 pF.
+     - The bench tffr_pulse (src/udal/pulsebench.py), as signoff's [[spec]] row tffr_pulse in every CI run, toggles the extracted cell with T high at the Liberty minimum CLK high and low widths of every slew, in single pulses and in back-to-back trains, at 0.3 pF and 0.001 pF: 0 wrong samples of 176 at both corners. The fault q_in_loop puts Q back in the loop and must fail that row. The characteriser tries every constraint and pulse-width value at the largest load of the delay index and searches it again there where it fails (tests/test_flop_confirmation.py). On the cell before the repair the minimum RESET_B low pulse found at 1 fF did not clear Q at 0.3 pF.
    * - 22
      - A repair that makes RESET_B reachable by putting its own Metal2 into its PIN breaks the specification's rails and pins on Metal1, and signoff's lef check would not notice.
      - wrong result
@@ -136,3 +136,8 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - minor
      - The check reads the router's DRT-0073 lines, and its test cell must pass at the open offset and fail at the others.
      - tests/test_pinaccess.py: test_open_column_passes_at_one_offset_only (a test cell whose pins are open at one offset passes there and fails at the other six in all four orientations), test_log_names_the_failing_placements, test_log_without_end_marker_fails, test_log_with_unknown_error_fails and test_log_naming_a_pin_the_cell_lacks_fails. A placement whose pin fails is run again with that pin unconnected, so that every pin without an access point is named.
+   * - 25
+     - Back-to-back CLK pulses at ud_tffr_1's single-pulse minimum widths lose toggles.
+     - wrong result
+     - CLK widths are widened until trains of three pulses toggle in time.
+     - Trains in the bench tffr_pulse (spec row tffr_pulse); tests/test_flop_trains.py

@@ -87,7 +87,8 @@ class Window:
 @dataclass(frozen=True)
 class Run:
     """One transient from a stored state: edges, the output load in pF, its end and largest step in ns,
-    energy windows, and the edge that the output's crossing is timed from."""
+    energy windows, the edge that the output's crossing is timed from, and how many crossings of the
+    output are measured."""
     edges: tuple
     load: float
     end: float
@@ -97,6 +98,7 @@ class Run:
     slew: str = None
     label: str = ""
     loaded: str = None
+    crossings: int = 2
 
     def watched(self, cell):
         """The output that carries the load and is measured: the first, unless the run names another."""
@@ -180,9 +182,9 @@ def measures(cell, run, output, vdd, grid):
     name = output.lower()
     last = run.end - run.step / 10
     lines = [f"meas tran k_{net.lower()} find v({node(cell, net)}) at={CHECK_NS:.6g}n" for net in stage_nets(cell)]
-    lines += [f"meas tran o_t1 when v({name})={mid:.6g} cross=1",
-              f"meas tran o_t2 when v({name})={mid:.6g} cross=2",
-              f"meas tran qmax max v({name}) from=0 to={last:.7g}n",
+    lines += [f"meas tran o_t{number} when v({name})={mid:.6g} cross={number}"
+              for number in range(1, max(2, run.crossings) + 1)]
+    lines += [f"meas tran qmax max v({name}) from=0 to={last:.7g}n",
               f"meas tran qmin min v({name}) from=0 to={last:.7g}n",
               f"meas tran qend find v({name}) at={last:.7g}n"]
     lines += [f"meas tran z_{net.lower()} find v({node(cell, net)}) at={last:.7g}n" for net in stage_nets(cell)]
@@ -254,6 +256,7 @@ class Outcome:
     lowest: float
     end: float
     slew: float = None
+    times: tuple = ()
     energies: dict = field(default_factory=dict)
     charges: dict = field(default_factory=dict)
     window_ends: dict = field(default_factory=dict)
@@ -266,8 +269,10 @@ def outcome(cell, start, run, values, vdd, where):
         first=None if values.get("o_t1") is None else values["o_t1"] * 1e9,
         second=None if values.get("o_t2") is None else values["o_t2"] * 1e9,
         highest=need(values, "qmax", where), lowest=need(values, "qmin", where), end=need(values, "qend", where))
-    if "o_t1" not in values or "o_t2" not in values:
+    names = [f"o_t{number}" for number in range(1, max(2, run.crossings) + 1)]
+    if any(name not in values for name in names):
         raise DeckError(f"{where}: the output crossings were not measured")
+    found.times = tuple(None if values[name] is None else values[name] * 1e9 for name in names)
     if run.slew:
         if "o_s" not in values:
             raise DeckError(f"{where}: the output slew was not measured")

@@ -1,12 +1,13 @@
 # Characterisation of a flop: clock-to-output and clear arcs, constraints by bisection, power and leakage
 
 import json
+import math
 from concurrent.futures import ProcessPoolExecutor, FIRST_COMPLETED, wait
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import truth
-from . import arcs, clocked, corners as corners_module, flop as flop_module, run as run_module, search, walk
+from . import arcs, clocked, corners as corners_module, flop as flop_module, run as run_module, search, train, walk
 from .clocked import Edge, Run, Window
 from .deck import DeckError, ramp_of
 
@@ -31,7 +32,12 @@ CRITERION = (f"bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbou
              f"ends within {clocked.DECIDED_FRACTION * 100:g}% of the supply of a rail; the search runs at the "
              f"smallest load of the delay index and every value found is tried by the same criterion at its "
              f"largest load, where a value that fails is searched again and the larger kept; the worst side "
-             f"state is taken at each point; the clock is low from a DC start before each rising edge")
+             f"state is taken at each point; the clock is low from a DC start before each rising edge; a "
+             f"toggle flop's clock widths are then searched, both in the ratio of their single-pulse values, for "
+             f"the least at which a train of {train.RISES} high pulses moves it at every rise, each move no later "
+             f"than {1 + clocked.PUSH_OUT:g} times its delay in a train of {train.REFERENCE_NS:g} ns phases, "
+             f"and confirmed as above from both stored bits; where that is wider than a single pulse needs, the "
+             f"widths are {train.MARGIN * 100:g}% above it")
 
 
 class SequentialError(Exception):
@@ -177,6 +183,7 @@ class Job:
     starts: tuple = ()
     runs: tuple = ()
     checks: tuple = ()
+    widths: tuple = ()
 
 
 def context(job, setting):
@@ -211,6 +218,8 @@ def execute(job, setting):
                 for index, start in enumerate(job.starts)]
     if job.kind == "constraint":
         return constraint_table(job, setting, cell, corner, grid, ports, netlist, library, folder, where)
+    if job.kind == "train":
+        return train_widths(job, cell, corner, grid, ports, netlist, library, folder, where)
     raise SequentialError(f"{where}: unknown job kind {job.kind}")
 
 
@@ -247,6 +256,17 @@ def point_slews(check, cgrid, point):
     return cgrid.pin_slews[point[0]], cgrid.related_slews[point[1]]
 
 
+def deck_runner(cell, corner, grid, ports, netlist, library, start, folder, where):
+    """A function from a list of runs to their outcomes, one numbered constraint deck a call."""
+    decks = []
+
+    def simulated(runs):
+        decks.append(len(runs))
+        return simulate(cell, corner, grid, ports, netlist, library, start, runs, folder,
+                        f"{where} deck {len(decks)}", clocked.CONSTRAINT_OPTIONS)
+    return simulated
+
+
 def constraint_table(job, setting, cell, corner, grid, ports, netlist, library, folder, where):
     """Bisect every grid point of the job's tables, all from one stored state, the tables side by side, and
     confirm every value at the largest load.
@@ -254,17 +274,26 @@ def constraint_table(job, setting, cell, corner, grid, ports, netlist, library, 
     Returns each table's values and reference delays by its place in job.checks, and the trials run."""
     start = job.starts[0]
     output = cell.outputs[0]
-    decks = []
-
-    def simulated(runs):
-        decks.append(len(runs))
-        return simulate(cell, corner, grid, ports, netlist, library, start, runs, folder,
-                        f"{where} deck {len(decks)}", clocked.CONSTRAINT_OPTIONS)
-
+    simulated = deck_runner(cell, corner, grid, ports, netlist, library, start, folder, where)
     state = arcs.state_text({**start.levels, output: start.net_levels[output]})
     searches = Searches([check for check, _ in job.checks], setting["constraint_grids"][job.corner], grid,
                         start.net_levels[output], corner.vdd, simulated, where, state)
     return searches.run()
+
+
+def train_widths(job, cell, corner, grid, ports, netlist, library, folder, where):
+    """The least clock high width of each row of the job's widths at which trains move the flop."""
+    start = job.starts[0]
+    simulated = deck_runner(cell, corner, grid, ports, netlist, library, start, folder, where)
+    widths = {row: (slew, high, low) for row, slew, high, low in job.widths}
+    clock = flop_module.flop_of(cell).clock
+    state = arcs.state_text({**start.levels, cell.outputs[0]: start.net_levels[cell.outputs[0]]})
+    ends = {0: start.nets, 1: job.starts[1].nets}
+    try:
+        return train.TrainSearch(clock, widths, grid, start.net_levels[cell.outputs[0]], ends, corner.vdd,
+                                 simulated, f"{where} from the state {state}").run()
+    except train.TrainError as error:
+        raise SequentialError(str(error)) from error
 
 
 class Searches:
@@ -581,6 +610,63 @@ def clear_grid_jobs(cell, flop, corner, grid, indices, found):
     return jobs
 
 
+def toggles(cell, flop):
+    """Whether the data that moves the stored 0 also moves the stored 1, so that the flop moves at every
+    clock edge and its next state comes from its own output, as in a toggle flop."""
+    data = moving_data(cell, flop, 0)
+    return flop.next_state(cell, 0, data) == 1 and flop.next_state(cell, 1, data) == 0
+
+
+def single_widths(constraints, clock):
+    """The clock's high and low pulse-width entries of a cell's worst constraints."""
+    found = {}
+    for item in constraints:
+        if item["pin"] == clock and item["timing_type"] == "min_pulse_width":
+            found[item["table"]] = item
+    if set(found) != {"rise_constraint", "fall_constraint"}:
+        raise SequentialError(f"no high and low pulse widths of {clock} to widen in trains, only {sorted(found)}")
+    return found["rise_constraint"], found["fall_constraint"]
+
+
+def train_jobs(cell, flop, corner, cgrid, found, results):
+    """A train search from each stored bit, at the single-pulse widths of the finished constraint jobs."""
+    high, low = single_widths(worst_constraints(results, cgrid, cell.outputs[0]), flop.clock)
+    widths = tuple((row, slew, high["values"][row], low["values"][row])
+                   for row, slew in enumerate(cgrid.width_slews))
+    starts = [freeze_start(cell, clock_start(cell, flop, found, stored)) for stored in (0, 1)]
+    return [Job(cell.name, corner.name, f"train {stored}", "train", (starts[stored], starts[1 - stored]), widths=widths)
+            for stored in (0, 1)]
+
+
+def widen(constraints, trains, clock, output):
+    """Raise the clock's pulse widths where the trains of either stored bit need a wider high phase than a
+    single pulse: the high width to the largest train width plus the margin, the low width in its
+    single-pulse ratio, each rounded up to 0.1 ps. The single-pulse values are kept beside them."""
+    high, low = single_widths(constraints, clock)
+    single_high, single_low = list(high["values"]), list(low["values"])
+    rows = range(len(single_high))
+    for job, result in trains:
+        if sorted(result["values"]) != list(rows):
+            raise SequentialError(f"{job.key}: train widths for rows {sorted(result['values'])}, not {list(rows)}")
+    needed = [max(result["values"][row] for _, result in trains) for row in rows]
+    if any(value < single for value, single in zip(needed, single_high)):
+        raise SequentialError(f"train widths {needed} lie below the single-pulse widths {single_high}")
+    stated = [single if value == single else (1 + train.MARGIN) * value
+              for value, single in zip(needed, single_high)]
+    high["values"] = [rounded_up(stated[row]) for row in rows]
+    low["values"] = [rounded_up(stated[row] * single_low[row] / single_high[row]) for row in rows]
+    for item, single in ((high, single_high), (low, single_low)):
+        item["single_pulse_values"] = single
+        item["train_states"] = [{**dict(job.starts[0].inputs), output: job.starts[0].net_levels[output]}
+                                for job, _ in trains]
+        item["train_raised_at_largest_load"] = sorted({row for _, result in trains for row in result["raised"]})
+    high["train_per_state"] = [[result["values"][row] for row in rows] for _, result in trains]
+
+
+def rounded_up(value):
+    return math.ceil(round(value * 1e4, 6)) / 1e4
+
+
 def move_delay(job, run, result, vdd, output):
     """Delay of the watched output's one clean move in a run that must move it; SequentialError otherwise."""
     stored_output = job.starts[0].net_levels[output]
@@ -682,6 +768,8 @@ def characterise_flops(cells, corners, setting, out, count, constraints=True):
 
     def follow(job, result):
         key = (job.cell, job.corner)
+        if job.kind == "constraint":
+            return trains_after(job, result)
         if job not in tracker.probes.get(key, ()):
             return []
         tracker.probes[key].discard(job)
@@ -700,18 +788,40 @@ def characterise_flops(cells, corners, setting, out, count, constraints=True):
         return more
 
     done_probes = {key: {} for key in tracker.probes}
+    open_constraints = {}
+    for job in first:
+        if job.kind == "constraint":
+            open_constraints.setdefault((job.cell, job.corner), set()).add(job)
+    done_constraints = {key: {} for key in open_constraints}
+
+    def trains_after(job, result):
+        """The train jobs of a toggle flop once the last of its constraint jobs at a corner is done."""
+        key = (job.cell, job.corner)
+        open_constraints[key].discard(job)
+        done_constraints[key][job] = result
+        cell, flop, found = flops[job.cell]
+        if open_constraints[key] or not toggles(cell, flop):
+            return []
+        corner = next(corner for corner in corners if corner.name == job.corner)
+        more = train_jobs(cell, flop, corner, cgrids[job.corner], found, done_constraints[key])
+        tracker.add(more)
+        return more
+
     print(f"characterise: {len(cells)} flops at {len(corners)} corners, {len(first)} jobs on {count} workers",
           flush=True)
     results = run_pool(first, setting, count, follow, tracker.report)
     transients = sum(len(job.runs) for job in results if job.kind == "runs")
-    transients += sum(result["trials"] for job, result in results.items() if job.kind == "constraint")
-    decks = sum(result["decks"] for job, result in results.items() if job.kind == "constraint")
-    confirmations = sum(result["confirmations"] for job, result in results.items() if job.kind == "constraint")
-    raised = sum(len(table["raised"]) for job, result in results.items() if job.kind == "constraint"
+    searches = {job: result for job, result in results.items() if job.kind in ("constraint", "train")}
+    transients += sum(result["trials"] for result in searches.values())
+    decks = sum(result["decks"] for result in searches.values())
+    confirmations = sum(result["confirmations"] for result in searches.values())
+    raised = sum(len(table["raised"]) for job, result in searches.items() if job.kind == "constraint"
                  for table in result["tables"].values())
+    raised += sum(len(result["raised"]) for job, result in searches.items() if job.kind == "train")
     points = sum(len(job.starts) for job in results if job.kind == "leakage")
-    print(f"characterise: flops took {transients} transients ({decks} constraint decks, {confirmations} transients "
-          f"at the largest load, {raised} points searched again there) and {points} operating points", flush=True)
+    print(f"characterise: flops took {transients} transients ({decks} constraint and train decks, {confirmations} "
+          f"transients at the largest load, {raised} points searched again there) and {points} operating points",
+          flush=True)
     written = []
     for name, (cell, flop, found) in flops.items():
         for corner in corners:
@@ -910,7 +1020,14 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting,
 
     # Constraints: the worst side state at each point
     data["constraints"] = worst_constraints(results, cgrid, output)
-    trials = sum(result["trials"] for job, result in results.items() if job.kind == "constraint")
+    trains = sorted(((job, result) for job, result in results.items() if job.kind == "train"),
+                    key=lambda item: item[0].key)
+    if constraints and toggles(cell, flop):
+        if len(trains) != 2:
+            raise SequentialError(f"{cell.name} {corner.name}: {len(trains)} train searches, not one from each "
+                                  f"stored bit")
+        widen(data["constraints"], trains, flop.clock, output)
+    trials = sum(result["trials"] for job, result in results.items() if job.kind in ("constraint", "train"))
     data["leakage"] = leakage_items
     data["cell_leakage_power"] = round(sum(item["value"] for item in leakage_items) / len(leakage_items), 4)
     data["transients"] = sum(len(job.runs) for job in results if job.kind == "runs") + trials

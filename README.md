@@ -65,7 +65,7 @@ ud_ha_1 is built from complex gates and output inverters. CO_N = !(A·B) and S_N
 
 ud_fa_1 is the mirror full adder of "Complementary MOS structures" (section "A complete example"). The carry stage CO_N pulls down through A·B + CI·(A+B), and its P network has the same series-parallel structure reflected about the output, so that no path from CO_N to a supply crosses more than two devices (the notes' symmetric carry network, in the part of section "A complete example" that computes CO). The sum stage S_N pulls down through A·B·CI + CO_N·(A+B+CI), which is self-dual in A, B, CI and CO_N, so it is a mirror stage too. Two inverters drive CO and S. The carry and sum stages share one diffusion strip, as in the notes' Euler path. A, B and CI each drive gates in both stages, and along the contact row their poly contacts alternate with those of CO_N. One metal layer can join at most two nets that alternate pairwise, one on each side of the row, so two inner nets (CO_N and S_N) run partly on Metal2 inside the cell, while the pins stay on Metal1 and poly.
 
-ud_tffr_1 holds T in a latch that is transparent while CLK is low, and the latched T (EN) gates the internal clock, GCLKB = !(CLK·EN). Q therefore toggles only on a rising CLK edge with T = 1, and an idle cycle moves no node but the latch's clocked gates. The master is a clocked inverter with a keeper, the slave is a transmission gate with a clocked keeper, and RESET_B enters the master's NAND and the slave keeper. The master and the slave keeper read the inner node QI, which a small inverter makes from the slave node SB, and a separate output inverter drives Q. A load on Q therefore slows no node of the storage loop. The cell before this repair, whose master and keeper read Q itself, lost every toggle of a minimum-width CLK high pulse at 0.3 pF, a load its Liberty allowed, in the bench tffr_pulse, which now holds the cell to its Liberty's minimum pulse widths at the largest and smallest loads.
+ud_tffr_1 holds T in a latch that is transparent while CLK is low, and the latched T (EN) gates the internal clock, GCLKB = !(CLK·EN). Q therefore toggles only on a rising CLK edge with T = 1, and an idle cycle moves no node but the latch's clocked gates. The master is a clocked inverter with a keeper, the slave is a transmission gate with a clocked keeper, and RESET_B enters the master's NAND and the slave keeper. The master and the slave keeper read the inner node QI, which a small inverter makes from the slave node SB, and a separate output inverter drives Q. A load on Q therefore slows no node of the storage loop. The cell before this repair, whose master and keeper read Q itself, lost every toggle of a minimum-width CLK high pulse at 0.3 pF, a load its Liberty allowed, in the bench tffr_pulse, which holds the cell to its Liberty's minimum CLK widths, in single pulses and in back-to-back trains, at the largest and smallest loads.
 
 ## The cell table
 
@@ -191,16 +191,19 @@ A cell with a stored bit (ud_tffr_1) is characterised by `udal.characterise.sequ
 |---|---|
 | CLK to Q | `rising_edge`, both edges of Q on the 7 by 7 grid, T high |
 | RESET_B to Q | `clear`, Q falling, in the slowest of the six stored states with Q high, probed at the corners and the centre as for combinational side states |
-| Constraints | setup and hold of T (both edges), recovery and removal of RESET_B against the rising CLK, on the kit's 4 by 4 constraint index; minimum pulse width of CLK high, CLK low and RESET_B low on its 4-point index; the worst stored state at each point |
+| Constraints | setup and hold of T (both edges), recovery and removal of RESET_B against the rising CLK, on the kit's 4 by 4 constraint index; minimum pulse width of CLK high, CLK low and RESET_B low on its 4-point index; the worst stored state at each point; the CLK widths then follow from clock trains (below) |
 | Criterion | an output that must move does so once, no later than 1.1 times its delay with the other edge 2 ns away, and ends at its new rail; an output that must stand stays within 10% of the supply of its rail; in both, every stage net ends within 10% of the supply of a rail, so that a cell still resolving at the end of a trial counts as disturbed |
 | Search | bisection to 1 ps within 3 ns beyond both ramps, from the neighbouring grid point's result moved as its row moves; a search that works at its lower limit, fails at its upper limit or needs more than 40 trials stops the run |
 | Confirmation | the searches run at the smallest load of the delay index, and every value found is tried again at its largest load, judged by the same criterion against a reference run at that load with the output watched long enough to settle there; a value that fails there is searched again at that load, bracketed below by itself, the larger value is kept and tried once more at the smallest load, and a search or trial that fails stops the run with an error that names the cell, corner, check, grid point and stored state |
+| Clock trains | a flop that toggles at every edge with its data held (ud_tffr_1 with T high) feeds its own next state, so a CLK width found with the other edge 2 ns away may leave too little time for the next edge. At each slew, from each stored bit, trains of 8 CLK high pulses are run with the high width searched from its single-pulse value upwards and the low width in the single-pulse ratio. At the smallest load every move of Q must come within 1.1 times its delay in a train of 2 ns phases and every stage net must end at its level. Each width found is then tried at the largest load, where Q cannot follow a fast train, so trains of 8 and of 7 pulses must each leave every stage net at its level, and a width that fails there is searched again as above. Where the larger train width of the two stored bits exceeds the single-pulse width, the Liberty gives 2% more than it for the high phase and the low width in the single-pulse ratio, each rounded up to 0.1 ps |
 | Hidden energy | CLK with T low (the idle cycle) and, after a toggle, the CLK fall with T high; T and RESET_B in every state that moves no output, each from the state in which the inputs have kept their levels since CLK was low |
 | Leakage | a DC operating point in each of the 12 states of CLK, T, RESET_B and Q |
 
 The Verilog model of a flop states the register from the table and gives `$setuphold`, `$recrem` and `$width` checks with the Liberty values at the smallest slews, each turning the stored bit unknown through a notifier when violated. Icarus Verilog 13 warns that timing checks are not supported and ignores them, so in Icarus a violation leaves the register at the value it clocked in.
 
-The tables of one stored state run side by side in one ngspice process per trial. Run alone on 8 workers (`python -m udal.characterise ud_tffr_1`, on the cell and code of this release), ud_tffr_1 took 5092 transients in 327 s for both corners, 38 minutes of processor time. 857 of those transients ran at the largest load, and 5 points of single stored states were searched again there.
+The tables of one stored state run side by side in one ngspice process per trial. Run alone on 8 workers (`python -m udal.characterise ud_tffr_1`, on the cell and code of this release), ud_tffr_1 took 5176 transients in 512 s for both corners, 52 minutes of processor time. 889 of those transients ran at the largest load, and 5 points of single stored states were searched again there. The 84 transients of the clock trains account for 19 s and 3.6 minutes of processor time of that run, against a run of the code without them on the same machine (5092 transients in 493 s).
+
+Note that a toggle flop clocked at its limit fails abruptly. In trains of 16 pulses at slow_1p08V_125C and the smallest slew, the characteriser's deck on the extracted ud_tffr_1 of this release settled with the high phase at 0.4250 ns, its move delays 4% and 7% above those of 2 ns phases, while at 0.4248 ns the delays crept up by 1 to 10 ps a pulse until the thirteenth toggle was lost (one probe run, not part of CI). The delays give no warning just past the least working width, so the Liberty adds its 2% where trains set a width.
 
 Note that the latched T is stored too, and a Liberty `when` cannot name it. After a toggle in which T falls while CLK is high, the next CLK fall still draws 47.6 fJ at typ_1p20V_25C and 38.7 fJ at slow_1p08V_125C, where the idle cycle with T low since CLK was low draws less than 0.3 fJ (runs of the deck of tests/test_flop_energy.py on the cell of this release). The Liberty file gives the steady case. signoff's energy item for CLK may take the other history, so it stands in signoff/pending with the measured figures, and tests/test_flop_energy.py checks both cases with a simulation of its own.
 
@@ -214,7 +217,7 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 |---|---|---|---|---|
 | tffr_toggle | ud_tffr_1 | `wrong_samples`, Q against a reference after each CLK edge and reset event | 0 | 0 of 40 at both corners |
 | tffr_idle | ud_tffr_1, sg13g2_dfrbp_1 | `idle_energy_fj`, supply energy plus CLK pin charge per idle cycle | at most 8 fJ | 6.17 fJ at typ_1p20V_25C and 4.93 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 |
-| tffr_pulse | ud_tffr_1 | `wrong_samples`, Q after each CLK rise with T high, at the Liberty minimum CLK high and low widths of every slew, with the largest and the smallest Liberty load | 0 | 0 of 48 at both corners; 4 of 48, all at 0.3 pF, before Q left the storage loop |
+| tffr_pulse | ud_tffr_1 | `wrong_samples`, Q with T high after single CLK pulses at the Liberty minimum high and low widths, and after trains of 2 and 3 back-to-back pulses with each phase at 1 to 2 times its minimum and of 16 and 17 pulses at the minimums, at every slew of the width tables, with the largest and the smallest Liberty load | 0 | 0 of 176 at both corners |
 
 Each is a [[bench]] of signoff/udal.toml with a [[spec]] row, and the figures above come from signoff's run of them on the extracted cell (documents in doc/benches/).
 

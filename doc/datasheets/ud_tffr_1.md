@@ -76,8 +76,8 @@ Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on b
 | Hold of T | T falls | -4.0 | -31.8 |
 | Recovery of RESET_B | RESET_B rises | -113.0 | 119.8 |
 | Removal of RESET_B | RESET_B rises | 171.0 | -102.7 |
-| Pulse width of CLK | high | 230.0 | 111.8 |
-| Pulse width of CLK | low | 217.0 | 131.1 |
+| Pulse width of CLK | high | 255.0 | 111.8 |
+| Pulse width of CLK | low | 240.6 | 131.1 |
 | Pulse width of RESET_B | low | 157.0 | 111.8 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
@@ -160,8 +160,8 @@ Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on b
 | Hold of T | T falls | -2.0 | -46.5 |
 | Recovery of RESET_B | RESET_B rises | -184.0 | 200.5 |
 | Removal of RESET_B | RESET_B rises | 288.0 | -171.2 |
-| Pulse width of CLK | high | 382.0 | 175.9 |
-| Pulse width of CLK | low | 344.0 | 214.4 |
+| Pulse width of CLK | high | 433.8 | 175.9 |
+| Pulse width of CLK | low | 390.6 | 214.4 |
 | Pulse width of RESET_B | low | 262.0 | 169.5 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
