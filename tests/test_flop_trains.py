@@ -30,13 +30,14 @@ ENDS = {0: stage_levels(0), 1: stage_levels(1)}
 
 
 class MadeUpToggle:
-    """A toggle flop that moves at every rise of a train whose high phase reaches works_from[(row, load)],
-    or of a reference train, whose phases are equal, and otherwise misses the second move. Within late_ns
-    above that width its moves come 1.2 times late."""
+    """A toggle flop that moves at every rise of a train whose high phase reaches works_from[(row, load)]
+    and stays below works_below[(row, load)], or of a reference train, whose phases are equal, and otherwise
+    misses the second move. Within late_ns above that width its moves come 1.2 times late."""
 
-    def __init__(self, works_from, late_ns=0.0):
+    def __init__(self, works_from, late_ns=0.0, works_below=None):
         self.works_from = works_from
         self.late_ns = late_ns
+        self.works_below = works_below or {}
         self.decks = []
 
     def __call__(self, runs):
@@ -48,9 +49,11 @@ class MadeUpToggle:
         rises = train.rises_of(run)
         high = run.edges[1].time - run.edges[0].time
         low = run.edges[2].time - run.edges[1].time
-        threshold = 0.0 if high == pytest.approx(low) else self.works_from.get((row, run.load), 0.0)
+        reference = high == pytest.approx(low)
+        threshold = 0.0 if reference else self.works_from.get((row, run.load), 0.0)
+        below = float("inf") if reference else self.works_below.get((row, run.load), float("inf"))
         delay = DELAY_NS[run.load]
-        if high < threshold:
+        if high < threshold or high >= below:
             moved = [rises[0]] + rises[2:]
         else:
             moved = rises
@@ -180,6 +183,12 @@ def test_a_width_that_fails_at_the_largest_load_is_searched_again_there():
     assert result["raised"] == [0]
     largest = [run for deck in model.decks for run in deck if run.load == LARGE]
     assert {len(train.rises_of(run)) for run in largest} == {train.RISES, train.RISES - 1}
+
+
+def test_a_width_raised_at_the_largest_load_that_fails_at_the_smallest_stops_the_search():
+    model = MadeUpToggle({(0, SMALL): 0.251, (0, LARGE): 0.262}, works_below={(0, SMALL): 0.26})
+    with pytest.raises(train.TrainError, match="found at 0.3 pF fails"):
+        searched(model)
 
 
 def test_a_flop_that_never_toggles_in_trains_fails():
