@@ -334,6 +334,34 @@ def test_judge_counts_wrong_train_samples_apart(tmp_path):
     assert "train of" in outcome.misses[1]
 
 
+@pytest.mark.parametrize("count, sizes", [(1, [4]), (2, [2, 2]), (3, [1, 1, 2]), (4, [1, 1, 1, 1]), (9, [1, 1, 1, 1]),
+                                          (0, [4])])
+def test_parts_hold_whole_slews_in_order(count, sizes):
+    limits = pulsebench.read_limits(ROOT / "lib" / TYPICAL / f"{pulsebench.CELL}.lib")
+    runs = pulsebench.plan_runs(limits)
+    found = pulsebench.parts(runs, count)
+    print(count, [(first, len(mine)) for first, mine in found])
+    assert [len({run.pulse.slew for run in mine}) for _, mine in found] == sizes
+    assert [run for _, mine in found for run in mine] == runs
+    assert [first for first, _ in found] == [runs.index(mine[0]) for _, mine in found]
+
+
+def test_a_part_names_its_measures_from_its_first_run(tmp_path):
+    limits = limits_of(tmp_path)
+    runs = pulsebench.plan_runs(limits)
+    (first, mine), = pulsebench.parts(runs[3:], 1)
+    text = pulsebench.deck_text(limits, mine, ["Q", "CLK", "T", "RESET_B", "VDD", "VSS"], "h", "n", VDD, "t", 3)
+    names = [name for name, _ in MEASURE.findall(text)]
+    print(names[:3])
+    assert names[0] == pulsebench.probe(0, 3, 0) and names[-1] == pulsebench.probe(0, len(runs) - 1, 0)
+    values = {pulsebench.probe(position, index, sample): 0.0 for position in range(2)
+              for index, run in enumerate(mine, start=3) for sample in range(len(run.samples))}
+    log = "\n".join(f"{name} = {value:g}" for name, value in values.items())
+    assert pulsebench.log_values(log, limits, mine, 3) == values
+    with pytest.raises(pulsebench.BenchError, match="lacks"):
+        pulsebench.log_values(log, limits, mine)
+
+
 def test_deck_refuses_a_cell_with_other_ports(tmp_path):
     limits = limits_of(tmp_path)
     runs = [pulsebench.plan_run(pulse, limits) for pulse in limits.pulses]
@@ -385,6 +413,18 @@ def test_pulses_far_too_narrow_count_wrong_samples(tmp_path, netlist, short_trai
     outcome = run_case(tmp_path, netlist, (0.005, 0.005))
     assert outcome.samples == SAMPLES_OF_CASE
     assert outcome.wrong[0] > 0 and outcome.wrong[1] > 0 and outcome.wrong_trains > 0
+
+
+def test_a_bench_in_two_parts_gives_what_one_deck_gives(tmp_path, netlist, short_trains):
+    liberty = tmp_path / "case.lib"
+    liberty.write_text(case_text(('values ("0.21, 0.52")', 'values ("0.12, 0.12")'),
+                                 ('values ("0.19, 0.44")', 'values ("0.12, 0.12")')))
+    path, vdd = header(tmp_path)
+    whole = pulsebench.bench(liberty, path, netlist, tmp_path / "whole", vdd, "test")
+    halves = pulsebench.bench(liberty, path, netlist, tmp_path / "halves", vdd, "test", 2)
+    print("whole", whole.wrong, "halves", halves.wrong)
+    assert sorted(halves.misses) == sorted(whole.misses) and halves.samples == whole.samples
+    assert (tmp_path / "halves" / "part1").is_dir()
 
 
 def test_wide_pulses_at_small_loads_count_none(tmp_path, netlist, short_trains):

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from . import expression, truth
 from .characterise import crosscheck, liberty_read
 from .characterise.clocked import Edge, pwl
 from .characterise.deck import DeckError, ramp_of
-from .characterise.run import CharacteriseError, netlist_ports
+from .characterise.run import CharacteriseError, netlist_ports, workers
 
 CELL = "ud_tffr_1"
 CLOCK = "CLK"
@@ -300,7 +301,7 @@ def probe(position, run_index, sample_index):
     return f"q{position}_{run_index}_{sample_index}"
 
 
-def deck_text(limits, runs, ports, header, netlist, vdd, title):
+def deck_text(limits, runs, ports, header, netlist, vdd, title, first=0):
     lines = [f"* {CELL} {title}", f".include {header}", f".include {netlist}", ""]
     for position, load in enumerate(limits.loads):
         lines.append(instance(f"x{position}", ports, f"q{position}"))
@@ -309,7 +310,7 @@ def deck_text(limits, runs, ports, header, netlist, vdd, title):
               f"vreset_b reset_b 0 PWL({pwl(CLEAR, 0, runs[0].edges, vdd)})",
               f"vclk clk 0 PWL({pwl(CLOCK, 0, runs[0].edges, vdd)})",
               "", ".control", "set noaskquit"]
-    for run_index, run in enumerate(runs):
+    for run_index, run in enumerate(runs, start=first):
         kind = "train" if run.train else "single pulses"
         lines.append(f"echo run {run_index}, {kind}: CLK high {run.pulse.high:.6g} ns and low {run.pulse.low:.6g} ns "
                      f"at slew {run.pulse.slew:g} ns")
@@ -325,13 +326,13 @@ def deck_text(limits, runs, ports, header, netlist, vdd, title):
     return "\n".join(lines) + "\n"
 
 
-def log_values(text, limits, runs):
+def log_values(text, limits, runs, first=0):
     try:
         values = crosscheck.log_values(text)
     except crosscheck.CrosscheckError as error:
         raise BenchError(str(error)) from error
     wanted = [probe(position, run_index, sample_index) for position in range(len(limits.loads))
-              for run_index, run in enumerate(runs) for sample_index in range(len(run.samples))]
+              for run_index, run in enumerate(runs, start=first) for sample_index in range(len(run.samples))]
     missing = [name for name in wanted if name not in values]
     if missing:
         raise BenchError(f"the log lacks the measures {', '.join(missing[:5])}"
@@ -380,7 +381,24 @@ def judge(values, limits, runs, vdd):
 
 # Run
 
-def bench(liberty, header, netlist, folder, vdd, title):
+def parts(runs, count):
+    """The runs cut into at most count runs of slews, each part's first run index and runs; a part holds the
+    runs of whole slews, in order."""
+    slews = []
+    for index, run in enumerate(runs):
+        if not slews or run.pulse.slew != runs[slews[-1][0]].pulse.slew:
+            slews.append([])
+        slews[-1].append(index)
+    count = max(1, min(count, len(slews)))
+    cut = [slews[number * len(slews) // count:(number + 1) * len(slews) // count] for number in range(count)]
+    found = []
+    for group in cut:
+        indices = [index for slew in group for index in slew]
+        found.append((indices[0], runs[indices[0]:indices[-1] + 1]))
+    return found
+
+
+def bench(liberty, header, netlist, folder, vdd, title, count=1):
     limits = read_limits(liberty)
     for pulse in limits.pulses:
         print(f"pulsebench: slew {pulse.slew:g} ns, CLK high {pulse.high:g} ns, CLK low {pulse.low:g} ns",
@@ -389,10 +407,21 @@ def bench(liberty, header, netlist, folder, vdd, title):
           f"after each CLK rise", flush=True)
     runs = plan_runs(limits)
     ports = netlist_ports(netlist, CELL)
-    text = deck_text(limits, runs, ports, header, netlist, vdd, title)
-    print(f"pulsebench: {len(runs)} runs in {Path(folder) / truth.DECK}", flush=True)
-    log = truth.run_ngspice(text, folder, timeout=None)
-    return judge(log_values(log, limits, runs), limits, runs, vdd)
+    split = parts(runs, count)
+
+    # Run each part's deck in a folder of its own, side by side
+    def simulated(number):
+        first, mine = split[number]
+        part = Path(folder) / f"part{number}"
+        print(f"pulsebench: runs {first} to {first + len(mine) - 1} in {part / truth.DECK}", flush=True)
+        text = deck_text(limits, mine, ports, header, netlist, vdd, f"{title}, part {number}", first)
+        return log_values(truth.run_ngspice(text, part, timeout=None), limits, mine, first)
+
+    values = {}
+    with ThreadPoolExecutor(max_workers=len(split)) as pool:
+        for found in pool.map(simulated, range(len(split))):
+            values.update(found)
+    return judge(values, limits, runs, vdd)
 
 
 def environment():
@@ -419,7 +448,7 @@ def main():
         liberty = Path("lib") / corner / f"{CELL}.lib"
         print(f"pulsebench: {CELL} at {corner} against {liberty}", flush=True)
         outcome = bench(liberty, found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"], vdd,
-                        f"minimum CLK pulses, {corner}")
+                        f"minimum CLK pulses, {corner}", workers())
     except (BenchError, liberty_read.LibertyError, truth.TruthError, DeckError, CharacteriseError) as error:
         print(f"pulsebench: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ The Liberty of ud_tffr_1 gives a minimum CLK high width and a minimum CLK low wi
 
 The bench looks for two kinds of fault. If the output pin is a node of the storage loop, a large load slows that node and can stop a toggle at a pulse that the Liberty allows ("Design review of the udal plan", section 21, Output pin inside the storage loop). If a width is only long enough for a single pulse, a high pulse at that width leaves the slave node just past half the supply, the slave and then the master resolve slowly, and a CLK rise one minimum low phase later finds the master still holding the old state, so the toggle is lost. The characteriser widens the CLK widths for the second fault (see the README, section "Flops").
 
-The bench is the command `python -m udal.pulsebench` (source in src/udal/pulsebench.py), which signoff runs once for each corner as the [[bench]] tffr_pulse. It reads lib/CORNER/ud_tffr_1.lib, so the bench follows the committed Liberty of that corner. It writes its deck into signoff's run folder, runs ngspice in batch on one thread, and prints its figures.
+The bench is the command `python -m udal.pulsebench` (source in src/udal/pulsebench.py), which signoff runs once for each corner as the [[bench]] tffr_pulse. It reads lib/CORNER/ud_tffr_1.lib, so the bench follows the committed Liberty of that corner. It splits the runs into groups of whole slews, at most one group for each core of the machine, writes the deck of each group into a folder of its own under signoff's run folder, runs the decks side by side in ngspice batch mode with one thread each, and prints its figures.
 
 ## What it takes from the Liberty
 
@@ -66,7 +66,7 @@ The expected levels of a run of single pulses run on from the clear regardless o
 
 ## Results
 
-These figures come from `signoff sim signoff/udal.toml tffr_pulse --corner typ_1p20V_25C` and the same with `--corner slow_1p08V_125C`, on the cell extracted from its layout (Magic, capacitance only) by `signoff extract`, with the Liberty of this release. The runs took 5.2 minutes at typ_1p20V_25C and 7.0 minutes at slow_1p08V_125C, side by side, one core each.
+These figures come from `signoff sim signoff/udal.toml tffr_pulse --corner typ_1p20V_25C` and the same with `--corner slow_1p08V_125C`, on the cell extracted from its layout (Magic, capacitance only) by `signoff extract`, with the Liberty of this release. Both corners ran side by side on 8 cores, in 1.4 minutes at typ_1p20V_25C and 2.0 minutes at slow_1p08V_125C.
 
 | Corner | samples | wrong_samples | at 0.3 pF | at 0.001 pF | after trains |
 |---|---:|---:|---:|---:|---:|
