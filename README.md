@@ -203,7 +203,7 @@ The Verilog model of a flop states the register from the table and gives `$setup
 
 The tables of one stored state run side by side in one ngspice process per trial. Run alone on 8 workers (`python -m udal.characterise ud_tffr_1`, on the cell and code of this release), ud_tffr_1 took 5176 transients in 512 s for both corners, 52 minutes of processor time. 889 of those transients ran at the largest load, and 5 points of single stored states were searched again there. The 84 transients of the clock trains account for 19 s and 3.6 minutes of processor time of that run, against a run of the code without them on the same machine (5092 transients in 493 s).
 
-Note that a toggle flop clocked at its limit fails abruptly. In trains of 16 pulses at slow_1p08V_125C and the smallest slew, the characteriser's deck on the extracted ud_tffr_1 of this release settled with the high phase at 0.4250 ns, its move delays 4% and 7% above those of 2 ns phases, while at 0.4248 ns the delays crept up by 1 to 10 ps a pulse until the thirteenth toggle was lost (one probe run, not part of CI). The delays give no warning just past the least working width, so the Liberty adds its 2% where trains set a width.
+Note that a toggle flop clocked at its limit fails abruptly. In trains of 16 pulses at slow_1p08V_125C and the smallest slew, the characteriser's deck on the extracted ud_tffr_1 of this release settled with the high phase at 0.4250 ns, its move delays 4% and 7% above those of 2 ns phases, while at 0.4248 ns the delays crept up by up to 10 ps a pulse until the thirteenth toggle was lost (one probe run, not part of CI). The delays give no warning just past the least working width, so the Liberty adds its 2% where trains set a width.
 
 Note that the latched T is stored too, and a Liberty `when` cannot name it. After a toggle in which T falls while CLK is high, the next CLK fall still draws 47.6 fJ at typ_1p20V_25C and 38.7 fJ at slow_1p08V_125C, where the idle cycle with T low since CLK was low draws less than 0.3 fJ (runs of the deck of tests/test_flop_energy.py on the cell of this release). The Liberty file gives the steady case. signoff's energy item for CLK may take the other history, so it stands in signoff/pending with the measured figures, and tests/test_flop_energy.py checks both cases with a simulation of its own.
 
@@ -211,7 +211,7 @@ The characteriser prints each job as it ends, with the cell, the corner, the arc
 
 ## Benches
 
-The benches in benches/ are plain ngspice decks that signoff runs on the extracted cells, at both corners. The bench tffr_pulse is a command instead (src/udal/pulsebench.py), which writes its deck from the committed Liberty of each corner. Each bench has its document in doc/benches/ with its stimulus, figures, limits and results.
+The benches in benches/ are plain ngspice decks that signoff runs on the extracted cells, at both corners. The bench tffr_pulse is a command instead (src/udal/pulsebench.py), which writes its decks from the committed Liberty of each corner. Each bench has its document in doc/benches/ with its stimulus, figures, limits and results.
 
 | Bench | Cell | Figure | Limit | Status |
 |---|---|---|---|---|
