@@ -77,6 +77,7 @@ class Run:
     samples: tuple
     end: float
     train: bool = False
+    toggle_start: int = 1
 
 
 # Read the Liberty
@@ -306,7 +307,7 @@ def deck_text(limits, runs, ports, header, netlist, vdd, title, first=0):
     for position, load in enumerate(limits.loads):
         lines.append(instance(f"x{position}", ports, f"q{position}"))
         lines.append(f"c{position} q{position} 0 {load:g}p")
-    lines += [f"vsupply vdd 0 DC {vdd:g}", f"vt t 0 DC {vdd:g}",
+    lines += [f"vsupply vdd 0 DC {vdd:g}", f"vt t 0 PWL({pwl(TOGGLE, runs[0].toggle_start, runs[0].edges, vdd)})",
               f"vreset_b reset_b 0 PWL({pwl(CLEAR, 0, runs[0].edges, vdd)})",
               f"vclk clk 0 PWL({pwl(CLOCK, 0, runs[0].edges, vdd)})",
               "", ".control", "set noaskquit"]
@@ -314,6 +315,7 @@ def deck_text(limits, runs, ports, header, netlist, vdd, title, first=0):
         kind = "train" if run.train else "single pulses"
         lines.append(f"echo run {run_index}, {kind}: CLK high {run.pulse.high:.6g} ns and low {run.pulse.low:.6g} ns "
                      f"at slew {run.pulse.slew:g} ns")
+        lines.append(f"alter @vt[pwl] = [ {pwl(TOGGLE, run.toggle_start, run.edges, vdd)} ]")
         lines.append(f"alter @vreset_b[pwl] = [ {pwl(CLEAR, 0, run.edges, vdd)} ]")
         lines.append(f"alter @vclk[pwl] = [ {pwl(CLOCK, 0, run.edges, vdd)} ]")
         lines.append(f"tran {STEP_NS:g}n {run.end:.7g}n 0 {STEP_NS:g}n")
