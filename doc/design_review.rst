@@ -25,7 +25,7 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
      - Counted simulations times measured seconds put characterisation at about 30 minutes on 8 cores against 10 budgeted, and 256 increments of two counters at over 15 minutes per corner.
      - blocks sign-off
      - Budgets are counted simulations times measured time, at 8 cores with an estimate for 2. One ngspice process per arc with a ``.control`` loop, bisection started from the neighbouring point, side states found at the table's corners, capacitance-only extraction and a 64-pulse window.
-     - Characterisation of the three combinational central cells at both corners runs 8476 transients and 88 operating points in 106 ngspice processes, in 182 s on 8 cores (``make views``, 24 minutes of processor time, so about 12 minutes on 2 cores). Each process loads the models once and runs its transients from a ``.control`` list, and a side state is swept over the whole table only where the probes at the table's corners and centre disagree. The cell build and ``signoff run`` are timed in the closing note of each issue. The constraint searches and clock trains of ud_tffr_1, with every value tried again at the largest load, took 5176 transients in 512 s on 8 workers for both corners (52 minutes of processor time). The energy bench of both extracted blocks takes 16 pulses, one every 4 periods, and about 23 minutes per corner in CI, the two corners side by side. Not covered yet: the bench's budget of 8 minutes per corner and CI within 60 minutes on 2 cores (plan:budget:counter_energy).
+     - Characterisation of the three combinational central cells at both corners runs 8476 transients and 88 operating points in 106 ngspice processes, in 182 s on 8 cores (``make views``, 24 minutes of processor time, so about 12 minutes on 2 cores). Each process loads the models once and runs its transients from a ``.control`` list, and a side state is swept over the whole table only where the probes at the table's corners and centre disagree. The cell build and ``signoff run`` are timed in the closing note of each issue. The constraint searches, clock trains and running-clock setups of ud_tffr_1, with every value tried again at the largest load, took 7842 transients in 612 s on 8 workers for both corners. The energy bench of both extracted blocks takes 16 pulses, one every 4 periods, and about 23 minutes per corner in CI, the two corners side by side. Not covered yet: the bench's budget of 8 minutes per corner and CI within 60 minutes on 2 cores (plan:budget:counter_energy).
    * - 3
      - At count 0x7F a DISC pulse 0.5 ns before a CLK rise at the slow corner reaches bit 0 at once and bit 7 up to 1.4 ns later, so the count becomes 0x00; a latch cleared only by read-out counts one pulse on every clock.
      - wrong result
@@ -139,5 +139,10 @@ Rows 21 to 24 come from a review of the drawn toggle flop, which ran its cases o
    * - 25
      - Back-to-back CLK pulses at ud_tffr_1's single-pulse minimum widths lose toggles.
      - wrong result
-     - CLK widths are widened until trains of three pulses toggle in time.
+     - CLK widths are widened until trains of eight pulses toggle in time.
      - Trains in the bench tffr_pulse (spec row tffr_pulse); tests/test_flop_trains.py
+   * - 26
+     - A T edge at ud_tffr_1's Liberty setup is lost when CLK runs at its minimum widths.
+     - wrong result
+     - T's setup is searched again with CLK running at its Liberty widths.
+     - Bench tffr_setup (spec row tffr_setup); tests/test_flop_running.py

@@ -34,8 +34,9 @@ class MadeUpToggle:
     and stays below works_below[(row, load)], or of a reference train, whose phases are equal, and otherwise
     misses the second move. Within late_ns above that width its moves come 1.2 times late."""
 
-    def __init__(self, works_from, late_ns=0.0, works_below=None):
+    def __init__(self, works_from, late_ns=0.0, works_below=None, lead_from=None):
         self.works_from = works_from
+        self.lead_from = lead_from or {}
         self.late_ns = late_ns
         self.works_below = works_below or {}
         self.decks = []
@@ -47,10 +48,14 @@ class MadeUpToggle:
     def outcome(self, run):
         row = int(ROW.search(run.label).group(1))
         rises = train.rises_of(run)
-        high = run.edges[1].time - run.edges[0].time
-        low = run.edges[2].time - run.edges[1].time
+        clock = [edge for edge in run.edges if edge.pin == "CLK"]
+        high = clock[1].time - clock[0].time
+        low = clock[2].time - clock[1].time
         reference = high == pytest.approx(low)
+        lead = any(edge.pin == "T" for edge in run.edges)
         threshold = 0.0 if reference else self.works_from.get((row, run.load), 0.0)
+        if lead:
+            threshold = max(threshold, self.lead_from.get((row, run.load), 0.0))
         below = float("inf") if reference else self.works_below.get((row, run.load), float("inf"))
         delay = DELAY_NS[run.load]
         if high < threshold or high >= below:
@@ -66,8 +71,8 @@ class MadeUpToggle:
                                times=tuple(times), ends={net: VDD * value for net, value in stage_levels(level)})
 
 
-def searched(flop_model):
-    return train.TrainSearch("CLK", WIDTHS, GRID, 0, ENDS, VDD, flop_model, "made-up toggle").run()
+def searched(flop_model, data=None):
+    return train.TrainSearch("CLK", WIDTHS, GRID, 0, ENDS, VDD, flop_model, "made-up toggle", data).run()
 
 
 # Runs
@@ -83,6 +88,20 @@ def test_a_train_puts_each_phase_at_its_own_width(high, low):
     assert [rise - fall for fall, rise in zip(falls, rises[1:])] == pytest.approx([low] * (train.RISES - 1))
     assert run.timed_from == rises[0] and run.crossings == train.RISES + 1
     assert run.end == pytest.approx(falls[-1] + run.edges[-1].ramp / 2 + 1.0)
+
+
+def test_a_train_with_the_data_moving_leads_with_a_pulse_that_takes_it():
+    run = train.train_run("CLK", 0.3, 0.2, 0.0186, GRID, SMALL, 1.0, data=("T", 1))
+    clock = [edge for edge in run.edges if edge.pin == "CLK"]
+    data = [edge for edge in run.edges if edge.pin == "T"]
+    print(clock, data)
+    assert [edge.level for edge in data] == [0, 1]
+    assert data[0].time - data[0].ramp / 2 == pytest.approx(clocked.LEAD_NS)
+    assert clock[0].time - data[0].time == pytest.approx(data[0].ramp + train.REFERENCE_NS)
+    assert data[1].time == pytest.approx(clock[0].time + 0.15)
+    assert clock[1].time - clock[0].time == pytest.approx(0.3) and clock[2].time - clock[1].time == pytest.approx(0.2)
+    assert run.timed_from == clock[2].time and train.rises_of(run) == [edge.time for edge in clock[2::2]]
+    assert len(train.rises_of(run)) == train.RISES and run.crossings == train.RISES + 1
 
 
 # Judging a train
@@ -189,6 +208,27 @@ def test_a_width_raised_at_the_largest_load_that_fails_at_the_smallest_stops_the
     model = MadeUpToggle({(0, SMALL): 0.251, (0, LARGE): 0.262}, works_below={(0, SMALL): 0.26})
     with pytest.raises(train.TrainError, match="found at 0.3 pF fails"):
         searched(model)
+
+
+def test_trains_with_the_data_moving_in_a_lead_pulse_can_set_the_width():
+    model = MadeUpToggle({(0, SMALL): 0.251}, lead_from={(0, SMALL): 0.262, (1, SMALL): 0.55})
+    result = searched(model, ("T", 1))
+    print(result)
+    assert 0.262 <= result["values"][0] <= 0.262 + search.RESOLUTION_NS
+    assert 0.55 <= result["values"][1] <= 0.55 + search.RESOLUTION_NS
+    small = [run for deck in model.decks[1:] for run in deck if run.load == SMALL]
+    assert sum("back to 1 in a lead pulse" in run.label for run in small) * 2 == len(small)
+    assert searched(MadeUpToggle({(0, SMALL): 0.251}, lead_from={(0, SMALL): 0.262}))["values"][0] < 0.262
+
+
+def test_a_failing_trial_reports_its_first_failing_run():
+    model = MadeUpToggle({}, lead_from={(0, SMALL): 0.262})
+    search_ = train.TrainSearch("CLK", WIDTHS, GRID, 0, ENDS, VDD, model, "made-up toggle", ("T", 1))
+    delays = search_.references(SMALL)
+    (run, _, works), = search_.judged(delays, SMALL, [(0, 0.25)])
+    assert not works and "lead pulse" in run.label
+    (run, _, works), = search_.judged(delays, SMALL, [(0, 0.27)])
+    assert works and "lead pulse" in run.label
 
 
 def test_a_flop_that_never_toggles_in_trains_fails():

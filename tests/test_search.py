@@ -184,3 +184,15 @@ def test_a_table_chain_starts_every_point_from_its_neighbours():
 
 def test_a_row_chain_starts_every_point_from_the_points_before():
     assert chain_starts(sorted(ROW), ROW) == ROW_STARTS
+
+
+def test_a_floor_that_works_is_the_result_and_without_floor_it_fails():
+    assert search.run_search(search.bisect(0.3, 0.24, 3.0, floor=True), lambda value: True) == 0.24
+    assert search.run_search(search.bisect(0.24, 0.24, 3.0, floor=True), lambda value: True) == 0.24
+    with pytest.raises(search.SearchError, match="lower limit"):
+        search.run_search(search.bisect(0.3, 0.24, 3.0), lambda value: True)
+
+
+def test_a_floor_search_that_fails_at_its_floor_still_bisects():
+    found = search.run_search(search.bisect(0.3, 0.24, 3.0, floor=True), lambda value: value >= 0.2713)
+    assert 0.2713 <= found <= 0.2713 + search.RESOLUTION_NS

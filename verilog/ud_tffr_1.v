@@ -20,10 +20,10 @@ module ud_tffr_1 (Q, CLK, T, RESET_B);
   specify
     (posedge CLK => (Q : T)) = (0.497, 0.414);
     (negedge RESET_B => (Q : 1'b0)) = (0.320, 0.320);
-    $width (posedge CLK, 0.2550, 0, notifier);
-    $width (negedge CLK, 0.2406, 0, notifier);
-    $setuphold (posedge CLK, posedge T, 0.2400, -0.1630, notifier);
-    $setuphold (posedge CLK, negedge T, 0.0240, -0.0040, notifier);
+    $width (posedge CLK, 0.2632, 0, notifier);
+    $width (negedge CLK, 0.2483, 0, notifier);
+    $setuphold (posedge CLK, posedge T, 0.2713, -0.1630, notifier);
+    $setuphold (posedge CLK, negedge T, 0.0343, -0.0040, notifier);
     $recrem (posedge RESET_B, posedge CLK, -0.1130, 0.1710, notifier);
     $width (negedge RESET_B, 0.1570, 0, notifier);
   endspecify

@@ -407,15 +407,19 @@ def bench(liberty, header, netlist, folder, vdd, title, count=1):
               flush=True)
     print(f"pulsebench: loads {limits.loads[0]:g} and {limits.loads[1]:g} pF, Q sampled {limits.settle:.3f} ns "
           f"after each CLK rise", flush=True)
-    runs = plan_runs(limits)
+    return simulate(limits, plan_runs(limits), header, netlist, folder, vdd, title, count, "pulsebench")
+
+
+def simulate(limits, runs, header, netlist, folder, vdd, title, count, name):
+    """Run the runs in parts of whole slews, each part's deck in a folder of its own, side by side, and
+    judge their samples."""
     ports = netlist_ports(netlist, CELL)
     split = parts(runs, count)
 
-    # Run each part's deck in a folder of its own, side by side
     def simulated(number):
         first, mine = split[number]
         part = Path(folder) / f"part{number}"
-        print(f"pulsebench: runs {first} to {first + len(mine) - 1} in {part / truth.DECK}", flush=True)
+        print(f"{name}: runs {first} to {first + len(mine) - 1} in {part / truth.DECK}", flush=True)
         text = deck_text(limits, mine, ports, header, netlist, vdd, f"{title}, part {number}", first)
         return log_values(truth.run_ngspice(text, part, timeout=None), limits, mine, first)
 
@@ -443,26 +447,32 @@ def environment():
     return found, vdd
 
 
-def main():
+def main_of(name, bench, title, trains=True):
+    """Run a bench of this cell at signoff's corner against the committed Liberty and print its figures."""
     try:
         found, vdd = environment()
         corner = found["SIGNOFF_CORNER"]
         liberty = Path("lib") / corner / f"{CELL}.lib"
-        print(f"pulsebench: {CELL} at {corner} against {liberty}", flush=True)
+        print(f"{name}: {CELL} at {corner} against {liberty}", flush=True)
         outcome = bench(liberty, found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"], vdd,
-                        f"minimum CLK pulses, {corner}", workers())
+                        f"{title}, {corner}", workers())
     except (BenchError, liberty_read.LibertyError, truth.TruthError, DeckError, CharacteriseError) as error:
-        print(f"pulsebench: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     for miss in outcome.misses:
-        print(f"pulsebench: wrong {miss}")
+        print(f"{name}: wrong {miss}")
     largest, smallest = outcome.wrong
     print(f"samples = {outcome.samples}")
     print(f"wrong_samples = {outcome.wrong_samples}")
     print(f"wrong_samples_largest_load = {largest}")
     print(f"wrong_samples_smallest_load = {smallest}")
-    print(f"wrong_train_samples = {outcome.wrong_trains}")
+    if trains:
+        print(f"wrong_train_samples = {outcome.wrong_trains}")
     return 0
+
+
+def main():
+    return main_of("pulsebench", bench, "minimum CLK pulses")
 
 
 if __name__ == "__main__":

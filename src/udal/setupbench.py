@@ -1,18 +1,14 @@
 # Setup bench of ud_tffr_1: T moves once at its Liberty setup before a rise of a clock at its minimum widths
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
-from . import truth
 from .characterise import liberty_read
 from .characterise.clocked import Edge
-from .characterise.deck import DeckError, ramp_of
-from .characterise.run import CharacteriseError, netlist_ports, workers
+from .characterise.deck import ramp_of
 from .pulsebench import (BenchError, CELL, CLOCK, CLEAR, GUARD_NS, Grid, Pulse, RELEASE_NS, RELEASE_RAMP_NS, TOGGLE,
-                         Run, Sample, deck_text, delay_timing, environment, expected_levels, load_index, log_values,
-                         parts, pulse_tables, settle_time, judge)
+                         Run, Sample, delay_timing, expected_levels, load_index, main_of, pulse_tables, settle_time,
+                         simulate)
 
 # Slews between those of the width tables, in ns, where the widths and setups are read as OpenSTA
 # interpolates them
@@ -180,43 +176,11 @@ def bench(liberty, header, netlist, folder, vdd, title, count=1):
               f"{point.fall_setup * 1000:.1f} ps", flush=True)
     print(f"setupbench: loads {limits.loads[0]:g} and {limits.loads[1]:g} pF, Q sampled {limits.settle:.3f} ns "
           f"after the last CLK rise", flush=True)
-    runs = plan_runs(limits)
-    ports = netlist_ports(netlist, CELL)
-    split = parts(runs, count)
-
-    def simulated(number):
-        first, mine = split[number]
-        part = Path(folder) / f"part{number}"
-        print(f"setupbench: runs {first} to {first + len(mine) - 1} in {part / truth.DECK}", flush=True)
-        text = deck_text(limits, mine, ports, header, netlist, vdd, f"{title}, part {number}", first)
-        return log_values(truth.run_ngspice(text, part, timeout=None), limits, mine, first)
-
-    values = {}
-    with ThreadPoolExecutor(max_workers=len(split)) as pool:
-        for found in pool.map(simulated, range(len(split))):
-            values.update(found)
-    return judge(values, limits, runs, vdd)
+    return simulate(limits, plan_runs(limits), header, netlist, folder, vdd, title, count, "setupbench")
 
 
 def main():
-    try:
-        found, vdd = environment()
-        corner = found["SIGNOFF_CORNER"]
-        liberty = Path("lib") / corner / f"{CELL}.lib"
-        print(f"setupbench: {CELL} at {corner} against {liberty}", flush=True)
-        outcome = bench(liberty, found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"], found["SIGNOFF_DIR"], vdd,
-                        f"T at its setup, {corner}", workers())
-    except (BenchError, liberty_read.LibertyError, truth.TruthError, DeckError, CharacteriseError) as error:
-        print(f"setupbench: {error}", file=sys.stderr)
-        return 1
-    for miss in outcome.misses:
-        print(f"setupbench: wrong {miss}")
-    largest, smallest = outcome.wrong
-    print(f"samples = {outcome.samples}")
-    print(f"wrong_samples = {outcome.wrong_samples}")
-    print(f"wrong_samples_largest_load = {largest}")
-    print(f"wrong_samples_smallest_load = {smallest}")
-    return 0
+    return main_of("setupbench", bench, "T at its setup", trains=False)
 
 
 if __name__ == "__main__":

@@ -87,8 +87,8 @@ class Window:
 @dataclass(frozen=True)
 class Run:
     """One transient from a stored state: edges, the output load in pF, its end and largest step in ns,
-    energy windows, the edge that the output's crossing is timed from, and how many crossings of the
-    output are measured."""
+    energy windows, the edge that the output's crossing is timed from, how many crossings of the output are
+    measured, and the time from which its highest and lowest levels are."""
     edges: tuple
     load: float
     end: float
@@ -99,6 +99,7 @@ class Run:
     label: str = ""
     loaded: str = None
     crossings: int = 2
+    quiet_from: float = 0.0
 
     def watched(self, cell):
         """The output that carries the load and is measured: the first, unless the run names another."""
@@ -184,8 +185,9 @@ def measures(cell, run, output, vdd, grid):
     lines = [f"meas tran k_{net.lower()} find v({node(cell, net)}) at={CHECK_NS:.6g}n" for net in stage_nets(cell)]
     lines += [f"meas tran o_t{number} when v({name})={mid:.6g} cross={number}"
               for number in range(1, max(2, run.crossings) + 1)]
-    lines += [f"meas tran qmax max v({name}) from=0 to={last:.7g}n",
-              f"meas tran qmin min v({name}) from=0 to={last:.7g}n",
+    since = f"{run.quiet_from:.7g}n" if run.quiet_from else "0"
+    lines += [f"meas tran qmax max v({name}) from={since} to={last:.7g}n",
+              f"meas tran qmin min v({name}) from={since} to={last:.7g}n",
               f"meas tran qend find v({name}) at={last:.7g}n"]
     lines += [f"meas tran z_{net.lower()} find v({node(cell, net)}) at={last:.7g}n" for net in stage_nets(cell)]
     if run.slew:

@@ -14,13 +14,15 @@ class SearchError(Exception):
     pass
 
 
-def bisect(start, lower, upper, step=FIRST_STEP_NS, resolution=RESOLUTION_NS, most=MOST_TRIALS):
+def bisect(start, lower, upper, step=FIRST_STEP_NS, resolution=RESOLUTION_NS, most=MOST_TRIALS, floor=False):
     """Least value in [lower, upper] at which the cell works, where larger values work.
 
     A generator: it yields each trial value and is sent True where the cell works there and False where it
     is disturbed. It returns the smallest working value found, within resolution above the least. A search
     that works at its lower limit, fails at its upper limit, is sent anything but a bool, or runs past its
-    count of trials raises SearchError, so it never gives a number it has not bracketed."""
+    count of trials raises SearchError, so it never gives a number it has not bracketed. With floor, a
+    lower limit that is itself a value the cell may be given (a width or setup found before) is returned
+    where the cell works there."""
     if not lower < upper:
         raise SearchError(f"search range [{lower:g}, {upper:g}] ns is empty")
     if not (math.isfinite(start) and step > 0 and resolution > 0):
@@ -45,6 +47,8 @@ def bisect(start, lower, upper, step=FIRST_STEP_NS, resolution=RESOLUTION_NS, mo
         low = None
         while low is None:
             if high <= lower:
+                if floor:
+                    return lower
                 raise SearchError(f"the cell still works at the lower limit {lower * 1000:.1f} ps")
             trial = max(lower, high - step)
             if (yield from judge(trial)):

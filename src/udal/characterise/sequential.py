@@ -7,7 +7,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import truth
-from . import arcs, clocked, corners as corners_module, flop as flop_module, run as run_module, search, train, walk
+from . import arcs, clocked, corners as corners_module, flop as flop_module, run as run_module, running, search, \
+    train, walk
 from .clocked import Edge, Run, Window
 from .deck import DeckError, ramp_of
 
@@ -25,6 +26,7 @@ FIRST_GUESS_NS = {"setup_rising": 0.1, "hold_rising": 0.0, "recovery_rising": 0.
                   "min_pulse_width": 0.2}
 SMALLEST_WIDTH_NS = 0.001
 
+LEADS = "one lead pulse" if running.LEAD_PULSES == 1 else f"{running.LEAD_PULSES} lead pulses"
 CRITERION = (f"bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbouring grid point; an "
              f"output that must move does so once, no later than {1 + clocked.PUSH_OUT:g} times its delay with "
              f"the other edge {SAFE_NS:g} ns away, and ends at its new rail; an output that must stand never "
@@ -36,8 +38,14 @@ CRITERION = (f"bisection to {search.RESOLUTION_NS * 1000:g} ps from the neighbou
              f"toggle flop's clock widths are then searched, both in the ratio of their single-pulse values, for "
              f"the least at which a train of {train.RISES} high pulses moves it at every rise, each move no later "
              f"than {1 + clocked.PUSH_OUT:g} times its delay in a train of {train.REFERENCE_NS:g} ns phases, "
-             f"and confirmed as above from both stored bits; where that is wider than a single pulse needs, the "
-             f"widths are {train.MARGIN * 100:g}% above it")
+             f"both with the data held and with the data moving half way through a lead high pulse, and "
+             f"confirmed as above from both stored bits; where that is wider than a single pulse needs, the "
+             f"widths are {train.MARGIN * 100:g}% above it; the data's setup is then searched again with the "
+             f"clock at those widths, {LEADS} and a low phase before the set-up rise at "
+             f"the least width, as long as the setup, or long after the data, the output moving at each of "
+             f"{running.MOVING_RISES} rises no later than {1 + clocked.PUSH_OUT:g} times its train delay or "
+             f"standing at {running.STANDING_RISES}, confirmed as above; the setup is {running.MARGIN * 100:g}% "
+             f"of the clock period at its widths above the larger of that and the single-edge value")
 
 
 class SequentialError(Exception):
@@ -184,6 +192,7 @@ class Job:
     runs: tuple = ()
     checks: tuple = ()
     widths: tuple = ()
+    points: tuple = ()
 
 
 def context(job, setting):
@@ -220,6 +229,8 @@ def execute(job, setting):
         return constraint_table(job, setting, cell, corner, grid, ports, netlist, library, folder, where)
     if job.kind == "train":
         return train_widths(job, cell, corner, grid, ports, netlist, library, folder, where)
+    if job.kind == "running":
+        return running_setups(job, cell, corner, grid, ports, netlist, library, folder, where)
     raise SequentialError(f"{where}: unknown job kind {job.kind}")
 
 
@@ -286,13 +297,33 @@ def train_widths(job, cell, corner, grid, ports, netlist, library, folder, where
     start = job.starts[0]
     simulated = deck_runner(cell, corner, grid, ports, netlist, library, start, folder, where)
     widths = {row: (slew, high, low) for row, slew, high, low in job.widths}
-    clock = flop_module.flop_of(cell).clock
+    flop = flop_module.flop_of(cell)
     state = arcs.state_text({**start.levels, cell.outputs[0]: start.net_levels[cell.outputs[0]]})
     ends = {0: start.nets, 1: job.starts[1].nets}
     try:
-        return train.TrainSearch(clock, widths, grid, start.net_levels[cell.outputs[0]], ends, corner.vdd,
-                                 simulated, f"{where} from the state {state}").run()
+        return train.TrainSearch(flop.clock, widths, grid, start.net_levels[cell.outputs[0]], ends, corner.vdd,
+                                 simulated, f"{where} from the state {state}", data_pin(cell, flop)).run()
     except train.TrainError as error:
+        raise SequentialError(str(error)) from error
+
+
+def running_setups(job, cell, corner, grid, ports, netlist, library, folder, where):
+    """The least setup of the data pin at each point of the job's table in a clock at its Liberty widths."""
+    start = job.starts[0]
+    output = cell.outputs[0]
+    simulated = deck_runner(cell, corner, grid, ports, netlist, library, start, folder, where)
+    flop = flop_module.flop_of(cell)
+    pin, _ = data_pin(cell, flop)
+    _, level, stored = job.key.split()
+    level, stored = int(level), int(stored)
+    moves = flop.next_state(cell, stored, {pin: level}) != stored
+    state = arcs.state_text({**start.levels, output: start.net_levels[output]})
+    ends = {0: job.starts[1].nets, 1: job.starts[2].nets}
+    try:
+        return running.RunningSearch(flop.clock, pin, level, moves, dict(job.points), grid, start.net_levels[output],
+                                     ends, corner.vdd, simulated, f"{where} from the state {state}",
+                                     cell.outputs).run()
+    except running.RunningError as error:
         raise SequentialError(str(error)) from error
 
 
@@ -628,6 +659,15 @@ def single_widths(constraints, clock):
     return found["rise_constraint"], found["fall_constraint"]
 
 
+def data_pin(cell, flop):
+    """The one data pin of a toggle flop and the level at which it moves the stored bit."""
+    if len(flop.data) != 1:
+        raise SequentialError(f"{cell.name}: a toggle flop with {len(flop.data)} data pins; trains and the "
+                              f"running-clock setup move one")
+    pin = flop.data[0]
+    return pin, moving_data(cell, flop, 0)[pin]
+
+
 def train_jobs(cell, flop, corner, cgrid, found, results):
     """A train search from each stored bit, at the single-pulse widths of the finished constraint jobs."""
     high, low = single_widths(worst_constraints(results, cgrid, cell.outputs[0]), flop.clock)
@@ -636,6 +676,79 @@ def train_jobs(cell, flop, corner, cgrid, found, results):
     starts = [freeze_start(cell, clock_start(cell, flop, found, stored)) for stored in (0, 1)]
     return [Job(cell.name, corner.name, f"train {stored}", "train", (starts[stored], starts[1 - stored]), widths=widths)
             for stored in (0, 1)]
+
+
+def constraint_entry(constraints, pin, timing_type, table):
+    found = [item for item in constraints
+             if (item["pin"], item["timing_type"], item["table"]) == (pin, timing_type, table)]
+    if len(found) != 1:
+        raise SequentialError(f"{len(found)} {timing_type} {table} tables of {pin}, not one")
+    return found[0]
+
+
+def running_jobs(cell, flop, corner, cgrid, found, constraints, trains):
+    """A running-clock setup search of the data pin for each edge and stored bit, from the worst
+    constraints with the clock widths already widened by the trains, whose reference delays it takes."""
+    output = cell.outputs[0]
+    pin, moving = data_pin(cell, flop)
+    if list(cgrid.width_slews) != list(cgrid.related_slews):
+        raise SequentialError(f"{cell.name}: the width slews {list(cgrid.width_slews)} are not the clock slews "
+                              f"{list(cgrid.related_slews)} of the setup tables")
+    high, low = single_widths(constraints, flop.clock)
+    references = {int(job.key.split()[1]): result["references"] for job, result in trains}
+    if sorted(references) != [0, 1]:
+        raise SequentialError(f"{cell.name} {corner.name}: train references for {sorted(references)}, not 0 and 1")
+    live = 1 - flop.clear_level
+    jobs = []
+    for level in (moving, 1 - moving):
+        table = "rise_constraint" if level else "fall_constraint"
+        setup = constraint_entry(constraints, pin, "setup_rising", table)["values"]
+        hold = constraint_entry(constraints, pin, "hold_rising", table)["values"]
+        for stored in (0, 1):
+            points = tuple(((row, column), running.Point(
+                pin_slew, clock_slew, high["values"][column], low["values"][column], setup[row][column],
+                hold[row][column], tuple(references[stored][column])))
+                for row, pin_slew in enumerate(cgrid.pin_slews) for column, clock_slew in enumerate(cgrid.related_slews))
+
+            def state(pin_level, bit):
+                want = {flop.clear: live, flop.clock: 0, pin: pin_level, flop.output: shown(flop, bit)}
+                return freeze_start(cell, flop_module.matching(cell, flop, want, found)[0][0])
+
+            starts = (state(1 - level, stored), state(level, stored), state(level, 1 - stored))
+            jobs.append(Job(cell.name, corner.name, f"running {level} {stored}", "running", starts, points=points))
+    return jobs
+
+
+def raise_setups(constraints, runnings, pin, clock):
+    """Set the data pin's setup tables to the larger running-clock value of either stored bit, which is
+    never below the single-edge value, plus running.MARGIN of the clock period at its Liberty widths,
+    rounded up to 0.1 ps. The single-edge values are kept beside them."""
+    high, low = single_widths(constraints, clock)
+    for level, table in ((1, "rise_constraint"), (0, "fall_constraint")):
+        entry = constraint_entry(constraints, pin, "setup_rising", table)
+        mine = sorted(((job, result) for job, result in runnings if int(job.key.split()[1]) == level),
+                      key=lambda item: item[0].key)
+        if len(mine) != 2:
+            raise SequentialError(f"{len(mine)} running-clock setup searches of {pin} to {level}, not one from "
+                                  f"each stored bit")
+        single = [list(row) for row in entry["values"]]
+        stated = []
+        for row, values in enumerate(single):
+            stated.append([])
+            for column, value in enumerate(values):
+                needed = max(result["values"][(row, column)] for _, result in mine)
+                if needed < value:
+                    raise SequentialError(f"running-clock setup {needed} of {pin} to {level} at {(row, column)} lies "
+                                          f"below its single-edge value {value}")
+                period = high["values"][column] + low["values"][column]
+                stated[-1].append(rounded_up(needed + running.MARGIN * period))
+        entry["values"] = stated
+        entry["single_edge_values"] = single
+        entry["running_states"] = [{**dict(job.starts[0].inputs), "stored": int(job.key.split()[2])} for job, _ in mine]
+        entry["running_per_state"] = [[[result["values"][(row, column)] for column in range(len(single[row]))]
+                                       for row in range(len(single))] for _, result in mine]
+        entry["running_raised_at_largest_load"] = sorted({tuple(key) for _, result in mine
+                                                          for key in result["raised"]})
 
 
 def widen(constraints, trains, clock, output):
@@ -770,6 +883,8 @@ def characterise_flops(cells, corners, setting, out, count, constraints=True):
         key = (job.cell, job.corner)
         if job.kind == "constraint":
             return trains_after(job, result)
+        if job.kind == "train":
+            return runnings_after(job, result)
         if job not in tracker.probes.get(key, ()):
             return []
         tracker.probes[key].discard(job)
@@ -807,19 +922,36 @@ def characterise_flops(cells, corners, setting, out, count, constraints=True):
         tracker.add(more)
         return more
 
+    done_trains = {}
+
+    def runnings_after(job, result):
+        """The running-clock setup jobs of a toggle flop once both its train jobs at a corner are done."""
+        key = (job.cell, job.corner)
+        done_trains.setdefault(key, {})[job] = result
+        if len(done_trains[key]) < 2:
+            return []
+        cell, flop, found = flops[job.cell]
+        corner = next(corner for corner in corners if corner.name == job.corner)
+        constraints = worst_constraints(done_constraints[key], cgrids[job.corner], cell.outputs[0])
+        trains = sorted(done_trains[key].items(), key=lambda item: item[0].key)
+        widen(constraints, trains, flop.clock, cell.outputs[0])
+        more = running_jobs(cell, flop, corner, cgrids[job.corner], found, constraints, trains)
+        tracker.add(more)
+        return more
+
     print(f"characterise: {len(cells)} flops at {len(corners)} corners, {len(first)} jobs on {count} workers",
           flush=True)
     results = run_pool(first, setting, count, follow, tracker.report)
     transients = sum(len(job.runs) for job in results if job.kind == "runs")
-    searches = {job: result for job, result in results.items() if job.kind in ("constraint", "train")}
+    searches = {job: result for job, result in results.items() if job.kind in ("constraint", "train", "running")}
     transients += sum(result["trials"] for result in searches.values())
     decks = sum(result["decks"] for result in searches.values())
     confirmations = sum(result["confirmations"] for result in searches.values())
     raised = sum(len(table["raised"]) for job, result in searches.items() if job.kind == "constraint"
                  for table in result["tables"].values())
-    raised += sum(len(result["raised"]) for job, result in searches.items() if job.kind == "train")
+    raised += sum(len(result["raised"]) for job, result in searches.items() if job.kind in ("train", "running"))
     points = sum(len(job.starts) for job in results if job.kind == "leakage")
-    print(f"characterise: flops took {transients} transients ({decks} constraint and train decks, {confirmations} "
+    print(f"characterise: flops took {transients} transients ({decks} constraint, train and running-clock decks, {confirmations} "
           f"transients at the largest load, {raised} points searched again there) and {points} operating points",
           flush=True)
     written = []
@@ -1027,7 +1159,10 @@ def results_of(cell, flop, found, corner, grid, cgrid, results, choice, setting,
             raise SequentialError(f"{cell.name} {corner.name}: {len(trains)} train searches, not one from each "
                                   f"stored bit")
         widen(data["constraints"], trains, flop.clock, output)
-    trials = sum(result["trials"] for job, result in results.items() if job.kind in ("constraint", "train"))
+        runnings = [(job, result) for job, result in results.items() if job.kind == "running"]
+        raise_setups(data["constraints"], runnings, data_pin(cell, flop)[0], flop.clock)
+    trials = sum(result["trials"] for job, result in results.items()
+                 if job.kind in ("constraint", "train", "running"))
     data["leakage"] = leakage_items
     data["cell_leakage_power"] = round(sum(item["value"] for item in leakage_items) / len(leakage_items), 4)
     data["transients"] = sum(len(job.runs) for job in results if job.kind == "runs") + trials

@@ -23,13 +23,23 @@ class TrainError(Exception):
     pass
 
 
-def train_run(clock, high, low, slew, grid, load, wait, rises=RISES):
+def train_run(clock, high, low, slew, grid, load, wait, rises=RISES, data=None):
     """rises clock high pulses of width high with low phases of width low between them, from the clock low;
     the output is timed from the first rise, and the run lasts wait beyond the end of the last fall, so that
-    the stage nets have settled after it as well."""
+    the stage nets have settled after it as well.
+
+    With data, a (pin, level) at which the pin moves the flop, the pin first leaves its level, and comes
+    back to it half way through a lead high pulse of the same widths before the train, so that the latch
+    takes it at the lead pulse's fall, its low phase before the first rise at the width low."""
     ramp = ramp_of(slew, grid)
     first = clocked.LEAD_NS + ramp / 2
     edges = []
+    if data is not None:
+        pin, level = data
+        edges.append(Edge(pin, first, 1 - level, ramp))
+        lead = first + ramp + REFERENCE_NS
+        edges += [Edge(clock, lead, 1, ramp), Edge(pin, lead + high / 2, level, ramp), Edge(clock, lead + high, 0, ramp)]
+        first = lead + high + low
     for number in range(rises):
         rise = first + number * (high + low)
         edges += [Edge(clock, rise, 1, ramp), Edge(clock, rise + high, 0, ramp)]
@@ -38,7 +48,11 @@ def train_run(clock, high, low, slew, grid, load, wait, rises=RISES):
 
 
 def rises_of(run):
-    return [edge.time for edge in run.edges if edge.level == 1]
+    """The rises of the train: those of the pin that rises at the run's timed_from, from then on."""
+    clock = {edge.pin for edge in run.edges if edge.level == 1 and edge.time == run.timed_from}
+    if len(clock) != 1:
+        raise TrainError(f"{len(clock)} pins rise at the first rise of the train, {run.timed_from:.4f} ns")
+    return [edge.time for edge in run.edges if edge.pin in clock and edge.level == 1 and edge.time >= run.timed_from]
 
 
 def toggled(found, run, stored_output, vdd, limits=None):
@@ -90,10 +104,15 @@ class TrainSearch:
     of the delay index, where every move of the output must come in time. Every value is then tried at the
     largest load, where the output cannot follow a fast train and only the state that trains of RISES and
     RISES - 1 pulses leave is judged; a value that fails there is searched again from itself and the larger
-    kept, as for the constraints."""
+    kept, as for the constraints.
 
-    def __init__(self, clock, widths, grid, stored_output, ends, vdd, simulated, where):
+    With data, a (pin, level) at which the pin moves the flop, every trial also runs the trains that start
+    with the pin coming back to its level in a lead high pulse (train_run), so that the low phase before
+    the first rise holds the latch's move as well; the stage nets end as in the plain trains."""
+
+    def __init__(self, clock, widths, grid, stored_output, ends, vdd, simulated, where, data=None):
         self.clock = clock
+        self.data = data
         self.widths = widths
         self.grid = grid
         self.stored_output = stored_output
@@ -113,14 +132,16 @@ class TrainSearch:
         return ramp_of(self.widths[row][0], self.grid)
 
     def outcomes(self, items):
-        """Run (row, high, low, load, wait, rises) items in one deck; returns the runs and their outcomes."""
-        runs = [replace(train_run(self.clock, high, low, self.widths[row][0], self.grid, load, wait, rises),
+        """Run (row, high, low, load, wait, rises, data) items in one deck; returns the runs and their
+        outcomes."""
+        runs = [replace(train_run(self.clock, high, low, self.widths[row][0], self.grid, load, wait, rises, data),
                         label=f"{rises} rises at row {row}, high {high * 1000:.1f} ps, low {low * 1000:.1f} ps, "
-                              f"{load:g} pF")
-                for row, high, low, load, wait, rises in items]
+                              f"{load:g} pF" + ("" if data is None else f", {data[0]} back to {data[1]} in a lead "
+                                                                       f"pulse"))
+                for row, high, low, load, wait, rises, data in items]
         self.trials += len(runs)
         self.decks += 1
-        self.confirmations += sum(1 for *_, load, _, _ in items if load != self.grid.loads[0])
+        self.confirmations += sum(1 for item in items if item[3] != self.grid.loads[0])
         found = self.simulated(runs)
         if len(found) != len(runs):
             raise TrainError(f"{self.where}: {len(found)} outcomes for {len(runs)} runs")
@@ -136,7 +157,7 @@ class TrainSearch:
         items = []
         for row in self.widths:
             phase = REFERENCE_NS + self.ramp(row)
-            items.append((row, phase, phase, load, clocked.settle_ns(load), RISES))
+            items.append((row, phase, phase, load, clocked.settle_ns(load), RISES, None))
         runs, found = self.outcomes(items)
         delays = {}
         failures = []
@@ -156,24 +177,29 @@ class TrainSearch:
 
         At the smallest load it works where every move comes within (1 + PUSH_OUT) times its reference
         delay and the flop ends in its state; at a larger load where trains of RISES and RISES - 1 pulses
-        both leave the flop in its state."""
+        both leave the flop in its state. The run and outcome given are the first that fails, or the last."""
         small = load == self.grid.loads[0]
         counts = (RISES,) if small else (RISES, RISES - 1)
+        variants = (None,) if self.data is None else (None, self.data)
+        kinds = [(rises, data) for rises in counts for data in variants]
         wait = (lambda row: clocked.watch_ns(delays[row][-1], load)) if small else \
             (lambda row: clocked.settle_ns(load))
-        items = [(row, high, high * self.ratio(row), load, wait(row), rises)
-                 for row, high in trials for rises in counts]
+        items = [(row, high, high * self.ratio(row), load, wait(row), rises, data)
+                 for row, high in trials for rises, data in kinds]
         runs, found = self.outcomes(items)
         judged = []
         for number, (row, _) in enumerate(trials):
-            works = True
-            for rises, run, result in zip(counts, runs[number * len(counts):], found[number * len(counts):]):
-                if ended(result, self.ends[rises % 2], self.vdd):
-                    works = False
+            mine = list(zip(kinds, runs[number * len(kinds):], found[number * len(kinds):]))
+            record = None
+            for (rises, _), run, result in mine:
+                works = not ended(result, self.ends[rises % 2], self.vdd)
                 if small:
                     limits = [(1 + clocked.PUSH_OUT) * delay for delay in delays[row]]
                     works = works and toggled(result, run, self.stored_output, self.vdd, limits) is not None
-            judged.append((run, result, works))
+                if not works and record is None:
+                    record = (run, result)
+            run, result = record or mine[-1][1:]
+            judged.append((run, result, record is None))
         return judged
 
     def searched(self, delays, load, starts):

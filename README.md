@@ -191,19 +191,22 @@ A cell with a stored bit (ud_tffr_1) is characterised by `udal.characterise.sequ
 |---|---|
 | CLK to Q | `rising_edge`, both edges of Q on the 7 by 7 grid, T high |
 | RESET_B to Q | `clear`, Q falling, in the slowest of the six stored states with Q high, probed at the corners and the centre as for combinational side states |
-| Constraints | setup and hold of T (both edges), recovery and removal of RESET_B against the rising CLK, on the kit's 4 by 4 constraint index; minimum pulse width of CLK high, CLK low and RESET_B low on its 4-point index; the worst stored state at each point; the CLK widths then follow from clock trains (below) |
+| Constraints | setup and hold of T (both edges), recovery and removal of RESET_B against the rising CLK, on the kit's 4 by 4 constraint index; minimum pulse width of CLK high, CLK low and RESET_B low on its 4-point index; the worst stored state at each point; the CLK widths then follow from clock trains, and the setup of T from a running clock (both below) |
 | Criterion | an output that must move does so once, no later than 1.1 times its delay with the other edge 2 ns away, and ends at its new rail; an output that must stand stays within 10% of the supply of its rail; in both, every stage net ends within 10% of the supply of a rail, so that a cell still resolving at the end of a trial counts as disturbed |
 | Search | bisection to 1 ps within 3 ns beyond both ramps, from the neighbouring grid point's result moved as its row moves; a search that works at its lower limit, fails at its upper limit or needs more than 40 trials stops the run |
 | Confirmation | the searches run at the smallest load of the delay index, and every value found is tried again at its largest load, judged by the same criterion against a reference run at that load with the output watched long enough to settle there; a value that fails there is searched again at that load, bracketed below by itself, the larger value is kept and tried once more at the smallest load, and a search or trial that fails stops the run with an error that names the cell, corner, check, grid point and stored state |
-| Clock trains | a flop that toggles at every edge with its data held (ud_tffr_1 with T high) feeds its own next state, so a CLK width found with the other edge 2 ns away may leave too little time for the next edge. At each slew, from each stored bit, trains of 8 CLK high pulses are run with the high width searched from its single-pulse value upwards and the low width in the single-pulse ratio. At the smallest load every move of Q must come within 1.1 times its delay in a train of 2 ns phases and every stage net must end at its level. Each width found is then tried at the largest load, where Q cannot follow a fast train, so trains of 8 and of 7 pulses must each leave every stage net at its level, and a width that fails there is searched again as above. Where the larger train width of the two stored bits exceeds the single-pulse width, the Liberty gives 2% more than it for the high phase and the low width in the single-pulse ratio, each rounded up to 0.1 ps |
+| Clock trains | a flop that toggles at every edge with its data held (ud_tffr_1 with T high) feeds its own next state, so a CLK width found with the other edge 2 ns away may leave too little time for the next edge. At each slew, from each stored bit, trains of 8 CLK high pulses are run with the high width searched from its single-pulse value upwards and the low width in the single-pulse ratio. At the smallest load every move of Q must come within 1.1 times its delay in a train of 2 ns phases and every stage net must end at its level. Each width found is then tried at the largest load, where Q cannot follow a fast train, so trains of 8 and of 7 pulses must each leave every stage net at its level, and a width that fails there is searched again as above. Where the larger train width of the two stored bits exceeds the single-pulse width, the Liberty gives 2% more than it for the high phase and the low width in the single-pulse ratio, each rounded up to 0.1 ps. Each trial also runs trains that start with T falling long before them and rising again half way through a lead high pulse of the trial widths, so that the low phase before the first counted rise must also carry the latch's move, judged in the same way |
+| Running-clock setup | the latch takes T only while CLK is low, so a T edge that meets a setup found with CLK low long before can still be missed in a running clock. Once the trains have set the CLK widths, the setup of T is searched again at every point of both setup tables, from each stored bit, with CLK at those widths: one lead pulse, then the low phase before the set-up rise at its Liberty width, as long as the setup (T moves as CLK falls), or long enough that T moves 2 ns after the end of CLK's fall, each where the Liberty allows that clock. With T rising, Q must then move at each of 3 rises within 1.1 times its train delay, and with T falling it must stand at 2 rises. The search starts from the single-edge value, each row raised as the row before it was, and runs at the smallest load. Every value is confirmed at the largest load, where runs of two lengths must leave every stage net but Q at its level 3.2 ns after the last fall (Q is outside the storage loop and needs far longer at 0.3 pF). The Liberty gives the larger value of the two stored bits plus 2% of the clock period at its widths, rounded up to 0.1 ps |
 | Hidden energy | CLK with T low (the idle cycle) and, after a toggle, the CLK fall with T high; T and RESET_B in every state that moves no output, each from the state in which the inputs have kept their levels since CLK was low |
 | Leakage | a DC operating point in each of the 12 states of CLK, T, RESET_B and Q |
 
 The Verilog model of a flop states the register from the table and gives `$setuphold`, `$recrem` and `$width` checks with the Liberty values at the smallest slews, each turning the stored bit unknown through a notifier when violated. Icarus Verilog 13 warns that timing checks are not supported and ignores them, so in Icarus a violation leaves the register at the value it clocked in.
 
-The tables of one stored state run side by side in one ngspice process per trial. Run alone on 8 workers (`python -m udal.characterise ud_tffr_1`, on the cell and code of this release), ud_tffr_1 took 5176 transients in 512 s for both corners, 52 minutes of processor time. 889 of those transients ran at the largest load, and 5 points of single stored states were searched again there. The 84 transients of the clock trains account for 19 s and 3.6 minutes of processor time of that run, against a run of the code without them on the same machine (5092 transients in 493 s).
+The tables of one stored state run side by side in one ngspice process per trial. Run alone on 8 workers (`python -m udal.characterise ud_tffr_1`, on the cell and code of this release), ud_tffr_1 took 7842 transients in 612 s for both corners. 1539 of those transients ran at the largest load, and 5 points of single stored states were searched again there. At typ_1p20V_25C the constraint searches ended after 172 s, the clock trains 148 s later and the running-clock setups 191 s after those, and at slow_1p08V_125C after 295, 93 and 223 s. The processor time of that run was not measured.
 
 Note that a toggle flop clocked at its limit fails abruptly. In trains of 16 pulses at slow_1p08V_125C and the smallest slew, the characteriser's deck on the extracted ud_tffr_1 of this release settled with the high phase at 0.4250 ns, its move delays 4% and 7% above those of 2 ns phases, while at 0.4248 ns the delays crept up by up to 10 ps a pulse until the thirteenth toggle was lost (one probe run, not part of CI). The delays give no warning just past the least working width, so the Liberty adds its 2% where trains set a width.
+
+Note that the least working setup of T is a cliff as well. At the smallest slew, T falling at its single-edge setup (24 ps at typ_1p20V_25C, 38 ps at slow_1p08V_125C) was taken wrongly once CLK ran at 1.3 to 6 times its Liberty widths, while 30 and 44 ps were enough (probe runs on the extracted cell of this release, not part of CI). The running clock alone had passed those values, so the Liberty adds its 2% of the clock period at every point of both setup tables. signoff's arcs check takes a setup from a single rise after a DC start, so at CLK 516.4 ps and T 18.6 ps at typ_1p20V_25C it finds the falling setup of T too large. That item stands in signoff/pending, and tests/test_flop_setup.py checks the point with a running clock of its own.
 
 Note that the latched T is stored too, and a Liberty `when` cannot name it. After a toggle in which T falls while CLK is high, the next CLK fall still draws 47.6 fJ at typ_1p20V_25C and 38.7 fJ at slow_1p08V_125C, where the idle cycle with T low since CLK was low draws less than 0.3 fJ (runs of the deck of tests/test_flop_energy.py on the cell of this release). The Liberty file gives the steady case. signoff's energy item for CLK may take the other history, so it stands in signoff/pending with the measured figures, and tests/test_flop_energy.py checks both cases with a simulation of its own.
 
@@ -211,13 +214,14 @@ The characteriser prints each job as it ends, with the cell, the corner, the arc
 
 ## Benches
 
-The benches in benches/ are plain ngspice decks that signoff runs on the extracted cells, at both corners. The bench tffr_pulse is a command instead (src/udal/pulsebench.py), which writes its decks from the committed Liberty of each corner. Each bench has its document in doc/benches/ with its stimulus, figures, limits and results.
+The benches in benches/ are plain ngspice decks that signoff runs on the extracted cells, at both corners. The benches tffr_pulse and tffr_setup are commands instead (src/udal/pulsebench.py and src/udal/setupbench.py), which write their decks from the committed Liberty of each corner. Each bench has its document in doc/benches/ with its stimulus, figures, limits and results.
 
 | Bench | Cell | Figure | Limit | Status |
 |---|---|---|---|---|
 | tffr_toggle | ud_tffr_1 | `wrong_samples`, Q against a reference after each CLK edge and reset event | 0 | 0 of 40 at both corners |
 | tffr_idle | ud_tffr_1, sg13g2_dfrbp_1 | `idle_energy_fj`, supply energy plus CLK pin charge per idle cycle | at most 8 fJ | 6.17 fJ at typ_1p20V_25C and 4.93 fJ at slow_1p08V_125C, against 26.3 and 21.3 fJ for sg13g2_dfrbp_1 |
 | tffr_pulse | ud_tffr_1 | `wrong_samples`, Q with T high after single CLK pulses at the Liberty minimum high and low widths, and after trains of 2 and 3 back-to-back pulses with each phase at 1 to 2 times its minimum and of 16 and 17 pulses at the minimums, at every slew of the width tables, with the largest and the smallest Liberty load | 0 | 0 of 176 at both corners |
+| tffr_setup | ud_tffr_1 | `wrong_samples`, Q after T rises or falls once at its Liberty setup before a CLK rise, with CLK running at its Liberty minimum widths, 1 to 3 rises after a rise of T and 1 and 2 after a fall, at every slew of the width tables and at 0.2 ns between them, with the largest and the smallest Liberty load | 0 | 0 of 50 at both corners |
 
 Each is a [[bench]] of signoff/udal.toml with a [[spec]] row, and the figures above come from signoff's run of them on the extracted cell (documents in doc/benches/).
 
@@ -291,3 +295,4 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | a2oa21oi_swap | the pin labels A1 and B1 trade places in ud_a2oa21oi_1 | lvs, and logic (as a2oa21oi_swap_logic) |
 | constraint_edge_swap | the Liberty writer swaps the rise and fall constraint tables of a flop | arcs |
 | q_in_loop | the master stage and the slave keeper of ud_tffr_1 read Q instead of the inner node QI, as before the repair | the spec row tffr_pulse |
+| single_edge_setup | the Liberty writer gives each setup table of T its single-edge values instead of those searched in a running clock | the spec row tffr_setup |

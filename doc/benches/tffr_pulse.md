@@ -10,8 +10,8 @@ The bench is the command `python -m udal.pulsebench` (source in src/udal/pulsebe
 
 | Item | Where in the Liberty | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
-| CLK high width at each slew | `min_pulse_width` of pin CLK, `rise_constraint` | 0.255, 0.536, 0.803 and 1.094 ns | 0.4338, 0.721, 1.13 and 1.544 ns |
-| CLK low width at each slew | `min_pulse_width` of pin CLK, `fall_constraint` | 0.2406, 0.473, 0.652 and 0.812 ns | 0.3906, 0.656, 0.943 and 1.207 ns |
+| CLK high width at each slew | `min_pulse_width` of pin CLK, `rise_constraint` | 0.2632, 0.5923, 0.898 and 1.2306 ns | 0.446, 0.7896, 1.2475 and 1.7243 ns |
+| CLK low width at each slew | `min_pulse_width` of pin CLK, `fall_constraint` | 0.2483, 0.5227, 0.7291 and 0.9134 ns | 0.4016, 0.7184, 1.0411 and 1.3479 ns |
 | Slews | the index of both width tables | 0.0186, 0.51636, 1.263 and 2.5074 ns | the same |
 | Loads | the largest and the smallest value of the load index of the CLK to Q tables | 0.3 and 0.001 pF | the same |
 | Sample delay | twice the largest CLK to Q delay plus output transition at the largest load, over all slews and both edges | 8.014 ns | 12.276 ns |
@@ -24,7 +24,7 @@ A missing or garbled table, a width that is not positive, or a load index that d
 
 Two instances of the cell share every input source, and one has the largest load on Q, the other the smallest. T is held at the supply. Each run starts from a DC operating point with RESET_B low, and RESET_B rises with its 50% point at 0.5 ns on a 100 ps edge.
 
-CLK edges are made as the characteriser makes them. Each is a straight ramp of the full swing in slew / 0.6, the time that puts the 20% to 80% slew at the Liberty slew, and a pulse width is the time between its two 50% points. Where two edges come closer than the ramp, the two ramps meet short of the rail, so a narrow pulse is a triangle and a train of narrow pulses is a sawtooth through every 50% point (at 2.5074 ns, for example, the 1.094 ns high pulse at typ_1p20V_25C peaks at 63% of the supply).
+CLK edges are made as the characteriser makes them. Each is a straight ramp of the full swing in slew / 0.6, the time that puts the 20% to 80% slew at the Liberty slew, and a pulse width is the time between its two 50% points. Where two edges come closer than the ramp, the two ramps meet short of the rail, so a narrow pulse is a triangle and a train of narrow pulses is a sawtooth through every 50% point (at 2.5074 ns, for example, the 1.2306 ns high pulse at typ_1p20V_25C peaks at 65% of the supply).
 
 At each slew of the width tables there is one run of single pulses:
 
@@ -66,7 +66,7 @@ The expected levels of a run of single pulses run on from the clear regardless o
 
 ## Results
 
-These figures come from `signoff sim signoff/udal.toml tffr_pulse --corner typ_1p20V_25C` and the same with `--corner slow_1p08V_125C`, on the cell extracted from its layout (Magic, capacitance only) by `signoff extract`, with the Liberty of this release. Both corners ran side by side on 8 cores, in 1.4 minutes at typ_1p20V_25C and 2.0 minutes at slow_1p08V_125C.
+These figures come from `signoff sim signoff/udal.toml tffr_setup tffr_pulse --corner typ_1p20V_25C` and the same with `--corner slow_1p08V_125C`, on the cell extracted from its layout (Magic, capacitance only) by `signoff extract`, with the Liberty of this release. Both corners ran side by side on 8 cores, each with both benches, in 1.6 minutes at typ_1p20V_25C and 2.1 minutes at slow_1p08V_125C.
 
 | Corner | samples | wrong_samples | at 0.3 pF | at 0.001 pF | after trains |
 |---|---:|---:|---:|---:|---:|

@@ -70,14 +70,14 @@ Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on b
 
 | Constraint | Edge or level | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
 |---|---|---|---|
-| Setup of T | T rises | 240.0 | 112.5 |
-| Setup of T | T falls | 24.0 | 114.9 |
+| Setup of T | T rises | 271.3 | 112.5 |
+| Setup of T | T falls | 34.3 | 114.9 |
 | Hold of T | T rises | -163.0 | -56.2 |
 | Hold of T | T falls | -4.0 | -31.8 |
 | Recovery of RESET_B | RESET_B rises | -113.0 | 119.8 |
 | Removal of RESET_B | RESET_B rises | 171.0 | -102.7 |
-| Pulse width of CLK | high | 255.0 | 111.8 |
-| Pulse width of CLK | low | 240.6 | 131.1 |
+| Pulse width of CLK | high | 263.2 | 111.8 |
+| Pulse width of CLK | low | 248.3 | 131.1 |
 | Pulse width of RESET_B | low | 157.0 | 111.8 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
@@ -154,14 +154,14 @@ Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on b
 
 | Constraint | Edge or level | ud_tffr_1 (ps) | sg13g2_dfrbp_1 (ps) |
 |---|---|---|---|
-| Setup of T | T rises | 380.0 | 188.3 |
-| Setup of T | T falls | 38.0 | 183.4 |
+| Setup of T | T rises | 436.0 | 188.3 |
+| Setup of T | T falls | 55.0 | 183.4 |
 | Hold of T | T rises | -256.0 | -92.9 |
 | Hold of T | T falls | -2.0 | -46.5 |
 | Recovery of RESET_B | RESET_B rises | -184.0 | 200.5 |
 | Removal of RESET_B | RESET_B rises | 288.0 | -171.2 |
-| Pulse width of CLK | high | 433.8 | 175.9 |
-| Pulse width of CLK | low | 390.6 | 214.4 |
+| Pulse width of CLK | high | 446.0 | 175.9 |
+| Pulse width of CLK | low | 401.6 | 214.4 |
 | Pulse width of RESET_B | low | 262.0 | 169.5 |
 
 Run: `make models` (signoff extract, then udal.characterise with ngspice-45 on build/extracted/ud_tffr_1.spice at each corner).
