@@ -52,7 +52,8 @@ def test_a_run_puts_the_data_its_setup_before_the_rise_after_the_lead_pulses(ali
               "long": setup + ramp(0.0186) / 2 + ramp(0.5) / 2 + train.REFERENCE_NS}[alignment]
     assert lows[running.LEAD_PULSES - 1] == pytest.approx(before)
     assert lows[:running.LEAD_PULSES - 1] + lows[running.LEAD_PULSES:] == pytest.approx([point.low] * (len(lows) - 1))
-    assert data.time - data.ramp / 2 >= clocked.LEAD_NS - 1e-9 and rises[0] - run.edges[0].ramp / 2 >= clocked.LEAD_NS - 1e-9
+    assert data.time - data.ramp / 2 >= clocked.LEAD_NS - 1e-9
+    assert rises[0] - run.edges[0].ramp / 2 >= clocked.LEAD_NS - 1e-9
     assert falls[-1] + ramp(0.5) / 2 + 1.0 <= run.end < falls[-1] + ramp(0.5) / 2 + 1.0 + clocked.CONSTRAINT_STEP_NS
     assert run.crossings == (4 if moves else running.LEAD_PULSES + 1)
     assert run.quiet_from == (0.0 if moves else run.timed_from)

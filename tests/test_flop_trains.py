@@ -319,3 +319,12 @@ def test_the_toggle_flop_is_trained_and_a_d_flop_is_not():
     assert sequential.toggles(cell, flop.flop_of(cell))
     d_flop = SimpleNamespace(data=("D",), next_state=lambda cell, stored, vector: vector["D"])
     assert not sequential.toggles(cell, d_flop)
+
+
+def test_trains_move_the_one_data_pin_of_a_toggle_flop_and_refuse_two():
+    cell = table.load(ROOT / "cells" / "table.toml")["ud_tffr_1"]
+    toggle = flop.flop_of(cell)
+    assert sequential.data_pin(cell, toggle) == ("T", 1)
+    two = SimpleNamespace(data=("T", "U"), next_state=toggle.next_state)
+    with pytest.raises(sequential.SequentialError, match="2 data pins"):
+        sequential.data_pin(cell, two)

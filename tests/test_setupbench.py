@@ -224,3 +224,40 @@ def test_t_moving_after_its_rise_counts_wrong_samples(tmp_path, netlist, short_r
     assert outcome.samples == SAMPLES_OF_CASE
     assert outcome.wrong[0] > 0 and outcome.wrong[1] > 0
     assert any("T rises" in miss for miss in outcome.misses) and any("T falls" in miss for miss in outcome.misses)
+
+
+# T far slower than the clock period, off the bench's diagonal
+
+def slow_t_run(limits, point, setup, t_slew, count):
+    """CLK at its widths from 1 ns after the release, T rising over t_slew / 0.6 with its 50% point setup
+    before the third rise, Q sampled after count rises from that one."""
+    grid = pulsebench.Grid(limits.thresholds)
+    ramp, t_ramp = pulsebench.ramp_of(point.slew, grid), pulsebench.ramp_of(t_slew, grid)
+    first = pulsebench.RELEASE_NS + t_ramp + setup
+    rises = [first + number * (point.high + point.low) for number in range(setupbench.PULSES_BEFORE + count)]
+    edges = [pulsebench.Edge(pulsebench.CLEAR, pulsebench.RELEASE_NS, 1, pulsebench.RELEASE_RAMP_NS)]
+    for rise in rises:
+        edges += [pulsebench.Edge(pulsebench.CLOCK, rise, 1, ramp),
+                  pulsebench.Edge(pulsebench.CLOCK, rise + point.high, 0, ramp)]
+    edges.append(pulsebench.Edge(pulsebench.TOGGLE, rises[setupbench.PULSES_BEFORE] - setup, 1, t_ramp))
+    sample = pulsebench.Sample(rises[-1] + limits.settle, limits.levels[count], f"T slew {t_slew:g} ns, {count} rises")
+    return pulsebench.Run(pulsebench.Pulse(point.slew, point.high, point.low), ramp, tuple(edges), (sample,),
+                          sample.time + pulsebench.GUARD_NS, train=True, toggle_start=0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with T at 2.5074 ns against CLK at 0.0186 ns at "
+                                       "typ_1p20V_25C, the second move after T rises at its setup is lost at the "
+                                       "smallest load")
+def test_t_slower_than_the_clock_period_is_taken_at_every_rise(tmp_path, netlist):
+    from test_pulsebench import header
+    library = liberty_read.read(ROOT / "lib" / "typ_1p20V_25C" / "ud_tffr_1.lib")
+    rise, _ = setupbench.setup_tables(library.cell, "typ")
+    limits = setupbench.read_limits(ROOT / "lib" / "typ_1p20V_25C" / "ud_tffr_1.lib")
+    point = limits.points[0]
+    setup = rise.values[rise.index_1.index(2.5074)][rise.index_2.index(point.slew)]
+    runs = [slow_t_run(limits, point, setup, 2.5074, count) for count in (1, 2, 3)]
+    path, vdd = header(tmp_path)
+    outcome = pulsebench.simulate(limits, runs, path, netlist, tmp_path / "run", vdd, "slow T", 1, "test")
+    for miss in outcome.misses:
+        print("wrong", miss)
+    assert outcome.wrong == (0, 0)

@@ -188,7 +188,9 @@ def expected_levels(cell, count, source):
     return tuple(levels)
 
 
-def read_limits(path):
+def read_common(path, rises):
+    """The cell, the slew thresholds, the largest and the smallest load, the sample delay and the levels
+    after the clear and rises toggles, from the Liberty at path."""
     library = liberty_read.read(path)
     source = str(path)
     cell = library.cell
@@ -205,9 +207,15 @@ def read_limits(path):
     timing = delay_timing(cell, source)
     index = load_index(timing, source)
     loads = (max(index), min(index))
+    return cell, source, thresholds, loads, settle_time(timing, loads[0], source), \
+        expected_levels(cell, rises, source)
+
+
+def read_limits(path):
     rises = max(TOGGLES_PER_RUN, *TRAIN_LENGTHS, *LONG_TRAIN_LENGTHS)
-    return Limits(pulses=pulse_tables(cell, source), loads=loads, settle=settle_time(timing, loads[0], source),
-                  thresholds=thresholds, levels=expected_levels(cell, rises, source))
+    cell, source, thresholds, loads, settle, levels = read_common(path, rises)
+    return Limits(pulses=pulse_tables(cell, source), loads=loads, settle=settle, thresholds=thresholds,
+                  levels=levels)
 
 
 # Plan the runs

@@ -3,12 +3,10 @@
 import sys
 from dataclasses import dataclass
 
-from .characterise import liberty_read
 from .characterise.clocked import Edge
 from .characterise.deck import ramp_of
-from .pulsebench import (BenchError, CELL, CLOCK, CLEAR, GUARD_NS, Grid, Pulse, RELEASE_NS, RELEASE_RAMP_NS, TOGGLE,
-                         Run, Sample, delay_timing, expected_levels, load_index, main_of, pulse_tables, settle_time,
-                         simulate)
+from .pulsebench import (BenchError, CLOCK, CLEAR, GUARD_NS, Grid, Pulse, RELEASE_NS, RELEASE_RAMP_NS, TOGGLE, Run,
+                         Sample, main_of, pulse_tables, read_common, simulate)
 
 # Slews between those of the width tables, in ns, where the widths and setups are read as OpenSTA
 # interpolates them
@@ -101,25 +99,11 @@ def points_of(pulses, rise, fall, source):
 
 
 def read_limits(path):
-    library = liberty_read.read(path)
-    source = str(path)
-    cell = library.cell
-    if cell.name != CELL:
-        raise BenchError(f"{source}: the cell is {cell.name}, not {CELL}")
-    thresholds = {}
-    for name in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"):
-        text = library.tree.attributes.get(name)
-        if text is None:
-            raise BenchError(f"{source}: the library has no {name}")
-        thresholds[name] = liberty_read.number(text, source, library.tree.lines[name], name)
-    timing = delay_timing(cell, source)
-    index = load_index(timing, source)
-    loads = (max(index), min(index))
-    rise, fall = setup_tables(cell, source)
     rises = PULSES_BEFORE + max(RISES_AFTER_RISE + RISES_AFTER_FALL)
-    return Limits(points=points_of(pulse_tables(cell, source), rise, fall, source), loads=loads,
-                  settle=settle_time(timing, loads[0], source), thresholds=thresholds,
-                  levels=expected_levels(cell, rises, source))
+    cell, source, thresholds, loads, settle, levels = read_common(path, rises)
+    rise, fall = setup_tables(cell, source)
+    return Limits(points=points_of(pulse_tables(cell, source), rise, fall, source), loads=loads, settle=settle,
+                  thresholds=thresholds, levels=levels)
 
 
 # Plan the runs

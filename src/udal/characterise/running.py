@@ -220,7 +220,9 @@ class RunningSearch:
         return lower + train.SPAN_NS + ramp_of(point.pin_slew, self.grid) + ramp_of(point.clock_slew, self.grid)
 
     def oracle(self, load):
-        return lambda trials: [works for _, _, works in self.judged(load, [(point, value) for _, point, value in trials])]
+        def judge(trials):
+            return [works for _, _, works in self.judged(load, [(point, value) for _, point, value in trials])]
+        return judge
 
     def searched(self):
         """Search every point at the smallest load, the columns side by side and each column's rows in

@@ -708,7 +708,8 @@ def running_jobs(cell, flop, corner, cgrid, found, constraints, trains):
             points = tuple(((row, column), running.Point(
                 pin_slew, clock_slew, high["values"][column], low["values"][column], setup[row][column],
                 hold[row][column], tuple(references[stored][column])))
-                for row, pin_slew in enumerate(cgrid.pin_slews) for column, clock_slew in enumerate(cgrid.related_slews))
+                for row, pin_slew in enumerate(cgrid.pin_slews)
+                for column, clock_slew in enumerate(cgrid.related_slews))
 
             def state(pin_level, bit):
                 want = {flop.clear: live, flop.clock: 0, pin: pin_level, flop.output: shown(flop, bit)}
@@ -951,9 +952,9 @@ def characterise_flops(cells, corners, setting, out, count, constraints=True):
                  for table in result["tables"].values())
     raised += sum(len(result["raised"]) for job, result in searches.items() if job.kind in ("train", "running"))
     points = sum(len(job.starts) for job in results if job.kind == "leakage")
-    print(f"characterise: flops took {transients} transients ({decks} constraint, train and running-clock decks, {confirmations} "
-          f"transients at the largest load, {raised} points searched again there) and {points} operating points",
-          flush=True)
+    print(f"characterise: flops took {transients} transients ({decks} constraint, train and running-clock decks, "
+          f"{confirmations} transients at the largest load, {raised} points searched again there) and {points} "
+          f"operating points", flush=True)
     written = []
     for name, (cell, flop, found) in flops.items():
         for corner in corners:

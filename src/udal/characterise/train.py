@@ -38,7 +38,8 @@ def train_run(clock, high, low, slew, grid, load, wait, rises=RISES, data=None):
         pin, level = data
         edges.append(Edge(pin, first, 1 - level, ramp))
         lead = first + ramp + REFERENCE_NS
-        edges += [Edge(clock, lead, 1, ramp), Edge(pin, lead + high / 2, level, ramp), Edge(clock, lead + high, 0, ramp)]
+        edges += [Edge(clock, lead, 1, ramp), Edge(pin, lead + high / 2, level, ramp),
+                  Edge(clock, lead + high, 0, ramp)]
         first = lead + high + low
     for number in range(rises):
         rise = first + number * (high + low)

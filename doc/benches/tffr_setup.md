@@ -54,4 +54,6 @@ These figures come from `signoff sim signoff/udal.toml tffr_setup tffr_pulse --c
 | typ_1p20V_25C | 50 | 0 | 0 | 0 |
 | slow_1p08V_125C | 50 | 0 | 0 | 0 |
 
+The bench moves T at the CLK slew only. A T edge far slower than the clock period fails where the bench does not look: with T at 2.5074 ns against CLK at 0.0186 ns at typ_1p20V_25C, T rising at its setup of 534.3 ps is taken at the set-up rise, but the move at the next rise is lost at the smallest load. tests/test_setupbench.py keeps this case as a listed miss, which does not fail CI.
+
 The [[spec]] row tffr_setup holds `wrong_samples` to 0 at both corners, and the fault single_edge_setup, which writes the single-edge setups into the Liberty, must fail it.
